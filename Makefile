@@ -1,0 +1,31 @@
+PYTHON ?= python3
+CORNER ?= tt
+WIRE ?= 1
+
+.PHONY: setup test loop osc bringup crossings signoff clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: setup
+	$(PYTHON) -m pytest tests -q
+
+loop: setup
+	signoff sim signoff/komring.toml loop --corner tt
+
+osc: setup
+	signoff sim signoff/komring.toml osc --corner $(CORNER)
+
+# the closed loop on behavioural blocks, then with each block swapped for its transistors
+bringup: setup
+	$(PYTHON) -m komring.bringup
+
+# each block's shortest bench at the crossings of the specification's ranges (outside CI)
+crossings: setup
+	$(PYTHON) -m komring.crossings
+
+signoff: setup
+	signoff run signoff/komring.toml
+
+clean:
+	rm -rf build

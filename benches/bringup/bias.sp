@@ -1,0 +1,13 @@
+.subckt bias vdd vss en nb pb nr
+* ideal unit currents into the interface's diode banks
+Bpb pb vss I = {3.5u*(vdd/0.7)/rscale}*u(v(en,vss)-{vdd/2})
+Bnb vdd nb I = {3.5u*(vdd/0.7)/rscale}*u(v(en,vss)-{vdd/2})
+Bnr vdd nr I = {14u*(vdd/0.7)/rscale}*u(v(en,vss)-{vdd/2})
+Npb pb pb vdd vdd pmos_lvt l=20n nfin=16
+Nnb nb nb vss vss nmos_lvt l=20n nfin=16
+Nnr1 nr nr mid vss nmos_lvt l=20n nfin=8
+Nnr2 mid nr vss vss nmos_lvt l=20n nfin=8
+Rpb pb vdd 1g
+Rnb nb vss 1g
+Rnr nr vss 1g
+.ends bias

@@ -1,0 +1,220 @@
+import math
+
+import numpy as np
+
+
+# INPUT CHECKS
+
+def _series(name, values, minimum=1):
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not numeric") from None
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if array.size == 0:
+        raise ValueError(f"{name} is empty")
+    if array.size < minimum:
+        raise ValueError(f"{name} has {array.size} values, at least {minimum} are needed")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} contains NaN or infinite values")
+    return array
+
+
+def _increasing(name, values, minimum=1):
+    array = _series(name, values, minimum)
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name} must be strictly increasing")
+    return array
+
+
+def _number(name, value):
+    if value is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a number") from None
+    if not math.isfinite(number):
+        raise ValueError(f"{name} is not finite")
+    return number
+
+
+def _same_length(**arrays):
+    lengths = {name: array.size for name, array in arrays.items()}
+    if len(set(lengths.values())) != 1:
+        raise ValueError("unequal lengths: " + ", ".join(f"{name} {size}" for name, size in lengths.items()))
+
+
+# EDGES AND PERIODS
+
+def rising_edges(time, value, level):
+    """Times at which value crosses level upward, by linear interpolation between samples."""
+    time = _increasing("time", time, 2)
+    value = _series("value", value, 2)
+    _same_length(time=time, value=value)
+    level = _number("level", level)
+
+    below = value[:-1] < level
+    reached = value[1:] >= level
+    index = np.nonzero(below & reached)[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def periods(edges):
+    return np.diff(_increasing("edges", edges, 2))
+
+
+def period_jitter_pp(edges):
+    """Largest period minus smallest period."""
+    spans = np.diff(_increasing("edges", edges, 3))
+    return float(spans.max() - spans.min())
+
+
+# PHASE ERROR
+
+def paired_edges(ref_edges, fb_edges):
+    """Reference edges that have a feedback edge within half a reference period, and fb minus ref."""
+    ref = _increasing("ref_edges", ref_edges, 2)
+    fb = _increasing("fb_edges", fb_edges, 1)
+    half = 0.5 * float(np.median(np.diff(ref)))
+
+    # nearest feedback edge on either side of each reference edge
+    after = np.clip(np.searchsorted(fb, ref), 0, fb.size - 1)
+    before = np.clip(after - 1, 0, fb.size - 1)
+    nearest = np.where(np.abs(fb[before] - ref) < np.abs(fb[after] - ref), fb[before], fb[after])
+    errors = nearest - ref
+    keep = np.abs(errors) < half
+    if not np.any(keep):
+        raise ValueError("no feedback edge lies within half a reference period of a reference edge")
+    return ref[keep], errors[keep]
+
+
+def edge_errors(ref_edges, fb_edges):
+    """fb minus ref for each paired reference edge, positive when feedback lags."""
+    return paired_edges(ref_edges, fb_edges)[1]
+
+
+def lock_error(errors):
+    """Largest magnitude of the edge errors."""
+    return float(np.max(np.abs(_series("errors", errors))))
+
+
+def mean_edge_error(errors):
+    return float(np.mean(_series("errors", errors)))
+
+
+def drift(errors):
+    """Mean of the second half minus mean of the first half (the middle value of an odd count is left out)."""
+    errors = _series("errors", errors, 2)
+    half = errors.size // 2
+    return float(np.mean(errors[-half:]) - np.mean(errors[:half]))
+
+
+# REFERENCE SPUR
+
+def spur_dbc(edges, f_ref):
+    """Sideband at f_ref in dBc, from a sinusoidal fit to the edge times' deviation from the mean period."""
+    edges = _increasing("edges", edges, 5)
+    f_ref = _number("f_ref", f_ref)
+    if f_ref <= 0:
+        raise ValueError("f_ref must be positive")
+    span = edges[-1] - edges[0]
+    if span * f_ref < 2:
+        raise ValueError(f"edges span {span * f_ref:.2f} reference periods, at least 2 are needed")
+    count = np.arange(edges.size, dtype=float)
+    mean_period = span / (edges.size - 1)
+    if f_ref >= 0.5 / mean_period:
+        raise ValueError("f_ref must be below half the edge rate")
+
+    # Time is taken from the first edge and the index is centred, so the line and the
+    # sub-picosecond sinusoid stay well conditioned in one fit.
+    elapsed = edges - edges[0]
+    centred = count - count.mean()
+    phase = 2 * np.pi * f_ref * count * mean_period
+    basis = np.column_stack([np.ones_like(count), centred, np.sin(phase), np.cos(phase)])
+    scale = np.abs(basis).max(axis=0)
+    solution = np.linalg.lstsq(basis / scale, elapsed, rcond=None)[0] / scale
+
+    amplitude = math.hypot(solution[2], solution[3])
+    if amplitude == 0:
+        return -math.inf
+    f_out = 1 / solution[1]
+    beta = 2 * np.pi * f_out * amplitude
+    return 20 * math.log10(beta / 2)
+
+
+# SETTLING TAIL
+
+def _tail_fit(elapsed, errors, tau):
+    basis = np.column_stack([np.ones_like(elapsed), np.exp(-elapsed / tau)])
+    solution, *_ = np.linalg.lstsq(basis, errors, rcond=None)
+    residual = errors - basis @ solution
+    return float(residual @ residual), solution
+
+
+def offset_and_tail(times, errors):
+    """Fit errors = offset + a exp(-(t - t0)/tau), t0 the first time, and return (offset, a, tau)."""
+    times = _increasing("times", times, 4)
+    errors = _series("errors", errors, 4)
+    _same_length(times=times, errors=errors)
+    elapsed = times - times[0]
+    span = elapsed[-1]
+
+    # offset and a are linear for a given tau, so only tau is searched: a log grid, then golden
+    # section on log tau around the best grid point
+    shortest = float(np.min(np.diff(times)))
+    grid = np.geomspace(shortest / 4, span * 10, 200)
+    costs = [_tail_fit(elapsed, errors, tau)[0] for tau in grid]
+    best = int(np.argmin(costs))
+    low = math.log(grid[max(best - 1, 0)])
+    high = math.log(grid[min(best + 1, grid.size - 1)])
+
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(80):
+        inner_low = high - ratio * (high - low)
+        inner_high = low + ratio * (high - low)
+        if _tail_fit(elapsed, errors, math.exp(inner_low))[0] <= _tail_fit(elapsed, errors, math.exp(inner_high))[0]:
+            high = inner_high
+        else:
+            low = inner_low
+    tau = math.exp(0.5 * (low + high))
+    offset, amplitude = _tail_fit(elapsed, errors, tau)[1]
+    return float(offset), float(amplitude), tau
+
+
+# POWER
+
+def _at(time, values, when):
+    return float(np.interp(when, time, values))
+
+
+def mean_power(time, current, voltage, start, stop):
+    """Mean of voltage times current over [start, stop], current positive into the circuit.
+
+    voltage is a waveform on the same time axis or a single supply value.
+    """
+    time = _increasing("time", time, 2)
+    current = _series("current", current, 2)
+    _same_length(time=time, current=current)
+    if np.ndim(voltage) == 0:
+        voltage = np.full_like(time, _number("voltage", voltage))
+    else:
+        voltage = _series("voltage", voltage, 2)
+        _same_length(time=time, voltage=voltage)
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    if stop <= start:
+        raise ValueError("stop must come after start")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} lies outside the waveform ({time[0]:g} to {time[-1]:g})")
+
+    power = voltage * current
+    inside = (time > start) & (time < stop)
+    window_time = np.concatenate([[start], time[inside], [stop]])
+    window_power = np.concatenate([[_at(time, power, start)], power[inside], [_at(time, power, stop)]])
+    energy = np.sum(0.5 * (window_power[1:] + window_power[:-1]) * np.diff(window_time))
+    return float(energy / (stop - start))

@@ -1,0 +1,109 @@
+import numpy as np
+import pytest
+
+from komring import bench
+from komring.spice import SimulationError, values
+
+VDD = 0.7
+
+
+def square(time, edges, width):
+    """A 0 to VDD clock that rises at each edge with 5 ps ramps and stays high for width."""
+    corners = np.column_stack([edges - 2.5e-12, edges + 2.5e-12, edges + width - 2.5e-12, edges + width + 2.5e-12])
+    levels = np.tile([0, VDD, VDD, 0], len(edges))
+    return np.interp(time, corners.ravel(), levels, left=0, right=0)
+
+
+def loop_table(fb_offset, out_period=250e-12, stretch=0.0, power=1e-3):
+    time = np.arange(0, 50 * bench.T_REF, 1e-12)
+    ref = 1e-9 + bench.T_REF * np.arange(49)
+    fb = ref + fb_offset
+    out = np.arange(1e-9, time[-1] - 1e-9, out_period)
+    out[len(out) * 2 // 3:] += stretch
+    return {
+        "time": time,
+        "v(ref)": square(time, ref, 2e-9),
+        "v(fb)": square(time, fb, 1e-9),
+        "v(clkout)": square(time, out, out_period / 2),
+        "v(vddr)": np.full_like(time, VDD),
+        "i(vdd)": np.full_like(time, -power / VDD / 2),
+        "i(vddr)": np.full_like(time, -power / VDD / 2),
+    }
+
+
+def test_loop_figures_read_lag_with_its_sign():
+    figures = bench.loop_figures(loop_table(20e-12), VDD, 16, 48)
+    assert figures["mean_edge_error_ps"] == pytest.approx(20, abs=0.05)
+    assert figures["lock_error_ps"] == pytest.approx(20, abs=0.05)
+    assert figures["drift_ps"] == pytest.approx(0, abs=0.05)
+    figures = bench.loop_figures(loop_table(-20e-12), VDD, 16, 48)
+    assert figures["mean_edge_error_ps"] == pytest.approx(-20, abs=0.05)
+
+
+def test_loop_figures_power_and_frequency():
+    figures = bench.loop_figures(loop_table(0, power=2e-3), VDD, 16, 48)
+    assert figures["power_mw"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["fout_ghz"] == pytest.approx(4.0, rel=1e-4)
+    assert figures["supply_jitter_pp_ps"] == pytest.approx(0, abs=0.01)
+
+
+def test_loop_figures_see_one_stretched_period():
+    figures = bench.loop_figures(loop_table(0, stretch=3e-12), VDD, 16, 48)
+    assert figures["supply_jitter_pp_ps"] == pytest.approx(3, abs=0.05)
+
+
+def test_loop_figures_need_enough_reference_edges():
+    table = loop_table(0)
+    table["v(ref)"] = np.zeros_like(table["time"])
+    with pytest.raises(SimulationError):
+        bench.loop_figures(table, VDD, 16, 48)
+
+
+def test_lock_estimate_finds_the_target_on_a_curve():
+    found = {}
+    for side, x in (("lo", 0.2), ("mid", 0.35), ("hi", 0.5)):
+        found[f"b5{side}"] = 3.5e9 + 3e9 * (x - 0.2) - 1e9 * (x - 0.2) ** 2
+    estimate = bench.lock_estimate(5, found, VDD)
+    assert 3.5e9 + 3e9 * (estimate - 0.2) - 1e9 * (estimate - 0.2) ** 2 == pytest.approx(bench.F_TARGET, rel=1e-9)
+    assert 0.2 < estimate < 0.5
+
+
+def edges_table(drop=None):
+    time = np.arange(0, 40e-9, 1e-12)
+    tap_edges = np.arange(4e-9, 38e-9, 250e-12)
+    div_edges = np.delete(tap_edges, drop) + 20e-12 if drop is not None else tap_edges + 20e-12
+    q_edges = tap_edges[::2] + 40e-12
+    tap = 0.25 + (VDD - 0.25) * square(time, tap_edges, 125e-12) / VDD
+    return {"time": time, "v(tap_t)": tap, "v(div_t)": square(time, div_edges, 125e-12),
+            "v(q_t)": square(time, q_edges, 250e-12)}
+
+
+def test_missing_edges_counts_a_dropped_divider_edge():
+    assert bench.missing_edges(edges_table(), "t", VDD) == 0
+    assert bench.missing_edges(edges_table(drop=40), "t", VDD) == 1
+
+
+def test_frequency_of_a_known_clock():
+    time = np.arange(0, 30e-9, 1e-12)
+    table = {"time": time, "v(clk_a)": square(time, np.arange(0.5e-9, 29e-9, 200e-12), 100e-12)}
+    assert bench.frequency(table, "a", VDD, 2e-9, 22e-9) == pytest.approx(5e9, rel=1e-6)
+    with pytest.raises(SimulationError):
+        bench.frequency(table, "a", VDD, 2e-9, 2.5e-9)
+
+
+def test_read_table_rejects_missing_and_garbled_files(tmp_path):
+    with pytest.raises(SimulationError):
+        bench.read_table(tmp_path / "absent.dat")
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("time v(a) v(b)\n0 1\n1 2\n")
+    with pytest.raises((SimulationError, ValueError)):
+        bench.read_table(garbled)
+    good = tmp_path / "good.dat"
+    good.write_text("time v(a)\n0 1\n1e-9 2\n")
+    table = bench.read_table(good)
+    assert table["v(a)"].tolist() == [1, 2]
+
+
+def test_values_reads_name_number_lines_only():
+    found = values("fmin_ghz = 2.5\nnoise line\nkv = -1.5e9\nbad = 1 2\n")
+    assert found == {"fmin_ghz": 2.5, "kv": -1.5e9}

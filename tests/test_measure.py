@@ -1,0 +1,291 @@
+import math
+
+import numpy as np
+import pytest
+
+from komring import measure
+
+PS = 1e-12
+NS = 1e-9
+F_REF = 250e6
+F_OUT = 4e9
+
+
+def clock(count, period, start=0.0):
+    return start + period * np.arange(count)
+
+
+def modulated_edges(beta, f_mod, f_out=F_OUT, cycles=48, divide=16):
+    """Edges of a clock whose phase is w0 t + beta sin(2 pi f_mod t), solved to double precision."""
+    period = 1 / f_out
+    edges = clock(cycles * divide, period)
+    for _ in range(20):
+        phase_error = beta * np.sin(2 * np.pi * f_mod * edges)
+        slope = 1 + beta * 2 * np.pi * f_mod * np.cos(2 * np.pi * f_mod * edges) * period / (2 * np.pi)
+        edges = edges - (edges + phase_error * period / (2 * np.pi) - clock(edges.size, period)) / slope
+    return edges
+
+
+# RISING EDGES
+
+def test_sine_edges_at_known_times():
+    frequency = 1e9
+    time = np.arange(0.3 * PS, 5 * NS, 1 * PS)
+    edges = measure.rising_edges(time, np.sin(2 * np.pi * frequency * time), 0.0)
+    expected = np.arange(1, 5) / frequency
+    assert edges.size == expected.size
+    assert np.max(np.abs(edges - expected)) < 1e-15
+
+
+def test_falling_crossings_are_not_edges():
+    # cos falls through zero at T/4 and rises at 3T/4
+    period = 1 * NS
+    time = np.arange(0, 3 * period, 0.7 * PS)
+    edges = measure.rising_edges(time, np.cos(2 * np.pi * time / period), 0.0)
+    assert np.allclose(edges, [0.75 * period, 1.75 * period, 2.75 * period], rtol=0, atol=1e-15)
+
+
+def test_edge_on_a_level_not_at_zero():
+    time = np.array([0.0, 1.0, 2.0, 3.0]) * NS
+    value = np.array([0.0, 0.2, 0.7, 0.7])
+    assert measure.rising_edges(time, value, 0.35) == pytest.approx([1.3 * NS], abs=1e-18)
+
+
+def test_sample_exactly_on_the_level_counts_once():
+    time = np.arange(5.0)
+    value = np.array([0.0, 0.5, 1.0, 1.0, 0.0])
+    assert list(measure.rising_edges(time, value, 0.5)) == [1.0]
+
+
+@pytest.mark.parametrize("time, value, level", [
+    ([], [], 0.0),
+    (None, [0.0, 1.0], 0.0),
+    ([0.0, 1.0], None, 0.0),
+    ([0.0, 1.0, 2.0], [0.0, 1.0], 0.0),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.5),
+    ([0.0, 1.0, 1.0], [0.0, 1.0, 0.0], 0.5),
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 1.0], 0.5),
+    ([0.0, np.inf, 2.0], [0.0, 1.0, 1.0], 0.5),
+    ([0.0], [0.0], 0.5),
+    ([0.0, 1.0], [0.0, 1.0], np.nan),
+    ([0.0, 1.0], [0.0, 1.0], None),
+    ([[0.0, 1.0]], [[0.0, 1.0]], 0.5),
+])
+def test_rising_edges_rejects_garbled_input(time, value, level):
+    with pytest.raises(ValueError):
+        measure.rising_edges(time, value, level)
+
+
+# PERIODS AND JITTER
+
+def test_periods():
+    assert list(measure.periods([0.0, 1.0, 3.0])) == [1.0, 2.0]
+
+
+@pytest.mark.parametrize("stretched", [0, 5, 10])
+def test_period_jitter_reads_one_stretch(stretched):
+    spans = np.full(11, 250 * PS)
+    spans[stretched] += 3 * PS
+    edges = np.concatenate([[0.0], np.cumsum(spans)])
+    assert measure.period_jitter_pp(edges) == pytest.approx(3 * PS, abs=1e-18)
+
+
+def test_period_jitter_reads_a_shortened_period():
+    spans = np.full(8, 250 * PS)
+    spans[3] -= 2 * PS
+    edges = np.concatenate([[0.0], np.cumsum(spans)])
+    assert measure.period_jitter_pp(edges) == pytest.approx(2 * PS, abs=1e-18)
+
+
+@pytest.mark.parametrize("edges", [[], [0.0, 1.0], [0.0, 2.0, 1.0], [0.0, np.nan, 2.0], None])
+def test_period_jitter_rejects_garbled_input(edges):
+    with pytest.raises(ValueError):
+        measure.period_jitter_pp(edges)
+
+
+# EDGE ERRORS
+
+def test_lagging_feedback_reads_positive():
+    ref = clock(10, 4 * NS)
+    errors = measure.edge_errors(ref, ref + 20 * PS)
+    assert errors.size == 10
+    assert np.allclose(errors, 20 * PS, rtol=0, atol=1e-18)
+
+
+def test_leading_feedback_reads_negative():
+    ref = clock(10, 4 * NS)
+    assert np.allclose(measure.edge_errors(ref, ref - 30 * PS), -30 * PS, rtol=0, atol=1e-18)
+
+
+def test_errors_align_with_the_paired_reference_edges():
+    ref = clock(4, 4 * NS)
+    times, errors = measure.paired_edges(ref, [0.02 * NS, 8.05 * NS, 11 * NS])
+    assert np.allclose(times, [0.0, 8 * NS, 12 * NS])
+    assert np.allclose(errors, [20 * PS, 50 * PS, -1 * NS], rtol=0, atol=1e-18)
+
+
+def test_feedback_past_half_a_period_pairs_with_the_next_reference():
+    ref = clock(5, 4 * NS)
+    errors = measure.edge_errors(ref, ref[:-1] + 2.1 * NS)
+    assert np.allclose(errors, -1.9 * NS, rtol=0, atol=1e-18)
+    assert errors.size == 4
+
+
+@pytest.mark.parametrize("ref, fb", [
+    ([], [0.0]),
+    ([0.0], [0.0]),
+    ([0.0, 4e-9], []),
+    ([0.0, 4e-9, 8e-9], None),
+    ([0.0, 8e-9, 4e-9], [0.0]),
+    ([0.0, 4e-9], [1e-9, np.nan]),
+    ([0.0, 4e-9, 8e-9], [2e-9]),
+    ([0.0, 4e-9, 8e-9], [14e-9]),
+])
+def test_edge_errors_rejects_garbled_input(ref, fb):
+    with pytest.raises(ValueError):
+        measure.edge_errors(ref, fb)
+
+
+# SUMMARIES
+
+@pytest.mark.parametrize("errors", [[-30 * PS, 20 * PS], [20 * PS, -30 * PS], [30 * PS, -20 * PS], [-20 * PS, 30 * PS]])
+def test_lock_error_is_the_largest_magnitude(errors):
+    assert measure.lock_error(errors) == pytest.approx(30 * PS, abs=1e-18)
+
+
+def test_mean_edge_error_keeps_its_sign():
+    assert measure.mean_edge_error([10 * PS, 20 * PS, 30 * PS]) == pytest.approx(20 * PS, abs=1e-18)
+    assert measure.mean_edge_error([-10 * PS, -20 * PS]) == pytest.approx(-15 * PS, abs=1e-18)
+
+
+def test_drift_is_second_half_minus_first_half():
+    assert measure.drift([0.0, 0.0, 1.0, 1.0]) == pytest.approx(1.0)
+    assert measure.drift([1.0, 1.0, 0.0, 0.0]) == pytest.approx(-1.0)
+    assert measure.drift([0.0, 5.0, 1.0]) == pytest.approx(1.0)
+    assert measure.drift([0.0, 1.0, 2.0, 3.0, 4.0, 5.0]) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("function", [measure.lock_error, measure.mean_edge_error, measure.drift])
+@pytest.mark.parametrize("errors", [[], None, [1.0, np.nan], [[1.0, 2.0]]])
+def test_summaries_reject_garbled_input(function, errors):
+    with pytest.raises(ValueError):
+        function(errors)
+
+
+def test_drift_needs_two_values():
+    with pytest.raises(ValueError):
+        measure.drift([1.0])
+
+
+# SPUR
+
+def test_spur_of_known_phase_modulation():
+    edges = modulated_edges(0.01, F_REF)
+    assert measure.spur_dbc(edges, F_REF) == pytest.approx(20 * math.log10(0.005), abs=0.1)
+
+
+def test_spur_doubles_with_beta():
+    edges = modulated_edges(0.02, F_REF)
+    assert measure.spur_dbc(edges, F_REF) == pytest.approx(20 * math.log10(0.01), abs=0.1)
+
+
+def test_spur_ignores_modulation_at_another_frequency():
+    edges = modulated_edges(0.01, 2 * F_REF)
+    assert measure.spur_dbc(edges, F_REF) < -100
+
+
+def test_spur_of_a_clean_clock_is_far_down():
+    assert measure.spur_dbc(clock(768, 1 / F_OUT), F_REF) < -150
+
+
+@pytest.mark.parametrize("edges, f_ref", [
+    (clock(24, 1 / F_OUT), F_REF),
+    (clock(768, 1 / F_OUT), 0.0),
+    (clock(768, 1 / F_OUT), -F_REF),
+    (clock(768, 1 / F_OUT), np.nan),
+    (clock(768, 1 / F_OUT), 3e9),
+    ([], F_REF),
+    (None, F_REF),
+    (np.flip(clock(768, 1 / F_OUT)), F_REF),
+])
+def test_spur_rejects_garbled_input(edges, f_ref):
+    with pytest.raises(ValueError):
+        measure.spur_dbc(edges, f_ref)
+
+
+# SETTLING TAIL
+
+@pytest.mark.parametrize("offset, amplitude, tau", [
+    (5 * PS, 40 * PS, 75 * NS),
+    (-8 * PS, -60 * PS, 30 * NS),
+    (2 * PS, 25 * PS, 118 * NS),
+])
+def test_offset_and_tail_recovers_each_term(offset, amplitude, tau):
+    times = clock(48, 4 * NS, start=64 * NS)
+    errors = offset + amplitude * np.exp(-(times - times[0]) / tau)
+    found = measure.offset_and_tail(times, errors)
+    assert found[0] == pytest.approx(offset, rel=0.02)
+    assert found[1] == pytest.approx(amplitude, rel=0.02)
+    assert found[2] == pytest.approx(tau, rel=0.02)
+
+
+def test_offset_and_tail_with_noise():
+    generator = np.random.default_rng(7)
+    times = clock(48, 4 * NS)
+    errors = 5 * PS + 40 * PS * np.exp(-times / (40 * NS)) + generator.normal(0, 0.05 * PS, times.size)
+    offset, amplitude, tau = measure.offset_and_tail(times, errors)
+    assert offset == pytest.approx(5 * PS, rel=0.02)
+    assert amplitude == pytest.approx(40 * PS, rel=0.02)
+    assert tau == pytest.approx(40 * NS, rel=0.02)
+
+
+@pytest.mark.parametrize("times, errors", [
+    ([], []),
+    ([0.0, 1.0, 2.0], [1.0, 0.5, 0.2]),
+    ([0.0, 1.0, 2.0, 3.0], [1.0, 0.5, 0.2]),
+    ([0.0, 2.0, 1.0, 3.0], [1.0, 0.5, 0.2, 0.1]),
+    ([0.0, 1.0, 2.0, 3.0], [1.0, np.nan, 0.2, 0.1]),
+    (None, [1.0, 0.5, 0.2, 0.1]),
+])
+def test_offset_and_tail_rejects_garbled_input(times, errors):
+    with pytest.raises(ValueError):
+        measure.offset_and_tail(times, errors)
+
+
+# POWER
+
+def test_power_of_a_constant_current():
+    time = np.linspace(0, 1e-6, 11)
+    assert measure.mean_power(time, np.full(11, 2e-3), 0.7, 0.1e-6, 0.9e-6) == pytest.approx(1.4e-3, rel=1e-12)
+
+
+def test_power_of_a_ramp_over_an_unaligned_window():
+    time = np.linspace(0, 1e-6, 11)
+    current = np.linspace(0, 2e-3, 11)
+    voltage = np.full(11, 0.7)
+    assert measure.mean_power(time, current, voltage, 0.25e-6, 0.75e-6) == pytest.approx(0.7e-3, rel=1e-12)
+    assert measure.mean_power(time, current, voltage, 0.0, 0.5e-6) == pytest.approx(0.35e-3, rel=1e-12)
+
+
+def test_power_of_a_ramp_times_a_ramp():
+    # v i = t^2 on [0, 1] has mean 1/3, which the trapezoid reaches on a fine grid
+    time = np.linspace(0, 1, 2001)
+    assert measure.mean_power(time, time, time, 0.0, 1.0) == pytest.approx(1 / 3, rel=1e-6)
+
+
+@pytest.mark.parametrize("time, current, voltage, start, stop", [
+    ([], [], 0.7, 0.0, 1.0),
+    ([0.0, 1.0, 2.0], [1.0, 1.0], 0.7, 0.0, 1.0),
+    ([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], [0.7, 0.7], 0.0, 1.0),
+    ([0.0, 2.0, 1.0], [1.0, 1.0, 1.0], 0.7, 0.0, 1.0),
+    ([0.0, 1.0, 2.0], [1.0, np.nan, 1.0], 0.7, 0.0, 1.0),
+    ([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], np.nan, 0.0, 1.0),
+    ([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 0.7, 1.0, 1.0),
+    ([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 0.7, 1.5, 0.5),
+    ([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 0.7, -1.0, 1.0),
+    ([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 0.7, 0.0, 3.0),
+    ([0.0, 1.0, 2.0], None, 0.7, 0.0, 1.0),
+])
+def test_power_rejects_garbled_input(time, current, voltage, start, stop):
+    with pytest.raises(ValueError):
+        measure.mean_power(time, current, voltage, start, stop)
