@@ -2,11 +2,15 @@ bias check: Iu R / vdd, bank currents, off-state supply current and start-up aft
 .include $HEADER
 .include $NETLIST
 .param mismatch=0
-.param ten=20n
+.param toff=5n
+.param ton=105n
 
 * SUPPLY AND ENABLE
+* The run starts enabled, because the operating point with en low does not solve at every corner
+* (its nodes are held only by leakage). en then falls and rises again. The 100 ps edges stand for the
+* register that drives en; with 20 ps edges the kit models stall the time step at ss_cold.
 Vdd vdd 0 {vdd}
-Ven en_src 0 dc 0 pwl(0 0 {ten} 0 {ten+20p} {vdd})
+Ven en_src 0 dc {vdd} pwl(0 {vdd} {toff} {vdd} {toff+100p} 0 {ton} 0 {ton+100p} {vdd})
 Ren en_src en 1k
 
 Xbias vdd 0 en nb pb nr bias
@@ -30,29 +34,8 @@ Cnr nr 0 20f
 .control
 set num_threads=1
 
-* START-UP
-* The step is held at 5 ps: with 100 ps steps the en edge stalls the kit models at some corners.
-save all @n.xbias.nfn_casc[ids]
-tran 5p 80n 0 5p
-let inb = -@n.xbias.nfn_casc[ids]
-let inb_end = inb[length(inb) - 1]
-let late = (time gt 20n) * (abs(inb - inb_end) gt 0.01 * inb_end)
-let startup_ns = (vecmax(time * late) - 20n) * 1e9
-print startup_ns
-
-* OFF
-alter ven dc = 0
-op
-let vsupply = v(vdd)
-let off_supply_na = -i(vdd) * 1e9
-let nb_off_mv = v(nb) * 1e3
-let pb_off_mv = (vsupply - v(pb)) * 1e3
-let nr_off_mv = v(nr) * 1e3
-print off_supply_na nb_off_mv pb_off_mv nr_off_mv
-
 * ON
 * The sum over the bank devices is the bank current itself, apart from gate leakage.
-alter ven dc = $&vsupply
 op
 let pb_bank = 0
 let nb_bank = 0
@@ -72,5 +55,23 @@ let nb_load_ua = -i(vnl) * 1e6
 let nr_load_ua = -i(vrl) * 1e6
 let supply_ua = -i(vdd) * 1e6
 print iu_r_over_vdd pb_bank_ua nb_bank_ua nr_bank_ua pb_load_ua nb_load_ua nr_load_ua supply_ua
+
+* OFF, THEN START-UP
+* The step is held at 5 ps: with 100 ps steps the en edges stall the kit models at some corners.
+save all @n.xbias.nfn_casc[ids]
+tran 5p 180n 0 5p
+meas tran i_off avg i(vdd) from=95n to=104n
+meas tran nb_off max v(nb) from=95n to=104n
+meas tran pb_off min v(pb) from=95n to=104n
+meas tran nr_off max v(nr) from=95n to=104n
+let off_supply_na = -i_off * 1e9
+let nb_off_mv = nb_off * 1e3
+let pb_off_mv = (v(vdd)[0] - pb_off) * 1e3
+let nr_off_mv = nr_off * 1e3
+let inb = -@n.xbias.nfn_casc[ids]
+let settled = inb[0]
+let late = (time gt 105n) * (abs(inb - settled) gt 0.01 * settled)
+let startup_ns = (vecmax(time * late) - 105n) * 1e9
+print off_supply_na nb_off_mv pb_off_mv nr_off_mv startup_ns
 .endc
 .end

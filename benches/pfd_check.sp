@@ -8,7 +8,8 @@ pfd check: pulse widths, overlap and output skew at 250 MHz
 Vdd vdd 0 {vdd}
 
 * REFERENCE AND FEEDBACK EDGES
-* Cycles run in pairs at fb - ref = 0, 0, -100, -30, 0, +30, +100 ps, and the second cycle of each pair is measured.
+* Cycles come in pairs with fb - ref of 0 (settling), -100, -30, 0, +30 and +100 ps. The second cycle of
+* each pair is measured.
 Vref refsrc 0 pwl(0 0
 + 1.000n 0 1.020n {vdd} 3.000n {vdd} 3.020n 0
 + 5.000n 0 5.020n {vdd} 7.000n {vdd} 7.020n 0
@@ -66,7 +67,8 @@ Nldnb2 ldnb dnb vdd vdd pmos_lvt l=20n nfin=4 delvtrand=0
 .control
 set num_threads=1
 let half = supply/2
-tran 1p 49n 0 2p
+let full = 0.9*supply
+tran 1p 49n 0 0.9p
 
 * PULSE WIDTHS
 * Every measure gets a fresh name, so a measure that misses leaves no old value behind and the echo fails.
@@ -90,12 +92,18 @@ meas tran upbfall when v(upb)=$&half fall=8
 meas tran upbrise when v(upb)=$&half rise=8
 meas tran dnbfall when v(dnb)=$&half fall=8
 meas tran dnbrise when v(dnb)=$&half rise=8
+meas tran uprise90 when v(up)=$&full rise=8
+meas tran upfall90 when v(up)=$&full fall=8
+meas tran dnrise90 when v(dn)=$&full rise=8
+meas tran dnfall90 when v(dn)=$&full fall=8
 let overlap = (min(upfall_8, dnfall_8) - max(uprise_8, dnrise_8))*1e12
+let fullon = (min(upfall90, dnfall90) - max(uprise90, dnrise90))*1e12
 let upskew = max(abs(uprise_8 - upbfall), abs(upfall_8 - upbrise))*1e12
 let dnskew = max(abs(dnrise_8 - dnbfall), abs(dnfall_8 - dnbrise))*1e12
 let updnrise = (uprise_8 - dnrise_8)*1e12
 let updnfall = (upfall_8 - dnfall_8)*1e12
 echo overlap_ps = $&overlap
+echo full_on_ps = $&fullon
 echo up_upb_skew_ps = $&upskew
 echo dn_dnb_skew_ps = $&dnskew
 echo up_dn_rise_ps = $&updnrise

@@ -16,36 +16,41 @@ Nr4a nr nr r4 0 nmos_lvt l=20n nfin=2
 Nr4b r4 nr 0 0 nmos_lvt l=20n nfin=2
 
 * SUPPLIES AND ENABLE
-Vdd vdd 0 {vdd}
-Vr vddr 0 {vdd}
-Ven en 0 pwl(0 0 100p 0 120p {vdd})
+* Supplies ramp from zero because the operating point with the ring held does not converge at full supply.
+Vdd vdd 0 pwl(0 0 300p {vdd})
+Vr vddr 0 pwl(0 0 300p {vdd})
+Ven en 0 pwl(0 0 400p 0 420p {vdd})
 
 * SWEEP
-* Each band holds for 35 ns while vctrl steps through five levels of 7 ns each.
+* The sweep starts at 10 ns, once the rail capacitor has charged. Each band holds for 35 ns while vctrl
+* steps through five levels of 7 ns each. The band bits switch 0.5 ns after vctrl returns to its first
+* level, because coincident source edges stall the time step.
 .param lo=0.2 span={vdd-0.4}
 Vc vctrl 0 pwl(0 {lo} 7n {lo} 7.02n {lo+span/4} 14n {lo+span/4} 14.02n {lo+span/2} 21n {lo+span/2}
-+ 21.02n {lo+3*span/4} 28n {lo+3*span/4} 28.02n {lo+span} 34.98n {lo+span} 35n {lo}) r=0
-Vb0 b0 0 pulse(0 {vdd} 35n 20p 20p 34.98n 70n)
-Vb1 b1 0 pulse(0 {vdd} 70n 20p 20p 69.98n 140n)
-Vb2 b2 0 pulse(0 {vdd} 140n 20p 20p 139.98n 280n)
-Vb3 b3 0 pulse(0 {vdd} 280n 20p 20p 279.98n 560n)
++ 21.02n {lo+3*span/4} 28n {lo+3*span/4} 28.02n {lo+span} 34.98n {lo+span} 35n {lo}) r=0 td=10n
+Vb0 b0 0 pulse(0 {vdd} 45.5n 20p 20p 34.98n 70n)
+Vb1 b1 0 pulse(0 {vdd} 80.5n 20p 20p 69.98n 140n)
+Vb2 b2 0 pulse(0 {vdd} 150.5n 20p 20p 139.98n 280n)
+Vb3 b3 0 pulse(0 {vdd} 290.5n 20p 20p 279.98n 560n)
 
 * OSCILLATOR, BUFFER AND LOADS
 X1 vddr 0 en nr vctrl b0 b1 b2 b3 tap vco
 X2 vdd 0 tap clkout divclk vcobuf
 Cspine clkout 0 50f
 Cdiv divclk 0 1.5f
+Cwtap tap 0 {0.15f*wire}
+Cwdiv divclk 0 {0.15f*wire}
 Nd1 divin divclk vdd vdd pmos_lvt l=20n nfin=2
 Nd2 divin divclk 0 0 nmos_lvt l=20n nfin=2
 
 .control
 set num_threads=1
 save v(tap) v(x1.ring1) i(vr) v(vctrl)
-tran 1p 560n 0 1p
+tran 1p 570n 0 1p
 
 * PER POINT
-meas tran vlo find v(vctrl) at=5n
-meas tran vhi find v(vctrl) at=33n
+meas tran vlo find v(vctrl) at=15n
+meas tran vhi find v(vctrl) at=43n
 let win = vhi - vlo
 let freq = vector(80)
 let supply = vector(80)
@@ -55,7 +60,7 @@ while nb < 16
   let nl = 0
   while nl < 5
     let k = nb*5 + nl
-    let ts = nb*35e-9 + nl*7e-9 + 2.5e-9
+    let ts = 10e-9 + nb*35e-9 + nl*7e-9 + 2.5e-9
     let te = ts + 4.5e-9
     let ta = 0
     let tb = 0
@@ -77,12 +82,16 @@ while nb < 16
 end
 
 * SUMMARY
+* Slopes are taken over the four steps of each band and divided by the secant over the window. The tuning
+* leg is judged from the ring supply current, which is the foot current.
 let fmin = freq[0]
 let fmax = freq[79]
 let overlap = 100
 let steps = 100
 let slopelo = 10
 let slopehi = 0
+let leglo = 10
+let leghi = 0
 let kvfmin = 100
 let near = 0
 let nb = 0
@@ -114,6 +123,7 @@ while nb < 16
   if kvf < kvfmin
     let kvfmin = kvf
   end
+  let legsecant = (supply[khi] - supply[klo])/win
   let nl = 0
   while nl < 4
     let local = (freq[klo+nl+1] - freq[klo+nl])/(win/4)/secant
@@ -122,6 +132,13 @@ while nb < 16
     end
     if local > slopehi
       let slopehi = local
+    end
+    let local = (supply[klo+nl+1] - supply[klo+nl])/(win/4)/legsecant
+    if local < leglo
+      let leglo = local
+    end
+    if local > leghi
+      let leghi = local
     end
     let nl = nl + 1
   end
@@ -164,6 +181,8 @@ echo "band_steps_min = $&steps"
 echo "kvf_min_per_v = $&kvfmin"
 echo "slope_ratio_min = $&slopelo"
 echo "slope_ratio_max = $&slopehi"
+echo "leg_slope_ratio_min = $&leglo"
+echo "leg_slope_ratio_max = $&leghi"
 echo "band_near_4g = $&near"
 echo "kv_4g_ghz_per_v = $&kv4"
 echo "kvf_4g_per_v = $&kvf4"

@@ -16,9 +16,12 @@ Nr4a nr nr r4 0 nmos_lvt l=20n nfin=2
 Nr4b r4 nr 0 0 nmos_lvt l=20n nfin=2
 
 * SUPPLIES AND CONTROLS
-Vdd vdd 0 {vdd}
-Vr vddr 0 sin({vdd} 10m 50meg)
-Ven en 0 pwl(0 0 100p 0 120p {vdd})
+* Supplies ramp from zero because the operating point with the ring held does not converge at full supply.
+* en waits 8 ns for the foot to charge the rail capacitor.
+Vdd vdd 0 pwl(0 0 300p {vdd})
+Vr vddr ripple pwl(0 0 300p {vdd})
+Vripple ripple 0 sin(0 10m 50meg)
+Ven en 0 pwl(0 0 8n 0 8.02n {vdd})
 Vlow vlow 0 0.2
 Vhigh vhigh 0 {vdd-0.2}
 
@@ -27,6 +30,8 @@ Xvcolow vddr 0 en nr vlow 0 0 0 0 taplow vco
 Xbuflow vdd 0 taplow clklow divlow vcobuf
 Cspinelow clklow 0 50f
 Cdivlow divlow 0 1.5f
+Cwtaplow taplow 0 {0.15f*wire}
+Cwdivlow divlow 0 {0.15f*wire}
 Ndlow1 dinlow divlow vdd vdd pmos_lvt l=20n nfin=2
 Ndlow2 dinlow divlow 0 0 nmos_lvt l=20n nfin=2
 
@@ -35,26 +40,31 @@ Xvcohigh vddr 0 en nr vhigh vdd vdd vdd vdd taphigh vco
 Xbufhigh vdd 0 taphigh clkhigh divhigh vcobuf
 Cspinehigh clkhigh 0 50f
 Cdivhigh divhigh 0 1.5f
+Cwtaphigh taphigh 0 {0.15f*wire}
+Cwdivhigh divhigh 0 {0.15f*wire}
 Ndhigh1 dinhigh divhigh vdd vdd pmos_lvt l=20n nfin=2
 Ndhigh2 dinhigh divhigh 0 0 nmos_lvt l=20n nfin=2
 
 .control
 set num_threads=1
 save v(taplow) v(xvcolow.ring1) v(divlow) v(clklow) v(taphigh) v(xvcohigh.ring1) v(divhigh) v(clkhigh) v(vdd)
-tran 1p 106n 0 1p
-meas tran vsup find v(vdd) at=1n
+tran 1p 114n 0 1p
+meas tran vsup find v(vdd) at=2n
 let vh = vsup/2
 let n = length(time)
 let n1 = n - 1
 let n2 = n - 2
 let tm = time[1,$&n1]
 
+* EDGE COUNTS
+* Counts start 5 ns after en and run for 100 ns. The divclk and clkout windows are shifted by their
+* delay behind tap, so an edge near a window limit is counted in both or in neither.
+
 * BAND 0 LOW
-* Counts start 5 ns after en and run for 100 ns. The divclk and clkout windows are shifted by their delay behind tap.
-meas tran ttap when v(taplow)=v(xvcolow.ring1) rise=1 td=5n
+meas tran ttap when v(taplow)=v(xvcolow.ring1) rise=1 td=13.02n
 meas tran tdiv when v(divlow)=$&vh rise=1 td=$&ttap
 meas tran tclk when v(clklow)=$&vh rise=1 td=$&ttap
-meas tran tfirst when v(divlow)=$&vh rise=1 td=120p
+meas tran tfirst when v(divlow)=$&vh rise=1 td=8.02n
 let tstart = ttap - 10p
 let tstop = tstart + 100n
 let ddiv = tdiv - ttap
@@ -73,22 +83,19 @@ let inside = up*(tm gt (tstart + dclk))*(tm lt (tstop + dclk))
 let clkcount = mean(inside)*length(inside)
 let lost = tapcount - divcount
 let lostclk = tapcount - clkcount
-let startns = (tfirst - 120p)*1e9
-let delayps = ddiv*1e12
+let startns = (tfirst - 8.02n)*1e9
 echo "band0_low_tap_edges = $&tapcount"
 echo "band0_low_div_edges = $&divcount"
 echo "band0_low_clk_edges = $&clkcount"
 echo "band0_low_lost_edges = $&lost"
 echo "band0_low_lost_clk_edges = $&lostclk"
 echo "band0_low_first_div_edge_ns = $&startns"
-echo "band0_low_div_delay_ps = $&delayps"
 
 * BAND 15 HIGH
-* Counts start 5 ns after en and run for 100 ns. The divclk and clkout windows are shifted by their delay behind tap.
-meas tran ttap when v(taphigh)=v(xvcohigh.ring1) rise=1 td=5n
+meas tran ttap when v(taphigh)=v(xvcohigh.ring1) rise=1 td=13.02n
 meas tran tdiv when v(divhigh)=$&vh rise=1 td=$&ttap
 meas tran tclk when v(clkhigh)=$&vh rise=1 td=$&ttap
-meas tran tfirst when v(divhigh)=$&vh rise=1 td=120p
+meas tran tfirst when v(divhigh)=$&vh rise=1 td=8.02n
 let tstart = ttap - 10p
 let tstop = tstart + 100n
 let ddiv = tdiv - ttap
@@ -107,14 +114,12 @@ let inside = up*(tm gt (tstart + dclk))*(tm lt (tstop + dclk))
 let clkcount = mean(inside)*length(inside)
 let lost = tapcount - divcount
 let lostclk = tapcount - clkcount
-let startns = (tfirst - 120p)*1e9
-let delayps = ddiv*1e12
+let startns = (tfirst - 8.02n)*1e9
 echo "band15_high_tap_edges = $&tapcount"
 echo "band15_high_div_edges = $&divcount"
 echo "band15_high_clk_edges = $&clkcount"
 echo "band15_high_lost_edges = $&lost"
 echo "band15_high_lost_clk_edges = $&lostclk"
 echo "band15_high_first_div_edge_ns = $&startns"
-echo "band15_high_div_delay_ps = $&delayps"
 .endc
 .end

@@ -107,10 +107,22 @@ Nnb15 nb nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $
 Nnb_off nb enb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ holds nb at vss when off
 
 * NR FEED AND BANK
-Nfr0 fr pb vdd vdd pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,15m,1)} $ one Iu each, the ring only needs the band steps in order
-Nfr1 fr pb vdd vdd pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,15m,1)} $ one Iu each, the ring only needs the band steps in order
-Nfr2 fr pb vdd vdd pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,15m,1)} $ one Iu each, the ring only needs the band steps in order
-Nfr3 fr pb vdd vdd pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,15m,1)} $ one Iu each, the ring only needs the band steps in order
+Nfr0 fr pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ four pb units, Iu/4 each, repeated like the bank
+Nfr1 fr pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ four pb units, Iu/4 each, repeated like the bank
+Nfr2 fr pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ four pb units, Iu/4 each, repeated like the bank
+Nfr3 fr pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ four pb units, Iu/4 each, repeated like the bank
+Nfr4 fr pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ four pb units, Iu/4 each, repeated like the bank
+Nfr5 fr pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ four pb units, Iu/4 each, repeated like the bank
+Nfr6 fr pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ four pb units, Iu/4 each, repeated like the bank
+Nfr7 fr pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ four pb units, Iu/4 each, repeated like the bank
+Nfr8 fr pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ four pb units, Iu/4 each, repeated like the bank
+Nfr9 fr pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ four pb units, Iu/4 each, repeated like the bank
+Nfr10 fr pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ four pb units, Iu/4 each, repeated like the bank
+Nfr11 fr pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ four pb units, Iu/4 each, repeated like the bank
+Nfr12 fr pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ four pb units, Iu/4 each, repeated like the bank
+Nfr13 fr pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ four pb units, Iu/4 each, repeated like the bank
+Nfr14 fr pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ four pb units, Iu/4 each, repeated like the bank
+Nfr15 fr pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ four pb units, Iu/4 each, repeated like the bank
 Nfr_casc nr gc fr vdd pmos_lvt l=20n nfin=64 delvtrand={mismatch*agauss(0,15m,1)} $ 64 cascode units at 4 Iu
 Nnr0a nr nr leg0 vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ interface ring-leg shape
 Nnr0b leg0 nr vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ interface ring-leg shape

@@ -1,139 +1,137 @@
 .subckt divn vdd vss clk rstb m0 m1 m2 m3 fb
 
-* MODE DECODE
+* MODE AND RESET
+* Reset writes the all-zero Johnson state onto the stage nodes and wins only while clk is low, when
+* they float. div2 holds q low in reset, so this is always the case in the loop.
 N1 m1b m1 vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ static select, minimum size
 N2 m1b m1 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ static select, minimum size
-N3 rst rstb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ drives five reset gates
-N4 rst rstb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ drives five reset gates
+N3 rst rstb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ drives three reset gates, no speed needed
+N4 rst rstb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ drives three reset gates, no speed needed
 
-* FEEDBACK GATE AND FIRST STAGE
-N5 a1 p3 tap3 vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ feedback tap, speed of the low-phase evaluation
-N6 tap3 m2 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ static select in series with the tap
-N7 a1 a5 tap4 vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ feedback tap, speed of the low-phase evaluation
-N8 tap4 m0 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ static select in series with the tap
-N9 tap4 m1b vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ static select in series with the tap
-N10 a1 p5 tap5 vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ feedback tap, speed of the low-phase evaluation
-N11 tap5 m3 sel5 vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ static select in series with the tap
-N12 sel5 m0 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ static select in series with the tap
-N13 sel5 m1 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ static select in series with the tap
-N14 up3 p3 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ feedback tap
-N15 up3 m2 vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ static bypass, wide because the chain is up to six deep
-N16 up4 a5 up3 vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ feedback tap
-N17 bypass4 m0 up3 vdd pmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ static bypass, wide because the chain is up to six deep
-N18 up4 m1b bypass4 vdd pmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ static bypass, wide because the chain is up to six deep
-N19 up5 p5 up4 vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ feedback tap
-N20 up5 m3 up4 vdd pmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ static bypass, wide because the chain is up to six deep
-N21 bypass5 m0 up4 vdd pmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ static bypass, wide because the chain is up to six deep
-N22 up5 m1 bypass5 vdd pmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ static bypass, wide because the chain is up to six deep
-N23 a1 clk up5 vdd pmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ clocked pull-up at the end of the chain
+* FEEDBACK GATE
+* Taps by M: 6 stage3, 7 stage3 and stage4, 8 stage4, 9 stage4 and stage5, 10 stage5. With two taps the
+* gate is a NOR of neighbouring stages, which drops one state from the Johnson sequence and gives the odd M.
+* stage4 has the wrong polarity for the NOR, so its tap is sample5, which holds its inverse while clk is low.
+N5 sample1 stage3 tap3 vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ tap, evaluates within the low phase
+N6 tap3 m2 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ select in series with the tap
+N7 sample1 sample5 tap4 vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ tap, evaluates within the low phase
+N8 tap4 m0 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ select in series with the tap
+N9 tap4 m1b vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ select in series with the tap
+N10 sample1 stage5 tap5 vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ tap, evaluates within the low phase
+N11 tap5 m3 tap5_select vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ select in series with the tap
+N12 tap5_select m0 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ select in series with the tap
+N13 tap5_select m1 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ select in series with the tap
+N14 chain3 stage3 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ tap, same strength as its pull-down
+N15 chain3 m2 vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ static bypass, wide because the pull-up is up to five deep
+N16 chain4 sample5 chain3 vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ tap, same strength as its pull-down
+N17 bypass4 m0 chain3 vdd pmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ static bypass, wide because the pull-up is up to five deep
+N18 chain4 m1b bypass4 vdd pmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ static bypass, wide because the pull-up is up to five deep
+N19 chain5 stage5 chain4 vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ tap, same strength as its pull-down
+N20 chain5 m3 chain4 vdd pmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ static bypass, wide because the pull-up is up to five deep
+N21 bypass5 m0 chain4 vdd pmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ static bypass, wide because the pull-up is up to five deep
+N22 chain5 m1 bypass5 vdd pmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ static bypass, wide because the pull-up is up to five deep
+N23 sample1 clk chain5 vdd pmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ clocked end of the pull-up chain
 
-* STAGE 1 LATCH
-N24 b1 clk vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ precharge in the low phase
-N25 b1 a1 mid1 vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ three fins: b must fall before the output dips
-N26 mid1 clk vss vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ matches its series partner
-N27 p1 b1 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ output pull-up
-N28 p1 clk low1 vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ output pull-down
-N29 low1 b1 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ matches its series partner
-N30 p1 rst vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ reset only, clock stopped low
+* STAGE 1
+N24 hold1 clk vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ precharge within the low phase
+N25 hold1 sample1 hold_foot1 vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ three fins: hold falls before the stage node dips
+N26 hold_foot1 clk vss vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ matches its series partner
+N27 stage1 hold1 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ drives stage 2
+N28 stage1 clk stage_foot1 vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ kept weaker than the hold pull-down
+N29 stage_foot1 hold1 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ matches its series partner
+N30 stage1 rst vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ reset, only with clk low
 
-* STAGE 2 INPUT
-N31 in2 p1 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ low-phase evaluation at 3.6 GHz
-N32 a2 clk in2 vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ matches its series partner
-N33 a2 p1 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ single device, fast enough
+* STAGE 2
+N31 pull2 stage1 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ evaluates within the low phase
+N32 sample2 clk pull2 vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ matches its series partner
+N33 sample2 stage1 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ single pull-down, fast enough
+N34 hold2 clk vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ precharge within the low phase
+N35 hold2 sample2 hold_foot2 vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ three fins: hold falls before the stage node dips
+N36 hold_foot2 clk vss vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ matches its series partner
+N37 stage2 hold2 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ drives stage 3 and the output inverter
+N38 stage2 clk stage_foot2 vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ kept weaker than the hold pull-down
+N39 stage_foot2 hold2 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ matches its series partner
+N40 stage2 rstb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ reset, only with clk low
 
-* STAGE 2 LATCH
-N34 b2 clk vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ precharge in the low phase
-N35 b2 a2 mid2 vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ three fins: b must fall before the output dips
-N36 mid2 clk vss vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ matches its series partner
-N37 p2 b2 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ output pull-up
-N38 p2 clk low2 vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ output pull-down
-N39 low2 b2 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ matches its series partner
-N40 p2 rstb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ reset only, clock stopped low
+* STAGE 3
+N41 pull3 stage2 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ evaluates within the low phase
+N42 sample3 clk pull3 vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ matches its series partner
+N43 sample3 stage2 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ single pull-down, fast enough
+N44 hold3 clk vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ precharge within the low phase
+N45 hold3 sample3 hold_foot3 vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ three fins: hold falls before the stage node dips
+N46 hold_foot3 clk vss vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ matches its series partner
+N47 stage3 hold3 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ drives stage 4 and a tap
+N48 stage3 clk stage_foot3 vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ kept weaker than the hold pull-down
+N49 stage_foot3 hold3 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ matches its series partner
+N50 stage3 rst vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ reset, only with clk low
 
-* STAGE 3 INPUT
-N41 in3 p2 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ low-phase evaluation at 3.6 GHz
-N42 a3 clk in3 vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ matches its series partner
-N43 a3 p2 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ single device, fast enough
+* STAGE 4
+N51 pull4 stage3 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ evaluates within the low phase
+N52 sample4 clk pull4 vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ matches its series partner
+N53 sample4 stage3 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ single pull-down, fast enough
+N54 hold4 clk vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ precharge within the low phase
+N55 hold4 sample4 hold_foot4 vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ three fins: hold falls before the stage node dips
+N56 hold_foot4 clk vss vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ matches its series partner
+N57 stage4 hold4 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ drives stage 5
+N58 stage4 clk stage_foot4 vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ kept weaker than the hold pull-down
+N59 stage_foot4 hold4 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ matches its series partner
+N60 stage4 rstb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ reset, only with clk low
 
-* STAGE 3 LATCH
-N44 b3 clk vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ precharge in the low phase
-N45 b3 a3 mid3 vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ three fins: b must fall before the output dips
-N46 mid3 clk vss vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ matches its series partner
-N47 p3 b3 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ output pull-up
-N48 p3 clk low3 vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ output pull-down
-N49 low3 b3 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ matches its series partner
-N50 p3 rst vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ reset only, clock stopped low
-
-* STAGE 4 INPUT
-N51 in4 p3 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ low-phase evaluation at 3.6 GHz
-N52 a4 clk in4 vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ matches its series partner
-N53 a4 p3 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ single device, fast enough
-
-* STAGE 4 LATCH
-N54 b4 clk vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ precharge in the low phase
-N55 b4 a4 mid4 vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ three fins: b must fall before the output dips
-N56 mid4 clk vss vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ matches its series partner
-N57 p4 b4 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ output pull-up
-N58 p4 clk low4 vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ output pull-down
-N59 low4 b4 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ matches its series partner
-N60 p4 rstb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ reset only, clock stopped low
-
-* STAGE 5 INPUT
-N61 in5 p4 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ low-phase evaluation at 3.6 GHz
-N62 a5 clk in5 vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ matches its series partner
-N63 a5 p4 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ two fins: a5 also drives the feedback tap
-
-* STAGE 5 LATCH
-N64 b5 clk vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ precharge in the low phase
-N65 b5 a5 mid5 vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ three fins: b must fall before the output dips
-N66 mid5 clk vss vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ matches its series partner
-N67 p5 b5 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ output pull-up
-N68 p5 clk low5 vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ output pull-down
-N69 low5 b5 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ matches its series partner
-N70 p5 rst vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ reset only, clock stopped low
+* STAGE 5
+N61 pull5 stage4 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ evaluates within the low phase
+N62 sample5 clk pull5 vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ matches its series partner
+N63 sample5 stage4 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ two fins: sample5 also drives the stage4 tap
+N64 hold5 clk vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ precharge within the low phase
+N65 hold5 sample5 hold_foot5 vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ three fins: hold falls before the stage node dips
+N66 hold_foot5 clk vss vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ matches its series partner
+N67 stage5 hold5 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ drives a tap
+N68 stage5 clk stage_foot5 vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ kept weaker than the hold pull-down
+N69 stage_foot5 hold5 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ matches its series partner
+N70 stage5 rst vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ reset, only with clk low
 
 * OUTPUT
-N71 fb p2 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ drives the detector input
-N72 fb p2 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ drives the detector input
+* fb comes from stage2, which no tap loads, so its delay from clk is the same for every M.
+N71 fb stage2 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ drives the detector input
+N72 fb stage2 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ drives the detector input
 
 Cw_m1b m1b vss {0.15f*wire}
 Cw_rst rst vss {0.15f*wire}
-Cw_a1 a1 vss {0.15f*wire}
+Cw_sample1 sample1 vss {0.15f*wire}
 Cw_tap3 tap3 vss {0.15f*wire}
 Cw_tap4 tap4 vss {0.15f*wire}
 Cw_tap5 tap5 vss {0.15f*wire}
-Cw_sel5 sel5 vss {0.15f*wire}
-Cw_up3 up3 vss {0.15f*wire}
-Cw_up4 up4 vss {0.15f*wire}
+Cw_tap5_select tap5_select vss {0.15f*wire}
+Cw_chain3 chain3 vss {0.15f*wire}
+Cw_chain4 chain4 vss {0.15f*wire}
 Cw_bypass4 bypass4 vss {0.15f*wire}
-Cw_up5 up5 vss {0.15f*wire}
+Cw_chain5 chain5 vss {0.15f*wire}
 Cw_bypass5 bypass5 vss {0.15f*wire}
-Cw_b1 b1 vss {0.15f*wire}
-Cw_mid1 mid1 vss {0.15f*wire}
-Cw_p1 p1 vss {0.15f*wire}
-Cw_low1 low1 vss {0.15f*wire}
-Cw_in2 in2 vss {0.15f*wire}
-Cw_a2 a2 vss {0.15f*wire}
-Cw_b2 b2 vss {0.15f*wire}
-Cw_mid2 mid2 vss {0.15f*wire}
-Cw_p2 p2 vss {0.15f*wire}
-Cw_low2 low2 vss {0.15f*wire}
-Cw_in3 in3 vss {0.15f*wire}
-Cw_a3 a3 vss {0.15f*wire}
-Cw_b3 b3 vss {0.15f*wire}
-Cw_mid3 mid3 vss {0.15f*wire}
-Cw_p3 p3 vss {0.15f*wire}
-Cw_low3 low3 vss {0.15f*wire}
-Cw_in4 in4 vss {0.15f*wire}
-Cw_a4 a4 vss {0.15f*wire}
-Cw_b4 b4 vss {0.15f*wire}
-Cw_mid4 mid4 vss {0.15f*wire}
-Cw_p4 p4 vss {0.15f*wire}
-Cw_low4 low4 vss {0.15f*wire}
-Cw_in5 in5 vss {0.15f*wire}
-Cw_a5 a5 vss {0.15f*wire}
-Cw_b5 b5 vss {0.15f*wire}
-Cw_mid5 mid5 vss {0.15f*wire}
-Cw_p5 p5 vss {0.15f*wire}
-Cw_low5 low5 vss {0.15f*wire}
+Cw_hold1 hold1 vss {0.15f*wire}
+Cw_hold_foot1 hold_foot1 vss {0.15f*wire}
+Cw_stage1 stage1 vss {0.15f*wire}
+Cw_stage_foot1 stage_foot1 vss {0.15f*wire}
+Cw_pull2 pull2 vss {0.15f*wire}
+Cw_sample2 sample2 vss {0.15f*wire}
+Cw_hold2 hold2 vss {0.15f*wire}
+Cw_hold_foot2 hold_foot2 vss {0.15f*wire}
+Cw_stage2 stage2 vss {0.15f*wire}
+Cw_stage_foot2 stage_foot2 vss {0.15f*wire}
+Cw_pull3 pull3 vss {0.15f*wire}
+Cw_sample3 sample3 vss {0.15f*wire}
+Cw_hold3 hold3 vss {0.15f*wire}
+Cw_hold_foot3 hold_foot3 vss {0.15f*wire}
+Cw_stage3 stage3 vss {0.15f*wire}
+Cw_stage_foot3 stage_foot3 vss {0.15f*wire}
+Cw_pull4 pull4 vss {0.15f*wire}
+Cw_sample4 sample4 vss {0.15f*wire}
+Cw_hold4 hold4 vss {0.15f*wire}
+Cw_hold_foot4 hold_foot4 vss {0.15f*wire}
+Cw_stage4 stage4 vss {0.15f*wire}
+Cw_stage_foot4 stage_foot4 vss {0.15f*wire}
+Cw_pull5 pull5 vss {0.15f*wire}
+Cw_sample5 sample5 vss {0.15f*wire}
+Cw_hold5 hold5 vss {0.15f*wire}
+Cw_hold_foot5 hold_foot5 vss {0.15f*wire}
+Cw_stage5 stage5 vss {0.15f*wire}
+Cw_stage_foot5 stage_foot5 vss {0.15f*wire}
 .ends divn

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import resource
 import sys
 import time
@@ -10,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, netlist
 from .spice import CELLS, ROOT, Setting, SimulationError, cells_text, run
 
 F_REF = 250e6
@@ -22,6 +23,16 @@ RIPPLE_PERIOD = 20e-9
 WINDOW = 0.20  # the control window stops this far from each rail
 HOLD_LO, HOLD_HI = 0.37, 0.63
 BRINGUP = ROOT / "benches/bringup"
+
+# Supplies ramp from zero, because Newton does not find the held ring's operating point at full
+# supply. en stays low until the supplies and the bias have settled, and its rise kicks the ring.
+RAMP = "PWL(0 0 300p {vdd})"
+
+# at least 50 and 200 steps an output cycle at 4 GHz, kept off the sources' breakpoint grid; at 4.9 ps
+# Newton lost the ring kick at tt
+STEPS = (3.9e-12, 1.23e-12)
+ENABLE = "PWL(0 0 1.5n 0 1.52n {vdd})"
+RESET_RELEASE = 2.5e-9
 
 # target of the gain trim: (code+1) * Kv, in GHz/V, so that Icp Kv R / N gives about 9 MHz at N = 16
 TRIM_TARGET = 22.4
@@ -50,8 +61,17 @@ def level(bit):
     return "{vdd}" if bit else "0"
 
 
+def simulated_netlist(setting):
+    """The cells as signoff gives them, with repeated transistors merged (mismatch is 0 in these runs)."""
+    path = setting.folder / "cells_merged.spice"
+    if not path.exists():
+        text, before, after = netlist.merged(setting.netlist.read_text())
+        path.write_text(f"* {before} transistors merged into {after}\n" + text)
+    return path
+
+
 def deck_head(setting, title):
-    return (f"* {title}\n.include {setting.header}\n.include {setting.netlist}\n"
+    return (f"* {title}\n.include {setting.header}\n.include {simulated_netlist(setting)}\n"
             f".include {ROOT / 'circuits/komring.sp'}\n.param mismatch=0\n")
 
 
@@ -87,12 +107,13 @@ class Point:
 def oscillator_deck(setting, points, stop, step):
     """One bias, and a ring with its buffer for each point; divclk loaded by div2 where asked."""
     lines = [deck_head(setting, "komring oscillator grid"),
-             "Vdd vdd 0 {vdd}",
-             f"Vddr vddr 0 SIN({{vdd}} {RIPPLE})",
-             "Vddr_hi vddr_hi 0 {vdd+0.01}",
-             "Vddr_lo vddr_lo 0 {vdd-0.01}",
-             "Ven en 0 PWL(0 0 50p 0 70p {vdd})",
-             "Vrstb rstb 0 PWL(0 0 1n 0 1.02n {vdd})",
+             f"Vdd vdd 0 {RAMP}",
+             f"Vddr_dc vddr_dc 0 {RAMP}",
+             f"Vddr vddr vddr_dc SIN(0 {RIPPLE})",
+             "Vddr_hi vddr_hi 0 PWL(0 0 300p {vdd+0.01})",
+             "Vddr_lo vddr_lo 0 PWL(0 0 300p {vdd-0.01})",
+             f"Ven en 0 {ENABLE}",
+             f"Vrstb rstb 0 PWL(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 20e-12:.4g} {{vdd}})",
              "xbias vdd 0 vdd nb pb nr bias",
              "Cw_nr nr 0 {0.15f*wire}"]
     vectors = []
@@ -130,7 +151,7 @@ def frequency(table, name, vdd, start, stop):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def grid_frequencies(setting, clock, name, points, start=2e-9, span=RIPPLE_PERIOD, step=4e-12):
+def grid_frequencies(setting, clock, name, points, start=4e-9, span=RIPPLE_PERIOD, step=3.9e-12):
     table = run_grid(setting, clock, name, points, start + span + 0.5e-9, step)
     vdd = setting.corner.vdd
     return {point.name: frequency(table, point.name, vdd, start, start + span) for point in points}, table
@@ -144,7 +165,7 @@ def missing_edges(table, name, vdd):
     """Tap edges with no divclk edge within half a period after them, plus div2 output edges lost."""
     tap = table[f"v(tap_{name})"]
     tap_edges = measure.rising_edges(table["time"], tap, 0.5 * (tap.max() + tap[len(tap) // 2:].min()))
-    tap_edges = tap_edges[tap_edges > 3e-9]
+    tap_edges = tap_edges[tap_edges > RESET_RELEASE + 1e-9]
     divclk = measure.rising_edges(table["time"], table[f"v(div_{name})"], vdd / 2)
     half = 0.5 * np.median(np.diff(tap_edges))
     lost = sum(1 for edge in tap_edges[:-1] if not np.any((divclk > edge) & (divclk < edge + 2 * half)))
@@ -200,7 +221,7 @@ def osc(setting, clock):
     figures["supply_sensitivity"] = (fine["suphi"] - fine["suplo"]) / centre / (0.02 / vdd)
 
     corners = [Point("edge0", 0, low, divider=True), Point("edge15", 15, high, divider=True)]
-    table = run_grid(setting, clock, "osc_edges", corners, 103e-9, 2e-12)
+    table = run_grid(setting, clock, "osc_edges", corners, 103e-9, 1.9e-12)
     figures["missing_edges"] = sum(missing_edges(table, point.name, vdd) for point in corners)
     return figures
 
@@ -224,12 +245,12 @@ def presets(setting, clock):
     vdd = setting.corner.vdd
     low, high = window(vdd)
     points = [Point(f"b{band}mid", band, vdd / 2) for band in range(16)]
-    found, _ = grid_frequencies(setting, clock, "preset_bands", points, step=5e-12)
+    found, _ = grid_frequencies(setting, clock, "preset_bands", points, step=STEPS[0])
     middle = np.array([found[f"b{band}mid"] for band in range(16)])
     band = int(np.argmin(np.abs(middle - F_TARGET)))
     points = [Point(f"b{band}{side}", band, value)
               for side, value in (("lo", low), ("hl", HOLD_LO * vdd), ("hh", HOLD_HI * vdd), ("hi", high))]
-    more, _ = grid_frequencies(setting, clock, "preset_trim", points, step=5e-12)
+    more, _ = grid_frequencies(setting, clock, "preset_trim", points, step=STEPS[0])
     kv = (more[f"b{band}hh"] - more[f"b{band}hl"]) / ((HOLD_HI - HOLD_LO) * vdd) / 1e9
     code = int(np.clip(round(TRIM_TARGET / kv - 1), 0, 15))
     more[f"b{band}mid"] = found[f"b{band}mid"]
@@ -241,8 +262,8 @@ def search_lock(setting, clock, band, guess, spacing=0.002, tries=3):
     for attempt in range(tries):
         offsets = (-spacing, 0.0, spacing)
         points = [Point(f"s{index}", band, guess + offset, divider=True) for index, offset in enumerate(offsets)]
-        found, _ = grid_frequencies(setting, clock, f"lock_search{attempt}", points, start=3e-9,
-                                    span=2 * RIPPLE_PERIOD, step=1.25e-12)
+        found, _ = grid_frequencies(setting, clock, f"lock_search{attempt}", points, start=4e-9,
+                                    span=2 * RIPPLE_PERIOD, step=STEPS[1])
         xs = np.array([point.vctrl for point in points])
         ys = np.array([found[point.name] for point in points])
         slope, intercept = np.polyfit(xs, ys, 1)
@@ -261,24 +282,42 @@ class LoopRun:
     band: int
     code: int
     vlock: float
-    ref_delay: float  # first reference edge, at the source
+    ref_delay: float  # first reference edge at the source, on the time scale of the whole run
     stop: float
     step: float
+    offset: float = 0.0  # where this run starts on that time scale
+    state: dict = None  # node voltages to start from, for a run that goes on from another
+    save_state: bool = False
 
 
-RESET_RELEASE = 1.5e-9
+SHOWN = ["v(ref)", "v(fb)", "v(clkout)", "v(vctrl)", "v(vddr)", "i(vdd)", "i(vddr)"]
 
 
 def loop_deck(setting, run_setting, pfd_state):
-    states = " ".join(f"v(xdut.xpfd.{node})=0" for node in pfd_state)
+    offset = run_setting.offset
+    first_ref = run_setting.ref_delay - offset
+    if first_ref < 0:
+        first_ref %= T_REF
+    phase = 360 * 50e6 * offset % 360
+    supply = RAMP if run_setting.state is None else "{vdd}"
+    if run_setting.state is None:
+        starts = [f"Vvco_en vco_en 0 {ENABLE}",
+                  f"Vrstb rstb 0 PWL(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 20e-12:.4g} {{vdd}})"]
+        states = " ".join(f"v(xdut.xpfd.{node})=0" for node in pfd_state)
+        initial = [f".ic v(vctrl)={run_setting.vlock:.6f} v(xdut.vc1)={run_setting.vlock:.6f} {states}"]
+        uic = ""
+    else:
+        starts = ["Vvco_en vco_en 0 {vdd}", "Vrstb rstb 0 {vdd}"]
+        initial = [f".ic v({node})={value:.9g}" for node, value in sorted(run_setting.state.items())]
+        uic = " uic"
     lines = [deck_head(setting, "komring closed loop"),
-             "Vdd vdd 0 {vdd}",
-             f"Vddr vddr 0 SIN({{vdd}} {RIPPLE})",
-             "Vbias_en bias_en 0 {vdd}",
-             "Vvco_en vco_en 0 PWL(0 0 50p 0 70p {vdd})",
-             "Vpump_en pump_en 0 {vdd}",
-             f"Vrstb rstb 0 PWL(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 20e-12:.4g} {{vdd}})",
-             f"Vref refsrc 0 PULSE(0 {{vdd}} {run_setting.ref_delay:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})",
+             f"Vdd vdd 0 {supply}",
+             f"Vddr_dc vddr_dc 0 {supply}",
+             f"Vddr vddr vddr_dc SIN(0 {RIPPLE} 0 0 {phase:.6f})",
+             f"Vbias_en bias_en 0 {supply}",
+             f"Vpump_en pump_en 0 {supply}",
+             *starts,
+             f"Vref refsrc 0 PULSE(0 {{vdd}} {first_ref:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})",
              "Rref refsrc ref 100",
              "Vhold_lo hold_lo 0 0", "Vhold_mid hold_mid 0 0", "Vhold_hi hold_hi 0 0"]
     for prefix, value in (("b", run_setting.band), ("d", run_setting.code), ("m", N_LOOP // 2)):
@@ -286,12 +325,38 @@ def loop_deck(setting, run_setting, pfd_state):
     lines += ["xdut vdd vddr 0 bias_en vco_en pump_en rstb ref hold_lo hold_mid hold_hi",
               "+ b0 b1 b2 b3 d0 d1 d2 d3 m0 m1 m2 m3 clkout fb vctrl komring",
               "Cspine clkout 0 50f",
-              f".ic v(vctrl)={run_setting.vlock:.6f} v(xdut.vc1)={run_setting.vlock:.6f} {states}",
+              *initial,
               ".control", "set num_threads=1",
-              f"tran {run_setting.step:.4g} {run_setting.stop:.6e} 0 {run_setting.step:.4g}",
-              wrdata("loop.dat", ["v(ref)", "v(fb)", "v(clkout)", "v(vctrl)", "v(vddr)", "i(vdd)", "i(vddr)"]).rstrip(),
-              ".endc", ".end", ""]
+              f"tran {run_setting.step:.4g} {run_setting.stop - offset:.6e} 0 {run_setting.step:.4g}{uic}",
+              wrdata("loop.dat", SHOWN).rstrip()]
+    if run_setting.save_state:
+        lines += ["set filetype=binary", "write state.raw"]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def read_state(path):
+    """Node voltages at the last point of an ngspice binary raw file, for the nodes a later run can set."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"{path} is not a binary raw file")
+    header = data[:marker].decode(errors="replace")
+    count = int(re.search(r"No\. Variables:\s*(\d+)", header).group(1))
+    points = int(re.search(r"No\. Points:\s*(\d+)", header).group(1))
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+(\S+)", header.split("Variables:")[-1], re.M)[:count]
+    values = np.frombuffer(data[marker + 8:], dtype="<f8", count=count * points).reshape(points, count)
+    state = {}
+    for (name, kind), value in zip(names, values[-1]):
+        # nets of the circuit, not branch currents, device-internal nodes or the bench's sources
+        if kind == "voltage" and "#" not in name and ("." in name or name in ("vctrl", "fb", "clkout")):
+            state[name] = float(value)
+    if not state:
+        raise SimulationError(f"{path} holds no node voltages")
+    return state
 
 
 def first_feedback_edge(setting, clock, band, code, vlock, step, pfd_state):
@@ -307,18 +372,33 @@ def first_feedback_edge(setting, clock, band, code, vlock, step, pfd_state):
     return float(edges[0])
 
 
-def loop(setting, clock, cycles=48, settle=16, late=50e-12, step=1.25e-12, pfd_state=("qup", "qdn")):
+def loop(setting, clock, cycles=48, settle=16, late=50e-12, steps=None, pfd_state=("qup", "qdn"),
+         split=True):
+    """The closed loop from the lock voltage, 50 steps an output cycle for the settling cycles, 200 after."""
     vdd = setting.corner.vdd
+    steps = steps or STEPS
     band, code, kv, guess = presets(setting, clock)
     vlock, residue, slope = search_lock(setting, clock, band, guess)
-    first_fb = first_feedback_edge(setting, clock, band, code, vlock, step, pfd_state)
+    first_fb = first_feedback_edge(setting, clock, band, code, vlock, steps[0], pfd_state)
     # the source's edge reaches mid-rail half its 20 ps rise after it starts
     ref_delay = first_fb + late - 10e-12
     stop = ref_delay + cycles * T_REF + 0.2e-9
-    loop_run = LoopRun(band, code, vlock, ref_delay, stop, step)
-    folder = setting.folder / "loop"
-    clock.run("loop", loop_deck(setting, loop_run, pfd_state), folder)
-    table = read_table(folder / "loop.dat")
+    if split:
+        handover = ref_delay + (settle - 0.5) * T_REF
+        first = LoopRun(band, code, vlock, ref_delay, handover, steps[0], save_state=True)
+        clock.run("loop_settle", loop_deck(setting, first, pfd_state), setting.folder / "loop_settle")
+        early = read_table(setting.folder / "loop_settle/loop.dat")
+        state = read_state(setting.folder / "loop_settle/state.raw")
+        (setting.folder / "loop_settle/state.raw").unlink()
+        second = LoopRun(band, code, vlock, ref_delay, stop, steps[1], offset=handover, state=state)
+        clock.run("loop", loop_deck(setting, second, pfd_state), setting.folder / "loop")
+        late_table = read_table(setting.folder / "loop/loop.dat")
+        late_table["time"] = late_table["time"] + handover
+        table = {name: np.concatenate([early[name], late_table[name][1:]]) for name in early}
+    else:
+        whole = LoopRun(band, code, vlock, ref_delay, stop, steps[1])
+        clock.run("loop", loop_deck(setting, whole, pfd_state), setting.folder / "loop")
+        table = read_table(setting.folder / "loop/loop.dat")
     return loop_figures(table, vdd, settle, cycles) | {
         "band": band, "code": code, "kv_trim_ghz_per_v": kv, "vlock_v": vlock,
         "vlock_residue_mv": residue * 1e3, "vlock_slope_ghz_per_v": slope / 1e9}
@@ -356,14 +436,22 @@ def loop_figures(table, vdd, settle, cycles):
 
 # COMMAND LINE
 
+XSPICE = {"pfd", "div2", "divn"}
+
+
+def behavioural(args):
+    return [cell for cell in (args.behavioural or "").split(",") if cell]
+
+
 def local_setting(args):
     folder = Path(args.folder or ROOT / "build/bench" / f"{args.command}_{args.corner}_w{args.wire:g}").resolve()
-    behavioural = [cell for cell in (args.behavioural or "").split(",") if cell]
-    unknown = set(behavioural) - set(CELLS)
+    replaced = behavioural(args)
+    unknown = set(replaced) - set(CELLS)
     if unknown:
         raise SimulationError(f"no such block: {', '.join(sorted(unknown))}")
     setting = Setting.local(args.corner, args.wire, folder, cells=[])
-    text = "".join((BRINGUP if cell in behavioural else ROOT / "circuits").joinpath(f"{cell}.sp").read_text() + "\n"
+    (folder / "cells_merged.spice").unlink(missing_ok=True)
+    text = "".join((BRINGUP if cell in replaced else ROOT / "circuits").joinpath(f"{cell}.sp").read_text() + "\n"
                    for cell in CELLS)
     setting.netlist.write_text(text)
     return setting
@@ -381,7 +469,11 @@ def main(argv=None):
     started = time.monotonic()
     try:
         setting = local_setting(args) if args.corner else Setting.from_signoff()
-        figures = osc(setting, clock) if args.command == "osc" else loop(setting, clock)
+        if args.command == "osc":
+            figures = osc(setting, clock)
+        else:
+            # XSPICE state of the bring-up models does not survive a hand-over between runs
+            figures = loop(setting, clock, split=not any(cell in XSPICE for cell in behavioural(args)))
     except (SimulationError, ValueError) as error:
         print(f"{args.command} failed: {error}", file=sys.stderr)
         return 1

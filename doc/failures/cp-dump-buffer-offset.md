@@ -1,0 +1,13 @@
+# cp: dump node away from vctrl
+
+## Seen
+
+A first dump buffer mirrored its input device's current into a diode-connected twin at dump, with no loop. With up and dn low, dump sat 34 mV above vctrl at 0.2 V and 31 mV below at 0.465 V at code 3, ss_hot, and up to 61 mV away at code 15. ua sat a further 60 mV away at the low end.
+
+## Cause
+
+Without gain, every difference in drain voltage between the twin devices and between the two load devices shows up at dump, and these short devices are strongly drain-dependent. The up dump switch was also weak at low vctrl, where its source sits near 0.2 V, and unlike the output switch.
+
+## Fix
+
+The buffer is now a differential pair with a mirror load and a resistor tail, in unity gain, which brings dump within about 10 mV of vctrl at code 3 over the window. The dump switches are twins of the output switches, so ua and da do not move when the current is steered. benches/cp_pulse.sp reads the net charge per cycle.
