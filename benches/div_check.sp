@@ -54,6 +54,7 @@ foreach mode 6 7 8 9 10
   let trel2 = 290p + (3*$mode + 4)*tin + 10p
   let tstop = trel2 + (12*$mode + 4)*tin + 200p
   tran 1p $&tstop 0 0.9p
+  rusage time
 
   * first fb edge after each release, counted in divn clock edges
   meas tran qfirst1_$mode when v(q)=$&half rise=1
@@ -122,6 +123,7 @@ foreach fin 2e9 7e9 8e9 10e9 12e9 14e9 16e9 18e9 20e9
   let tin = 1/$fin
   let tstop = 510p + 54*tin
   tran 1p $&tstop 0 0.9p
+  rusage time
   let ghz = $fin/1e9
   let start = 410p + 12*tin
   let stop = start + 42*tin
@@ -141,7 +143,9 @@ foreach fin 2e9 7e9 8e9 10e9 12e9 14e9 16e9 18e9 20e9
   echo q_edges_of_42_ghz$&ghz = $&qcount
   echo fb_edges_of_42_ghz$&ghz = $&fbcount
 end
-echo div2_fmax_ghz = $&sweep[2]
-echo divider_fmax_ghz = $&sweep[3]
+let fmaxdiv2 = sweep[2]
+let fmaxchain = sweep[3]
+echo div2_fmax_ghz = $&fmaxdiv2
+echo divider_fmax_ghz = $&fmaxchain
 .endc
 .end

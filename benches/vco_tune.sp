@@ -45,7 +45,7 @@ Nd2 divin divclk 0 0 nmos_lvt l=20n nfin=2
 
 .control
 set num_threads=1
-save v(tap) v(x1.ring1) i(vr) v(vctrl)
+save v(tap) v(x1.ring1) i(vr) v(vctrl) v(x1.foot) v(x1.tune)
 tran 1p 570n 0 1p
 
 * PER POINT
@@ -55,6 +55,7 @@ let win = vhi - vlo
 let freq = vector(80)
 let supply = vector(80)
 let late = 0
+let headroom = 1
 let nb = 0
 while nb < 16
   let nl = 0
@@ -67,6 +68,11 @@ while nb < 16
     meas tran ta when v(tap)=v(x1.ring1) rise=1 td=$&ts
     meas tran tb when v(tap)=v(x1.ring1) rise=9 td=$&ts
     meas tran ia avg i(vr) from=$&ts to=$&te
+    meas tran vf avg v(x1.foot) from=$&ts to=$&te
+    meas tran vt avg v(x1.tune) from=$&ts to=$&te
+    if vf - vt < headroom
+      let headroom = vf - vt
+    end
     if tb > te
       let late = late + 1
     end
@@ -190,6 +196,7 @@ echo "slope_4g_ratio_min = $&slope4lo"
 echo "slope_4g_ratio_max = $&slope4hi"
 echo "vctrl_4g = $&v4"
 echo "ring_current_4g_ma = $&i4"
+echo "tuning_leg_vds_min = $&headroom"
 echo "late_windows = $&late"
 .endc
 .end

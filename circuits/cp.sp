@@ -194,15 +194,18 @@ Ndn_out vctrl dn da vss nmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,15m,
 Ndn_dump dump dnb da vss nmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,15m,1)} $ as up_dump
 
 * CASCODE BIAS
-* A replica current through a filter-kind resistor sets the drop across the sources, so it follows
-* vdd and not temperature. The diodes run at the cascode fin current of code 7.
-Rup vdd cbm {72k*rscale}
-Ncb_diode vcp vcp cbm vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ cascode fin current at code 7
-Ncb_sink vcp nb vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ 8/16 Iu
-Ncb_unit cbu pb vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ 8/16 Iu, drain held like an up source
-Ncb_casc vcn vcp cbu vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as cb_diode, and off with vcp
-Ncb_ndiode vcn vcn cbn vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as cb_diode
-Rdown cbn vss {80k*rscale}
+* A divider sets the drop across the sources as a fraction of vdd. The replica diodes run at the
+* cascode fin current of code 7, and their small current barely loads the dividers, so the single
+* devices here add little random error.
+Rup_top vdd cbm {46k*rscale}
+Rup_bot cbm vss {204k*rscale}
+Ncb_diode vcp vcp cbm vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ cascode fin current at code 7
+Ncb_sink vcp nb vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ Iu/8
+Ncb_unit cbu pb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ Iu/8, drain held like an up source
+Ncb_casc vcn vcp cbu vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ as cb_diode, and off with vcp
+Ncb_ndiode vcn vcn cbn vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ as cb_diode
+Rdown_top vdd cbn {206k*rscale}
+Rdown_bot cbn vss {44k*rscale}
 Rkill vcn vss {4meg*rscale} $ drains vcn once cb_casc is off
 
 * PUMP OFF

@@ -21,8 +21,8 @@ Nn5 tap ring4 foot vss nmos_lvt l=20n nfin=410 delvtrand={mismatch*agauss(0,15m,
 Crail vddr foot {1p*cscale}
 
 * BASE LEG
-Nb1 foot nr base vss nmos_lvt l=20n nfin=64 delvtrand={mismatch*agauss(0,15m,1)} $ 32 Iu, sets the bottom of band 0
-Nb2 base nr vss vss nmos_lvt l=20n nfin=64 delvtrand={mismatch*agauss(0,15m,1)} $ 32 Iu, sets the bottom of band 0
+Nb1 foot nr base vss nmos_lvt l=20n nfin=60 delvtrand={mismatch*agauss(0,15m,1)} $ 30 Iu, sets the bottom of band 0
+Nb2 base nr vss vss nmos_lvt l=20n nfin=60 delvtrand={mismatch*agauss(0,15m,1)} $ 30 Iu, sets the bottom of band 0
 
 * BAND LEGS
 Ns0 foot b0 leg0 vss nmos_slvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ as wide as the leg, so it drops little
@@ -42,7 +42,7 @@ Nl3 mid3 nr vss vss nmos_lvt l=20n nfin=64 delvtrand={mismatch*agauss(0,15m,1)} 
 * The wide slvt device still carries about 30 uA at vctrl = 0.20 V, which keeps the slope at the bottom of the
 * window within 15% of the secant. Its source reaches 0.31 V at the top, so the foot must stay above 0.38 V.
 Nt foot vctrl tune vss nmos_slvt l=20n nfin=240 delvtrand={mismatch*agauss(0,15m,1)} $ low Vgs keeps gm high at the bottom of the window
-Rt tune vss {2.0k*rscale}
+Rt tune vss {1.8k*rscale}
 
 * WIRE LOADS
 Cw_ring1 ring1 vss {0.15f*wire}

@@ -28,9 +28,9 @@ BRINGUP = ROOT / "benches/bringup"
 # supply. en stays low until the supplies and the bias have settled, and its rise kicks the ring.
 RAMP = "PWL(0 0 300p {vdd})"
 
-# at least 50 and 200 steps an output cycle at 4 GHz, kept off the sources' breakpoint grid; at 4.9 ps
+# at least 50 and 200 steps an output cycle at 4 GHz, kept off the sources' breakpoint grid; at 3.9 and 4.9 ps
 # Newton lost the ring kick at tt
-STEPS = (3.9e-12, 1.23e-12)
+STEPS = (2.9e-12, 1.23e-12)
 ENABLE = "PWL(0 0 1.5n 0 1.52n {vdd})"
 RESET_RELEASE = 2.5e-9
 
@@ -151,7 +151,7 @@ def frequency(table, name, vdd, start, stop):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def grid_frequencies(setting, clock, name, points, start=4e-9, span=RIPPLE_PERIOD, step=3.9e-12):
+def grid_frequencies(setting, clock, name, points, start=4e-9, span=RIPPLE_PERIOD, step=STEPS[0]):
     table = run_grid(setting, clock, name, points, start + span + 0.5e-9, step)
     vdd = setting.corner.vdd
     return {point.name: frequency(table, point.name, vdd, start, start + span) for point in points}, table
@@ -179,18 +179,17 @@ def osc(setting, clock):
     vdd = setting.corner.vdd
     low, high = window(vdd)
     mid = vdd / 2
-    ends = [Point(f"b{band}{side}", band, value) for band in range(16)
-            for side, value in (("lo", low), ("mid", mid), ("hi", high))]
+    ends = [Point(f"b{band}{side}", band, value) for band in range(16) for side, value in (("lo", low), ("hi", high))]
     found, _ = grid_frequencies(setting, clock, "osc_bands", ends)
     lo = np.array([found[f"b{band}lo"] for band in range(16)])
     hi = np.array([found[f"b{band}hi"] for band in range(16)])
-    middle = np.array([found[f"b{band}mid"] for band in range(16)])
+    centre = 0.5 * (lo + hi)
     figures = {"fmin_ghz": lo[0] / 1e9, "fmax_ghz": hi[15] / 1e9,
                "overlap_pct": float(np.min((hi[:-1] - lo[1:]) / hi[:-1])) * 100,
-               "band_span_steps_min": float(np.min((hi - lo)[1:15] / np.diff(middle)[:14]))}
+               "band_span_steps_min": float(np.min((hi - lo)[1:15] / np.diff(centre)[:14]))}
 
-    chosen = int(np.argmin(np.abs(middle - F_TARGET)))
-    lock = lock_estimate(chosen, found, vdd)
+    chosen = int(np.argmin(np.abs(centre - F_TARGET)))
+    lock = float(np.interp(F_TARGET, [lo[chosen], hi[chosen]], [low, high]))
     detail = []
     for band in sorted({0, chosen, 15}):
         for label, value in (("hl", HOLD_LO * vdd), ("hh", HOLD_HI * vdd), ("ml", mid - 0.01), ("mh", mid + 0.01)):
@@ -208,7 +207,7 @@ def osc(setting, clock):
         if band == chosen:
             figures["kv_mid_ghz_per_v"] = local / 1e9
             figures["kv_secant_ghz_per_v"] = secant / 1e9
-            figures["kv_over_f_per_v"] = local / fine[f"d{band}ml"]
+            figures["kv_over_f_per_v"] = local / (0.5 * (fine[f"d{band}ml"] + fine[f"d{band}mh"]))
             if "lockl" in fine:
                 kv_lock = (fine["lockh"] - fine["lockl"]) / 0.02
                 figures["kv_lock_ghz_per_v"] = kv_lock / 1e9
@@ -217,11 +216,11 @@ def osc(setting, clock):
     figures["slope_ratio_max"] = max(ratios)
     figures["lock_band"] = chosen
     figures["lock_vctrl_estimate_v"] = lock
-    centre = 0.5 * (fine["suphi"] + fine["suplo"])
-    figures["supply_sensitivity"] = (fine["suphi"] - fine["suplo"]) / centre / (0.02 / vdd)
+    middle = 0.5 * (fine["suphi"] + fine["suplo"])
+    figures["supply_sensitivity"] = (fine["suphi"] - fine["suplo"]) / middle / (0.02 / vdd)
 
     corners = [Point("edge0", 0, low, divider=True), Point("edge15", 15, high, divider=True)]
-    table = run_grid(setting, clock, "osc_edges", corners, 103e-9, 1.9e-12)
+    table = run_grid(setting, clock, "osc_edges", corners, 103e-9, STEPS[0])
     figures["missing_edges"] = sum(missing_edges(table, point.name, vdd) for point in corners)
     return figures
 
@@ -245,19 +244,20 @@ def presets(setting, clock):
     vdd = setting.corner.vdd
     low, high = window(vdd)
     points = [Point(f"b{band}mid", band, vdd / 2) for band in range(16)]
-    found, _ = grid_frequencies(setting, clock, "preset_bands", points, step=STEPS[0])
+    # a coarse choice, so a window shorter than the ripple period serves
+    found, _ = grid_frequencies(setting, clock, "preset_bands", points, span=8e-9)
     middle = np.array([found[f"b{band}mid"] for band in range(16)])
     band = int(np.argmin(np.abs(middle - F_TARGET)))
     points = [Point(f"b{band}{side}", band, value)
               for side, value in (("lo", low), ("hl", HOLD_LO * vdd), ("hh", HOLD_HI * vdd), ("hi", high))]
-    more, _ = grid_frequencies(setting, clock, "preset_trim", points, step=STEPS[0])
+    more, _ = grid_frequencies(setting, clock, "preset_trim", points, span=8e-9)
     kv = (more[f"b{band}hh"] - more[f"b{band}hl"]) / ((HOLD_HI - HOLD_LO) * vdd) / 1e9
     code = int(np.clip(round(TRIM_TARGET / kv - 1), 0, 15))
     more[f"b{band}mid"] = found[f"b{band}mid"]
     return band, code, kv, lock_estimate(band, more, vdd)
 
 
-def search_lock(setting, clock, band, guess, spacing=0.002, tries=3):
+def search_lock(setting, clock, band, guess, spacing=0.004, tries=3):
     """vctrl at which ring, buffer and divider run at the target on average, with the ripple on vddr."""
     for attempt in range(tries):
         offsets = (-spacing, 0.0, spacing)
@@ -288,6 +288,7 @@ class LoopRun:
     offset: float = 0.0  # where this run starts on that time scale
     state: dict = None  # node voltages to start from, for a run that goes on from another
     save_state: bool = False
+    lift: float = 0.0  # vctrl starts this far above vc1, to cancel the dip of the supply ramp
 
 
 SHOWN = ["v(ref)", "v(fb)", "v(clkout)", "v(vctrl)", "v(vddr)", "i(vdd)", "i(vddr)"]
@@ -304,7 +305,7 @@ def loop_deck(setting, run_setting, pfd_state):
         starts = [f"Vvco_en vco_en 0 {ENABLE}",
                   f"Vrstb rstb 0 PWL(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 20e-12:.4g} {{vdd}})"]
         states = " ".join(f"v(xdut.xpfd.{node})=0" for node in pfd_state)
-        initial = [f".ic v(vctrl)={run_setting.vlock:.6f} v(xdut.vc1)={run_setting.vlock:.6f} {states}"]
+        initial = [f".ic v(vctrl)={run_setting.vlock + run_setting.lift:.6f} v(xdut.vc1)={run_setting.vlock:.6f} {states}"]
         uic = ""
     else:
         starts = ["Vvco_en vco_en 0 {vdd}", "Vrstb rstb 0 {vdd}"]
@@ -360,16 +361,25 @@ def read_state(path):
 
 
 def first_feedback_edge(setting, clock, band, code, vlock, step, pfd_state):
-    """Where the first divided edge falls when nothing has yet disturbed vctrl."""
-    probe = LoopRun(band, code, vlock, ref_delay=1.0, stop=RESET_RELEASE + 10e-9, step=step)
-    folder = setting.folder / "loop_start"
-    clock.run("loop_start", loop_deck(setting, probe, pfd_state), folder)
-    table = read_table(folder / "loop.dat")
-    edges = measure.rising_edges(table["time"], table["v(fb)"], setting.corner.vdd / 2)
-    edges = edges[edges > RESET_RELEASE]
-    if not len(edges):
-        raise SimulationError("no feedback edge within 10 ns of the divider reset")
-    return float(edges[0])
+    """Where the first divided edge falls when nothing has yet disturbed vctrl, and the start value of vctrl.
+
+    The supply ramp pulls vctrl down by a few mV through the gates on it, so a second short run
+    starts vctrl that much higher and reaches the lock voltage once the ramp is over.
+    """
+    lift = 0.0
+    for attempt in range(2):
+        probe = LoopRun(band, code, vlock, ref_delay=1.0, stop=RESET_RELEASE + 10e-9, step=step, lift=lift)
+        folder = setting.folder / f"loop_start{attempt}"
+        clock.run(f"loop_start{attempt}", loop_deck(setting, probe, pfd_state), folder)
+        table = read_table(folder / "loop.dat")
+        edges = measure.rising_edges(table["time"], table["v(fb)"], setting.corner.vdd / 2)
+        edges = edges[edges > RESET_RELEASE]
+        if not len(edges):
+            raise SimulationError("no feedback edge within 10 ns of the divider reset")
+        settled = float(np.interp(1.0e-9, table["time"], table["v(vctrl)"]))
+        if attempt == 0:
+            lift = vlock - settled
+    return float(edges[0]), lift, settled
 
 
 def loop(setting, clock, cycles=48, settle=16, late=50e-12, steps=None, pfd_state=("qup", "qdn"),
@@ -379,13 +389,13 @@ def loop(setting, clock, cycles=48, settle=16, late=50e-12, steps=None, pfd_stat
     steps = steps or STEPS
     band, code, kv, guess = presets(setting, clock)
     vlock, residue, slope = search_lock(setting, clock, band, guess)
-    first_fb = first_feedback_edge(setting, clock, band, code, vlock, steps[0], pfd_state)
+    first_fb, lift, settled = first_feedback_edge(setting, clock, band, code, vlock, steps[0], pfd_state)
     # the source's edge reaches mid-rail half its 20 ps rise after it starts
     ref_delay = first_fb + late - 10e-12
     stop = ref_delay + cycles * T_REF + 0.2e-9
     if split:
         handover = ref_delay + (settle - 0.5) * T_REF
-        first = LoopRun(band, code, vlock, ref_delay, handover, steps[0], save_state=True)
+        first = LoopRun(band, code, vlock, ref_delay, handover, steps[0], save_state=True, lift=lift)
         clock.run("loop_settle", loop_deck(setting, first, pfd_state), setting.folder / "loop_settle")
         early = read_table(setting.folder / "loop_settle/loop.dat")
         state = read_state(setting.folder / "loop_settle/state.raw")
@@ -396,11 +406,11 @@ def loop(setting, clock, cycles=48, settle=16, late=50e-12, steps=None, pfd_stat
         late_table["time"] = late_table["time"] + handover
         table = {name: np.concatenate([early[name], late_table[name][1:]]) for name in early}
     else:
-        whole = LoopRun(band, code, vlock, ref_delay, stop, steps[1])
+        whole = LoopRun(band, code, vlock, ref_delay, stop, steps[1], lift=lift)
         clock.run("loop", loop_deck(setting, whole, pfd_state), setting.folder / "loop")
         table = read_table(setting.folder / "loop/loop.dat")
     return loop_figures(table, vdd, settle, cycles) | {
-        "band": band, "code": code, "kv_trim_ghz_per_v": kv, "vlock_v": vlock,
+        "band": band, "code": code, "kv_trim_ghz_per_v": kv, "vlock_v": vlock, "vctrl_start_error_mv": (settled - vlock) * 1e3,
         "vlock_residue_mv": residue * 1e3, "vlock_slope_ghz_per_v": slope / 1e9}
 
 

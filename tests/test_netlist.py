@@ -1,0 +1,79 @@
+import shutil
+import subprocess
+
+import pytest
+
+from komring.netlist import merged
+from komring.spice import CORNERS, OSDI, cells_text, header_text
+
+BANK = """.subckt bank vdd vss g out
+N0 out g vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ unit
+N1 out g vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ unit
+N2 out g vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ unit
+N3 out vss vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ other gate
+Na1 out g m1 vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ stack
+Nb1 m1 g vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ stack
+Na2 out g m2 vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ stack
+Nb2 m2 g vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ stack
+Na3 out g m3 vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ stack with a tap
+Nb3 m3 g vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ stack with a tap
+R1 m3 vdd 1meg
+Cw_m1 m1 vss {0.15f*wire}
+Cw_m2 m2 vss {0.15f*wire}
+Cw_m3 m3 vss {0.15f*wire}
+.ends bank
+"""
+
+
+def devices(text):
+    return {line.split()[0]: line for line in text.splitlines() if line.startswith("N")}
+
+
+def test_parallel_units_become_one_device_with_their_fins():
+    text, before, after = merged(BANK)
+    found = devices(text)
+    assert before == 10
+    assert "nfin=3" in found["N0"] and "N1" not in found and "N2" not in found
+    assert "nfin=1" in found["N3"]
+
+
+def test_identical_stacks_merge_and_keep_their_wire_load():
+    text, _, after = merged(BANK)
+    found = devices(text)
+    assert "nfin=4" in found["Na1"] and "nfin=4" in found["Nb1"]
+    assert "Na2" not in found and "Cw_m2" not in text
+    assert "{2*(0.15f*wire)}" in text
+
+
+def test_a_stack_whose_middle_net_goes_elsewhere_stays():
+    found = devices(merged(BANK)[0])
+    assert "nfin=2" in found["Na3"] and "nfin=2" in found["Nb3"]
+    assert len(found) == 6
+
+
+def test_a_transistor_without_fins_is_refused():
+    with pytest.raises(ValueError):
+        merged(".subckt x a b\nN1 a b 0 0 nmos_lvt l=20n\n.ends x\n")
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+def test_merged_bias_and_ring_have_the_same_operating_point(tmp_path, corner):
+    (tmp_path / ".spiceinit").write_text(f"osdi {OSDI}\n")
+    (tmp_path / "header.spice").write_text(header_text(CORNERS[corner], 1))
+    original = cells_text(["bias", "vco"])
+    readings = []
+    for text in (original, merged(original)[0]):
+        (tmp_path / "cells.spice").write_text(text)
+        (tmp_path / "deck.sp").write_text(
+            "* merge check\n.include header.spice\n.include cells.spice\n.param mismatch=0\n"
+            "vdd vdd 0 {vdd}\nxb vdd 0 vdd nb pb nr bias\nvn load 0 0\nNl load nb 0 0 nmos_lvt l=20n nfin=4\n"
+            "xv vdd 0 0 nr ctl 0 0 0 1 tap vco\nvc ctl 0 0.35\n"
+            ".control\nop\nprint v(nb) v(pb) v(nr) i(vn) i(vdd)\n.endc\n.end\n")
+        output = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+        values = [float(line.split("=")[1]) for line in output.splitlines()
+                  if line.split("=")[0].strip() in ("v(nb)", "v(pb)", "v(nr)", "i(vn)", "i(vdd)")]
+        assert len(values) == 5, output[-2000:]
+        readings.append(values)
+    for plain, merged_value in zip(*readings):
+        assert merged_value == pytest.approx(plain, rel=1e-4, abs=1e-12)

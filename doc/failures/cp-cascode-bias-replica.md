@@ -10,4 +10,4 @@ vcn sat at 0.61 V instead of about 0.33 V. The device feeding the down replica h
 
 ## Fix
 
-Both replicas were rebuilt around a resistor of the filter's kind carrying a known share of Iu, so the drop across the weights is a fraction of vdd rather than a multiple of kT/q. The up and down drops were then set (72 k and 80 k) for the least mismatch over tt, ss_hot, ff_cold and ss_cold.
+The feed of the down replica now matches the up replica's unit, which brought the two currents within 3% at tt. The drops were later moved to resistor dividers from vdd for the seed loop (see the note on the seed loop spread from the cascode bias replica), and the two dividers were set for the least mismatch over tt, ss_hot, ff_cold and ss_cold.
