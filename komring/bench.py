@@ -288,9 +288,11 @@ class LoopRun:
     offset: float = 0.0  # where this run starts on that time scale
     state: dict = None  # node voltages to start from, for a run that goes on from another
     save_state: bool = False
-    lift: float = 0.0  # vctrl starts this far above vc1, to cancel the dip of the supply ramp
 
 
+# The supply ramp pulls vctrl a few mV down through the gates on it, and R C2 gives most of that
+# back in about 5 ns, so the loop's dividers leave reset only once vctrl has settled.
+LOOP_RESET = 20e-9
 SHOWN = ["v(ref)", "v(fb)", "v(clkout)", "v(vctrl)", "v(vddr)", "i(vdd)", "i(vddr)"]
 
 
@@ -303,9 +305,9 @@ def loop_deck(setting, run_setting, pfd_state):
     supply = RAMP if run_setting.state is None else "{vdd}"
     if run_setting.state is None:
         starts = [f"Vvco_en vco_en 0 {ENABLE}",
-                  f"Vrstb rstb 0 PWL(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 20e-12:.4g} {{vdd}})"]
+                  f"Vrstb rstb 0 PWL(0 0 {LOOP_RESET:.4g} 0 {LOOP_RESET + 20e-12:.4g} {{vdd}})"]
         states = " ".join(f"v(xdut.xpfd.{node})=0" for node in pfd_state)
-        initial = [f".ic v(vctrl)={run_setting.vlock + run_setting.lift:.6f} v(xdut.vc1)={run_setting.vlock:.6f} {states}"]
+        initial = [f".ic v(vctrl)={run_setting.vlock:.6f} v(xdut.vc1)={run_setting.vlock:.6f} {states}"]
         uic = ""
     else:
         starts = ["Vvco_en vco_en 0 {vdd}", "Vrstb rstb 0 {vdd}"]
@@ -361,25 +363,26 @@ def read_state(path):
 
 
 def first_feedback_edge(setting, clock, band, code, vlock, step, pfd_state):
-    """Where the first divided edge falls when nothing has yet disturbed vctrl, and the start value of vctrl.
+    """Where the first divided edge falls when nothing has yet disturbed vctrl, the filter's start
+    value, and vctrl just before that edge.
 
-    The supply ramp pulls vctrl down by a few mV through the gates on it, so a second short run
-    starts vctrl that much higher and reaches the lock voltage once the ramp is over.
+    The supply ramp takes charge off the filter through the gates and switches on it, which leaves
+    vctrl about a mV low once R C2 has settled. A second run starts both capacitors that much
+    higher, so the loop begins at the lock voltage.
     """
-    lift = 0.0
+    start = vlock
     for attempt in range(2):
-        probe = LoopRun(band, code, vlock, ref_delay=1.0, stop=RESET_RELEASE + 10e-9, step=step, lift=lift)
+        probe = LoopRun(band, code, start, ref_delay=1.0, stop=LOOP_RESET + 6e-9, step=step)
         folder = setting.folder / f"loop_start{attempt}"
         clock.run(f"loop_start{attempt}", loop_deck(setting, probe, pfd_state), folder)
         table = read_table(folder / "loop.dat")
         edges = measure.rising_edges(table["time"], table["v(fb)"], setting.corner.vdd / 2)
-        edges = edges[edges > RESET_RELEASE]
+        edges = edges[edges > LOOP_RESET]
         if not len(edges):
-            raise SimulationError("no feedback edge within 10 ns of the divider reset")
-        settled = float(np.interp(1.0e-9, table["time"], table["v(vctrl)"]))
-        if attempt == 0:
-            lift = vlock - settled
-    return float(edges[0]), lift, settled
+            raise SimulationError("no feedback edge within 6 ns of the divider reset")
+        settled = float(np.interp(edges[0] - 0.1e-9, table["time"], table["v(vctrl)"]))
+        start += vlock - settled
+    return float(edges[0]), start - (vlock - settled), settled
 
 
 def loop(setting, clock, cycles=48, settle=16, late=50e-12, steps=None, pfd_state=("qup", "qdn"),
@@ -389,24 +392,24 @@ def loop(setting, clock, cycles=48, settle=16, late=50e-12, steps=None, pfd_stat
     steps = steps or STEPS
     band, code, kv, guess = presets(setting, clock)
     vlock, residue, slope = search_lock(setting, clock, band, guess)
-    first_fb, lift, settled = first_feedback_edge(setting, clock, band, code, vlock, steps[0], pfd_state)
+    first_fb, start, settled = first_feedback_edge(setting, clock, band, code, vlock, steps[0], pfd_state)
     # the source's edge reaches mid-rail half its 20 ps rise after it starts
     ref_delay = first_fb + late - 10e-12
     stop = ref_delay + cycles * T_REF + 0.2e-9
     if split:
         handover = ref_delay + (settle - 0.5) * T_REF
-        first = LoopRun(band, code, vlock, ref_delay, handover, steps[0], save_state=True, lift=lift)
+        first = LoopRun(band, code, start, ref_delay, handover, steps[0], save_state=True)
         clock.run("loop_settle", loop_deck(setting, first, pfd_state), setting.folder / "loop_settle")
         early = read_table(setting.folder / "loop_settle/loop.dat")
         state = read_state(setting.folder / "loop_settle/state.raw")
         (setting.folder / "loop_settle/state.raw").unlink()
-        second = LoopRun(band, code, vlock, ref_delay, stop, steps[1], offset=handover, state=state)
+        second = LoopRun(band, code, start, ref_delay, stop, steps[1], offset=handover, state=state)
         clock.run("loop", loop_deck(setting, second, pfd_state), setting.folder / "loop")
         late_table = read_table(setting.folder / "loop/loop.dat")
         late_table["time"] = late_table["time"] + handover
         table = {name: np.concatenate([early[name], late_table[name][1:]]) for name in early}
     else:
-        whole = LoopRun(band, code, vlock, ref_delay, stop, steps[1], lift=lift)
+        whole = LoopRun(band, code, start, ref_delay, stop, steps[1])
         clock.run("loop", loop_deck(setting, whole, pfd_state), setting.folder / "loop")
         table = read_table(setting.folder / "loop/loop.dat")
     return loop_figures(table, vdd, settle, cycles) | {
