@@ -27,7 +27,6 @@ set num_threads=1
 op
 let vsupply = v(vdd)
 set vsup = "$&vsupply"
-let worst = 0
 foreach state 0 1 2 3
   let upon = $state - 2 * floor($state / 2)
   let dnon = floor($state / 2)

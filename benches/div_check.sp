@@ -54,7 +54,6 @@ foreach mode 6 7 8 9 10
   let trel2 = 290p + (3*$mode + 4)*tin + 10p
   let tstop = trel2 + (12*$mode + 4)*tin + 200p
   tran 1p $&tstop 0 0.9p
-  rusage time
 
   * first fb edge after each release, counted in divn clock edges
   meas tran qfirst1_$mode when v(q)=$&half rise=1
@@ -123,7 +122,6 @@ foreach fin 2e9 7e9 8e9 10e9 12e9 14e9 16e9 18e9 20e9
   let tin = 1/$fin
   let tstop = 510p + 54*tin
   tran 1p $&tstop 0 0.9p
-  rusage time
   let ghz = $fin/1e9
   let start = 410p + 12*tin
   let stop = start + 42*tin

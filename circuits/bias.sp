@@ -68,7 +68,7 @@ Npb_off pb en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)}
 Ngc_unit gr gr vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ bank unit at Iu/16
 Ngc_casc gc gc gr vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ cascode unit at Iu/16 per fin
 Ngc_sink gc nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ Iu/16 from the nb bank
-Rgc gc enb {20meg*rscale} $ leaves the state with nb and the feeds off, and stacks the feeds when off
+Rgc gc enb {20meg*rscale} $ starts the feeds from nb = 0, and parks gc at vdd when off
 
 * NB FEED AND BANK
 Nfn0 fn pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ copy of a pb unit

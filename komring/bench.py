@@ -285,9 +285,6 @@ class LoopRun:
     ref_delay: float  # first reference edge at the source, on the time scale of the whole run
     stop: float
     step: float
-    offset: float = 0.0  # where this run starts on that time scale
-    state: dict = None  # node voltages to start from, for a run that goes on from another
-    save_state: bool = False
 
 
 # The supply ramp pulls vctrl a few mV down through the gates on it, and R C2 gives most of that
@@ -297,30 +294,16 @@ SHOWN = ["v(ref)", "v(fb)", "v(clkout)", "v(vctrl)", "v(vddr)", "i(vdd)", "i(vdd
 
 
 def loop_deck(setting, run_setting, pfd_state):
-    offset = run_setting.offset
-    first_ref = run_setting.ref_delay - offset
-    if first_ref < 0:
-        first_ref %= T_REF
-    phase = 360 * 50e6 * offset % 360
-    supply = RAMP if run_setting.state is None else "{vdd}"
-    if run_setting.state is None:
-        starts = [f"Vvco_en vco_en 0 {ENABLE}",
-                  f"Vrstb rstb 0 PWL(0 0 {LOOP_RESET:.4g} 0 {LOOP_RESET + 20e-12:.4g} {{vdd}})"]
-        states = " ".join(f"v(xdut.xpfd.{node})=0" for node in pfd_state)
-        initial = [f".ic v(vctrl)={run_setting.vlock:.6f} v(xdut.vc1)={run_setting.vlock:.6f} {states}"]
-        uic = ""
-    else:
-        starts = ["Vvco_en vco_en 0 {vdd}", "Vrstb rstb 0 {vdd}"]
-        initial = [f".ic v({node})={value:.9g}" for node, value in sorted(run_setting.state.items())]
-        uic = " uic"
+    states = " ".join(f"v(xdut.xpfd.{node})=0" for node in pfd_state)
     lines = [deck_head(setting, "komring closed loop"),
-             f"Vdd vdd 0 {supply}",
-             f"Vddr_dc vddr_dc 0 {supply}",
-             f"Vddr vddr vddr_dc SIN(0 {RIPPLE} 0 0 {phase:.6f})",
-             f"Vbias_en bias_en 0 {supply}",
-             f"Vpump_en pump_en 0 {supply}",
-             *starts,
-             f"Vref refsrc 0 PULSE(0 {{vdd}} {first_ref:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})",
+             f"Vdd vdd 0 {RAMP}",
+             f"Vddr_dc vddr_dc 0 {RAMP}",
+             f"Vddr vddr vddr_dc SIN(0 {RIPPLE})",
+             f"Vbias_en bias_en 0 {RAMP}",
+             f"Vpump_en pump_en 0 {RAMP}",
+             f"Vvco_en vco_en 0 {ENABLE}",
+             f"Vrstb rstb 0 PWL(0 0 {LOOP_RESET:.4g} 0 {LOOP_RESET + 20e-12:.4g} {{vdd}})",
+             f"Vref refsrc 0 PULSE(0 {{vdd}} {run_setting.ref_delay:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})",
              "Rref refsrc ref 100",
              "Vhold_lo hold_lo 0 0", "Vhold_mid hold_mid 0 0", "Vhold_hi hold_hi 0 0"]
     for prefix, value in (("b", run_setting.band), ("d", run_setting.code), ("m", N_LOOP // 2)):
@@ -328,41 +311,14 @@ def loop_deck(setting, run_setting, pfd_state):
     lines += ["xdut vdd vddr 0 bias_en vco_en pump_en rstb ref hold_lo hold_mid hold_hi",
               "+ b0 b1 b2 b3 d0 d1 d2 d3 m0 m1 m2 m3 clkout fb vctrl komring",
               "Cspine clkout 0 50f",
-              *initial,
+              f".ic v(vctrl)={run_setting.vlock:.6f} v(xdut.vc1)={run_setting.vlock:.6f} {states}",
               ".control", "set num_threads=1",
-              f"tran {run_setting.step:.4g} {run_setting.stop - offset:.6e} 0 {run_setting.step:.4g}{uic}",
-              wrdata("loop.dat", SHOWN).rstrip()]
-    if run_setting.save_state:
-        lines += ["set filetype=binary", "write state.raw"]
-    lines += [".endc", ".end", ""]
+              f"tran {run_setting.step:.4g} {run_setting.stop:.6e} 0 {run_setting.step:.4g}",
+              wrdata("loop.dat", SHOWN).rstrip(), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def read_state(path):
-    """Node voltages at the last point of an ngspice binary raw file, for the nodes a later run can set."""
-    path = Path(path)
-    if not path.exists():
-        raise SimulationError(f"{path} was not written")
-    data = path.read_bytes()
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise SimulationError(f"{path} is not a binary raw file")
-    header = data[:marker].decode(errors="replace")
-    count = int(re.search(r"No\. Variables:\s*(\d+)", header).group(1))
-    points = int(re.search(r"No\. Points:\s*(\d+)", header).group(1))
-    names = re.findall(r"^\s*\d+\s+(\S+)\s+(\S+)", header.split("Variables:")[-1], re.M)[:count]
-    values = np.frombuffer(data[marker + 8:], dtype="<f8", count=count * points).reshape(points, count)
-    state = {}
-    for (name, kind), value in zip(names, values[-1]):
-        # nets of the circuit, not branch currents, device-internal nodes or the bench's sources
-        if kind == "voltage" and "#" not in name and ("." in name or name in ("vctrl", "fb", "clkout")):
-            state[name] = float(value)
-    if not state:
-        raise SimulationError(f"{path} holds no node voltages")
-    return state
-
-
-def first_feedback_edge(setting, clock, band, code, vlock, step, pfd_state):
+def first_feedback_edge(setting, clock, band, code, vlock, steps, pfd_state):
     """Where the first divided edge falls when nothing has yet disturbed vctrl, the filter's start
     value, and vctrl just before that edge.
 
@@ -372,7 +328,8 @@ def first_feedback_edge(setting, clock, band, code, vlock, step, pfd_state):
     """
     start = vlock
     for attempt in range(2):
-        probe = LoopRun(band, code, start, ref_delay=1.0, stop=LOOP_RESET + 6e-9, step=step)
+        # the dip is read at the coarse step, the first edge at the loop's own
+        probe = LoopRun(band, code, start, ref_delay=1.0, stop=LOOP_RESET + 6e-9, step=steps[attempt])
         folder = setting.folder / f"loop_start{attempt}"
         clock.run(f"loop_start{attempt}", loop_deck(setting, probe, pfd_state), folder)
         table = read_table(folder / "loop.dat")
@@ -385,33 +342,21 @@ def first_feedback_edge(setting, clock, band, code, vlock, step, pfd_state):
     return float(edges[0]), start - (vlock - settled), settled
 
 
-def loop(setting, clock, cycles=48, settle=16, late=50e-12, steps=None, pfd_state=("qup", "qdn"),
-         split=True):
-    """The closed loop from the lock voltage, 50 steps an output cycle for the settling cycles, 200 after."""
+def loop(setting, clock, cycles=48, settle=16, late=50e-12, steps=None, pfd_state=("qup", "qdn")):
+    """The closed loop from the lock voltage, reference 50 ps late, read over the cycles after settle."""
     vdd = setting.corner.vdd
     steps = steps or STEPS
     band, code, kv, guess = presets(setting, clock)
     vlock, residue, slope = search_lock(setting, clock, band, guess)
-    first_fb, start, settled = first_feedback_edge(setting, clock, band, code, vlock, steps[0], pfd_state)
+    first_fb, start, settled = first_feedback_edge(setting, clock, band, code, vlock, steps, pfd_state)
     # the source's edge reaches mid-rail half its 20 ps rise after it starts
     ref_delay = first_fb + late - 10e-12
     stop = ref_delay + cycles * T_REF + 0.2e-9
-    if split:
-        handover = ref_delay + (settle - 0.5) * T_REF
-        first = LoopRun(band, code, start, ref_delay, handover, steps[0], save_state=True)
-        clock.run("loop_settle", loop_deck(setting, first, pfd_state), setting.folder / "loop_settle")
-        early = read_table(setting.folder / "loop_settle/loop.dat")
-        state = read_state(setting.folder / "loop_settle/state.raw")
-        (setting.folder / "loop_settle/state.raw").unlink()
-        second = LoopRun(band, code, start, ref_delay, stop, steps[1], offset=handover, state=state)
-        clock.run("loop", loop_deck(setting, second, pfd_state), setting.folder / "loop")
-        late_table = read_table(setting.folder / "loop/loop.dat")
-        late_table["time"] = late_table["time"] + handover
-        table = {name: np.concatenate([early[name], late_table[name][1:]]) for name in early}
-    else:
-        whole = LoopRun(band, code, start, ref_delay, stop, steps[1])
-        clock.run("loop", loop_deck(setting, whole, pfd_state), setting.folder / "loop")
-        table = read_table(setting.folder / "loop/loop.dat")
+    # The whole run takes the fine step. A hand-over to a finer step after the settling cycles,
+    # through the node voltages and uic, lost divided edges, so it is not used.
+    whole = LoopRun(band, code, start, ref_delay, stop, steps[1])
+    clock.run("loop", loop_deck(setting, whole, pfd_state), setting.folder / "loop")
+    table = read_table(setting.folder / "loop/loop.dat")
     return loop_figures(table, vdd, settle, cycles) | {
         "band": band, "code": code, "kv_trim_ghz_per_v": kv, "vlock_v": vlock, "vctrl_start_error_mv": (settled - vlock) * 1e3,
         "vlock_residue_mv": residue * 1e3, "vlock_slope_ghz_per_v": slope / 1e9}
@@ -449,9 +394,6 @@ def loop_figures(table, vdd, settle, cycles):
 
 # COMMAND LINE
 
-XSPICE = {"pfd", "div2", "divn"}
-
-
 def behavioural(args):
     return [cell for cell in (args.behavioural or "").split(",") if cell]
 
@@ -485,8 +427,7 @@ def main(argv=None):
         if args.command == "osc":
             figures = osc(setting, clock)
         else:
-            # XSPICE state of the bring-up models does not survive a hand-over between runs
-            figures = loop(setting, clock, split=not any(cell in XSPICE for cell in behavioural(args)))
+            figures = loop(setting, clock)
     except (SimulationError, ValueError) as error:
         print(f"{args.command} failed: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,30 @@
+"""Markdown table of the specification rows by corner, from the values.csv that signoff leaves."""
+
+import csv
+import sys
+from collections import defaultdict
+
+ORDER = ["range_low", "range_high", "band_overlap", "lock_typical", "lock", "static_phase_error", "reference_spur",
+         "supply_jitter", "power", "model_match", "lock_time", "bandwidth_low", "bandwidth_high", "phase_margin",
+         "calibration_bench", "random_jitter"]
+RUNS = ["tt wire=1", "tt wire=2", "ss_hot wire=1", "ss_hot wire=2", "ff_cold wire=1", "ff_cold wire=2"]
+
+
+def main(argv=None):
+    path = (argv or sys.argv[1:] or ["build/signoff/komring/spec/values.csv"])[0]
+    found, units = defaultdict(dict), {}
+    with open(path) as stream:
+        for record in csv.DictReader(stream):
+            found[record["row"]][record["where"]] = record["value"]
+            units[record["row"]] = record["unit"]
+    print("| row | unit | " + " | ".join(RUNS) + " |")
+    print("|---|---|" + "---|" * len(RUNS))
+    for row in ORDER + sorted(set(found) - set(ORDER)):
+        values = found.get(row, {})
+        cells = [f"{float(values[run]):.4g}" if values.get(run) not in (None, "") else "-" for run in RUNS]
+        print(f"| {row} | {units.get(row, '')} | " + " | ".join(cells) + " |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

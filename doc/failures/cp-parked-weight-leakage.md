@@ -10,4 +10,4 @@ The up weights were deselected by parking their gates at vdd. At 125 C a parked 
 
 ## Fix
 
-Each weight now has an rvt switch in its drain, on both sides, and the gates stay on pb and nb. A deselected weight is then an on unit in series with an off rvt switch. The mismatch at code 0, ss_hot, fell to 4.9% at mid window and 7.3% at 0.2 V.
+Each weight now has an rvt switch in its drain, on both sides, and the gates stay on pb and nb. A deselected weight is then an on unit in series with an off rvt switch. The mismatch at code 0, ss_hot, fell to 5.5% at mid window and 7.9% at 0.2 V, and to 3.2% and 4.7% at code 3.

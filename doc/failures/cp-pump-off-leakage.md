@@ -10,4 +10,4 @@ With en low only the cascode gates were parked (vcp at vdd, vcn at vss). The wei
 
 ## Fix
 
-Two clamps now pull us below vcp and ds above vcn while en is low, so both cascodes are reverse biased, and the cascodes are rvt. The worst state now leaks 0.5 nA at ss_hot. The clamps carry the weights' current while the pump is off (up to about 110 uA at code 15 and ss_hot, including the dump buffer).
+Two clamps now pull us below vcp and ds above vcn while en is low, so both cascodes are reverse biased, and the cascodes are rvt. The worst state now leaks 0.36 nA at ss_hot and 0.58 nA at ff_hot_low. The clamps carry the weights' current while the pump is off, so the pump draws up to 125 uA at ss_hot and 194 uA at ff_hot_low at code 15, dump buffer included.
