@@ -51,8 +51,8 @@ Findings
      - The loop bench finds the lock voltage on transistors with the ripple (open loop, to
        0.3 mV), starts from that state with the reference 50 ps late, and prints the drift
        between the halves of its window.
-     - loop bench (drift_ps, vlock_residue_mv); unit test of offset and decaying tail. The
-       200-cycle and reversed-phase runs are outside CI: see the datasheet for what was run.
+     - loop bench (drift_ps, vlock_residue_mv, vctrl_start_error_mv); unit test of offset and
+       decaying tail. The 200-cycle and reversed-phase runs are outside CI and have not been run.
    * - R5
      - 15 mV per device at gm/Id of 20 to 40 /V gives 45% up/down mismatch at 3 sigma.
      - breaks static_phase_error
@@ -101,10 +101,11 @@ Findings
    * - R12
      - 768 cycles at 200 steps with 500 to 900 devices is 19 to 35 minutes a run.
      - margin on the 30-minute aim
-     - Device budgets per block; loop run timed at ss_hot, wire = 2; faults aimed at short
-       benches.
-     - CI prints the CPU and wall minutes of every bench run; the datasheet records the ss_hot
-       loop time.
+     - Device budgets per block; repeated transistors merged for nominal runs (exact at zero
+       mismatch); faults aimed at short benches.
+     - CI prints the CPU and wall minutes of every bench run. A tt loop bench took about 50
+       CPU-minutes with a step hand-over that was then dropped, so a run now takes about an hour:
+       the 30-minute line is not held, and the two-run form is not built (signoff/pending).
    * - S1
      - In lock the fb Gray count changes about when the reference domain samples it, so with
        16 ps of ripple-driven edge motion the sampled difference moves every few cycles and
@@ -124,6 +125,6 @@ Findings
      - Single-device band legs at 15 mV sigma make the 7-to-8 step 2.7 units at 3 sigma, so a
        target between bands 7 and 8 can fail the reach check on both.
      - breaks calibration_bench under mismatch
-     - See the vco entry of the datasheet for how the legs are built; the vco legs are not yet
-       in the mismatch run.
-     - Open: listed in signoff/pending.
+     - None yet. The band legs are single two-device stacks scaled by fins, so the case holds
+       as found; repeated legs cost CPU in every loop run.
+     - Open: listed in signoff/pending (vco-leg-mismatch).

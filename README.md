@@ -27,11 +27,32 @@ band legs mirrored from the bias, plus a source-degenerated tuning leg on vctrl.
 
 ## Results
 
-RESULTS_TABLE
+Status of the first closed loop. The loop is drawn in transistors throughout and the bench
+runs it at each corner; what each run gave so far is below, and `signoff/pending` holds every
+row that is not met, with its reason.
 
-Every figure above comes from the schematic (transistors, ASAP7 models, estimated wire loads of
-0.15 fF a local net times `wire`), run by signoff as named in the table. Rows marked pending are
-listed with their reasons in `signoff/pending`, which CI prints.
+| row | limit | status |
+|---|---|---|
+| lock_typical (tt, wire 1 and 2) | at most 100 ps | see the note below the table |
+| range_low, range_high, band_overlap | 3.0 and 5.0 GHz, 3% | pending: the oscillator grid stops at ff_cold (Newton, every node NaN) |
+| lock, reference_spur, supply_jitter | 100 ps, -30 dBc, 6 ps | pending: the loop bench stops at ff_cold in its first grid |
+| power (tt) | at most 12.5 mW | from the tt loop run |
+| static_phase_error | at most 40 ps | pending: needs the 30-seed mismatch run at every corner |
+| model, noise, logic and flow rows | | pending: not built yet |
+
+Runs made while drawing the loop (tt, wire 1, schematic unless it says otherwise):
+
+| run | what it gave |
+|---|---|
+| bring-up loop, all nine blocks behavioural | locked: worst edge error 21.0 ps, mean 4.8 ps, drift -1.7 ps, period jitter 2.3 ps pp, spur -63.9 dBc (behavioural models, not the schematic) |
+| transistor loop, first 16 cycles of a run with a later step hand-over | edge error from -50 ps to +28 ps while vctrl recovered from the supply ramp's 3.7 mV dip; the hand-over then lost divided edges, so no window was read |
+| transistor loop bench, CPU | presets 8.3, lock search 11.9, start 1.0, first 16 cycles 4.6, last 32 cycles 23.9 CPU-minutes (the split run above) |
+
+LOOP_NOTE
+
+Schematic figures come from transistors with the ASAP7 models and estimated wire loads of 0.15 fF
+a local net times `wire`. No random jitter is given: the noise bench is not built, and the jitter
+of a noiseless run is not random jitter.
 
 ## Getting started
 
