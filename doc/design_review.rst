@@ -103,9 +103,9 @@ Findings
      - margin on the 30-minute aim
      - Device budgets per block; repeated transistors merged for nominal runs (exact at zero
        mismatch); faults aimed at short benches.
-     - CI prints the CPU and wall minutes of every bench run. A tt loop bench took about 50
-       CPU-minutes with a step hand-over that was then dropped, so a run now takes about an hour:
-       the 30-minute line is not held, and the two-run form is not built (signoff/pending).
+     - CI prints the CPU and wall minutes of every bench run. A tt loop bench took 35 to 36
+       CPU-minutes on a shared machine, 21 of them in the closed loop, so the 30-minute line is
+       not held, and the two-run form is not built (signoff/pending).
    * - S1
      - In lock the fb Gray count changes about when the reference domain samples it, so with
        16 ps of ripple-driven edge motion the sampled difference moves every few cycles and
