@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import re
 import resource
 import sys
 import time
@@ -12,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, netlist
-from .spice import CELLS, ROOT, Setting, SimulationError, cells_text, run
+from .spice import CELLS, ROOT, Setting, SimulationError, run
 
 F_REF = 250e6
 T_REF = 1 / F_REF
