@@ -93,9 +93,9 @@ foreach case 0 1 2 3 4
   set place = "$&place"
   set vlevel = "$&level"
 
-  * The last of six cycles is read, after the pump's internal nodes have settled.
-  tran 1p 25n 0 1p
-  meas tran q_cycle integ i(vctrl) from=21n to=25n
+  * The third cycle is read, after the pump's internal nodes have settled.
+  tran 1p 13n 0 1p
+  meas tran q_cycle integ i(vctrl) from=9n to=13n
   let icp = ($code + 1) * $iu
   let case{$case}_charge_fc = q_cycle * 1e15
   let case{$case}_offset_ps = q_cycle / icp * 1e12

@@ -36,10 +36,10 @@ row that is not met, with its reason.
 | range_low (GHz) | at most 3.0 | 2.134 | 2.126 | 2.353 | 2.340 | no run | 2.257 | pending: ff_cold w1 stops |
 | range_high (GHz) | at least 5.0 | 5.728 | 5.708 | 5.396 | 5.377 | no run | 6.559 | pending: ff_cold w1 stops |
 | band_overlap (%) | at least 3 | 21.3 | 21.3 | 18.1 | 18.2 | no run | 24.0 | pending: ff_cold w1 stops |
-| lock_typical, lock: worst edge error (ps) | at most 100 | 12.9 | 10.5 | 2.6 | running | no run | running | lock_typical met; lock pending: ff_cold w1 stops |
-| mean edge error (ps), not yet a row | | 9.5 | 7.1 | 0.8 | running | no run | running | static_phase_error needs mismatch |
-| reference_spur (dBc) | at most -30 | -68.4 | -68.7 | -67.1 | running | no run | running | pending: ff_cold w1 stops |
-| supply_jitter (ps pp) | at most 6 (4 stretch) | 0.50 | 0.48 | 0.20 | running | no run | running | pending: ff_cold w1 stops |
+| lock_typical, lock: worst edge error (ps) | at most 100 | 12.9 | 10.5 | 2.6 | 6.3 | no run | 21.3 | lock_typical met; lock pending: ff_cold w1 stops |
+| mean edge error (ps), not yet a row | | 9.5 | 7.1 | 0.8 | -2.8 | no run | 15.3 | static_phase_error needs mismatch |
+| reference_spur (dBc) | at most -30 | -68.4 | -68.7 | -67.1 | -67.0 | no run | -61.1 | pending: ff_cold w1 stops |
+| supply_jitter (ps pp) | at most 6 (4 stretch) | 0.50 | 0.48 | 0.20 | 0.21 | no run | 0.71 | pending: ff_cold w1 stops |
 | power (mW) | at most 12.5 | 0.370 | 0.376 | | | | | met at tt |
 | static_phase_error | at most 40 ps | | | | | | | pending: needs the 30-seed mismatch run at every corner |
 | model, noise, logic and flow rows | | | | | | | | pending: not built yet |
@@ -47,10 +47,12 @@ row that is not met, with its reason.
 Every figure in the table is from a whole `signoff run` on a clean clone (the .ci/run of commit
 c10fc81, whose circuits and benches are those of this tree), on the schematic: the osc bench for
 the first three rows and the loop bench (N = 16, reference 50 ps late, 48 cycles, 10 mV 50 MHz
-ripple on vddr, read over the last 32 cycles) for the rest. "running" marks loop runs that had not
-finished when these figures were copied. Each tt loop bench took 35 to 36 CPU-minutes on a
-shared machine, 21 of them in the closed loop (212 ns at 1.23 ps); the ss_hot wire 1 run took 35.
-The ss_hot wire 2 run was not timed on a machine of its own. The same runs gave local Kv at the lock band of 4.2 to
+ripple on vddr, read over the last 32 cycles) for the rest. Each loop bench took 33 to 36 CPU-minutes, 21
+to 24 of them in the closed loop (212 ns at 1.23 ps); the ss_hot loop at wire = 2 took 33.2
+CPU-minutes (33.3 wall) in that run, with the machine shared by the other bench runs rather than
+on a core of its own. The osc bench took 15 to 17 minutes a run. That run ended SIGNOFF FAIL on
+one item alone: signoff took power_mw = 0.376 for a figure printed without its unit prefix. It is
+in mW, and the loop bench now says so with as_printed; the whole run was not repeated after that. The same runs gave local Kv at the lock band of 4.2 to
 5.8 GHz/V (Kv/f 1.1 to 1.4 /V), local slope within 0.95 to 1.08 of the trim's secant, supply
 sensitivity 0.004 to 0.07 (df/f over dV/V), and no missing divider edge at band 0 low and band 15
 high with the ripple. At ff_cold with wire = 1 the grid stops within 1 ns (every node NaN), so the
@@ -65,7 +67,7 @@ Runs made while drawing the loop (tt, wire 1, schematic unless it says otherwise
 | transistor loop bench, CPU | presets 8.3, lock search 11.9, start 1.0, first 16 cycles 4.6, last 32 cycles 23.9 CPU-minutes (the split run above) |
 
 The drift between the two halves of the read window was -1.5 ps (tt, wire 1), -1.4 ps (tt, wire 2)
-and +0.4 ps (ss_hot, wire 1), and vctrl started within 0.02 mV of the lock voltage found open loop.
++0.4 ps (ss_hot, wire 1), +0.6 ps (ss_hot, wire 2) and -4.2 ps (ff_cold, wire 2), and vctrl started within 0.02 mV of the lock voltage found open loop.
 
 Schematic figures come from transistors with the ASAP7 models and estimated wire loads of 0.15 fF
 a local net times `wire`. No random jitter is given: the noise bench is not built, and the jitter

@@ -10,4 +10,4 @@ Without gain, every difference in drain voltage between the twin devices and bet
 
 ## Fix
 
-The buffer is now a differential pair with a mirror load and a resistor tail, in unity gain, which brings dump within about 10 mV of vctrl at code 3 over the window. The dump switches are twins of the output switches, so ua and da do not move when the current is steered. benches/cp_pulse.sp reads the net charge per cycle.
+The buffer is now a differential pair with a mirror load and a resistor tail, in unity gain. With up and dn low, dump sits within 20 mV of vctrl at code 3 at ss_hot. At code 15 it is 43 mV high at 0.2 V (ss_hot), where the buffer's tail current is smallest and it also absorbs the difference of the two pump currents. The dump switches are now twins of the output switches, so ua and da do not move when the current is steered. benches/cp_pulse.sp reads the net charge per cycle that remains.
