@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from komring import bench
+from komring import bench, loop, osc
 from komring.spice import SimulationError, values
 
 VDD = 0.7
@@ -32,23 +32,23 @@ def loop_table(fb_offset, out_period=250e-12, stretch=0.0, power=1e-3):
 
 
 def test_loop_figures_read_lag_with_its_sign():
-    figures = bench.loop_figures(loop_table(20e-12), VDD, 16, 48)
+    figures = loop.loop_figures(loop_table(20e-12), VDD, 16, 48)
     assert figures["mean_edge_error_ps"] == pytest.approx(20, abs=0.05)
     assert figures["lock_error_ps"] == pytest.approx(20, abs=0.05)
     assert figures["drift_ps"] == pytest.approx(0, abs=0.05)
-    figures = bench.loop_figures(loop_table(-20e-12), VDD, 16, 48)
+    figures = loop.loop_figures(loop_table(-20e-12), VDD, 16, 48)
     assert figures["mean_edge_error_ps"] == pytest.approx(-20, abs=0.05)
 
 
 def test_loop_figures_power_and_frequency():
-    figures = bench.loop_figures(loop_table(0, power=2e-3), VDD, 16, 48)
+    figures = loop.loop_figures(loop_table(0, power=2e-3), VDD, 16, 48)
     assert figures["power_mw"] == pytest.approx(2.0, rel=1e-6)
     assert figures["fout_ghz"] == pytest.approx(4.0, rel=1e-4)
     assert figures["supply_jitter_pp_ps"] == pytest.approx(0, abs=0.01)
 
 
 def test_loop_figures_see_one_stretched_period():
-    figures = bench.loop_figures(loop_table(0, stretch=3e-12), VDD, 16, 48)
+    figures = loop.loop_figures(loop_table(0, stretch=3e-12), VDD, 16, 48)
     assert figures["supply_jitter_pp_ps"] == pytest.approx(3, abs=0.05)
 
 
@@ -56,14 +56,14 @@ def test_loop_figures_need_enough_reference_edges():
     table = loop_table(0)
     table["v(ref)"] = np.zeros_like(table["time"])
     with pytest.raises(SimulationError):
-        bench.loop_figures(table, VDD, 16, 48)
+        loop.loop_figures(table, VDD, 16, 48)
 
 
 def test_lock_estimate_finds_the_target_on_a_curve():
     found = {}
     for side, x in (("lo", 0.2), ("mid", 0.35), ("hi", 0.5)):
         found[f"b5{side}"] = 3.5e9 + 3e9 * (x - 0.2) - 1e9 * (x - 0.2) ** 2
-    estimate = bench.lock_estimate(5, found, VDD)
+    estimate = loop.lock_estimate(5, found, VDD)
     assert 3.5e9 + 3e9 * (estimate - 0.2) - 1e9 * (estimate - 0.2) ** 2 == pytest.approx(bench.F_TARGET, rel=1e-9)
     assert 0.2 < estimate < 0.5
 
@@ -79,8 +79,8 @@ def edges_table(drop=None):
 
 
 def test_missing_edges_counts_a_dropped_divider_edge():
-    assert bench.missing_edges(edges_table(), "t", VDD) == 0
-    assert bench.missing_edges(edges_table(drop=40), "t", VDD) == 1
+    assert osc.missing_edges(edges_table(), "t", VDD) == 0
+    assert osc.missing_edges(edges_table(drop=40), "t", VDD) == 1
 
 
 def test_frequency_of_a_known_clock():
