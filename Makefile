@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 WIRE ?= 1
 
-.PHONY: setup test loop osc bringup crossings signoff clean
+.PHONY: setup test loop osc bringup crossings footnoise signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -19,6 +19,10 @@ osc: setup
 # the closed loop on behavioural blocks, then with each block swapped for its transistors
 bringup: setup
 	$(PYTHON) -m komring.bringup
+
+# the ring's foot current noise by source group at ss_hot and tt (outside CI)
+footnoise: setup
+	$(PYTHON) -m komring.footnoise
 
 # each block's shortest bench at the crossings of the specification's ranges (outside CI)
 crossings: setup

@@ -13,7 +13,13 @@ Vdd vdd 0 {vdd}
 Ven en_src 0 dc {vdd} pwl(0 {vdd} {toff} {vdd} {toff+100p} 0 {ton} 0 {ton+100p} {vdd})
 Ren en_src en 1k
 
-Xbias vdd 0 en nb pb nr bias
+* BYPASS
+* The logic closes the nr bypass while the bias is off. It stays closed to the end of this run, and
+* benches/bias_start.sp follows the nr line until it opens.
+Vbyp byp_src 0 dc 0 pwl(0 0 {toff} 0 {toff+100p} {vdd})
+Rbyp byp_src byp 1k
+
+Xbias vdd 0 en byp nb pb nr bias
 
 * FILTER RESISTOR, READ BACK FOR ITS VALUE
 Rfilter rf 0 {8k*rscale}
@@ -45,7 +51,12 @@ while index lt 16
   let nb_bank = nb_bank + @n.xbias.nnb{$&index}[ids]
   let index = index + 1
 end
-let nr_bank = @n.xbias.nnr0a[ids] + @n.xbias.nnr1a[ids] + @n.xbias.nnr2a[ids] + @n.xbias.nnr3a[ids]
+let nr_bank = 0
+let index = 0
+while index lt 40
+  let nr_bank = nr_bank + @n.xbias.nnr{$&index}a[ids]
+  let index = index + 1
+end
 let iu_r_over_vdd = nb_bank * @rfilter[resistance] / v(vdd)
 let pb_bank_ua = pb_bank * 1e6
 let nb_bank_ua = nb_bank * 1e6
@@ -54,7 +65,8 @@ let pb_load_ua = i(vpl) * 1e6
 let nb_load_ua = -i(vnl) * 1e6
 let nr_load_ua = -i(vrl) * 1e6
 let supply_ua = -i(vdd) * 1e6
-print iu_r_over_vdd pb_bank_ua nb_bank_ua nr_bank_ua pb_load_ua nb_load_ua nr_load_ua supply_ua
+let nr_drop_mv = (v(xbias.nrd) - v(nr)) * 1e3
+print iu_r_over_vdd pb_bank_ua nb_bank_ua nr_bank_ua pb_load_ua nb_load_ua nr_load_ua supply_ua nr_drop_mv
 
 * OFF, THEN START-UP
 * The step is held at 5 ps: with 100 ps steps the en edges stall the kit models at some corners.

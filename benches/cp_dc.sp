@@ -5,7 +5,7 @@ cp dc: up and down currents against vctrl at codes 0, 3, 7 and 15
 
 * SUPPLY, BIAS AND CONTROLS
 Vdd vdd 0 {vdd}
-Xbias vdd 0 vdd nb pb nr bias
+Xbias vdd 0 vdd 0 nb pb nr bias
 * mode 0 holds dn, mode vdd holds up
 Vmode mode 0 0
 Eup up 0 mode 0 1
@@ -28,12 +28,8 @@ Nrl2 rmid nr 0 0 nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)}
 set num_threads=1
 op
 let vsupply = v(vdd)
-let iu = 0
-let index = 0
-while index lt 16
-  let iu = iu + @n.xbias.nnb{$&index}[ids]
-  let index = index + 1
-end
+* Rb carries eight Iu
+let iu = @r.xbias.rb[i] / 8
 let iu_ua = iu * 1e6
 print iu_ua
 set vsup = "$&vsupply"

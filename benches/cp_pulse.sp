@@ -9,7 +9,7 @@ cp pulse: net charge per reference cycle for 30 ps up and down pulses that fully
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Xbias vdd 0 vdd nb pb nr bias
+Xbias vdd 0 vdd 0 nb pb nr bias
 
 * DETECTOR OUTPUTS
 * Each output is driven by its own inverter from a PWL source, as the detector drives them, so the
@@ -42,12 +42,8 @@ set num_threads=1
 op
 let vsupply = v(vdd)
 set vsup = "$&vsupply"
-let iu = 0
-let index = 0
-while index lt 16
-  let iu = iu + @n.xbias.nnb{$&index}[ids]
-  let index = index + 1
-end
+* Rb carries eight Iu
+let iu = @r.xbias.rb[i] / 8
 set iu = "$&iu"
 
 * CASES: code, vctrl as a share of the way from 0.2 V to vdd - 0.2 V

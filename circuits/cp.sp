@@ -1,89 +1,108 @@
 .subckt cp vdd vss en up upb dn dnb d0 d1 d2 d3 nb pb vctrl
 
 * UP SOURCES
-Nub0 us pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of a pb bank unit
-Nub1 us pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of a pb bank unit
-Nub2 us pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of a pb bank unit
-Nub3 us pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of a pb bank unit
-Nub4 us pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of a pb bank unit
-Nub5 us pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of a pb bank unit
-Nub6 us pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of a pb bank unit
-Nub7 us pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of a pb bank unit
-Nub8 us pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of a pb bank unit
-Nub9 us pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of a pb bank unit
-Nub10 us pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of a pb bank unit
-Nub11 us pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of a pb bank unit
-Nub12 us pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of a pb bank unit
-Nub13 us pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of a pb bank unit
-Nub14 us pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of a pb bank unit
-Nub15 us pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of a pb bank unit
-Nu0_0 us0 pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
-Nu0_1 us0 pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
-Nu0_2 us0 pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
-Nu0_3 us0 pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
-Nu0_4 us0 pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
-Nu0_5 us0 pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
-Nu0_6 us0 pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
-Nu0_7 us0 pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
-Nu0_8 us0 pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
-Nu0_9 us0 pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
-Nu0_10 us0 pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
-Nu0_11 us0 pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
-Nu0_12 us0 pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
-Nu0_13 us0 pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
-Nu0_14 us0 pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
-Nu0_15 us0 pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
+* Each source is a group of columns of four slvt devices in series, the shape of a pb bank column
+* at Iu/2, which the series stack keeps out of weak inversion. The columns of a group share their
+* internal nodes, so a nominal run can merge them.
+Nub_0a ub_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ base, two pb columns
+Nub_0b ub_2 pb ub_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ base, two pb columns
+Nub_0c ub_3 pb ub_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ base, two pb columns
+Nub_0d us pb ub_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ base, two pb columns
+Nub_1a ub_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ base, two pb columns
+Nub_1b ub_2 pb ub_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ base, two pb columns
+Nub_1c ub_3 pb ub_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ base, two pb columns
+Nub_1d us pb ub_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ base, two pb columns
+Nu0_0a u0_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
+Nu0_0b u0_2 pb u0_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
+Nu0_0c u0_3 pb u0_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
+Nu0_0d us0 pb u0_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
+Nu0_1a u0_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
+Nu0_1b u0_2 pb u0_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
+Nu0_1c u0_3 pb u0_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
+Nu0_1d us0 pb u0_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
 Nu0_sw us d0b us0 vdd pmos_rvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ 3 fins keep the drop to a few mV, rvt for leakage
-Nu1_0 us1 pb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
-Nu1_1 us1 pb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
-Nu1_2 us1 pb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
-Nu1_3 us1 pb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
-Nu1_4 us1 pb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
-Nu1_5 us1 pb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
-Nu1_6 us1 pb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
-Nu1_7 us1 pb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
-Nu1_8 us1 pb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
-Nu1_9 us1 pb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
-Nu1_10 us1 pb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
-Nu1_11 us1 pb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
-Nu1_12 us1 pb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
-Nu1_13 us1 pb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
-Nu1_14 us1 pb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
-Nu1_15 us1 pb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
+Nu1_0a u1_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nu1_0b u1_2 pb u1_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nu1_0c u1_3 pb u1_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nu1_0d us1 pb u1_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nu1_1a u1_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nu1_1b u1_2 pb u1_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nu1_1c u1_3 pb u1_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nu1_1d us1 pb u1_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nu1_2a u1_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nu1_2b u1_2 pb u1_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nu1_2c u1_3 pb u1_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nu1_2d us1 pb u1_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nu1_3a u1_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nu1_3b u1_2 pb u1_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nu1_3c u1_3 pb u1_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nu1_3d us1 pb u1_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
 Nu1_sw us d1b us1 vdd pmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,15m,1)} $ 6 fins keep the drop to a few mV, rvt for leakage
-Nu2_0 us2 pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
-Nu2_1 us2 pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
-Nu2_2 us2 pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
-Nu2_3 us2 pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
-Nu2_4 us2 pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
-Nu2_5 us2 pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
-Nu2_6 us2 pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
-Nu2_7 us2 pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
-Nu2_8 us2 pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
-Nu2_9 us2 pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
-Nu2_10 us2 pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
-Nu2_11 us2 pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
-Nu2_12 us2 pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
-Nu2_13 us2 pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
-Nu2_14 us2 pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
-Nu2_15 us2 pb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
+Nu2_0a u2_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_0b u2_2 pb u2_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_0c u2_3 pb u2_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_0d us2 pb u2_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_1a u2_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_1b u2_2 pb u2_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_1c u2_3 pb u2_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_1d us2 pb u2_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_2a u2_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_2b u2_2 pb u2_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_2c u2_3 pb u2_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_2d us2 pb u2_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_3a u2_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_3b u2_2 pb u2_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_3c u2_3 pb u2_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_3d us2 pb u2_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_4a u2_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_4b u2_2 pb u2_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_4c u2_3 pb u2_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_4d us2 pb u2_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_5a u2_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_5b u2_2 pb u2_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_5c u2_3 pb u2_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_5d us2 pb u2_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_6a u2_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_6b u2_2 pb u2_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_6c u2_3 pb u2_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_6d us2 pb u2_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_7a u2_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_7b u2_2 pb u2_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_7c u2_3 pb u2_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_7d us2 pb u2_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
 Nu2_sw us d2b us2 vdd pmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,15m,1)} $ 12 fins keep the drop to a few mV, rvt for leakage
-Nu3_0 us3 pb vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
-Nu3_1 us3 pb vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
-Nu3_2 us3 pb vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
-Nu3_3 us3 pb vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
-Nu3_4 us3 pb vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
-Nu3_5 us3 pb vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
-Nu3_6 us3 pb vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
-Nu3_7 us3 pb vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
-Nu3_8 us3 pb vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
-Nu3_9 us3 pb vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
-Nu3_10 us3 pb vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
-Nu3_11 us3 pb vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
-Nu3_12 us3 pb vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
-Nu3_13 us3 pb vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
-Nu3_14 us3 pb vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
-Nu3_15 us3 pb vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
+Nu3_0a u3_1 pb vdd vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_0b u3_2 pb u3_1 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_0c u3_3 pb u3_2 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_0d us3 pb u3_3 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_1a u3_1 pb vdd vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_1b u3_2 pb u3_1 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_1c u3_3 pb u3_2 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_1d us3 pb u3_3 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_2a u3_1 pb vdd vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_2b u3_2 pb u3_1 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_2c u3_3 pb u3_2 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_2d us3 pb u3_3 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_3a u3_1 pb vdd vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_3b u3_2 pb u3_1 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_3c u3_3 pb u3_2 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_3d us3 pb u3_3 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_4a u3_1 pb vdd vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_4b u3_2 pb u3_1 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_4c u3_3 pb u3_2 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_4d us3 pb u3_3 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_5a u3_1 pb vdd vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_5b u3_2 pb u3_1 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_5c u3_3 pb u3_2 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_5d us3 pb u3_3 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_6a u3_1 pb vdd vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_6b u3_2 pb u3_1 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_6c u3_3 pb u3_2 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_6d us3 pb u3_3 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_7a u3_1 pb vdd vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_7b u3_2 pb u3_1 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_7c u3_3 pb u3_2 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_7d us3 pb u3_3 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
 Nu3_sw us d3b us3 vdd pmos_rvt l=20n nfin=24 delvtrand={mismatch*agauss(0,15m,1)} $ 24 fins keep the drop to a few mV, rvt for leakage
 
 * CODE INVERTERS
@@ -98,94 +117,142 @@ Ninv3 d3b d3 vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} 
 Rinv3 vdd d3b {10meg*rscale}
 
 * DOWN SINKS
-Ndb0 ds nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of an nb bank unit
-Ndb1 ds nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of an nb bank unit
-Ndb2 ds nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of an nb bank unit
-Ndb3 ds nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of an nb bank unit
-Ndb4 ds nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of an nb bank unit
-Ndb5 ds nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of an nb bank unit
-Ndb6 ds nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of an nb bank unit
-Ndb7 ds nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of an nb bank unit
-Ndb8 ds nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of an nb bank unit
-Ndb9 ds nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of an nb bank unit
-Ndb10 ds nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of an nb bank unit
-Ndb11 ds nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of an nb bank unit
-Ndb12 ds nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of an nb bank unit
-Ndb13 ds nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of an nb bank unit
-Ndb14 ds nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of an nb bank unit
-Ndb15 ds nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base unit, copy of an nb bank unit
-Nd0_0 ds0 nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
-Nd0_1 ds0 nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
-Nd0_2 ds0 nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
-Nd0_3 ds0 nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
-Nd0_4 ds0 nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
-Nd0_5 ds0 nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
-Nd0_6 ds0 nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
-Nd0_7 ds0 nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
-Nd0_8 ds0 nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
-Nd0_9 ds0 nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
-Nd0_10 ds0 nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
-Nd0_11 ds0 nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
-Nd0_12 ds0 nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
-Nd0_13 ds0 nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
-Nd0_14 ds0 nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
-Nd0_15 ds0 nb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, one fin a unit
+Ndb_0a db_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base, two nb columns
+Ndb_0b db_2 nb db_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base, two nb columns
+Ndb_0c db_3 nb db_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base, two nb columns
+Ndb_0d ds nb db_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base, two nb columns
+Ndb_1a db_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base, two nb columns
+Ndb_1b db_2 nb db_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base, two nb columns
+Ndb_1c db_3 nb db_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base, two nb columns
+Ndb_1d ds nb db_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base, two nb columns
+Nd0_0a d0_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
+Nd0_0b d0_2 nb d0_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
+Nd0_0c d0_3 nb d0_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
+Nd0_0d ds0 nb d0_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
+Nd0_1a d0_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
+Nd0_1b d0_2 nb d0_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
+Nd0_1c d0_3 nb d0_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
+Nd0_1d ds0 nb d0_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
 Nd0_sw ds d0 ds0 vss nmos_rvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ 3 fins keep the drop to a few mV, rvt for leakage
-Nd1_0 ds1 nb vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
-Nd1_1 ds1 nb vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
-Nd1_2 ds1 nb vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
-Nd1_3 ds1 nb vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
-Nd1_4 ds1 nb vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
-Nd1_5 ds1 nb vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
-Nd1_6 ds1 nb vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
-Nd1_7 ds1 nb vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
-Nd1_8 ds1 nb vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
-Nd1_9 ds1 nb vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
-Nd1_10 ds1 nb vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
-Nd1_11 ds1 nb vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
-Nd1_12 ds1 nb vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
-Nd1_13 ds1 nb vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
-Nd1_14 ds1 nb vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
-Nd1_15 ds1 nb vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 2 fins a unit
+Nd1_0a d1_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nd1_0b d1_2 nb d1_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nd1_0c d1_3 nb d1_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nd1_0d ds1 nb d1_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nd1_1a d1_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nd1_1b d1_2 nb d1_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nd1_1c d1_3 nb d1_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nd1_1d ds1 nb d1_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nd1_2a d1_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nd1_2b d1_2 nb d1_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nd1_2c d1_3 nb d1_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nd1_2d ds1 nb d1_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nd1_3a d1_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nd1_3b d1_2 nb d1_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nd1_3c d1_3 nb d1_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nd1_3d ds1 nb d1_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
 Nd1_sw ds d1 ds1 vss nmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,15m,1)} $ 6 fins keep the drop to a few mV, rvt for leakage
-Nd2_0 ds2 nb vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
-Nd2_1 ds2 nb vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
-Nd2_2 ds2 nb vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
-Nd2_3 ds2 nb vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
-Nd2_4 ds2 nb vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
-Nd2_5 ds2 nb vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
-Nd2_6 ds2 nb vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
-Nd2_7 ds2 nb vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
-Nd2_8 ds2 nb vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
-Nd2_9 ds2 nb vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
-Nd2_10 ds2 nb vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
-Nd2_11 ds2 nb vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
-Nd2_12 ds2 nb vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
-Nd2_13 ds2 nb vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
-Nd2_14 ds2 nb vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
-Nd2_15 ds2 nb vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 4 fins a unit
+Nd2_0a d2_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_0b d2_2 nb d2_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_0c d2_3 nb d2_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_0d ds2 nb d2_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_1a d2_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_1b d2_2 nb d2_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_1c d2_3 nb d2_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_1d ds2 nb d2_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_2a d2_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_2b d2_2 nb d2_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_2c d2_3 nb d2_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_2d ds2 nb d2_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_3a d2_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_3b d2_2 nb d2_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_3c d2_3 nb d2_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_3d ds2 nb d2_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_4a d2_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_4b d2_2 nb d2_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_4c d2_3 nb d2_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_4d ds2 nb d2_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_5a d2_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_5b d2_2 nb d2_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_5c d2_3 nb d2_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_5d ds2 nb d2_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_6a d2_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_6b d2_2 nb d2_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_6c d2_3 nb d2_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_6d ds2 nb d2_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_7a d2_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_7b d2_2 nb d2_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_7c d2_3 nb d2_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_7d ds2 nb d2_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
 Nd2_sw ds d2 ds2 vss nmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,15m,1)} $ 12 fins keep the drop to a few mV, rvt for leakage
-Nd3_0 ds3 nb vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
-Nd3_1 ds3 nb vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
-Nd3_2 ds3 nb vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
-Nd3_3 ds3 nb vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
-Nd3_4 ds3 nb vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
-Nd3_5 ds3 nb vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
-Nd3_6 ds3 nb vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
-Nd3_7 ds3 nb vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
-Nd3_8 ds3 nb vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
-Nd3_9 ds3 nb vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
-Nd3_10 ds3 nb vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
-Nd3_11 ds3 nb vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
-Nd3_12 ds3 nb vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
-Nd3_13 ds3 nb vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
-Nd3_14 ds3 nb vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
-Nd3_15 ds3 nb vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 fins a unit
+Nd3_0a d3_1 nb vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_0b d3_2 nb d3_1 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_0c d3_3 nb d3_2 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_0d ds3 nb d3_3 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_1a d3_1 nb vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_1b d3_2 nb d3_1 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_1c d3_3 nb d3_2 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_1d ds3 nb d3_3 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_2a d3_1 nb vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_2b d3_2 nb d3_1 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_2c d3_3 nb d3_2 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_2d ds3 nb d3_3 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_3a d3_1 nb vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_3b d3_2 nb d3_1 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_3c d3_3 nb d3_2 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_3d ds3 nb d3_3 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_4a d3_1 nb vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_4b d3_2 nb d3_1 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_4c d3_3 nb d3_2 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_4d ds3 nb d3_3 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_5a d3_1 nb vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_5b d3_2 nb d3_1 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_5c d3_3 nb d3_2 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_5d ds3 nb d3_3 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_6a d3_1 nb vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_6b d3_2 nb d3_1 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_6c d3_3 nb d3_2 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_6d ds3 nb d3_3 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_7a d3_1 nb vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_7b d3_2 nb d3_1 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_7c d3_3 nb d3_2 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_7d ds3 nb d3_3 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
 Nd3_sw ds d3 ds3 vss nmos_rvt l=20n nfin=24 delvtrand={mismatch*agauss(0,15m,1)} $ 24 fins keep the drop to a few mV, rvt for leakage
 
 * CASCODES
-Nuc ua vcp us vdd pmos_rvt l=20n nfin=64 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins stay in weak inversion up to code 15, rvt for leakage
-Ndc da vcn ds vss nmos_rvt l=20n nfin=64 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
+* The sources sit near the edge of saturation, where a cascode's offset moves their drain and so
+* their current. Each cascode is 16 repeated devices to average its offset.
+Nuc0 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
+Nuc1 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
+Nuc2 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
+Nuc3 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
+Nuc4 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
+Nuc5 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
+Nuc6 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
+Nuc7 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
+Nuc8 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
+Nuc9 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
+Nuc10 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
+Nuc11 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
+Nuc12 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
+Nuc13 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
+Nuc14 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
+Nuc15 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
+Ndc0 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
+Ndc1 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
+Ndc2 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
+Ndc3 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
+Ndc4 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
+Ndc5 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
+Ndc6 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
+Ndc7 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
+Ndc8 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
+Ndc9 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
+Ndc10 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
+Ndc11 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
+Ndc12 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
+Ndc13 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
+Ndc14 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
+Ndc15 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
 
 * STEERING
 Nup_out vctrl upb ua vdd pmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,15m,1)} $ low drop at the top of the window, and reverse biased when off
@@ -195,17 +262,31 @@ Ndn_dump dump dnb da vss nmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,15m
 
 * CASCODE BIAS
 * A divider sets the drop across the sources as a fraction of vdd. The replica diodes run at the
-* cascode fin current of code 7, and their small current barely loads the dividers, so the single
-* devices here add little random error.
-Rup_top vdd cbm {46k*rscale}
-Rup_bot cbm vss {204k*rscale}
-Ncb_diode vcp vcp cbm vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ cascode fin current at code 7
-Ncb_sink vcp nb vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ Iu/8
-Ncb_unit cbu pb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ Iu/8, drain held like an up source
-Ncb_casc vcn vcp cbu vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ as cb_diode, and off with vcp
-Ncb_ndiode vcn vcn cbn vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ as cb_diode
-Rdown_top vdd cbn {206k*rscale}
-Rdown_bot cbn vss {44k*rscale}
+* cascode fin current of code 7, and a replica current error moves the drop by a few mV only.
+Rup_top vdd cbm {11.5k*rscale}
+Rup_bot cbm vss {51k*rscale}
+Ncb_diode0 vcp vcp cbm vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ cascode fin current at code 7
+Ncb_diode1 vcp vcp cbm vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ cascode fin current at code 7
+Ncb_diode2 vcp vcp cbm vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ cascode fin current at code 7
+Ncb_diode3 vcp vcp cbm vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ cascode fin current at code 7
+Ncb_sink_a vcp_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ one nb column, Iu/2
+Ncb_sink_b vcp_2 nb vcp_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ one nb column, Iu/2
+Ncb_sink_c vcp_3 nb vcp_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ one nb column, Iu/2
+Ncb_sink_d vcp nb vcp_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ one nb column, Iu/2
+Ncb_unit_a cbu_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ one pb column, Iu/2
+Ncb_unit_b cbu_2 pb cbu_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ one pb column, Iu/2
+Ncb_unit_c cbu_3 pb cbu_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ one pb column, Iu/2
+Ncb_unit_d cbu pb cbu_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ one pb column, drain held like an up source
+Ncb_casc0 vcn vcp cbu vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ as cb_diode, and off with vcp
+Ncb_casc1 vcn vcp cbu vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ as cb_diode, and off with vcp
+Ncb_casc2 vcn vcp cbu vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ as cb_diode, and off with vcp
+Ncb_casc3 vcn vcp cbu vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ as cb_diode, and off with vcp
+Ncb_ndiode0 vcn vcn cbn vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ as cb_diode
+Ncb_ndiode1 vcn vcn cbn vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ as cb_diode
+Ncb_ndiode2 vcn vcn cbn vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ as cb_diode
+Ncb_ndiode3 vcn vcn cbn vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ as cb_diode
+Rdown_top vdd cbn {51.5k*rscale}
+Rdown_bot cbn vss {11k*rscale}
 Rkill vcn vss {4meg*rscale} $ drains vcn once cb_casc is off
 
 * PUMP OFF
@@ -225,20 +306,56 @@ Nbf_ld2 dump bd vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1
 Cdump dump vss {100f*cscale} $ takes the sink current of a short up pulse
 
 * WIRE LOADS
-Cw_us0 us0 vss {0.15f*wire}
-Cw_us1 us1 vss {0.15f*wire}
-Cw_us2 us2 vss {0.15f*wire}
-Cw_us3 us3 vss {0.15f*wire}
+Cw_ub_1 ub_1 vss {0.15f*wire}
+Cw_ub_2 ub_2 vss {0.15f*wire}
+Cw_ub_3 ub_3 vss {0.15f*wire}
 Cw_us us vss {0.15f*wire}
+Cw_u0_1 u0_1 vss {0.15f*wire}
+Cw_u0_2 u0_2 vss {0.15f*wire}
+Cw_u0_3 u0_3 vss {0.15f*wire}
+Cw_us0 us0 vss {0.15f*wire}
+Cw_u1_1 u1_1 vss {0.15f*wire}
+Cw_u1_2 u1_2 vss {0.15f*wire}
+Cw_u1_3 u1_3 vss {0.15f*wire}
+Cw_us1 us1 vss {0.15f*wire}
+Cw_u2_1 u2_1 vss {0.15f*wire}
+Cw_u2_2 u2_2 vss {0.15f*wire}
+Cw_u2_3 u2_3 vss {0.15f*wire}
+Cw_us2 us2 vss {0.15f*wire}
+Cw_u3_1 u3_1 vss {0.15f*wire}
+Cw_u3_2 u3_2 vss {0.15f*wire}
+Cw_u3_3 u3_3 vss {0.15f*wire}
+Cw_us3 us3 vss {0.15f*wire}
 Cw_d0b d0b vss {0.15f*wire}
 Cw_d1b d1b vss {0.15f*wire}
 Cw_d2b d2b vss {0.15f*wire}
 Cw_d3b d3b vss {0.15f*wire}
-Cw_ds0 ds0 vss {0.15f*wire}
-Cw_ds1 ds1 vss {0.15f*wire}
-Cw_ds2 ds2 vss {0.15f*wire}
-Cw_ds3 ds3 vss {0.15f*wire}
+Cw_db_1 db_1 vss {0.15f*wire}
+Cw_db_2 db_2 vss {0.15f*wire}
+Cw_db_3 db_3 vss {0.15f*wire}
 Cw_ds ds vss {0.15f*wire}
+Cw_d0_1 d0_1 vss {0.15f*wire}
+Cw_d0_2 d0_2 vss {0.15f*wire}
+Cw_d0_3 d0_3 vss {0.15f*wire}
+Cw_ds0 ds0 vss {0.15f*wire}
+Cw_d1_1 d1_1 vss {0.15f*wire}
+Cw_d1_2 d1_2 vss {0.15f*wire}
+Cw_d1_3 d1_3 vss {0.15f*wire}
+Cw_ds1 ds1 vss {0.15f*wire}
+Cw_d2_1 d2_1 vss {0.15f*wire}
+Cw_d2_2 d2_2 vss {0.15f*wire}
+Cw_d2_3 d2_3 vss {0.15f*wire}
+Cw_ds2 ds2 vss {0.15f*wire}
+Cw_d3_1 d3_1 vss {0.15f*wire}
+Cw_d3_2 d3_2 vss {0.15f*wire}
+Cw_d3_3 d3_3 vss {0.15f*wire}
+Cw_ds3 ds3 vss {0.15f*wire}
+Cw_vcp_1 vcp_1 vss {0.15f*wire}
+Cw_vcp_2 vcp_2 vss {0.15f*wire}
+Cw_vcp_3 vcp_3 vss {0.15f*wire}
+Cw_cbu_1 cbu_1 vss {0.15f*wire}
+Cw_cbu_2 cbu_2 vss {0.15f*wire}
+Cw_cbu_3 cbu_3 vss {0.15f*wire}
 Cw_ua ua vss {0.15f*wire}
 Cw_da da vss {0.15f*wire}
 Cw_dump dump vss {0.15f*wire}

@@ -1,8 +1,8 @@
-.subckt komring vdd vddr vss bias_en vco_en pump_en rstb ref hold_lo hold_mid hold_hi
+.subckt komring vdd vddr vss bias_en byp vco_en pump_en rstb ref hold_lo hold_mid hold_hi
 + b0 b1 b2 b3 d0 d1 d2 d3 m0 m1 m2 m3 clkout fb vctrl
 
 * BIAS AND LOOP
-xbias vdd vss bias_en nb pb nr bias
+xbias vdd vss bias_en byp nb pb nr bias
 xpfd vdd vss ref fb up upb dn dnb pfd
 xcp vdd vss pump_en up upb dn dnb d0 d1 d2 d3 nb pb vctrl cp
 xlpf vctrl vc1 vss lpf

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import resource
 import sys
 import time
@@ -11,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, netlist
-from .spice import CELLS, ROOT, Setting, SimulationError, run
+from .spice import CELLS, ROOT, Setting, SimulationError, run, values
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -31,6 +32,8 @@ RAMP = "PWL(0 0 300p {vdd})"
 # Newton lost the ring kick at tt
 STEPS = (2.9e-12, 1.23e-12)
 ENABLE = "PWL(0 0 1.5n 0 1.52n {vdd})"
+# the bias once the supplies are up; a 100 ps en edge stalls the time step at the cold corners
+BIAS_ENABLE = "PWL(0 0 400p 0 900p {vdd})"
 RESET_RELEASE = 2.5e-9
 
 # target of the gain trim: (code+1) * Kv, in GHz/V, so that Icp Kv R / N gives about 9 MHz at N = 16
@@ -87,6 +90,23 @@ def read_table(path):
     return {name.lower(): data[:, index] for index, name in enumerate(names)}
 
 
+def fixed_deck(setting, name, **params):
+    """A deck of benches/ with the corner's files in place and the given .param values set.
+
+    Every parameter named must already stand on a .param line of the deck, so a misspelt name
+    fails here rather than leaving the deck's default in the run.
+    """
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    text = (text.replace("$HEADER", str(setting.header)).replace("$NETLIST", str(simulated_netlist(setting)))
+            .replace("$TOP", str(ROOT / "circuits/komring.sp")))
+    for key, value in params.items():
+        pattern = re.compile(rf"^(\.param\b.*?\s){key}=\S+", re.M)
+        if not pattern.search(text):
+            raise SimulationError(f"benches/{name}.sp has no .param {key}")
+        text = pattern.sub(lambda match: f"{match.group(1)}{key}={value:.9g}", text, count=1)
+    return text
+
+
 def wrdata(path, vectors):
     return (f"set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
             f"wrdata {path} {' '.join(vectors)}\n")
@@ -103,7 +123,29 @@ class Point:
     divider: bool = False
 
 
-def oscillator_deck(setting, points, stop, step):
+_NR_LEVELS = {}
+
+
+def nr_level(setting, clock):
+    """nr once the bias has settled with its filter bypass open, from the bias's operating point.
+
+    The nr filter takes a few hundred ns to charge through its bypass, far longer than a grid or
+    loop run, so benches start its capacitor at this level. It is found once a bench run.
+    """
+    key = (str(setting.header), str(setting.netlist))
+    if key not in _NR_LEVELS:
+        deck = (f"* bias level\n.include {setting.header}\n.include {simulated_netlist(setting)}\n"
+                ".param mismatch=0\nVdd vdd 0 {vdd}\nVen en 0 {vdd}\nVbyp byp 0 0\n"
+                "xbias vdd 0 en byp nb pb nr bias\n.control\nop\nlet nr_level = v(nr)\nprint nr_level\n"
+                ".endc\n.end\n")
+        found = values(clock.run("bias_level", deck, setting.folder / "bias_level"))
+        if "nr_level" not in found:
+            raise SimulationError("the bias operating point gave no nr level")
+        _NR_LEVELS[key] = found["nr_level"]
+    return _NR_LEVELS[key]
+
+
+def oscillator_deck(setting, points, stop, step, nr_start):
     """One bias, and a ring with its buffer for each point; divclk loaded by div2 where asked."""
     lines = [deck_head(setting, "komring oscillator grid"),
              f"Vdd vdd 0 {RAMP}",
@@ -111,10 +153,17 @@ def oscillator_deck(setting, points, stop, step):
              f"Vddr vddr vddr_dc SIN(0 {RIPPLE})",
              "Vddr_hi vddr_hi 0 PWL(0 0 300p {vdd+0.01})",
              "Vddr_lo vddr_lo 0 PWL(0 0 300p {vdd-0.01})",
-             f"Ven en 0 {ENABLE}",
+             f"Vbias_en bias_en_src 0 {BIAS_ENABLE}",
+             "Rbias_en bias_en_src bias_en 100",
+             "Vbyp byp 0 0",
+             f"Ven en_src 0 {ENABLE}",
+             "Ren en_src en 100",
              f"Vrstb rstb 0 PWL(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 20e-12:.4g} {{vdd}})",
-             "xbias vdd 0 vdd nb pb nr bias",
-             "Cw_nr nr 0 {0.15f*wire}"]
+             "xbias vdd 0 bias_en byp nb pb nr bias",
+             "Cw_nr nr 0 {0.15f*wire}",
+             "Cw_en en 0 {0.15f*wire}",
+             "Cw_bias_en bias_en 0 {0.15f*wire}",
+             f".ic v(nr)={nr_start:.6f}"]
     vectors = []
     for point in points:
         name = point.name
@@ -130,6 +179,9 @@ def oscillator_deck(setting, points, stop, step):
             lines += [f"xdiv_{name} vdd 0 div_{name} rstb q_{name} div2",
                       f"Cw_q_{name} q_{name} 0 {{0.15f*wire}}"]
             vectors += [f"v(tap_{name})", f"v(div_{name})", f"v(q_{name})"]
+        else:
+            # div2's clock pin (0.13 to 0.18 fF at tt); unloaded, divclk's sub-ps edges stop Newton at ff_cold
+            lines.append(f"Cdiv_{name} div_{name} 0 0.15f")
     lines += [".control", "set num_threads=1", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
               wrdata("grid.dat", vectors).rstrip(), ".endc", ".end", ""]
     return "\n".join(lines)
@@ -137,7 +189,7 @@ def oscillator_deck(setting, points, stop, step):
 
 def run_grid(setting, clock, name, points, stop, step):
     folder = setting.folder / name
-    deck = oscillator_deck(setting, points, stop, step)
+    deck = oscillator_deck(setting, points, stop, step, nr_level(setting, clock))
     clock.run(name, deck, folder)
     return read_table(folder / "grid.dat")
 

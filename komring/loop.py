@@ -1,108 +1,100 @@
 """Loop bench: the closed loop on transistors at N = 16 with the ripple on the ring supply."""
 
-from dataclasses import dataclass
-
 import numpy as np
 
-from . import measure
-from .bench import (F_TARGET, HOLD_HI, HOLD_LO, N_LOOP, RIPPLE, RIPPLE_PERIOD, STEPS, T_REF, ENABLE, RAMP,
-                    TRIM_TARGET, F_REF, Point, bits, deck_head, grid_frequencies, level, read_table, window,
-                    wrdata)
+from . import measure, mismatch, model, model_bench
+from .bench import (F_REF, F_TARGET, HOLD_HI, HOLD_LO, N_LOOP, RIPPLE_PERIOD, STEPS, T_REF, TRIM_TARGET, Point,
+                    fixed_deck, grid_frequencies, nr_level, read_table, window)
 from .spice import SimulationError
 
 
-def lock_estimate(band, found, vdd):
-    """vctrl at the target on a quadratic through the band's three points."""
+def band_search(setting, clock):
+    """Binary search from the MSB for the highest band at or below the target at mid, then the nearer
+    of that band and the next, as the logic does it."""
+    vdd = setting.corner.vdd
+    band = 0
+    for bit in (8, 4, 2, 1):
+        trial = band | bit
+        found, _ = grid_frequencies(setting, clock, f"search_b{trial}", [Point("b", trial, vdd / 2)], span=8e-9)
+        if found["b"] <= F_TARGET:
+            band = trial
+    pair = [Point(f"b{band}", band, vdd / 2)] + ([Point(f"b{band + 1}", band + 1, vdd / 2)] if band < 15 else [])
+    found, _ = grid_frequencies(setting, clock, "search_pair", pair, span=8e-9)
+    nearest = min(found, key=lambda name: abs(found[name] - F_TARGET))
+    return int(nearest[1:]), found[nearest]
+
+
+def trim(setting, clock, band, f_mid):
+    """DAC code from the gain between the hold taps, and a first lock estimate on the parabola
+    through the taps and mid."""
+    vdd = setting.corner.vdd
+    points = [Point("hl", band, HOLD_LO * vdd), Point("hh", band, HOLD_HI * vdd)]
+    found, _ = grid_frequencies(setting, clock, "trim", points, span=8e-9)
+    kv = (found["hh"] - found["hl"]) / ((HOLD_HI - HOLD_LO) * vdd)
+    code = int(np.clip(round(TRIM_TARGET / (kv / 1e9) - 1), 0, 15))
+    xs = np.array([HOLD_LO, 0.5, HOLD_HI]) * vdd
+    ys = np.array([found["hl"], f_mid, found["hh"]])
+    return code, kv, lock_estimate(xs, ys, vdd)
+
+
+def lock_estimate(xs, ys, vdd):
+    """vctrl at the target on a parabola through three points, the root nearest mid."""
     low, high = window(vdd)
-    xs = np.array([low, vdd / 2, high])
-    ys = np.array([found[f"b{band}{side}"] for side in ("lo", "mid", "hi")])
-    roots = np.roots(np.polyfit(xs, ys - F_TARGET, 2))
+    roots = np.roots(np.polyfit(xs, np.asarray(ys) - F_TARGET, 2))
     roots = [root.real for root in roots if abs(root.imag) < 1e-12 and low - 0.1 <= root.real <= high + 0.1]
     if not roots:
         return float(np.interp(F_TARGET, ys, xs))
     return float(min(roots, key=lambda root: abs(root - vdd / 2)))
 
 
-def presets(setting, clock):
-    """Band nearest the target at mid, DAC code from Kv between the hold taps, and a first lock estimate."""
-    vdd = setting.corner.vdd
-    low, high = window(vdd)
-    points = [Point(f"b{band}mid", band, vdd / 2) for band in range(16)]
-    # a coarse choice, so a window shorter than the ripple period serves
-    found, _ = grid_frequencies(setting, clock, "preset_bands", points, span=8e-9)
-    middle = np.array([found[f"b{band}mid"] for band in range(16)])
-    band = int(np.argmin(np.abs(middle - F_TARGET)))
-    points = [Point(f"b{band}{side}", band, value)
-              for side, value in (("lo", low), ("hl", HOLD_LO * vdd), ("hh", HOLD_HI * vdd), ("hi", high))]
-    more, _ = grid_frequencies(setting, clock, "preset_trim", points, span=8e-9)
-    kv = (more[f"b{band}hh"] - more[f"b{band}hl"]) / ((HOLD_HI - HOLD_LO) * vdd) / 1e9
-    code = int(np.clip(round(TRIM_TARGET / kv - 1), 0, 15))
-    more[f"b{band}mid"] = found[f"b{band}mid"]
-    return band, code, kv, lock_estimate(band, more, vdd)
+def open_loop(setting, clock, name, band, values, step):
+    """Average output frequency of ring, buffer and divider open loop over one ripple period."""
+    points = [Point(f"s{index}", band, value, divider=True) for index, value in enumerate(values)]
+    found, _ = grid_frequencies(setting, clock, name, points, start=4e-9, span=RIPPLE_PERIOD, step=step)
+    return np.array([found[point.name] for point in points])
 
 
-def search_lock(setting, clock, band, guess, spacing=0.004, tries=3):
-    """vctrl at which ring, buffer and divider run at the target on average, with the ripple on vddr."""
-    for attempt in range(tries):
-        offsets = (-spacing, 0.0, spacing)
-        points = [Point(f"s{index}", band, guess + offset, divider=True) for index, offset in enumerate(offsets)]
-        found, _ = grid_frequencies(setting, clock, f"lock_search{attempt}", points, start=4e-9,
-                                    span=2 * RIPPLE_PERIOD, step=STEPS[1])
-        xs = np.array([point.vctrl for point in points])
-        ys = np.array([found[point.name] for point in points])
-        slope, intercept = np.polyfit(xs, ys, 1)
-        if slope <= 0:
-            raise SimulationError(f"the ring does not speed up with vctrl near {guess:.4f} V")
-        estimate = (F_TARGET - intercept) / slope
-        curvature = np.max(np.abs(np.polyval((slope, intercept), xs) - ys)) / slope
-        if xs[0] - 0.0005 <= estimate <= xs[-1] + 0.0005:
-            return float(estimate), float(curvature), float(slope)
-        guess = float(estimate)
-    raise SimulationError(f"the lock voltage search did not close in {tries} runs (last {guess:.4f} V)")
+def search_lock(setting, clock, band, guess, spacing=0.002, tolerance=0.05e-3, tries=4):
+    """vctrl at which ring, buffer and divider run at the target on average with the ripple on vddr,
+    at the closed loop's own step.
+
+    A line through three points gives the slope; then single points are corrected by it until the
+    one just run lies within tolerance. The last point run is the start voltage, so its frequency
+    error is measured, not predicted.
+    """
+    xs = guess + np.array([-spacing, 0.0, spacing])
+    ys = open_loop(setting, clock, "lock_search0", band, xs, STEPS[1])
+    slope, intercept = np.polyfit(xs, ys, 1)
+    if slope <= 0:
+        raise SimulationError(f"the ring does not speed up with vctrl near {guess:.4f} V")
+    value = (F_TARGET - intercept) / slope
+    for attempt in range(1, tries + 1):
+        measured = float(open_loop(setting, clock, f"lock_search{attempt}", band, [value], STEPS[1])[0])
+        error = (measured - F_TARGET) / slope
+        if abs(error) <= tolerance:
+            return float(value), measured, float(slope)
+        value -= error
+    raise SimulationError(f"the lock voltage search did not close in {tries} runs (last {value:.5f} V)")
 
 
-@dataclass
-class LoopRun:
-    band: int
-    code: int
-    vlock: float
-    ref_delay: float  # first reference edge at the source, on the time scale of the whole run
-    stop: float
-    step: float
-
+# The drawn band legs find no operating point at ff_cold by source stepping, and gmin stepping takes
+# about 50 s a seed there, so that corner's band step is not measured; it stands in signoff/pending.
+LEGS_UNSOLVED = {"ff_cold"}
 
 # The supply ramp pulls vctrl a few mV down through the gates on it, and R C2 gives most of that
 # back in about 5 ns, so the loop's dividers leave reset only once vctrl has settled.
 LOOP_RESET = 20e-9
-SHOWN = ["v(ref)", "v(fb)", "v(clkout)", "v(vctrl)", "v(vddr)", "i(vdd)", "i(vddr)"]
 
 
-def loop_deck(setting, run_setting, pfd_state):
-    states = " ".join(f"v(xdut.xpfd.{node})=0" for node in pfd_state)
-    lines = [deck_head(setting, "komring closed loop"),
-             f"Vdd vdd 0 {RAMP}",
-             f"Vddr_dc vddr_dc 0 {RAMP}",
-             f"Vddr vddr vddr_dc SIN(0 {RIPPLE})",
-             f"Vbias_en bias_en 0 {RAMP}",
-             f"Vpump_en pump_en 0 {RAMP}",
-             f"Vvco_en vco_en 0 {ENABLE}",
-             f"Vrstb rstb 0 PWL(0 0 {LOOP_RESET:.4g} 0 {LOOP_RESET + 20e-12:.4g} {{vdd}})",
-             f"Vref refsrc 0 PULSE(0 {{vdd}} {run_setting.ref_delay:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})",
-             "Rref refsrc ref 100",
-             "Vhold_lo hold_lo 0 0", "Vhold_mid hold_mid 0 0", "Vhold_hi hold_hi 0 0"]
-    for prefix, value in (("b", run_setting.band), ("d", run_setting.code), ("m", N_LOOP // 2)):
-        lines += [f"V{prefix}{index} {prefix}{index} 0 {level(bit)}" for index, bit in enumerate(bits(value))]
-    lines += ["xdut vdd vddr 0 bias_en vco_en pump_en rstb ref hold_lo hold_mid hold_hi",
-              "+ b0 b1 b2 b3 d0 d1 d2 d3 m0 m1 m2 m3 clkout fb vctrl komring",
-              "Cspine clkout 0 50f",
-              f".ic v(vctrl)={run_setting.vlock:.6f} v(xdut.vc1)={run_setting.vlock:.6f} {states}",
-              ".control", "set num_threads=1",
-              f"tran {run_setting.step:.4g} {run_setting.stop:.6e} 0 {run_setting.step:.4g}",
-              wrdata("loop.dat", SHOWN).rstrip(), ".endc", ".end", ""]
-    return "\n".join(lines)
+def loop_run(setting, clock, name, band, code, vstart, ref_delay, stop, step):
+    deck = fixed_deck(setting, "loop", band=band, code=code, m=N_LOOP // 2, vstart=vstart, ref_delay=ref_delay,
+                      tstep=step, tstop=stop, reset_release=LOOP_RESET, nr_start=nr_level(setting, clock))
+    folder = setting.folder / name
+    clock.run(name, deck, folder)
+    return read_table(folder / "loop.dat")
 
 
-def first_feedback_edge(setting, clock, band, code, vlock, steps, pfd_state):
+def first_feedback_edge(setting, clock, band, code, vlock, step):
     """Where the first divided edge falls when nothing has yet disturbed vctrl, the filter's start
     value, and vctrl just before that edge.
 
@@ -111,12 +103,10 @@ def first_feedback_edge(setting, clock, band, code, vlock, steps, pfd_state):
     higher, so the loop begins at the lock voltage.
     """
     start = vlock
-    for attempt in range(2):
-        # the dip is read at the coarse step, the first edge at the loop's own
-        probe = LoopRun(band, code, start, ref_delay=1.0, stop=LOOP_RESET + 6e-9, step=steps[attempt])
-        folder = setting.folder / f"loop_start{attempt}"
-        clock.run(f"loop_start{attempt}", loop_deck(setting, probe, pfd_state), folder)
-        table = read_table(folder / "loop.dat")
+    for attempt, probe_step in enumerate((STEPS[0], step)):
+        # the dip is read at the coarse step, the first edge at the run's own
+        table = loop_run(setting, clock, f"loop_start{attempt}_{step * 1e12:.2f}ps", band, code, start,
+                         ref_delay=1.0, stop=LOOP_RESET + 6e-9, step=probe_step)
         edges = measure.rising_edges(table["time"], table["v(fb)"], setting.corner.vdd / 2)
         edges = edges[edges > LOOP_RESET]
         if not len(edges):
@@ -126,24 +116,121 @@ def first_feedback_edge(setting, clock, band, code, vlock, steps, pfd_state):
     return float(edges[0]), start - (vlock - settled), settled
 
 
-def loop(setting, clock, cycles=48, settle=16, late=50e-12, steps=None, pfd_state=("qup", "qdn")):
-    """The closed loop from the lock voltage, reference 50 ps late, read over the cycles after settle."""
+# MODEL COMPARISON
+
+def local_fit(setting, band, code, vlock, f_open, slope, pump, filter_parts):
+    """A model of this corner from this bench's own runs: the lock band as a line through the
+    frequency measured open loop, the pump as measured at zero error, and the filter as drawn."""
     vdd = setting.corner.vdd
-    steps = steps or STEPS
-    band, code, kv, guess = presets(setting, clock)
-    vlock, residue, slope = search_lock(setting, clock, band, guess)
-    first_fb, start, settled = first_feedback_edge(setting, clock, band, code, vlock, steps, pfd_state)
-    # the source's edge reaches mid-rail half its 20 ps rise after it starts
+    low, high = window(vdd)
+    line = [f_open + slope * (value - vlock) for value in (low, high)]
+    unit = 0.5 * (pump["up_current"] + pump["down_current"])
+    r, c1, c2 = filter_parts
+    return model.Fit(
+        corner=setting.corner.name, vdd=vdd, f_ref=F_REF, vctrl=[low, high], band_hz=[line] * 16,
+        supply_sensitivity=0.0, iu=unit / (code + 1), pump_vctrl=[low, high],
+        pump_up=[pump["up_current"] / unit] * 2, pump_dn=[pump["down_current"] / unit] * 2,
+        overlap=pump["overlap"], leakage=pump["leakage"], charge_zero=pump["charge_zero"],
+        divider_delay=0.0, bias_settle=0.0, r=r, c1=c1, c2=c2,
+        hold={"lo": HOLD_LO * vdd, "mid": 0.5 * vdd, "hi": HOLD_HI * vdd},
+        charge_code=code, charge_vctrl=vlock,
+        note="lock band only: every band takes the lock band's line")
+
+
+def model_edge_errors(fit, band, code, vctrl, first_error, cycles, freq_offset=0.0):
+    """Edge errors of the model over cycles reference edges, the first of them first_error after
+    the first feedback edge (fb minus ref, as the transistor run reads it)."""
+    controls = model.Controls(band=band, code=code, n=N_LOOP, bias_en=True, vco_en=True, pump_en=False,
+                              hold=None, divider_reset=False)
+    probe = model.Loop(fit, vctrl=vctrl, vc1=vctrl, ref_delay=1.0, freq_offset=freq_offset)
+    first = probe.advance(controls, 2 * T_REF)
+    if not first:
+        raise SimulationError("the model gave no feedback edge in two reference periods")
+    plant = model.Loop(fit, vctrl=vctrl, vc1=vctrl, ref_delay=first[0] - first_error, freq_offset=freq_offset)
+    controls.pump_en = True
+    plant.advance(controls, plant.ref_delay + (cycles - 0.5) * T_REF)
+    errors = np.array([error for _, error in plant.edge_errors])
+    if errors.size < cycles - 1 or not np.all(np.isfinite(errors)):
+        raise SimulationError("the model lost its feedback edges in the step run")
+    return errors
+
+
+def model_error_pct(transistor, modelled):
+    """Largest gap between the two edge-error sequences over the cycles both have, as a percentage
+    of the transistor sequence's largest magnitude."""
+    transistor, modelled = np.asarray(transistor, float), np.asarray(modelled, float)
+    count = min(transistor.size, modelled.size)
+    if count < 8:
+        raise ValueError(f"only {count} cycles to compare")
+    peak = float(np.max(np.abs(transistor[:count])))
+    if peak <= 0:
+        raise ValueError("the transistor step response has no amplitude")
+    return float(np.max(np.abs(transistor[:count] - modelled[:count])) / peak * 100)
+
+
+def step_comparison(setting, clock, band, code, vlock, start, first_fb, slope, pump, cycles=32, step=150e-12):
+    """The loop from the lock voltage with the reference 150 ps late, at the coarse step, on
+    transistors and on the model started from the frequency measured open loop at that step."""
+    f_open = float(open_loop(setting, clock, "step_open_loop", band, [vlock], STEPS[0])[0])
+    ref_delay = first_fb + step - 10e-12
+    stop = ref_delay + cycles * T_REF + 0.2e-9
+    table = loop_run(setting, clock, "step", band, code, start, ref_delay, stop, STEPS[0])
+    vdd = setting.corner.vdd
+    ref = measure.rising_edges(table["time"], table["v(ref)"], vdd / 2)
+    fb = measure.rising_edges(table["time"], table["v(fb)"], vdd / 2)
+    _, transistor = measure.paired_edges(ref, fb)
+    fit = local_fit(setting, band, code, vlock, f_open, slope, pump, model_bench.filter_run(setting, clock))
+    first = fb[fb > LOOP_RESET][0]
+    settled = float(np.interp(first - 0.1e-9, table["time"], table["v(vctrl)"]))
+    modelled = model_edge_errors(fit, band, code, settled, transistor[0], len(transistor))
+    return {"model_error_pct": model_error_pct(transistor, modelled),
+            "step_initial_error_ps": transistor[0] * 1e12,
+            "step_peak_error_ps": float(np.max(np.abs(transistor))) * 1e12,
+            "step_open_loop_ghz": f_open / 1e9}, fit
+
+
+def loop(setting, clock, cycles=48, settle=16, late=10e-12):
+    """Calibration on transistors, the lock run from the lock voltage with the reference 10 ps late
+    read over the cycles after settle, the model comparison on a larger step, and the mismatch that
+    the static phase error adds."""
+    vdd = setting.corner.vdd
+    band, f_mid = band_search(setting, clock)
+    code, kv, guess = trim(setting, clock, band, f_mid)
+    vlock, f_open, slope = search_lock(setting, clock, band, guess)
+    first_fb, start, settled = first_feedback_edge(setting, clock, band, code, vlock, STEPS[1])
+
+    # LOCK RUN
+    # The source's edge reaches mid-rail half its 20 ps rise after it starts. The whole run takes the
+    # fine step, because a hand-over to a finer step through the node voltages lost divided edges.
     ref_delay = first_fb + late - 10e-12
     stop = ref_delay + cycles * T_REF + 0.2e-9
-    # The whole run takes the fine step. A hand-over to a finer step after the settling cycles,
-    # through the node voltages and uic, lost divided edges, so it is not used.
-    whole = LoopRun(band, code, start, ref_delay, stop, steps[1])
-    clock.run("loop", loop_deck(setting, whole, pfd_state), setting.folder / "loop")
-    table = read_table(setting.folder / "loop/loop.dat")
-    return loop_figures(table, vdd, settle, cycles) | {
-        "band": band, "code": code, "kv_trim_ghz_per_v": kv, "vlock_v": vlock, "vctrl_start_error_mv": (settled - vlock) * 1e3,
-        "vlock_residue_mv": residue * 1e3, "vlock_slope_ghz_per_v": slope / 1e9}
+    table = loop_run(setting, clock, "loop", band, code, start, ref_delay, stop, STEPS[1])
+    figures = loop_figures(table, vdd, settle, cycles)
+
+    # SYSTEMATIC PART AND MODEL
+    pump = mismatch.net_charge(setting, clock, code, vlock)
+    measured = pump.cycles
+    pump_figures = {"up_current": measured.up_current, "down_current": measured.down_current,
+                    "overlap": 0.5 * (measured.up_on + measured.down_on), "leakage": measured.idle,
+                    "charge_zero": measured.charge}
+    comparison, fit = step_comparison(setting, clock, band, code, vlock, start, first_fb, slope, pump_figures)
+    figures |= comparison
+
+    # the model's own tail for the lock run's start, at the fine step's frequency, beside the row
+    tail = model_edge_errors(fit, band, code, settled, figures["initial_error_ps"] * 1e-12, cycles,
+                             freq_offset=f_open - fit.frequency(band, vlock))
+    figures["model_mean_edge_error_ps"] = measure.mean_edge_error(tail[settle:]) * 1e12
+
+    # MISMATCH
+    spread = mismatch.mismatch(setting, clock, code, vlock, legs=setting.corner.name not in LEGS_UNSOLVED)
+    figures["static_phase_error_ps"] = mismatch.static_phase_error(
+        figures["mean_edge_error_ps"] * 1e-12, spread.offset_shift, spread.offset_sigma) * 1e12
+    figures |= {f"pump_{name}": value for name, value in pump.figures().items()}
+    figures |= spread.figures()
+    return figures | {
+        "band": band, "code": code, "kv_trim_ghz_per_v": kv / 1e9, "vlock_v": vlock,
+        "vctrl_start_error_mv": (settled - vlock) * 1e3,
+        "residual_freq_error_ppm": (f_open / F_TARGET - 1) * 1e6, "vlock_slope_ghz_per_v": slope / 1e9}
 
 
 def loop_figures(table, vdd, settle, cycles):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from komring import bench, loop, osc
-from komring.spice import SimulationError, values
+from komring.spice import Setting, SimulationError, values
 
 VDD = 0.7
 
@@ -60,10 +60,9 @@ def test_loop_figures_need_enough_reference_edges():
 
 
 def test_lock_estimate_finds_the_target_on_a_curve():
-    found = {}
-    for side, x in (("lo", 0.2), ("mid", 0.35), ("hi", 0.5)):
-        found[f"b5{side}"] = 3.5e9 + 3e9 * (x - 0.2) - 1e9 * (x - 0.2) ** 2
-    estimate = loop.lock_estimate(5, found, VDD)
+    xs = [0.259, 0.35, 0.441]
+    ys = [3.5e9 + 3e9 * (x - 0.2) - 1e9 * (x - 0.2) ** 2 for x in xs]
+    estimate = loop.lock_estimate(xs, ys, VDD)
     assert 3.5e9 + 3e9 * (estimate - 0.2) - 1e9 * (estimate - 0.2) ** 2 == pytest.approx(bench.F_TARGET, rel=1e-9)
     assert 0.2 < estimate < 0.5
 
@@ -107,3 +106,36 @@ def test_read_table_rejects_missing_and_garbled_files(tmp_path):
 def test_values_reads_name_number_lines_only():
     found = values("fmin_ghz = 2.5\nnoise line\nkv = -1.5e9\nbad = 1 2\n")
     assert found == {"fmin_ghz": 2.5, "kv": -1.5e9}
+
+
+def test_fixed_deck_sets_each_parameter_once(tmp_path):
+    setting = Setting.local("tt", 1, tmp_path, cells=[])
+    deck = bench.fixed_deck(setting, "loop", band=11, code=3, m=10, vstart=0.3421, ref_delay=22.5e-9)
+    assert ".param band=11 code=3 m=10" in deck
+    assert ".param vstart=0.3421" in deck
+    assert ".param ref_delay=2.25e-08" in deck
+    assert ".param mismatch=0" in deck
+    assert "$HEADER" not in deck and "$NETLIST" not in deck and "$TOP" not in deck
+
+
+def test_fixed_deck_refuses_a_parameter_it_does_not_have(tmp_path):
+    setting = Setting.local("tt", 1, tmp_path, cells=[])
+    with pytest.raises(SimulationError):
+        bench.fixed_deck(setting, "loop", bnad=11)
+
+
+def test_model_error_is_the_largest_gap_over_the_transistor_peak():
+    transistor = -150e-12 * np.exp(-np.arange(32) / 8.0)
+    modelled = transistor.copy()
+    modelled[5] += 15e-12
+    assert loop.model_error_pct(transistor, modelled) == pytest.approx(10.0, rel=1e-9)
+    assert loop.model_error_pct(transistor, 2 * transistor) == pytest.approx(100.0, rel=1e-9)
+    # the transistor run is the reference: swapping the two changes the scale
+    assert loop.model_error_pct(2 * transistor, transistor) == pytest.approx(50.0, rel=1e-9)
+
+
+def test_model_error_refuses_short_or_flat_runs():
+    with pytest.raises(ValueError):
+        loop.model_error_pct(np.ones(4), np.ones(4))
+    with pytest.raises(ValueError):
+        loop.model_error_pct(np.zeros(20), np.ones(20))

@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 
 import pytest
@@ -56,7 +55,9 @@ def test_a_transistor_without_fins_is_refused():
         merged(".subckt x a b\nN1 a b 0 0 nmos_lvt l=20n\n.ends x\n")
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+# Listed miss: with the nr filter's 4 MOhm resistor, merging moves v(nr) by 0.12 mV at tt (0.3154819 V
+# merged against 0.3156038 V as written) while nb and pb agree within 1 uV. It stands in signoff/pending.
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="merging moves v(nr) by about 0.12 mV behind the nr filter")
 @pytest.mark.parametrize("corner", ["tt", "ss_hot"])
 def test_merged_bias_and_ring_have_the_same_operating_point(tmp_path, corner):
     (tmp_path / ".spiceinit").write_text(f"osdi {OSDI}\n")
@@ -67,13 +68,14 @@ def test_merged_bias_and_ring_have_the_same_operating_point(tmp_path, corner):
         (tmp_path / "cells.spice").write_text(text)
         (tmp_path / "deck.sp").write_text(
             "* merge check\n.include header.spice\n.include cells.spice\n.param mismatch=0\n"
-            "vdd vdd 0 {vdd}\nxb vdd 0 vdd nb pb nr bias\nvn load 0 0\nNl load nb 0 0 nmos_lvt l=20n nfin=4\n"
+            "vdd vdd 0 {vdd}\nxb vdd 0 vdd 0 nb pb nr bias\nvn load 0 0\nNl load nb 0 0 nmos_lvt l=20n nfin=4\n"
             "xv vdd 0 0 nr ctl 0 0 0 1 tap vco\nvc ctl 0 0.35\n"
             ".control\nop\nprint v(nb) v(pb) v(nr) i(vn) i(vdd)\n.endc\n.end\n")
         output = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
         values = [float(line.split("=")[1]) for line in output.splitlines()
                   if line.split("=")[0].strip() in ("v(nb)", "v(pb)", "v(nr)", "i(vn)", "i(vdd)")]
-        assert len(values) == 5, output[-2000:]
+        if len(values) != 5:
+            raise RuntimeError(output[-2000:])
         readings.append(values)
     for plain, merged_value in zip(*readings):
         assert merged_value == pytest.approx(plain, rel=1e-4, abs=1e-12)

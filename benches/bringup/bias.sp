@@ -1,4 +1,4 @@
-.subckt bias vdd vss en nb pb nr
+.subckt bias vdd vss en byp nb pb nr
 * ideal unit currents into the interface's diode banks
 Bpb pb vss I = {3.5u*(vdd/0.7)/rscale}*u(v(en,vss)-{vdd/2})
 Bnb vdd nb I = {3.5u*(vdd/0.7)/rscale}*u(v(en,vss)-{vdd/2})

@@ -1,0 +1,97 @@
+komring closed loop at N = 16 with 10 mV of 50 MHz ripple on the ring supply
+.include $HEADER
+.include $NETLIST
+.include $TOP
+.param mismatch=0
+
+* RUN
+* The bench script rewrites these lines for each run. The defaults are a tt lock run.
+.param band=6 code=7 m=8
+.param vstart=0.35
+.param ref_delay=21.5n
+.param tstep=1.23p tstop=214n
+.param reset_release=20n
+.param nr_start=0.3
+.csparam tstep={tstep}
+.csparam tstop={tstop}
+
+* BITS
+.param b0={band-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)} b2={floor(band/4)-2*floor(band/8)} b3={floor(band/8)}
+.param d0={code-2*floor(code/2)} d1={floor(code/2)-2*floor(code/4)} d2={floor(code/4)-2*floor(code/8)} d3={floor(code/8)}
+.param m0={m-2*floor(m/2)} m1={floor(m/2)-2*floor(m/4)} m2={floor(m/4)-2*floor(m/8)} m3={floor(m/8)}
+
+* SUPPLIES
+* Both supplies ramp from zero, because Newton does not find the held ring's operating point at
+* full supply.
+Vdd vdd 0 PWL(0 0 300p {vdd})
+Vddr_dc vddr_dc 0 PWL(0 0 300p {vdd})
+Vddr vddr vddr_dc SIN(0 10m 50meg)
+
+* CONTROLS
+* Every control comes from a 1 kOhm source with 20 ps edges, as a logic gate drives it. Static
+* lines ramp with the supply.
+Vbias_en bias_en_s 0 PWL(0 0 400p 0 900p {vdd})
+Rbias_en bias_en_s bias_en 1k
+Vbyp byp_s 0 0
+Rbyp byp_s byp 1k
+Vpump_en pump_en_s 0 PWL(0 0 300p {vdd})
+Rpump_en pump_en_s pump_en 1k
+Vvco_en vco_en_s 0 PWL(0 0 1.5n 0 1.52n {vdd})
+Rvco_en vco_en_s vco_en 1k
+Vrstb rstb_s 0 PWL(0 0 {reset_release} 0 {reset_release+20p} {vdd})
+Rrstb rstb_s rstb 1k
+Vhold_lo hold_lo_s 0 0
+Rhold_lo hold_lo_s hold_lo 1k
+Vhold_mid hold_mid_s 0 0
+Rhold_mid hold_mid_s hold_mid 1k
+Vhold_hi hold_hi_s 0 0
+Rhold_hi hold_hi_s hold_hi 1k
+Vb0 b0_s 0 PWL(0 0 300p {vdd*b0})
+Rb0 b0_s b0 1k
+Vb1 b1_s 0 PWL(0 0 300p {vdd*b1})
+Rb1 b1_s b1 1k
+Vb2 b2_s 0 PWL(0 0 300p {vdd*b2})
+Rb2 b2_s b2 1k
+Vb3 b3_s 0 PWL(0 0 300p {vdd*b3})
+Rb3 b3_s b3 1k
+Vd0 d0_s 0 PWL(0 0 300p {vdd*d0})
+Rd0 d0_s d0 1k
+Vd1 d1_s 0 PWL(0 0 300p {vdd*d1})
+Rd1 d1_s d1 1k
+Vd2 d2_s 0 PWL(0 0 300p {vdd*d2})
+Rd2 d2_s d2 1k
+Vd3 d3_s 0 PWL(0 0 300p {vdd*d3})
+Rd3 d3_s d3 1k
+Vm0 m0_s 0 PWL(0 0 300p {vdd*m0})
+Rm0 m0_s m0 1k
+Vm1 m1_s 0 PWL(0 0 300p {vdd*m1})
+Rm1 m1_s m1 1k
+Vm2 m2_s 0 PWL(0 0 300p {vdd*m2})
+Rm2 m2_s m2 1k
+Vm3 m3_s 0 PWL(0 0 300p {vdd*m3})
+Rm3 m3_s m3 1k
+
+* REFERENCE
+Vref refsrc 0 PULSE(0 {vdd} {ref_delay} 20p 20p 1.98n 4n)
+Rref refsrc ref 100
+
+* LOOP
+xdut vdd vddr 0 bias_en byp vco_en pump_en rstb ref hold_lo hold_mid hold_hi
++ b0 b1 b2 b3 d0 d1 d2 d3 m0 m1 m2 m3 clkout fb vctrl komring
+Cspine clkout 0 50f
+
+* START
+* Both loop filter capacitors start at vstart and the detector's flip-flops start cleared. The nr
+* filter settles over hundreds of microseconds, so its capacitor starts at the level the bias
+* settles to with the bypass open, and the bypass stays open.
+.ic v(vctrl)={vstart} v(xdut.vc1)={vstart} v(xdut.xpfd.qup)=0 v(xdut.xpfd.qdn)=0 v(xdut.nr)={nr_start}
+
+.control
+set num_threads=1
+tran $&tstep $&tstop 0 $&tstep
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata loop.dat v(ref) v(fb) v(clkout) v(vctrl) v(vddr) i(vdd) i(vddr)
+.endc
+.end

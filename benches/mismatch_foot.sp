@@ -1,0 +1,46 @@
+komring mismatch: running foot level of band 7 and band 8 at the lock voltage
+.include $HEADER
+.include $NETLIST
+.param mismatch=0
+
+* RUN
+* The mismatch script rewrites these values. nr_level is the bias's own nr voltage at the corner,
+* read from the legs deck, so that no bias start is needed here.
+.param vctrl_level=0.35 nr_level=0.3
+
+* SUPPLIES AND CONTROLS
+* Supplies ramp from zero, because the held ring has no operating point at full supply. en rises
+* once the foot has pulled the rail capacitor down.
+Vdd vdd 0 PWL(0 0 300p {vdd})
+Vddr vddr 0 PWL(0 0 300p {vdd})
+Vnr nr 0 PWL(0 0 300p {nr_level})
+Ven en 0 PWL(0 0 1.5n 0 1.52n {vdd})
+Vctrl vctrl 0 {vctrl_level}
+Cw_nr nr 0 {0.15f*wire}
+Cw_en en 0 {0.15f*wire}
+
+* BAND 7
+Xvco7 vddr 0 en nr vctrl vdd vdd vdd 0 tap7 vco
+Xbuf7 vdd 0 tap7 clk7 div7 vcobuf
+Cspine7 clk7 0 50f
+Cw_tap7 tap7 0 {0.15f*wire}
+Cw_div7 div7 0 {0.15f*wire}
+
+* BAND 8
+Xvco8 vddr 0 en nr vctrl 0 0 0 vdd tap8 vco
+Xbuf8 vdd 0 tap8 clk8 div8 vcobuf
+Cspine8 clk8 0 50f
+Cw_tap8 tap8 0 {0.15f*wire}
+Cw_div8 div8 0 {0.15f*wire}
+
+.control
+set num_threads=1
+
+* At ff_cold, wire 1, Newton lost the ring's start with a 2.9 ps step (timestep too small at ring1).
+tran 1.9p 8n 0 1.9p
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata mismatch_foot.dat v(clk7) v(clk8) v(xvco7.foot) v(xvco8.foot)
+.endc
+.end

@@ -1,0 +1,62 @@
+komring ring impulse sensitivity, 40 charge kicks into ring3 against an unkicked twin
+.include $HEADER
+.include $NETLIST
+.param mismatch=0
+
+* BIAS
+.param iu={3.5u*(vdd/0.7)/rscale}
+Iref vdd nr {4*iu}
+Nr1a nr nr r1 0 nmos_lvt l=20n nfin=2
+Nr1b r1 nr 0 0 nmos_lvt l=20n nfin=2
+Nr2a nr nr r2 0 nmos_lvt l=20n nfin=2
+Nr2b r2 nr 0 0 nmos_lvt l=20n nfin=2
+Nr3a nr nr r3 0 nmos_lvt l=20n nfin=2
+Nr3b r3 nr 0 0 nmos_lvt l=20n nfin=2
+Nr4a nr nr r4 0 nmos_lvt l=20n nfin=2
+Nr4b r4 nr 0 0 nmos_lvt l=20n nfin=2
+
+* SUPPLIES AND ENABLE
+* Supplies ramp from zero because the operating point with the ring held does not converge at full supply.
+Vdd vdd 0 pwl(0 0 300p {vdd})
+Vrref vddref 0 pwl(0 0 300p {vdd})
+Vrkick vddkick 0 pwl(0 0 300p {vdd})
+Ven en 0 pwl(0 0 1.5n 0 1.52n {vdd})
+
+* BAND 6 AT MID WINDOW
+* Band 6 at mid window runs near 4 GHz at ss_hot, the corner the noise estimate is made at.
+Vctrl vctrl 0 {vdd/2}
+Xref vddref 0 en nr vctrl 0 vdd vdd 0 tapref vco
+Xbufref vdd 0 tapref clkref divref vcobuf
+Cspineref clkref 0 50f
+Cdivref divref 0 1.5f
+Cwtapref tapref 0 {0.15f*wire}
+Cwdivref divref 0 {0.15f*wire}
+Xkick vddkick 0 en nr vctrl 0 vdd vdd 0 tapkick vco
+Xbufkick vdd 0 tapkick clkkick divkick vcobuf
+Cspinekick clkkick 0 50f
+Cdivkick divkick 0 1.5f
+Cwtapkick tapkick 0 {0.15f*wire}
+Cwdivkick divkick 0 {0.15f*wire}
+
+* KICKS
+* Pulses of 100 uA with 4 ps edges and a 1 ps top (0.5 fC), every 5 ns from 10 ns, alternately into and
+* out of ring3, so the twin rings stay within a few ps of each other. The spacing of 5 ns is about 20
+* cycles, long enough for the rail capacitor to settle, and not a whole number of cycles, so the kicks
+* land at spread phases.
+* A copy of each source drives 1 Ohm so that the charge can be read back.
+Ikickin 0 xkick.ring3 pulse(0 100u 10n 4p 4p 1p 10n)
+Ikickout xkick.ring3 0 pulse(0 100u 15n 4p 4p 1p 10n)
+Imonin 0 kickmon pulse(0 100u 10n 4p 4p 1p 10n)
+Imonout kickmon 0 pulse(0 100u 15n 4p 4p 1p 10n)
+Rmon kickmon 0 1
+
+.control
+set num_threads=1
+save v(tapref) v(xref.ring1) v(tapkick) v(xkick.ring1) v(kickmon) i(vrkick) @n.xkick.nn3[ids] @n.xkick.np3[ids]
+tran 1.23p 209n 0 1.23p
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata kick.dat v(tapref) v(xref.ring1) v(tapkick) v(xkick.ring1) v(kickmon) i(vrkick) @n.xkick.nn3[ids] @n.xkick.np3[ids]
+.endc
+.end

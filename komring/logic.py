@@ -1,0 +1,256 @@
+"""The logic's bench: Icarus reset test and the cocotb bench of komring_ctrl around the loop model."""
+
+import json
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+TB = ROOT / "tb"
+FITTED_CASE = ROOT / "tests/cases/fit_tt.json"
+HANDWRITTEN_CASE = ROOT / "tests/cases/fit_handwritten.json"
+LOCK_LIMIT = 100e-12
+N_VALUES = (12, 14, 16, 18, 20)
+
+CASES = [f"lock_n{n}" for n in N_VALUES] + [
+    "relock", "gap", "out_of_reach", "band_shift", "slow_start",
+    "band0_low", "band15_high", "band0_high", "step_7_8", "gray_capture", "write_m", "no_band",
+]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# READING
+
+def read_figure(text, name):
+    """The integer printed once as 'name = N'."""
+    if not isinstance(text, str):
+        raise BenchError(f"no output to read {name} from")
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+    if not found:
+        raise BenchError(f"{name} is not in the output")
+    if len(found) > 1:
+        raise BenchError(f"{name} is printed {len(found)} times")
+    try:
+        return int(found[0])
+    except ValueError:
+        raise BenchError(f"{name} = {found[0]} is not an integer") from None
+
+
+def _times(name, values):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name} must be a non-empty list")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} is not finite")
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name} must increase")
+    return array
+
+
+def _flags(name, values, size):
+    if len(values) != size:
+        raise ValueError(f"{name} has {len(values)} values, {size} expected")
+    if any(value not in (0, 1, True, False) for value in values):
+        raise ValueError(f"{name} must hold only 0 and 1")
+    return np.asarray(values, dtype=bool)
+
+
+def _errors(error_times, errors):
+    times = _times("error_times", error_times)
+    values = np.asarray(errors, dtype=float)
+    if values.shape != times.shape:
+        raise ValueError(f"errors has {values.size} values, {times.size} expected")
+    if np.any(np.isnan(values)):
+        raise ValueError("errors contain NaN")
+    return times, values
+
+
+# LOCK
+
+def lock_time(cycle_times, lock, error_times, errors, start=0.0, limit=LOCK_LIMIT):
+    """Later of lock asserted for good and the edge error staying below limit, from start.
+
+    None when lock is not asserted at the end or the last edge error is at or above limit.
+    An infinite error (an edge with no partner) counts as above the limit.
+    """
+    cycles = _times("cycle_times", cycle_times)
+    asserted = _flags("lock", lock, cycles.size)
+    times, values = _errors(error_times, errors)
+    if not asserted[-1]:
+        return None
+    dropped = np.nonzero(~asserted)[0]
+    locked_at = cycles[dropped[-1] + 1] if dropped.size else cycles[0]
+    bad = np.nonzero(~(np.abs(values) < limit))[0]
+    if bad.size and bad[-1] == values.size - 1:
+        return None
+    settled_at = times[bad[-1] + 1] if bad.size else times[0]
+    return float(max(locked_at, settled_at) - start)
+
+
+def lock_violations(cycle_times, lock, error_times, errors, limit=LOCK_LIMIT, exempt=()):
+    """Reference edges at which lock is asserted and the edge error is at or above limit.
+
+    Lock at an edge is the value the logic gave at the last cycle at or before it. Edges
+    inside an exempt (start, stop) span are not judged.
+    """
+    cycles = _times("cycle_times", cycle_times)
+    asserted = _flags("lock", lock, cycles.size)
+    times, values = _errors(error_times, errors)
+    index = np.searchsorted(cycles, times, side="right") - 1
+    held = np.where(index >= 0, asserted[np.clip(index, 0, None)], False)
+    judged = np.ones(times.size, dtype=bool)
+    for begin, end in exempt:
+        judged &= ~((times >= begin) & (times <= end))
+    return int(np.count_nonzero(held & judged & ~(np.abs(values) < limit)))
+
+
+# RESULTS
+
+def count_failures(results, cases):
+    """Failed cases, a case with no result or a garbled one counting as failed."""
+    if not isinstance(results, dict):
+        raise BenchError("case results are not a mapping")
+    if not cases:
+        raise BenchError("no cases were asked for")
+    failures = 0
+    for name in cases:
+        entry = results.get(name)
+        passed = entry.get("passed") if isinstance(entry, dict) else None
+        if passed is not True:
+            failures += 1
+    return failures
+
+
+# SIMULATION
+
+def _tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise BenchError(f"{name} is not installed")
+    return path
+
+
+def reset_test(folder):
+    """Build and run the Icarus reset test; return the number of unknown output bits."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "reset.vvp"
+    build = subprocess.run([_tool("iverilog"), "-g2012", "-o", str(image), "-s", "komring_ctrl_reset_tb",
+                            *map(str, RTL), str(TB / "komring_ctrl_reset_tb.sv")],
+                           capture_output=True, text=True)
+    (folder / "reset_build.log").write_text(build.stdout + build.stderr)
+    if build.returncode != 0 or not image.exists():
+        raise BenchError(f"the reset test did not build:\n{build.stderr}")
+    run = subprocess.run([_tool("vvp"), "-n", str(image)], capture_output=True, text=True, cwd=folder)
+    (folder / "reset.log").write_text(run.stdout + run.stderr)
+    unknowns = read_figure(run.stdout, "reset_unknowns")
+    if run.returncode != 0 and unknowns == 0:
+        raise BenchError(f"the reset test stopped with code {run.returncode}")
+    return unknowns
+
+
+def run_cases(cases, fit_path, folder, seed=1):
+    """Run the cocotb cases (every case when None) against a fit file, with its output in folder.
+
+    Returns the cases' results ("cases": name to passed, failures and figures), the failed count
+    ("failures"), and by N the lock time in us, band and code ("lock_time_us", "band", "code",
+    also together under "lock").
+    """
+    from cocotb_tools.runner import get_runner
+
+    cases = list(CASES if cases is None else cases)
+    unknown = [name for name in cases if name not in CASES]
+    if unknown or not cases:
+        raise BenchError(f"unknown cases {unknown}" if unknown else "no cases were asked for")
+    fit_path = Path(fit_path).resolve()
+    if not fit_path.exists():
+        raise BenchError(f"{fit_path} does not exist")
+    _tool("iverilog")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    results_path = folder / "cases.json"
+    results_path.unlink(missing_ok=True)
+    runner = get_runner("icarus")
+    runner.build(sources=RTL, hdl_toplevel="komring_ctrl", build_dir=folder / "sim_build",
+                 timescale=("1ps", "1ps"), always=True, log_file=folder / "build.log")
+    # the runner hands its own sys.path to the simulator's Python as PYTHONPATH
+    added = [str(path) for path in (TB, ROOT) if str(path) not in sys.path]
+    sys.path[:0] = added
+    try:
+        runner.test(test_module="test_komring_ctrl", hdl_toplevel="komring_ctrl", build_dir=folder / "sim_build",
+                    test_dir=folder, seed=seed, timescale=("1ps", "1ps"), log_file=folder / "cases.log",
+                    extra_env={"KOMRING_FIT": str(fit_path), "KOMRING_CASES": ",".join(cases),
+                               "KOMRING_RESULTS": str(results_path)})
+    finally:
+        for path in added:
+            sys.path.remove(path)
+    if not results_path.exists():
+        raise BenchError(f"the cocotb bench wrote no results; see {folder / 'cases.log'}")
+    results = json.loads(results_path.read_text())
+    missing = [name for name in cases if name not in results]
+    if missing:
+        raise BenchError(f"the cocotb bench stopped before {missing}; see {folder / 'cases.log'}")
+    lock = {}
+    for name in cases:
+        entry = results.get(name)
+        if isinstance(entry, dict) and name.startswith("lock_n"):
+            lock[int(name[len("lock_n"):])] = {key: entry.get(key) for key in
+                                                ("lock_time_us", "band", "code", "vctrl_offset_mv")}
+    by_case = {name: results[name] for name in cases}
+    return {"cases": by_case, "failures": count_failures(by_case, cases), "lock": lock,
+            **{key: {n: row[key] for n, row in lock.items()} for key in ("lock_time_us", "band", "code")}}
+
+
+def _cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def main(argv=None):
+    started = time.monotonic()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic/bench").resolve()
+    fit_path = FITTED_CASE if FITTED_CASE.exists() else HANDWRITTEN_CASE
+    print(f"fit case: {fit_path.relative_to(ROOT)}")
+    try:
+        unknowns = reset_test(folder / "reset")
+        outcome = run_cases(CASES, fit_path, folder / "cases")
+    except Exception as error:
+        print(f"logic bench error: {error}", file=sys.stderr)
+        return 2
+
+    results = outcome["cases"]
+    for name in CASES:
+        entry = results[name]
+        detail = "; ".join(entry.get("failures", []))
+        print(f"case {name:14} {'pass' if entry.get('passed') is True else 'FAIL'}"
+              + (f"  {detail}" if detail else ""))
+    for n, row in sorted(outcome["lock"].items()):
+        for key in ("lock_time_us", "band", "code", "vctrl_offset_mv"):
+            if row.get(key) is not None:
+                print(f"{key}_n{n} = {row[key]:g}")
+    shift = results.get("band_shift", {})
+    for key in ("transient_edges_over_100ps", "transient_peak_ps"):
+        if shift.get(key) is not None:
+            print(f"band_shift_{key} = {shift[key]:g}")
+    print(f"failures = {count_failures(results, CASES)}")
+    print(f"reset_unknowns = {unknowns}")
+    print(f"cpu_min_total = {_cpu_minutes():.3f}")
+    print(f"wall_min = {(time.monotonic() - started) / 60:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,92 @@
+// Reset test: counts output bits that are X or Z in reset and after its release.
+`timescale 1ps / 1ps
+
+module komring_ctrl_reset_tb;
+
+  localparam int OUTPUTS = 40;
+
+  logic        ref_clk = 1'b0;
+  logic        rst_n = 1'b1;
+  logic        fb = 1'b0;
+  logic [3:0]  reg_addr = 4'd0;
+  logic [15:0] reg_wdata = 16'd0;
+  logic        reg_we = 1'b0;
+  logic [15:0] reg_rdata;
+  logic        bias_en, nr_bypass, vco_en, hold_lo, hold_mid, hold_hi, pump_en, div_rstb;
+  logic [3:0]  band, code, m, status;
+
+  logic [OUTPUTS-1:0] outputs;
+  logic [OUTPUTS-1:0] unknown = '0;
+  int                 checks = 0;
+  int                 count;
+
+  string names [OUTPUTS];
+
+  komring_ctrl dut (.*);
+
+  assign outputs = {reg_rdata, bias_en, nr_bypass, vco_en, hold_lo, hold_mid, hold_hi, pump_en,
+                    div_rstb, band, code, m, status};
+
+  always #2000 ref_clk = ~ref_clk;
+
+  // CHECK
+  task automatic check(input string when);
+    checks++;
+    for (int i = 0; i < OUTPUTS; i++) begin
+      if (outputs[i] === 1'bx || outputs[i] === 1'bz) begin
+        if (!unknown[i]) $display("unknown: %s is %b %s", names[i], outputs[i], when);
+        unknown[i] = 1'b1;
+      end
+    end
+  endtask
+
+  initial begin
+    for (int i = 0; i < 16; i++) names[24 + i] = $sformatf("reg_rdata[%0d]", i);
+    names[23] = "bias_en";
+    names[22] = "nr_bypass";
+    names[21] = "vco_en";
+    names[20] = "hold_lo";
+    names[19] = "hold_mid";
+    names[18] = "hold_hi";
+    names[17] = "pump_en";
+    names[16] = "div_rstb";
+    for (int i = 0; i < 4; i++) begin
+      names[12 + i] = $sformatf("band[%0d]", i);
+      names[8 + i]  = $sformatf("code[%0d]", i);
+      names[4 + i]  = $sformatf("m[%0d]", i);
+      names[i]      = $sformatf("status[%0d]", i);
+    end
+
+    // in reset, with and without a clock edge
+    #500 rst_n = 1'b0;
+    #500;
+    check("in reset before the first clock edge");
+    repeat (4) @(negedge ref_clk);
+    check("in reset");
+
+    // released, with fb running near the reference rate
+    rst_n = 1'b1;
+    fork
+      forever #1900 fb = ~fb;
+    join_none
+    repeat (2) @(negedge ref_clk);
+    check("just after release");
+    for (int address = 0; address < 16; address++) begin
+      reg_addr = 4'(address);
+      @(negedge ref_clk);
+      check($sformatf("reading address %0d", address));
+    end
+    repeat (600) begin
+      @(negedge ref_clk);
+      check("running after release");
+    end
+
+    count = 0;
+    for (int i = 0; i < OUTPUTS; i++) count += unknown[i];
+    $display("reset_checks = %0d", checks);
+    $display("reset_unknowns = %0d", count);
+    if (count != 0) $fatal(1, "%0d output bits were unknown after reset", count);
+    $finish;
+  end
+
+endmodule

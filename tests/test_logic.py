@@ -1,0 +1,193 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from komring import logic
+from komring.model import Fit
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 4e-9
+PS = 1e-12
+
+
+def cycles(count=1000):
+    return PERIOD * np.arange(count)
+
+
+def lock_from(index, count=1000, glitch=None):
+    lock = [0] * count
+    for k in range(index, count):
+        lock[k] = 1
+    if glitch is not None:
+        for k in range(*glitch):
+            lock[k] = 1
+    return lock
+
+
+def errors_settling_at(index, count=1000, before=300 * PS, after=50 * PS):
+    return [before if k < index else after for k in range(count)]
+
+
+# LOCK TIME
+
+def test_lock_time_is_the_later_of_lock_and_settling():
+    times = cycles()
+    settled_first = logic.lock_time(times, lock_from(600), times, errors_settling_at(500))
+    locked_first = logic.lock_time(times, lock_from(400), times, errors_settling_at(700))
+    assert settled_first == pytest.approx(600 * PERIOD, abs=1e-15)
+    assert locked_first == pytest.approx(700 * PERIOD, abs=1e-15)
+
+
+def test_lock_time_counts_from_start_and_ignores_an_early_lock_that_dropped():
+    times = cycles()
+    value = logic.lock_time(times, lock_from(600, glitch=(100, 200)), times, errors_settling_at(10), start=1e-6)
+    assert value == pytest.approx(600 * PERIOD - 1e-6, abs=1e-15)
+
+
+def test_lock_time_takes_the_magnitude_of_a_leading_feedback():
+    times = cycles()
+    lagging = logic.lock_time(times, lock_from(100), times, errors_settling_at(800))
+    leading = logic.lock_time(times, lock_from(100), times, [-error for error in errors_settling_at(800)])
+    assert lagging == leading == pytest.approx(800 * PERIOD, abs=1e-15)
+
+
+def test_lock_time_is_none_without_lock_or_settling():
+    times = cycles()
+    assert logic.lock_time(times, lock_from(1000), times, errors_settling_at(0)) is None
+    late = errors_settling_at(0)
+    late[-1] = 100 * PS
+    assert logic.lock_time(times, lock_from(0), times, late) is None
+    unpaired = errors_settling_at(0)
+    unpaired[-1] = math.inf
+    assert logic.lock_time(times, lock_from(0), times, unpaired) is None
+
+
+def test_lock_time_rejects_garbled_input():
+    times = cycles()
+    with pytest.raises(ValueError):
+        logic.lock_time(times, lock_from(10)[:-1], times, errors_settling_at(0))
+    with pytest.raises(ValueError):
+        logic.lock_time(times, lock_from(10), times, errors_settling_at(0)[:-1])
+    with pytest.raises(ValueError):
+        logic.lock_time(times[::-1], lock_from(10), times, errors_settling_at(0))
+    with pytest.raises(ValueError):
+        logic.lock_time(times, [2] * times.size, times, errors_settling_at(0))
+    with pytest.raises(ValueError):
+        logic.lock_time(times, lock_from(10), times, [math.nan] * times.size)
+    with pytest.raises(ValueError):
+        logic.lock_time([], [], [], [])
+
+
+# VIOLATIONS
+
+def test_violations_count_only_edges_under_lock():
+    times = cycles(30)
+    errors = [0.0] * 30
+    errors[5] = 200 * PS      # before lock
+    errors[10] = 100 * PS     # at the cycle lock rises, exactly at the limit
+    errors[15] = -120 * PS
+    errors[20] = 99 * PS
+    assert logic.lock_violations(times, lock_from(10, 30), times, errors) == 2
+    assert logic.lock_violations(times, lock_from(11, 30), times, errors) == 1
+
+
+def test_violations_leave_out_exempt_spans():
+    times = cycles(30)
+    errors = [0.0] * 30
+    errors[12] = 150 * PS
+    errors[25] = 150 * PS
+    assert logic.lock_violations(times, lock_from(0, 30), times, errors) == 2
+    assert logic.lock_violations(times, lock_from(0, 30), times, errors, exempt=[(11 * PERIOD, 13 * PERIOD)]) == 1
+
+
+def test_violations_reject_garbled_input():
+    times = cycles(30)
+    with pytest.raises(ValueError):
+        logic.lock_violations(times, lock_from(0, 29), times, [0.0] * 30)
+    with pytest.raises(ValueError):
+        logic.lock_violations(times, lock_from(0, 30), times, [0.0] * 29)
+
+
+# RESULTS
+
+def test_failures_count_failed_missing_and_garbled_cases():
+    results = {"a": {"passed": True}, "b": {"passed": False}, "c": "garbled", "e": {"passed": 1}}
+    assert logic.count_failures(results, ["a"]) == 0
+    assert logic.count_failures(results, ["a", "b"]) == 1
+    assert logic.count_failures(results, ["a", "b", "c", "d", "e"]) == 4
+
+
+def test_failures_refuse_what_cannot_be_counted():
+    with pytest.raises(logic.BenchError):
+        logic.count_failures(None, ["a"])
+    with pytest.raises(logic.BenchError):
+        logic.count_failures({"a": {"passed": True}}, [])
+
+
+def test_figures_are_read_by_exact_name():
+    text = "cal_failures = 7\nfailures = 3\nreset_unknowns = 0\n"
+    assert logic.read_figure(text, "failures") == 3
+    assert logic.read_figure(text, "reset_unknowns") == 0
+    with pytest.raises(logic.BenchError):
+        logic.read_figure(text, "lock")
+    with pytest.raises(logic.BenchError):
+        logic.read_figure(text + "failures = 4\n", "failures")
+    with pytest.raises(logic.BenchError):
+        logic.read_figure("failures = many\n", "failures")
+    with pytest.raises(logic.BenchError):
+        logic.read_figure(None, "failures")
+
+
+def test_every_case_has_a_name_the_bench_knows():
+    with pytest.raises(logic.BenchError):
+        logic.run_cases(["no_such_case"], ROOT / "tests/cases/fit_handwritten.json", ROOT / "build/logic/unused")
+
+
+# PLANT VARIANTS
+
+@pytest.fixture
+def variants():
+    pytest.importorskip("cocotb")
+    sys.path.insert(0, str(ROOT / "tb"))
+    try:
+        import plant
+        yield plant
+    finally:
+        sys.path.remove(str(ROOT / "tb"))
+
+
+@pytest.fixture
+def fit():
+    return Fit.load(ROOT / "tests/cases/fit_handwritten.json")
+
+
+def test_gap_is_two_percent_around_the_target(variants, fit):
+    gapped = variants.with_gap(fit, 16)
+    goal = 16 * fit.f_ref
+    assert gapped.band_hz[7][-1] == pytest.approx(0.99 * goal, rel=1e-9)
+    assert gapped.band_hz[8][0] == pytest.approx(1.01 * goal, rel=1e-9)
+
+
+def test_end_bands_span_what_they_were_given(variants, fit):
+    low = variants.end_band(fit, 0, 2.85e9, 3.30e9)
+    high = variants.end_band(fit, 15, 4.70e9, 5.40e9)
+    assert (low.band_hz[0][0], low.band_hz[0][-1]) == pytest.approx((2.85e9, 3.30e9), rel=1e-9)
+    assert (high.band_hz[15][0], high.band_hz[15][-1]) == pytest.approx((4.70e9, 5.40e9), rel=1e-9)
+    assert low.band_hz[1][0] > low.band_hz[0][0]
+
+
+def test_out_of_reach_sits_under_the_target_at_hold_hi(variants, fit):
+    short = variants.beyond_reach(fit, 20, 0.015)
+    assert short.frequency(15, short.hold["hi"]) == pytest.approx(0.985 * 20 * fit.f_ref, rel=1e-6)
+
+
+def test_wide_step_is_one_and_a_half_nominal_steps(variants, fit):
+    mid = fit.hold["mid"]
+    nominal = fit.frequency(8, mid) / fit.frequency(7, mid)
+    wide = variants.wide_step(fit, 16)
+    step = wide.frequency(8, mid) / wide.frequency(7, mid)
+    assert math.log(step) / math.log(nominal) == pytest.approx(1.5, rel=1e-6)
+    assert wide.frequency(7, mid) < 16 * fit.f_ref < wide.frequency(8, mid)

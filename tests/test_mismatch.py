@@ -1,0 +1,317 @@
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from komring import mismatch
+from komring.spice import ROOT, SimulationError, cells_text, existing_cells
+
+PS = 1e-12
+VDD = 0.7
+CASES = Path(__file__).parent / "cases"
+STEP = 0.25 * PS
+
+
+def trapezoid(time, rise, fall, height, ramp):
+    """height between the half-height points rise and fall, with linear ramps of the given length."""
+    up = np.clip((time - rise) / ramp + 0.5, 0, 1)
+    down = np.clip((fall - time) / ramp + 0.5, 0, 1)
+    return height * np.minimum(up, down)
+
+
+def pump_table(up_current=26e-6, down_current=26e-6, up_delay=24 * PS, down_delay=24 * PS, reset=40 * PS,
+               idle=0.0, ringing=0.0, fb_arrival=0.0):
+    """Three detector cycles as the pump decks run them: up from the reference edge and dn from the
+    feedback edge, both cleared a fixed time after the later edge. Every corner lies on the sample grid."""
+    time = np.arange(0, mismatch.STOP + STEP / 2, STEP)
+    ref = np.zeros_like(time)
+    fb = np.zeros_like(time)
+    up = np.zeros_like(time)
+    dn = np.zeros_like(time)
+    current = np.full_like(time, idle)
+    for index, shift in enumerate((0.0, mismatch.LATE, -mismatch.LATE)):
+        ref_edge = mismatch.FIRST_EDGE + index * mismatch.CYCLE + 10 * PS
+        fb_edge = ref_edge + shift + fb_arrival
+        clear = max(ref_edge, fb_edge) + reset
+        ref += trapezoid(time, ref_edge, ref_edge + 400 * PS, VDD, 20 * PS)
+        fb += trapezoid(time, fb_edge, fb_edge + 400 * PS, VDD, 20 * PS)
+        up += trapezoid(time, ref_edge + up_delay, clear, VDD, 2 * PS)
+        dn += trapezoid(time, fb_edge + down_delay, clear, VDD, 2 * PS)
+        current += trapezoid(time, ref_edge + up_delay, clear, up_current, 2 * PS)
+        current -= trapezoid(time, fb_edge + down_delay, clear, down_current, 2 * PS)
+    current += ringing * (-1.0) ** np.arange(time.size)
+    return {"time": time, "v(ref)": ref, "v(fb)": fb, "v(up)": up, "v(dn)": dn, "i(vctrl)": current}
+
+
+# HELD OFFSET
+
+def test_ten_percent_more_up_current_is_held_by_a_lead_of_a_tenth_of_the_on_time():
+    cycles = mismatch.read_cycles(pump_table(up_current=1.1 * 26e-6, down_current=26e-6), VDD)
+    on = 40 * PS - 24 * PS
+    assert cycles.up_on == pytest.approx(on, abs=0.01 * PS)
+    assert cycles.charge == pytest.approx(0.1 * 26e-6 * on, rel=1e-3)
+    assert cycles.offset == pytest.approx(-0.1 * on, rel=1e-3)
+
+
+def test_ten_percent_more_down_current_is_held_by_a_lag():
+    cycles = mismatch.read_cycles(pump_table(up_current=26e-6, down_current=1.1 * 26e-6), VDD)
+    assert cycles.offset == pytest.approx(0.1 * 16 * PS, rel=1e-3)
+
+
+def test_pump_currents_read_from_the_late_and_early_cycles():
+    cycles = mismatch.read_cycles(pump_table(up_current=20e-6, down_current=30e-6), VDD)
+    assert cycles.up_current == pytest.approx(20e-6, rel=1e-3)
+    assert cycles.down_current == pytest.approx(30e-6, rel=1e-3)
+
+
+def test_held_offset_divides_by_the_current_of_the_side_that_corrects():
+    assert mismatch.held_offset(1e-15, 20e-6, 25e-6) == pytest.approx(-40 * PS)
+    assert mismatch.held_offset(-1e-15, 20e-6, 25e-6) == pytest.approx(50 * PS)
+    assert mismatch.held_offset(1e-15, 25e-6, 20e-6) == pytest.approx(-50 * PS)
+    assert mismatch.held_offset(0.0, 25e-6, 20e-6) == 0
+
+
+@pytest.mark.parametrize("arguments", [(1e-15, 0.0, 20e-6), (1e-15, 20e-6, -1e-6), (None, 1e-6, 1e-6),
+                                       ("garbled", 1e-6, 1e-6), (float("nan"), 1e-6, 1e-6)])
+def test_held_offset_refuses_bad_input(arguments):
+    with pytest.raises(ValueError):
+        mismatch.held_offset(*arguments)
+
+
+# DETECTOR TIMING AND IDLE CURRENT
+
+def test_detector_skew_has_the_sign_of_the_slower_path():
+    slow_up = mismatch.read_cycles(pump_table(up_delay=27 * PS, down_delay=24 * PS), VDD)
+    assert slow_up.skew == pytest.approx(3 * PS, abs=0.01 * PS)
+    assert slow_up.up_delay == pytest.approx(27 * PS, abs=0.01 * PS)
+    assert slow_up.down_on == pytest.approx(16 * PS, abs=0.01 * PS)
+    slow_down = mismatch.read_cycles(pump_table(up_delay=24 * PS, down_delay=27 * PS), VDD)
+    assert slow_down.skew == pytest.approx(-3 * PS, abs=0.01 * PS)
+    # the slower half is on for less time, so the faster half wins the charge
+    assert slow_up.charge < 0 < slow_down.charge
+
+
+def test_each_path_is_timed_from_its_own_input():
+    cycles = mismatch.read_cycles(pump_table(fb_arrival=2 * PS), VDD)
+    assert cycles.up_delay == pytest.approx(24 * PS, abs=0.01 * PS)
+    assert cycles.down_delay == pytest.approx(24 * PS, abs=0.01 * PS)
+    assert cycles.skew == pytest.approx(0, abs=0.01 * PS)
+
+
+def test_idle_current_counts_over_the_whole_reference_period():
+    cycles = mismatch.read_cycles(pump_table(idle=1e-9), VDD)
+    assert cycles.idle == pytest.approx(1e-9)
+    assert cycles.charge == pytest.approx(1e-9 * 4e-9, rel=1e-3)
+
+
+def test_trap_ringing_cancels_over_whole_steps():
+    clean = mismatch.read_cycles(pump_table(up_current=28e-6), VDD)
+    ringing = mismatch.read_cycles(pump_table(up_current=28e-6, ringing=0.3e-6), VDD)
+    assert ringing.charge == pytest.approx(clean.charge, abs=1e-20)
+
+
+def test_window_charge_ignores_ringing_between_samples():
+    time = np.arange(0, 2e-9, 1e-12)
+    ringing = 1e-6 * (-1.0) ** np.arange(time.size)
+    assert abs(mismatch.window_charge(time, ringing, 0.5005e-9, 1.5015e-9)) < 1e-22
+
+
+def test_window_charge_of_a_constant_current():
+    time = np.arange(0, 2e-9 + 1e-13, 1e-12)
+    assert mismatch.window_charge(time, np.full_like(time, 2e-6), 0.5e-9, 1.5e-9) == pytest.approx(2e-15)
+
+
+# BROKEN RUNS
+
+def test_run_that_stopped_early_fails():
+    table = {name: values[: values.size // 2] for name, values in pump_table().items()}
+    with pytest.raises(SimulationError):
+        mismatch.read_cycles(table, VDD)
+
+
+def test_missing_column_fails():
+    table = pump_table()
+    del table["v(dn)"]
+    with pytest.raises(SimulationError):
+        mismatch.read_cycles(table, VDD)
+
+
+def test_detector_that_never_fires_fails():
+    table = pump_table()
+    table["v(up)"] = np.zeros_like(table["time"])
+    with pytest.raises(ValueError):
+        mismatch.read_cycles(table, VDD)
+
+
+def test_not_a_number_in_the_current_fails():
+    table = pump_table()
+    table["i(vctrl)"][100] = np.nan
+    with pytest.raises(ValueError):
+        mismatch.read_cycles(table, VDD)
+
+
+def test_window_outside_the_run_fails():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(ValueError):
+        mismatch.window_charge(time, np.zeros_like(time), 0.5e-9, 1.5e-9)
+
+
+# LEGS
+
+def test_leg_figures_read_from_printed_output():
+    found = mismatch.leg_currents((CASES / "mismatch_legs_output.txt").read_text())
+    assert found["foot_band7"] == pytest.approx(5.896138e-4)
+    assert found["foot_band8"] == pytest.approx(6.228901e-4)
+    assert found["nr_level"] == pytest.approx(0.3138739)
+
+
+def test_garbled_leg_output_fails():
+    with pytest.raises(SimulationError):
+        mismatch.leg_currents((CASES / "mismatch_legs_garbled.txt").read_text())
+
+
+def test_foot_source_on_a_stray_net_fails():
+    text = (CASES / "mismatch_legs_output.txt").read_text().replace("foot_band8 = 6.228901e-04",
+                                                                       "foot_band8 = 2.1e-12")
+    with pytest.raises(SimulationError):
+        mismatch.leg_currents(text)
+
+
+def foot_table(levels=(0.42, 0.40), period=250 * PS, stop=8.5e-9):
+    time = np.arange(0, stop, STEP)
+    phase = (time / period) % 1
+    clock = np.where(phase < 0.5, VDD, 0.0)
+    table = {"time": time}
+    for band, level in zip((7, 8), levels):
+        table[f"v(clk{band})"] = clock
+        table[f"v(xvco{band}.foot)"] = level + 0.02 * np.sin(2 * np.pi * time / period)
+    return table
+
+
+def test_running_foot_is_the_mean_over_whole_periods_of_its_own_ring():
+    table = foot_table()
+    assert mismatch.running_foot(table, VDD, 7) == pytest.approx(0.42, abs=2e-5)
+    assert mismatch.running_foot(table, VDD, 8) == pytest.approx(0.40, abs=2e-5)
+
+
+def test_stopped_ring_fails():
+    table = foot_table()
+    table["v(clk8)"] = np.zeros_like(table["time"])
+    with pytest.raises(SimulationError):
+        mismatch.running_foot(table, VDD, 8)
+
+
+# STATISTICS
+
+def test_spread_of_known_values():
+    mean, sigma = mismatch.spread("values", [1.0, 2.0, 3.0, 4.0])
+    assert mean == pytest.approx(2.5)
+    assert sigma == pytest.approx(np.sqrt(5 / 3))
+
+
+@pytest.mark.parametrize("samples", [[1.0], [], None, [1.0, np.inf]])
+def test_spread_needs_two_finite_values(samples):
+    with pytest.raises(ValueError):
+        mismatch.spread("values", samples)
+
+
+def test_iu_r_over_vdd():
+    cycles = SimpleNamespace(up_current=24e-6, down_current=28e-6)
+    assert mismatch.iu_r_over_vdd(cycles, 7, 8e3, 0.7) == pytest.approx(3.25e-6 * 8e3 / 0.7)
+
+
+def test_mismatch_figures_compare_steps_with_the_nominal_step():
+    result = mismatch.Mismatch(3, np.array([-2e-12, 0.0, 2e-12]), 1e-12, np.array([0.036, 0.04, 0.044]), 0.04,
+                               np.array([30e-6, 40e-6, 50e-6]), 40e-6, np.array([300e-6, 400e-6, 500e-6]), 400e-6,
+                               (0.42, 0.41), 0.0)
+    figures = result.figures()
+    assert figures["offset_shift_ps"] == pytest.approx(-1)
+    assert figures["offset_3sigma_ps"] == pytest.approx(6)
+    assert figures["iu_r_over_vdd_sigma_pct"] == pytest.approx(10)
+    assert figures["band_step_ratio_mean"] == pytest.approx(1)
+    assert figures["band_step_3sigma_high"] == pytest.approx(1.75)
+    assert figures["band_step_3sigma_low"] == pytest.approx(0.25)
+    # every leg scaled alike, as by the bias's nr, leaves the scaled step at its nominal
+    assert figures["band_step_scaled_3sigma_high"] == pytest.approx(1)
+    assert figures["band7_current_sigma_pct"] == pytest.approx(25)
+
+
+# STATIC PHASE ERROR
+
+def test_static_phase_error_takes_the_side_away_from_zero():
+    assert mismatch.static_phase_error(10 * PS, 1 * PS, 2 * PS) == pytest.approx(17 * PS)
+    assert mismatch.static_phase_error(-10 * PS, -1 * PS, 2 * PS) == pytest.approx(17 * PS)
+    assert mismatch.static_phase_error(-10 * PS, 4 * PS, 3 * PS) == pytest.approx(15 * PS)
+    assert mismatch.static_phase_error(1 * PS, 0.0, 5 * PS) == pytest.approx(16 * PS)
+
+
+@pytest.mark.parametrize("arguments", [(1e-12, 0.0, -1e-12), (None, 0.0, 1e-12), (1e-12, "x", 1e-12),
+                                       (1e-12, 0.0, float("nan"))])
+def test_static_phase_error_refuses_bad_input(arguments):
+    with pytest.raises(ValueError):
+        mismatch.static_phase_error(*arguments)
+
+
+# DECKS
+
+def test_deck_sets_seed_and_parameters(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells_text(existing_cells()))
+    setting = SimpleNamespace(header=tmp_path / "header.spice")
+    text = mismatch.deck(setting, "mismatch_pump", netlist, seed=17, code=3, vctrl_level=0.3, mismatch=1)
+    assert text.index(".option seed=17") < text.index(f".include {setting.header}")
+    assert ".param code=3 vctrl_level=0.3 late=50p" in text
+    with pytest.raises(SimulationError):
+        mismatch.deck(setting, "mismatch_pump", netlist, cod=3)
+
+
+def test_every_deck_follows_the_circuits_ports(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells_text(existing_cells()))
+    setting = SimpleNamespace(header=tmp_path / "header.spice")
+    for name in ("net_charge", "mismatch_pump", "mismatch_legs", "mismatch_foot"):
+        mismatch.deck(setting, name, netlist)
+
+
+def test_deck_with_an_old_port_list_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias vdd vss en nb pb nr\n.ends bias\n")
+    with pytest.raises(SimulationError):
+        mismatch.check_instances("test", "Xbias vdd 0 vdd 0 nb pb nr bias\n", netlist.read_text())
+    assert (ROOT / "benches/mismatch_pump.sp").exists()
+
+
+class FailingClock:
+    """Fails the first run, as a seed whose operating point source stepping misses."""
+
+    def __init__(self, failures):
+        self.failures = failures
+        self.decks = []
+
+    def run(self, name, text, folder):
+        self.decks.append(text)
+        if len(self.decks) <= self.failures:
+            raise SimulationError("source stepping failed")
+        return "done"
+
+
+def test_operating_point_falls_back_to_gmin_stepping_once(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells_text(existing_cells()))
+    setting = SimpleNamespace(header=tmp_path / "header.spice")
+    clock = FailingClock(1)
+    assert mismatch.run_deck(setting, clock, "pump", tmp_path, "mismatch_pump", netlist, 4) == "done"
+    assert ".param source_stepping=1" in clock.decks[0]
+    assert ".param source_stepping=0" in clock.decks[1]
+    with pytest.raises(SimulationError):
+        mismatch.run_deck(setting, FailingClock(2), "pump", tmp_path, "mismatch_pump", netlist, 4)
+
+
+def test_mismatch_figures_without_legs_hold_no_band_step():
+    result = mismatch.Mismatch(3, np.array([-2e-12, 0.0, 2e-12]), 1e-12, np.array([0.036, 0.04, 0.044]), 0.04,
+                               None, None, None, None, None, None)
+    figures = result.figures()
+    assert figures["offset_shift_ps"] == pytest.approx(-1.0)
+    assert figures["offset_3sigma_ps"] == pytest.approx(6.0)
+    assert not any(name.startswith("band") for name in figures)

@@ -10,4 +10,6 @@ agauss is drawn when the netlist is parsed. reset does not parse again, and mc_s
 
 ## Fix
 
-benches/cp_mismatch.sp sets the seed with setseed and applies 15 mV sigma offsets from sgauss to every transistor of bias and cp with alter, in a fixed order. Its name lists must follow the two netlists, and a name that does not resolve stops the run.
+The first fix applied 15 mV sigma offsets from sgauss with alter after setseed, to every transistor of bias and cp in a fixed order. Its name lists had to follow the two netlists, and a name that did not resolve stopped the run.
+
+Once the units became hundreds of stacked devices, the lists were dropped. benches/cp_mismatch.sp now runs the netlist as written, with mismatch = 1, and draws one seed a run. komring/seeds.py runs it once for each of seeds 1 to 30, writing each seed into the corner header's .option seed, and prints the mean, sigma, 3 sigma and worst draw of every figure.

@@ -11,3 +11,5 @@ The drop across the weights was set by a replica current through a resistor, and
 ## Fix
 
 Each drop is now set by a resistor divider from vdd, with a Thevenin resistance near 37 kOhm, and the replica runs at Iu/8, so a 45% error in its current moves the drop by about 8 mV. The same loop then read +4.3% and 23%. Drawing only the weights, the banks and the feeds gave 20.8%, so the rest of the pump adds little.
+
+With the stacked units the replicas became one bank column each at Iu/2, and the dividers were scaled to a quarter (Thevenin resistance near 9 kOhm) so the replica current still drops about 16 mV across them. A column is about 11% off at one sigma (tt), which moves a drop by under 2 mV.

@@ -1,0 +1,13 @@
+# vco: band-step mismatch deck found no operating point
+
+## Seen
+
+A first version of the band 7 to 8 mismatch deck put 30 drawn copies of bias and vco in one netlist, with the ring on vdd and en low, so that one operating point would give every seed. At tt it was still in dynamic gmin stepping after 10 CPU-minutes, with "singular matrix" warnings at ring1 of several copies, and it was stopped.
+
+## Cause
+
+The held ring at full supply has no operating point that Newton reaches from zero (the note on the held operating point), and 30 copies of the bias, each needing gmin stepping, made each step slow.
+
+## Fix
+
+benches/vco_leg_mismatch.sp holds one copy. The seed comes from the header of each run (komring/leg_mismatch.py writes seeds 1 to 30), the ring supply is held at the foot level so the ring carries nothing, and the operating point is found by source stepping alone.

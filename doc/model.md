@@ -1,0 +1,127 @@
+# Loop model
+
+The model (komring/model.py) is the loop advanced edge by edge: filter, pump, detector, ring and
+dividers, with the logic's outputs sampled once a reference period. It is the plant of the logic's
+cocotb bench and the source of the bandwidth, phase margin and lock time rows. The model bench
+(komring/model_bench.py, bench `model`) measures its inputs on the schematic at each corner and
+wire setting, fits it, and runs the logic's cases against the fit.
+
+## Equations
+
+Between two events the pump current I into vctrl is constant, so the filter is solved in closed
+form. The charge C1 vc1 + C2 vctrl grows as I t, and the difference vctrl - vc1 relaxes to
+I R C1 / (C1 + C2) with the time constant R C1 C2 / (C1 + C2).
+
+- Detector: a reference edge sets up, an fb edge sets dn. Once both are set they stay on for
+  `overlap` and reset together, and an edge that arrives during the reset is lost.
+- Pump: each half gives (code + 1) iu times the code's own gain (`code_gain`) times its shape over
+  vctrl (`pump_up`, `pump_dn`). The up half carries the case's relative mismatch. `leakage` flows
+  whenever the holds are released. At each reset the model adds the part of `charge_zero` that the
+  DC currents over the overlap do not already give.
+- Ring: the band table is interpolated in vctrl (monotone cubic, straight lines beyond the table),
+  shifted by the case's frequency offset and band shift, and scaled by the supply sensitivity for
+  a supply waveform if one is given. The ring's phase is integrated along the closed-form vctrl path
+  (five-point Gauss-Legendre on pieces of at most 0.5 ns), and the time at which it reaches the next
+  divider count is found by Newton's method.
+- Dividers: fb rises `divider_delay` after every N ring cycles, counted from the release of the
+  divider reset. The reset stops fb and restarts the count.
+- Bias: the ring and the pump do nothing until `bias_settle` after bias_en. A hold ties vctrl and
+  vc1 to its tap.
+
+Note that reference edges which arrive while the dividers are held set the detector's up half with
+no fb edge to clear it, as two reset flip-flops would. The first cycle after the release then
+starts one reference period behind.
+
+## Linear loop
+
+Bandwidth and phase margin are read from the sampled loop at the band and code that the logic
+picks, with Kv the slope of the band's curve at its lock voltage. Each detector pulse is taken as
+an impulse of charge at the reference edge, so the open loop is the impulse-invariant transform of
+Icp Kv Z(s) / (N s):
+
+L(z) = T K [T z^-1 / (1 - z^-1)^2 + (tz - tp) (1 / (1 - z^-1) - 1 / (1 - a z^-1))]
+
+with K = Icp Kv / (N (C1 + C2)), tz = R C1, tp = R C1 C2 / (C1 + C2) and a = exp(-T / tp).
+The bandwidth is the -3 dB point of L / (1 + L) and the phase margin is read where |L| = 1.
+
+Without C2 this reproduces the familiar lag of 180 fc/fref degrees. With C2 the R-C2 pole already
+spreads each pulse, and sampling costs much less: 0.6 deg rather than 4.6 deg for the plan's loop at
+N = 16 (28 uA, 3 GHz/V). The edge-by-edge model follows this sampled loop to within 0.6 ps on a
+20 ps reference step, which a unit test holds.
+
+## Fit
+
+| parameter | run (model bench) | method |
+|---|---|---|
+| band_hz | model_legs, model_ring | DC leg current of every band against vctrl and foot voltage, ring alone with its foot held at eight levels, operating point where the two currents meet |
+| check of band_hz | model_free | a free-running ring at band 10, hold_hi, read 16 to 22 ns after en |
+| supply_sensitivity | model_free | two free-running rings at band 8, mid, with vddr 10 mV high and low |
+| iu, code_gain | model_pump_codes | up and down current of every code at mid (DC) |
+| pump_up, pump_dn, leakage, hold | model_pump | code 7 swept over vctrl in each mode, the pump idle with the preset released, each hold on the filter |
+| overlap, charge_zero | model_detector | detector and pump at code 7 with coincident, 100 ps late and 100 ps early fb |
+| divider_delay | model_divider | div2 and divn at N = 16, from the divider's input edge to fb |
+| bias_settle | model_bias | en taken low and back, nb, pb and nr within 0.2% of vdd and the leg current within 1% |
+| r, c1, c2 | model_filter | impedance into vctrl from 1 kHz to 100 GHz |
+
+The ring and its rail capacitor form a two-terminal load on the foot, so the ring's frequency and
+current depend on the foot voltage alone. The legs are measured at DC with no voltage across the
+ring, which costs a fraction of the transients that a band grid would need. Between the held-foot
+points the ring's current and frequency are interpolated in their logarithm, because both fall
+nearly exponentially as the foot rises. Free-running rings must wait for the foot to climb through
+the rail capacitor, so they serve only as the check and for the supply sensitivity. Their nr is
+held at the level the legs were measured at: a bias in that run starts with nr kicked about a mV
+by the supply ramp, which the open nr filter holds for microseconds and which alone moved the ring
+by 1.2% at tt. Every divclk in these runs drives a div2 held in reset, as in the loop, because a
+bare divclk switched so fast at ff_cold that Newton lost the step.
+
+## Figures
+
+The bench prints the fit's own figures (iu_ua, overlap_ps and so on), the band and code that the
+logic picks at each N, and:
+
+- bw_min_mhz, bw_max_mhz and pm_min_deg over N = 12 to 20 at those picks
+- lock_time_us, the worst over N of the later of lock asserted and the edge error staying below
+  100 ps, and cal_failures, the logic's failed cases
+- lock_vctrl_minus_mid_mv, the worst lock voltage's distance from mid
+- trim_gain_error_pct, the worst error of (code + 1) times the count slope at lock against the trim
+  target, with each of the two trim counts off by -1, 0 or +1
+- reference_code_nNN, the code that a plain rounding of the trim target gives, as a check on the RTL
+- ring_check_error_pct, the band table against the free-running check ring
+
+A row that can't be computed is not printed, so its check fails. When the logic's runner is not in
+the tree the bench takes band and code from its own reference trim and prints neither lock_time_us
+nor cal_failures.
+
+## Results
+
+Schematic, wire 1, from `python3 -m komring.model_bench --corner CORNER` outside signoff (runs in
+build/model/bench_CORNER_w1). `signoff sim signoff/komring.toml model --corner tt` gave the same
+tt figures within 0.02 MHz and 0.01 deg at wire 1, and at wire 2 a bandwidth of 7.28 to 7.79 MHz,
+a phase margin of 68.6 deg and a lock time of 4.19 us with no case failed.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| bandwidth over N (MHz) | 7.29 to 8.60 | 7.31 to 8.10 | 7.92 to 8.23 |
+| least phase margin (deg) | 68.6 | 68.2 | 66.0 |
+| lock time, worst N (us) | 4.19 | 4.46 | 4.46 |
+| logic cases failed | 0 | 0 | 1 (relock) |
+| code at N = 12 and 20 | 4, 9 | 5, 13 | 3, 7 |
+| worst lock vctrl minus mid (mV) | -26.9 | 29.9 | 35.6 |
+| trim gain error, worst (%) | 21.0 | 20.8 | 19.6 |
+| band table at the check ring (%) | 0.11 | 0.44 | 0.04 |
+| supply sensitivity | 0.048 | 0.009 | 0.077 |
+| overlap (ps) | 39.6 | 53.5 | 30.4 |
+| CPU time (min) | 8.2 | 7.6 | 8.0 |
+
+The trim gain error is past the 12% that the trim is allowed, although both bandwidth rows pass
+(failure note on the trim's resolution). At ff_cold the relock case reads no loss of lock within
+1 us of a 15% band shift. With the planted fault that types the filter
+resistor as 18k (tt, wire 1) the bandwidth reads 16.0 to
+18.1 MHz and bandwidth_high fails.
+
+## Limits
+
+- The holds are ideal: the preset settles vc1 within 200 ns in the circuit and at once here.
+- charge_zero is measured at code 7 and mid only, and the pump shape at code 7 only.
+- The first fb edge comes N ring cycles after the divider's release. The circuit's first count
+  may differ by a cycle, which moves the start of a case by 0.25 ns.
