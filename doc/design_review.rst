@@ -27,8 +27,8 @@ Findings
      - blocks bandwidth_high
      - Aim the -3 dB point at 9 MHz: crossover near 6 MHz, zero near 1.1 MHz, C1 = 18 pF,
        C2 = C1/29 (circuits/lpf.sp).
-     - Comes with the model: its sampled bandwidth over N = 12 to 20 and a unit test on a known
-       second-order loop. Not built yet (signoff/pending).
+     - model bench: sampled bandwidth and phase margin over N = 12 to 20 at the logic's code;
+       tests/test_model.py reads -3 dB at 2.06 wn on a known second-order loop.
    * - R2
      - Foot gated by vctrl gives Kv of 6 to 50 GHz/V against about 2.8, so the trim clamps and
        the bandwidth reaches 26 to 55 MHz.
@@ -66,13 +66,16 @@ Findings
      - breaks calibration_bench, false lock
      - Reach check from the trim's counts; free-running ref and fb counters (fb Gray-coded);
        lock when their difference holds for 128 cycles, loss of lock on a move of 2.
-     - Comes with the logic and its cocotb bench. Not built yet (signoff/pending).
+     - logic bench and model bench cases (gap between middle bands, target just out of reach,
+       band shift after lock, slow pull-in from hold_hi). The 2% band shift keeps lock asserted
+       while the edge error peaks near 440 ps, a listed miss (signoff/pending).
    * - R7
      - At ff_cold band 0 spans 2.85 to 3.30 GHz, so N = 12 is reachable but fails a check at
        mid-window.
      - breaks lock_time, calibration_bench at N = 12, 20
      - An end band is judged at its hold point before cal_fail.
-     - Comes with the logic. Not built yet.
+     - logic bench cases: band 0 from 2.85 GHz locks at N = 12, band 15 up to 5.40 GHz locks at
+       N = 20, band 0 from 3.05 GHz sets cal_fail.
    * - R8
      - Released preset switches leak 20 to 90 nA each at 125 C, a standing offset of 7 to 55 ps.
      - margin on static_phase_error
@@ -97,7 +100,7 @@ Findings
      - margin on bandwidth rows
      - Hold taps at 37% and 63% of vdd, Kv/f of at least 0.7 /V, windows for dC of at least 20,
        vdd cancelled by the bias.
-     - Comes with the model. Not built yet.
+     - model bench trim_gain_error_pct: about 21% worst, over the budget (signoff/pending).
    * - R12
      - 768 cycles at 200 steps with 500 to 900 devices is 19 to 35 minutes a run.
      - margin on the 30-minute aim
@@ -112,19 +115,106 @@ Findings
        lock is never declared.
      - breaks lock detection
      - Capture the Gray count on the falling edge of ref, half a period from the fb edge in lock.
-     - Comes with the logic: the rule stands in signoff/pending, and its bench needs tree delay
-       and edge jitter. Not built yet.
+     - logic bench case gray_capture, with tree delay and seeded edge jitter; fault-logic.
    * - S2
      - A write of m in lock moves vctrl outside the window while the count difference moves by
        at most 1, so loss of lock is never seen and the bandwidth can fall below 6 MHz.
      - breaks bandwidth_low after a retune
      - Any write to m clears lock and restarts at the band search, with the dividers held in
        reset while the new m loads.
-     - Comes with the logic: the rule stands in signoff/pending. Not built yet.
+     - logic bench case write_m.
    * - S3
      - Single-device band legs at 15 mV sigma make the 7-to-8 step 2.7 units at 3 sigma, so a
        target between bands 7 and 8 can fail the reach check on both.
      - breaks calibration_bench under mismatch
-     - None yet. The band legs are single two-device stacks scaled by fins, so the case holds
-       as found; repeated legs cost CPU in every loop run.
-     - Open: listed in signoff/pending (vco-leg-mismatch).
+     - Legs of repeated units (L5 below).
+     - See L5.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read as a designer reads it (netlists, benches, failure notes and
+the figures of its clean-clone run), with one .noise run of the ring's foot current. The revised
+plan was then read again for faults between the changes. Each finding below names the run or test
+that now covers it. Figures are from the schematic unless a line says model or estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - L1
+     - The bias's own noise, mirrored about 70 times into the foot, put the ring near
+       -60 dBc/Hz at 1 MHz at ss_hot, about 35 ps rms through the loop.
+     - breaks random_jitter
+     - The legs' gate line has a branch of its own at 40 Iu, filtered by 4 MOhm and 32 pF (pole
+       near 1.2 kHz) with a start-up bypass (port byp). The ring was scaled eight times (legs,
+       inverters and rail capacitor) for its own noise.
+     - benches/foot_noise.sp (`make footnoise`, ss_hot and tt): bias share 9.6 and 5.8 dB under
+       the legs at 1 MHz, at least 18.8 and 14.9 dB under from 3 MHz up. benches/bias_start.sp:
+       the leg current within 1% 139 to 223 ns after en. Ring kick method at ss_hot: -86.7 to
+       -83.7 dBc/Hz at 1 MHz (estimate from sensitivities and device noise, doc/noise-ring.md).
+       random_jitter itself comes with the noise bench (signoff/pending).
+   * - L2
+     - One-fin pump units at Iu/16 sit at gm/Id near 32 /V: 69% up/down at 3 sigma at code 3.
+     - breaks static_phase_error
+     - Every current source of the pump and of the bias banks that feed it is a column of four
+       slvt devices in series at Iu/2, gm/Id 11 to 15 /V.
+     - benches/cp_mismatch.sp, 30 seeds: 12.7 to 15.0% at code 5, 16.1 to 20.9% at code 3.
+       The loop bench's 30-seed run gives the phase offset's 3 sigma and static_phase_error at
+       every corner.
+   * - L3
+     - ff_cold at wire 1 stopped within 2 ns in the osc and loop benches.
+     - six rows unjudged at a corner
+     - Every buffer output carries the 0.15 fF of the div2 clock pin it drives, the bias and ring
+       enables come through a source resistance with a real edge, and the nr filter starts at the
+       bias's settled level (doc/failures/bias-osc-start-ff-cold.md).
+     - osc and loop benches at all six corner and wire settings in signoff run.
+   * - L4
+     - A 50 ps start and a vctrl search to 0.3 mV leave about 10 ps of tail in the window mean.
+     - breaks static_phase_error, hides the systematic part
+     - The lock run starts 10 ps late from vctrl searched to 0.05 mV (the last point run is the
+       start, so its frequency error is measured). The detector and pump's net charge at zero
+       error, skew and leakage are measured on a short bench.
+     - loop bench: residual_freq_error_ppm, model_mean_edge_error_ps beside mean_edge_error_ps,
+       pump_systematic_offset_ps, pump_detector_skew_ps, pump_leakage_offset_ps.
+   * - L5
+     - Single-stack band legs make the band 7 to 8 step 2.7 units at 3 sigma.
+     - breaks calibration_bench under mismatch
+     - Every leg is a count of the ring-leg unit (base 280, bands 40 to 320 units).
+     - Loop bench band_step_3sigma_high at tt and ss_hot: 1.57 at tt against 1.5 (the bias's
+       common spread); taken over each seed's own band 7 current, 1.31 (signoff/pending). At
+       ff_cold the drawn legs find no operating point (signoff/pending). The logic's bench has a
+       case with a step of 1.5 nominal steps.
+   * - L6
+     - The Gray count is sampled as it changes, and a write of m in lock does not restart.
+     - breaks lock detection and bandwidth_low
+     - Capture on the falling edge of ref; any write of m clears lock and restarts at the band
+       search with the dividers in reset.
+     - logic bench cases gray_capture (tree delay and seeded edge jitter) and write_m; fault-logic
+       moves the capture to the rising edge and is caught.
+   * - L7
+     - A model started from its band table disagrees by 7 to 9 ps on a 50 ps step.
+     - breaks model_match
+     - The loop bench fits its own model (lock band from the frequency measured open loop at the
+       comparison's step, pump as measured at zero error, filter by AC) and compares on a 150 ps
+       phase step at the coarse step.
+     - loop bench model_error_pct at every corner and wire setting.
+   * - L8
+     - With model, mismatch, noise and faults, CI would pass the 120-minute limit.
+     - over the CI limit
+     - Cheap benches: band search and trim on single rings, one three-point line and single-point
+       corrections for the lock voltage, the model bench's band table from DC foot currents and
+       a few held-foot ring runs, mismatch seeds as short runs.
+     - Every bench prints cpu_min_total; .ci/run prints them all (komring/timing.py).
+   * - L9
+     - At Kv/f of 1.1 to 1.4 /V the trimmed code lands at 2 to 4.
+     - margin on bandwidth rows
+     - Tuning leg cut to Kv/f of about 0.75 /V at tt.
+     - osc bench: trim code 7 at the lock band at tt and ss_hot, 5 at ff_cold. The model bench
+       prints the logic's code at every N: 3 to 5 at N = 12, so R11 stays open
+       (signoff/pending).

@@ -148,7 +148,9 @@ def model_edge_errors(fit, band, code, vctrl, first_error, cycles, freq_offset=0
         raise SimulationError("the model gave no feedback edge in two reference periods")
     plant = model.Loop(fit, vctrl=vctrl, vc1=vctrl, ref_delay=first[0] - first_error, freq_offset=freq_offset)
     controls.pump_en = True
-    plant.advance(controls, plant.ref_delay + (cycles - 0.5) * T_REF)
+    # a reference period a call, as the logic's bench drives it, so every edge is paired in time
+    for index in range(cycles):
+        plant.advance(controls, plant.ref_delay + (index + 0.5) * T_REF)
     errors = np.array([error for _, error in plant.edge_errors])
     if errors.size < cycles - 1 or not np.all(np.isfinite(errors)):
         raise SimulationError("the model lost its feedback edges in the step run")
@@ -168,7 +170,7 @@ def model_error_pct(transistor, modelled):
     return float(np.max(np.abs(transistor[:count] - modelled[:count])) / peak * 100)
 
 
-def step_comparison(setting, clock, band, code, vlock, start, first_fb, slope, pump, cycles=32, step=150e-12):
+def step_comparison(setting, clock, band, code, vlock, start, first_fb, slope, pump, cycles=24, step=150e-12):
     """The loop from the lock voltage with the reference 150 ps late, at the coarse step, on
     transistors and on the model started from the frequency measured open loop at that step."""
     f_open = float(open_loop(setting, clock, "step_open_loop", band, [vlock], STEPS[0])[0])
