@@ -99,6 +99,11 @@ def fixed_deck(setting, name, **params):
     text = (ROOT / "benches" / f"{name}.sp").read_text()
     text = (text.replace("$HEADER", str(setting.header)).replace("$NETLIST", str(simulated_netlist(setting)))
             .replace("$TOP", str(ROOT / "circuits/komring.sp")))
+    return set_params(text, name, params)
+
+
+def set_params(text, name, params):
+    """Each named value written over its default on the deck's .param lines."""
     for key, value in params.items():
         pattern = re.compile(rf"^(\.param\b.*?\s){key}=\S+", re.M)
         if not pattern.search(text):
@@ -240,18 +245,27 @@ def main(argv=None):
     parser.add_argument("--folder")
     parser.add_argument("--behavioural", help="comma-separated blocks taken from the bring-up models")
     args = parser.parse_args(argv)
-    clock = Clock()
-    started = time.monotonic()
-    try:
+    def work(clock):
         setting = local_setting(args) if args.corner else Setting.from_signoff()
         if args.command == "osc":
             from .osc import osc
-            figures = osc(setting, clock)
-        else:
-            from .loop import loop
-            figures = loop(setting, clock)
+            return osc(setting, clock)
+        from .loop import loop
+        return loop(setting, clock)
+
+    return report(args.command, work)
+
+
+def report(label, work):
+    """Run work(clock), then print the CPU minutes of every ngspice run and each figure as
+    'name = number'. Returns 1 if a simulation failed or a figure is not finite, else 0."""
+    clock = Clock()
+    started = time.monotonic()
+    figures = {}
+    try:
+        figures = work(clock)
     except (SimulationError, ValueError) as error:
-        print(f"{args.command} failed: {error}", file=sys.stderr)
+        print(f"{label} failed: {error}", file=sys.stderr)
         return 1
     finally:
         for name, minutes in clock.minutes.items():
@@ -261,7 +275,7 @@ def main(argv=None):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     if not all(math.isfinite(float(value)) for value in figures.values()):
-        print(f"{args.command} failed: a figure is not finite", file=sys.stderr)
+        print(f"{label} failed: a figure is not finite", file=sys.stderr)
         return 1
     return 0
 

@@ -2,14 +2,13 @@ import argparse
 import math
 import re
 import sys
-import time as clock_time
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from . import measure
-from .bench import T_REF, Clock, read_table, simulated_netlist
+from .bench import T_REF, read_table, report, set_params, simulated_netlist
 from .spice import CORNERS, ROOT, Setting, SimulationError, values
 
 SEEDS = 30
@@ -77,12 +76,7 @@ def deck(setting, name, netlist, seed=None, **params):
             raise SimulationError(f"benches/{name}.sp has no seed option ahead of its header")
         text = text[:seed_line.start()] + f".option seed={int(seed)}" + text[seed_line.end():]
     text = text.replace("$HEADER", str(setting.header)).replace("$NETLIST", str(netlist))
-    for key, value in params.items():
-        pattern = re.compile(rf"^(\.param\b.*?\s){key}=\S+", re.M)
-        if not pattern.search(text):
-            raise SimulationError(f"benches/{name}.sp has no .param {key}")
-        text = pattern.sub(lambda match: f"{match.group(1)}{key}={value:.9g}", text, count=1)
-    return text
+    return set_params(text, name, params)
 
 
 def run_deck(setting, clock, clock_name, folder, name, netlist, seed=None, **params):
@@ -465,25 +459,16 @@ def main(argv=None):
     setting = Setting.local(args.corner, args.wire, folder)
     (folder / "cells_merged.spice").unlink(missing_ok=True)
     vctrl = setting.corner.vdd / 2 if args.vctrl is None else args.vctrl
-    clock = Clock()
-    started = clock_time.monotonic()
-    figures = {}
-    try:
+
+    def work(clock):
+        figures = {}
         if args.only != "mismatch":
             figures |= net_charge(setting, clock, args.code, vctrl).figures()
         if args.only != "net_charge":
             figures |= mismatch(setting, clock, args.code, vctrl, args.seeds).figures()
-    except (SimulationError, ValueError) as error:
-        print(f"mismatch failed: {error}", file=sys.stderr)
-        return 1
-    finally:
-        for name, minutes in clock.minutes.items():
-            print(f"cpu_min_{name} = {minutes:.3f}")
-        print(f"cpu_min_total = {sum(clock.minutes.values()):.3f}")
-        print(f"wall_min = {(clock_time.monotonic() - started) / 60:.3f}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+        return figures
+
+    return report("mismatch", work)
 
 
 if __name__ == "__main__":

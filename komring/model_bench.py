@@ -6,7 +6,6 @@ import math
 import re
 import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +13,7 @@ from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
 from scipy.optimize import brentq, minimize_scalar
 
 from . import measure
-from .bench import (F_REF, HOLD_HI, HOLD_LO, RAMP, STEPS, TRIM_TARGET, Clock, bits, deck_head, level,
+from .bench import (F_REF, HOLD_HI, HOLD_LO, RAMP, STEPS, TRIM_TARGET, bits, deck_head, level, report,
                     read_table, simulated_netlist, window, wrdata)
 from .model import BANDS, Fit
 from .spice import CELLS, ROOT, Setting, SimulationError
@@ -834,26 +833,7 @@ def main(argv=None):
     parser.add_argument("--wire", type=float, default=1)
     parser.add_argument("--folder")
     args = parser.parse_args(argv)
-    clock = Clock()
-    started = time.monotonic()
-    figures = {}
-    try:
-        setting = local_setting(args) if args.corner else Setting.from_signoff()
-        figures = model_bench(setting, clock)
-    except (SimulationError, ValueError) as error:
-        print(f"model failed: {error}", file=sys.stderr)
-        return 1
-    finally:
-        for name, minutes in clock.minutes.items():
-            print(f"cpu_min_{name} = {minutes:.3f}")
-        print(f"cpu_min_total = {sum(clock.minutes.values()):.3f}")
-        print(f"wall_min = {(time.monotonic() - started) / 60:.3f}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    if not all(math.isfinite(float(value)) for value in figures.values()):
-        print("model failed: a figure is not finite", file=sys.stderr)
-        return 1
-    return 0
+    return report("model", lambda clock: model_bench(local_setting(args) if args.corner else Setting.from_signoff(), clock))
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, netlist
+from .bench import read_table
 from .spice import CORNERS, ROOT, Setting, SimulationError, run, cells_text
 
 Q = 1.602176634e-19
@@ -140,18 +141,6 @@ def weighted_phase_noise(phases, gains, device_phases, device_current, factor, o
 
 # BENCH
 
-def read_columns(path):
-    path = Path(path)
-    if not path.exists():
-        raise SimulationError(f"{path} was not written")
-    with path.open() as stream:
-        names = stream.readline().split()
-        data = np.loadtxt(stream, ndmin=2)
-    if data.size == 0 or data.shape[1] != len(names):
-        raise SimulationError(f"{path} has no data or a garbled header")
-    return {name.lower(): data[:, index] for index, name in enumerate(names)}
-
-
 def one_cycle(time, edges, values):
     """Samples of values over the last whole cycle before the final edge, with their phase in the cycle."""
     start, stop = edges[-2], edges[-1]
@@ -197,7 +186,7 @@ def main(argv=None):
     deck = DECK.read_text().replace("$HEADER", str(setting.header)).replace("$NETLIST", str(setting.netlist))
     try:
         run(deck, folder, "ring_kick")
-        figures, phases, gains = estimate(read_columns(folder / "kick.dat"))
+        figures, phases, gains = estimate(read_table(folder / "kick.dat"))
     except (SimulationError, ValueError) as error:
         sys.exit(f"ring noise: {error}")
     np.savetxt(folder / "isf.txt", np.column_stack([phases, gains]), header="phase isf_rad_per_c")

@@ -1,4 +1,4 @@
-"""Markdown table of the specification rows by corner, from the values.csv that signoff leaves."""
+"""Markdown table of the specification rows by corner, from the values.csv files that signoff leaves."""
 
 import csv
 import sys
@@ -11,12 +11,15 @@ RUNS = ["tt wire=1", "tt wire=2", "ss_hot wire=1", "ss_hot wire=2", "ff_cold wir
 
 
 def main(argv=None):
-    path = (argv or sys.argv[1:] or ["build/signoff/komring/spec/values.csv"])[0]
+    paths = argv or sys.argv[1:] or ["build/signoff/komring/spec/values.csv"]
     found, units = defaultdict(dict), {}
-    with open(path) as stream:
-        for record in csv.DictReader(stream):
-            found[record["row"]][record["where"]] = record["value"]
-            units[record["row"]] = record["unit"]
+    # a later file's figure stands over an earlier one's for the same row and run
+    for path in paths:
+        with open(path) as stream:
+            for record in csv.DictReader(stream):
+                if record["value"] not in (None, ""):
+                    found[record["row"]][record["where"]] = record["value"]
+                units[record["row"]] = record["unit"]
     print("| row | unit | " + " | ".join(RUNS) + " |")
     print("|---|---|" + "---|" * len(RUNS))
     for row in ORDER + sorted(set(found) - set(ORDER)):

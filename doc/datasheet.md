@@ -1,9 +1,25 @@
 # komring datasheet
 
 komring is a 3.0 to 5.0 GHz integer-N charge-pump PLL on the ASAP7 predictive FinFET models at
-0.7 V. This is the first closed loop: every analog block is drawn as transistors and the loop is
-closed in ngspice at each corner. The control logic, the loop model and the noise bench come later,
-so calibration is replaced in the loop bench by presets that the bench finds on transistors.
+0.7 V (0.665 to 0.735 V, -40 to 125 C), for the core clock of a many-core accelerator. A 250 MHz
+reference and N = 12 to 20 give 3.0 to 5.0 GHz in 500 MHz steps. Every analog block is drawn as
+transistors, the loop is closed in ngspice at each corner, and the control logic (komring_ctrl)
+calibrates the band and the pump gain and watches for lock. Nothing analog is laid out on this
+kit, so doubled wire loads (wire = 2) stand in for layout.
+
+```
+            up/upb            vctrl                tap                clkout
+ ref ──►┌─────┐──────►┌──────────┐──┬──────►┌─────┐──────►┌────────┐──────► spine (50 fF)
+        │ pfd │       │ cp, DAC  │  │       │ vco │       │ vcobuf │
+ fb ───►└─────┘──────►└──────────┘  │       └─────┘       └────────┘
+   ▲        dn/dnb       ▲ d[3:0]   │        ▲  ▲ b[3:0]      │ divclk
+   │                     │ nb, pb ┌─┴─────┐  │  │             ▼
+   │              ┌──────┴─┐      │ lpf   │  │ nr        ┌────────┐ q ┌──────────┐
+   │              │ bias   ├──────┼───────┼──┘           │ div2   ├──►│ divn     │
+   │              └────────┘      │vpreset│◄─ holds      │ TSPC/2 │   │ /6..10   │
+   │                              └───────┘              └────────┘   └────┬─────┘
+   └───────────────────────────────────────────────────────── fb ──────────┘ ◄─ m[3:0]
+```
 
 ## Changes from the published loop
 
@@ -12,68 +28,108 @@ time digitizer using a phase-locked loop" (Nagoya University, 2015), section 2.2
 
 | published | komring | reason |
 |---|---|---|
-| 33-stage ring, each stage starved by its own foot | 5 stages on one shared current foot, with a rail capacitor across the ring | a core clock needs rate, not taps, and a current-fed ring rejects supply ripple |
-| foot gated by the control voltage | base and binary band legs mirrored from the bias, plus a source-degenerated tuning leg on vctrl | 16 bands, and an oscillator gain the loop can take |
-| simple pump, control voltage stopped at 0.72 V | current-steering pump, cascoded sources, dump node held at vctrl, 4-bit DAC | compliance over the control window at 0.665 V, and a trimmable gain |
+| 33-stage ring, each stage starved by its own foot | 5 stages on one shared current foot, with an 8 pF rail capacitor across the ring | a core clock needs rate, not taps, and a current-fed ring rejects supply ripple |
+| foot gated by the control voltage | base and binary band legs of repeated ring-leg units mirrored from the bias, plus a source-degenerated tuning leg on vctrl | 16 bands, an oscillator gain the loop and trim can handle, and band steps that average their units' mismatch |
+| simple pump, control voltage stopped at 0.72 V | current-steering pump, cascoded sources built of four-device columns, dump node held at vctrl, 4-bit DAC | compliance over the control window at 0.665 V, matching at 15 mV per device, and a trimmable gain |
 | filter partly off chip, 3 kHz bandwidth | series R-C1 with shunt C2 on chip (8 kOhm, 18 pF, 0.62 pF) | 6 to 14 MHz bandwidth |
 | synchronous divide-by-32 counter | TSPC divide-by-2, then a programmable counter of 6 to 10 retimed by its clock | N = 12 to 20 from a 250 MHz reference |
-| none | beta-multiplier bias driving a servo that puts a fraction of vdd across a filter-type resistor | Iu R / vdd is a resistor ratio, so the trim needs to absorb only the oscillator gain |
+| none | beta-multiplier bias driving a servo that puts a fraction of vdd across a filter-type resistor, with the ring legs on a branch of their own behind a 4 MOhm, 32 pF filter | Iu R / vdd is a resistor ratio, and the bias's noise stays out of the ring |
+| none | komring_ctrl: start-up, band search, gain trim, reach check, lock and loss of lock, registers | the PVT spread of a 0.7 V ring |
 
 ## Blocks
 
-| block | ports | transistors | notes |
+| block | ports | transistors as written (merged) | notes |
 |---|---|---|---|
-| bias | vdd vss en nb pb nr | 104 | beta multiplier, servo, 16-device pb and nb banks, nr bank of four ring-leg shapes |
-| pfd | vdd vss ref fb up upb dn dnb | 44 | two reset flip-flops and a NAND, delayed reset for about 30 ps of overlap |
-| cp | vdd vss en up upb dn dnb d0 d1 d2 d3 nb pb vctrl | 190 | every current-setting position is 16 repeated devices |
+| bias | vdd vss en byp nb pb nr | 471 (40) | beta multiplier, servo, Iu path of four-device columns, nr branch at 40 Iu with its filter and bypass switch |
+| pfd | vdd vss ref fb up upb dn dnb | 44 | two reset flip-flops and a NAND, delayed reset for about 40 ps of overlap |
+| cp | vdd vss en up upb dn dnb d0 d1 d2 d3 nb pb vctrl | 267 (76) | every current source a group of four-device slvt columns at Iu/2 |
 | lpf | vctrl vc1 vss | 0 | R 8k x rscale, C1 18p x cscale, C2 = C1/29 |
 | vpreset | vdd vss hold_lo hold_mid hold_hi vctrl vc1 | 16 | ladder taps at 37, 50 and 63% of vdd |
-| vco | vddr vss en nr vctrl b0 b1 b2 b3 tap | 27 | current-fed five-stage ring |
+| vco | vddr vss en nr vctrl b0 b1 b2 b3 tap | 1777 (27) | five-stage ring, base leg of 280 units, band legs of 40, 80, 160 and 320 units |
 | vcobuf | vdd vss tap clkout divclk | 12 | AC-coupled self-biased first stage |
 | div2 | vdd vss clk rstb q | 14 | TSPC |
 | divn | vdd vss clk rstb m0 m1 m2 m3 fb | 72 | divide by M = 6 to 10, output retimed |
 
+Repeated transistors are merged for nominal runs (komring/netlist.py): devices of one model and
+size on the same nets become one device with their fins summed, and identical stacks become one
+stack. Runs that draw mismatch use the netlist as written. Merging moves v(nr) by about 0.12 mV
+(0.04%) behind the nr filter, while every other node checked agrees within 1 uV
+(tests/test_netlist.py keeps that case as an expected failure).
+
+The logic's ports, registers and sequence are in doc/logic.md, the model's equations in
+doc/model.md.
+
 ## How the loop bench runs
 
 The loop bench (`python3 -m komring.bench loop`, run by signoff at each corner and wire setting)
-works on the transistor netlist that signoff hands it, in four steps.
+works on the netlist that signoff hands it.
 
-1. Presets. The ring, buffer and bias run at mid-window for all 16 bands, and the band nearest
-   4.0 GHz is taken. Its gain between the hold taps sets the DAC code so that (code+1) Kv is
-   near 22.4 GHz/V, the product that gives about 9 MHz of bandwidth at N = 16.
-2. Lock voltage. Three copies of ring, buffer and div2 run open loop at vctrl values 4 mV
-   apart, with 10 mV of 50 MHz ripple on vddr, over two ripple periods at the closed loop's
-   step. A straight line through them gives the vctrl of 4.0 GHz on average.
-3. Start. A short run of the whole loop with no reference edge measures how far the supply ramp
-   leaves vctrl below the lock voltage once R C2 has settled (about a mV at tt, the charge that
-   the gates and switches on the filter take during the ramp). A second run starts both filter
-   capacitors that much higher and gives the time of the first divided edge after the dividers
-   leave reset at 20 ns.
-4. Closed loop, with the reference edge 50 ps after that first divided edge, for 48 reference
-   cycles at a maximum step of 1.23 ps (203 steps an output cycle). The rows are read over the
-   last 32 cycles.
+1. Band search. Single rings with their buffer run at mid window, bit by bit from the MSB as the
+   logic searches, and the nearer of the found band and the next is taken.
+2. Trim. Two rings at the hold taps give Kv, and the DAC code sets (code + 1) Kv near
+   22.4 GHz/V.
+3. Lock voltage. Three rings with buffer and div2 run open loop 2 mV apart with the ripple on
+   vddr, at the closed loop's own step, and a line through them gives a first estimate. Single
+   rings then correct it by that slope until the one just run is within 0.05 mV of the target.
+   That last point is the start voltage, so its frequency error (residual_freq_error_ppm) is
+   measured rather than predicted.
+4. Start. Two short runs of the whole loop with no reference edge measure the vctrl dip of the
+   supply ramp and the time of the first divided edge, and the filter capacitors start that much
+   higher.
+5. Lock run. The reference edge comes 10 ps after the first divided edge, and the loop runs 48
+   reference cycles at a maximum step of 1.23 ps with 10 mV of 50 MHz ripple on vddr. The rows
+   are read over the last 32 cycles.
+6. Model comparison. The same start with the reference 150 ps late runs 24 cycles at 2.9 ps. A
+   model fitted from this bench's own runs (the lock band as a line through the frequency measured
+   open loop at 2.9 ps, the pump as measured at zero error, the filter by AC) runs the same step,
+   and model_error_pct is the largest gap over the transistor run's peak.
+7. Systematic offset and mismatch. benches/net_charge.sp gives the detector and pump's net charge
+   at zero error, skew and idle leakage. benches/mismatch_pump.sp and benches/mismatch_legs.sp
+   run 30 fixed seeds with 15 mV sigma on every transistor of bias, detector, pump and band legs.
+   static_phase_error_ps is the worse of |mean edge error + mean shift +- 3 sigma| of the held
+   offset.
 
-The plan gave the first 16 cycles 50 steps an output cycle. ngspice cannot change its maximum
-step within one transient, and a hand-over to a second run through the node voltages (with
-`uic`) lost divided edges at tt, so the whole run takes the fine step.
+The deck of steps 4 to 6 is benches/loop.sp; Python sets only its .param lines. Every control
+comes from a 1 kOhm source with 20 ps edges, and the reference from 100 Ohm. The nr filter
+starts at the level the bias settles to with its bypass open, and the bypass stays open.
 
-Transistors of the same model and size whose terminals are the same nets are merged into one
-device with their fins summed, and so are identical two-device stacks, which takes the loop from
-about 460 to about 280 transistors. BSIM-CMG scales current and charge with the fin count, so at
-zero mismatch the merged netlist is the same circuit; `tests/test_netlist.py` compares the
-operating points of the merged and unmerged bias and ring at tt and ss_hot. Runs that draw
-mismatch must use the netlist as written.
+## Block figures
 
-The supplies ramp from zero over 300 ps at the start of every bench. Newton did not find the
-operating point of held rings at full supply (every node read NaN), while from zero supply the
-held state is reached in the transient. en rises at 1.5 ns.
+Foot current noise (benches/foot_noise.sp, `make footnoise`, schematic, wire 1, band 8, vctrl at
+mid; the foot held at 0.36 V for ss_hot and 0.40 V for tt, which are the first ring's levels):
 
-## Results
+| corner | legs, 1 MHz | bias share, 1 MHz | bias under legs, 1 MHz | from 3 MHz up |
+|---|---|---|---|---|
+| ss_hot | 2.06e-11 A/rtHz | 6.83e-12 A/rtHz | 9.6 dB | at least 18.8 dB |
+| tt | 2.22e-11 A/rtHz | 1.15e-11 A/rtHz | 5.8 dB | at least 14.9 dB |
 
-The loop's rows and their status are in the README's table, with the run that made each figure.
-Block figures below come from the block testbenches in benches/, on the schematic.
+The limit is no more than the legs' own at 1 MHz and at least 6 dB under from 3 MHz up. The
+bias share is almost all the filter resistor. benches/bias_start.sp puts one leg unit within 1%
+of its settled current 139 ns (tt), 218 ns (ss_cold) and 223 ns (ss_hot) after en, with the
+bypass closed until 320 ns after en.
 
-vpreset (benches/vpreset_settle.sp and benches/vpreset_leak.sp, wire 1 and 2 gave the same):
+Ring noise (benches/ring_kick.sp, 40 kicks of 0.5 fC, ss_hot, wire 1, band 6, 4.00 GHz, 1.91 mA):
+ISF rms 7.42e12 rad/C, mean -4.97e12 rad/C, and -86.7 to -83.7 dBc/Hz at 1 MHz for 2qI to 4qI
+over the cycle. This is an estimate from sensitivities and device noise, and leaves out the legs,
+the bias and flicker (doc/noise-ring.md). It is not random jitter, which comes with the noise bench.
+
+Pump matching (benches/cp_mismatch.sp, 30 seeds, mismatch drawn, wire 1, mid window):
+
+| corner | 3 sigma up/down, code 3 | code 5 | code 7 | Iu R / vdd, 1 sigma |
+|---|---|---|---|---|
+| tt | 18.7% | 13.7% | 15.0% | 5.0% |
+| ss_hot | 16.1% | 12.7% | 14.2% | 4.7% |
+| ff_cold | 20.9% | 15.0% | 16.2% | 5.2% |
+
+Band legs (loop bench's 30 seeds, code 7, vctrl at mid in the stand-alone runs of
+`python3 -m komring.mismatch`): the band 7 to 8 step reads 1.57 nominal steps at +3 sigma at tt
+and 1.45 at ss_hot, against 1.5. Taken over each seed's own band 7 current it reads 1.32 and
+1.27. The bias's spread (13.7% sigma on every leg at tt) scales all bands alike, which the raw
+figure counts and the trim does not mind. At ff_cold the drawn legs find no operating point, so
+the step is not measured there.
+
+vpreset (benches/vpreset_settle.sp and benches/vpreset_leak.sp, run on the first loop's blocks,
+wire 1 and 2 alike):
 
 | corner | settle lo to hi | settle hi to lo | released leakage, worst |
 |---|---|---|---|
@@ -82,6 +138,4 @@ vpreset (benches/vpreset_settle.sp and benches/vpreset_leak.sp, wire 1 and 2 gav
 | ff_cold | 69.0 ns | 40.7 ns | 0.31 nA |
 | ff_hot_low (crossing) | 69.0 ns | 41.7 ns | 3.00 nA |
 
-The settling limit is 200 ns to within 1 mV and the leakage limit 10 nA. The other blocks'
-testbenches were run while they were drawn; their figures are not yet collected here.
-
+## Results
