@@ -29,9 +29,57 @@ lock.
 
 ## Results
 
-RESULTS_TABLE
+| row | unit | tt wire=1 | tt wire=2 | ss_hot wire=1 | ss_hot wire=2 | ff_cold wire=1 | ff_cold wire=2 |
+|---|---|---|---|---|---|---|---|
+| range_low | GHz | 2.528 | 2.527 | 2.61 | 2.609 | 2.788 | 2.787 |
+| range_high | GHz | 6.397 | 6.395 | 5.884 | 5.881 | 7.587 | 7.585 |
+| band_overlap | % | 8.846 | 8.849 | 7.407 | 7.407 | 9.535 | 9.526 |
+| lock_typical | ps | 9.583 | 8.008 | 4.212 | 1.709 | - | - |
+| lock | ps | 9.583 | 8.008 | 4.212 | 1.709 | - | - |
+| static_phase_error | ps | 18.81 | 18.71 | 19.16 | 20.1 | - | - |
+| reference_spur | dBc | -68.19 | -68.49 | -80.62 | -81.02 | - | - |
+| supply_jitter | ps | 0.4521 | 0.4468 | 0.1492 | 0.1406 | - | - |
+| power | mW | 2.029 | 2.035 | 1.606 | 1.612 | - | - |
+| model_match | % | 5.036 | 4.692 | 2.648 | 2.887 | - | - |
+| lock_time | us | 4.192 | 4.192 | 4.464 | 4.464 | 4.464 | 4.464 |
+| bandwidth_low | MHz | 7.295 | 7.293 | 7.314 | 7.315 | 7.921 | 7.922 |
+| bandwidth_high | MHz | 8.598 | 7.776 | 8.098 | 8.096 | 8.229 | 8.228 |
+| phase_margin | deg | 68.6 | 68.6 | 68.23 | 68.23 | 65.98 | 65.98 |
+| calibration_bench |  | 0 | 0 | 0 | 0 | 1 | 1 |
+| random_jitter |  | - | - | - | - | - | - |
+| logic_bench |  | - | - | - | - | - | - |
+| logic_reset |  | - | - | - | - | - | - |
+| supply_jitter_stretch | ps | 0.4521 | 0.4468 | 0.1492 | 0.1406 | - | - |
 
-RESULTS_NOTES
+Rows are judged by `signoff run signoff/komring.toml`; every figure above is on the schematic
+(ASAP7 models, estimated wire loads of 0.15 fF a local net times `wire`) except the last six
+model rows, which come from the loop model fitted to the schematic at that corner. power and
+lock_typical are judged at tt alone. logic_bench and logic_reset read 0 failures and 0 unknown
+outputs (17 cocotb cases against the tt fit kept as a test case). random_jitter and the flow rows
+are not built, and `signoff/pending` lists every row above that is not met with its reason.
+
+The runs behind the figures:
+
+- osc, model and logic rows: a `signoff run` of commit aff866f on a clean clone with an empty HOME
+  (osc 16.8 to 21.7 CPU-minutes a run, model 8.3 to 9.5, logic 3.1). That run was stopped once its
+  spec check had finished, because its loop bench had a fault in the model comparison, so it
+  judged no fault.
+- loop rows at tt and ss_hot: `signoff sim signoff/komring.toml loop` at each corner, on clean
+  clones of commit 75cac76 (later commits move the benches' printing into one function and change no figure). Each run took 65 to
+  67 CPU-minutes, 35 of them in the closed loop and 8 to 9 in the model comparison.
+- At ff_cold, wire 1, the same loop bench stops in seed 19 of its 30-seed mismatch run (the pump
+  deck finds no operating point), so no loop row has a figure there. The lock run itself had
+  finished: read outside signoff from its waveform, it gave a worst edge error of 13.6 ps, a mean
+  of 8.2 ps, a spur of -63.7 dBc, 0.68 ps pp of period jitter and 2.49 mW.
+- The band frequencies of the osc bench read high by a bench artifact (its rings share one nr line,
+  whose start the supply ramp kicks more with every ring). The model bench's band table, within
+  0.1 to 0.4% of a lone free-running ring, gives 2.34 to 5.96 GHz at tt and 2.51 to 5.64 GHz at
+  ss_hot, which still meet range_low and range_high.
+
+No random jitter is given: the noise bench is not built, and the jitter of a noiseless run is not
+random jitter. The ring's own phase noise is estimated at -86.7 to -83.7 dBc/Hz at 1 MHz at ss_hot
+from its impulse sensitivity and device noise (doc/noise-ring.md). A whole CI run is expected to
+take about 100 minutes wall on 8 cores, over the 90-minute aim, because the loop bench takes 65 CPU-minutes a run.
 
 ## Getting started
 
