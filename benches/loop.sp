@@ -10,7 +10,7 @@ komring closed loop at N = 16 with 10 mV of 50 MHz ripple on the ring supply
 .param vstart=0.35
 .param ref_delay=21.5n
 .param tstep=1.23p tstop=214n
-.param reset_release=20n
+.param reset_release=8n hold_release=8.5n
 .param nr_start=0.3
 .csparam tstep={tstep}
 .csparam tstop={tstop}
@@ -81,9 +81,15 @@ xdut vdd vddr 0 bias_en byp vco_en pump_en rstb ref hold_lo hold_mid hold_hi
 Cspine clkout 0 50f
 
 * START
-* Both loop filter capacitors start at vstart and the detector's flip-flops start cleared. The nr
-* filter settles over hundreds of microseconds, so its capacitor starts at the level the bias
-* settles to with the bypass open, and the bypass stays open.
+* Both loop filter capacitors start at vstart and the detector's flip-flops start cleared. An ideal
+* switch holds vctrl at vstart until the dividers have left reset, so the supply ramp can't pull
+* charge off the filter through the gates on it; vc1 sits at vstart behind R meanwhile. The nr filter
+* settles over hundreds of microseconds, so its capacitor starts at the level the bias settles to
+* with the bypass open, and the bypass stays open.
+Vstart start_level 0 {vstart}
+Vstart_hold start_hold 0 PWL(0 1 {hold_release} 1 {hold_release+1p} 0)
+Sstart vctrl start_level start_hold 0 bench_switch
+.model bench_switch sw vt=0.5 vh=0 ron=1 roff=1e16
 .ic v(vctrl)={vstart} v(xdut.vc1)={vstart} v(xdut.xpfd.qup)=0 v(xdut.xpfd.qdn)=0 v(xdut.nr)={nr_start}
 
 .control

@@ -15,6 +15,9 @@ komring mismatch: detector and pump with coincident and offset edges, bias as dr
 .options chgtol=1e-16 trtol=3
 .param source_stepping=1
 .csparam source_stepping={source_stepping}
+* keep_op=1 writes the operating point's node voltages, which the seeds' runs take as their .nodeset.
+.param keep_op=0
+.csparam keep_op={keep_op}
 
 * SUPPLY AND BIAS
 * byp is low, as once the bias has settled.
@@ -66,6 +69,11 @@ set num_threads=1
 if source_stepping > 0
   option noopiter
   option gminsteps=0
+end
+if keep_op > 0
+  op
+  set filetype=ascii
+  write operating_point.raw all
 end
 tran 10p 12.2n 0 400p
 set wr_singlescale

@@ -26,7 +26,7 @@ def band_search(setting, clock):
 
 def trim(setting, clock, band, f_mid):
     """DAC code from the gain between the hold taps, and a first lock estimate on the parabola
-    through the taps and mid."""
+    through the taps and mid, with that parabola's slope there."""
     vdd = setting.corner.vdd
     points = [Point("hl", band, HOLD_LO * vdd), Point("hh", band, HOLD_HI * vdd)]
     found, _ = grid_frequencies(setting, clock, "trim", points, span=8e-9)
@@ -34,7 +34,8 @@ def trim(setting, clock, band, f_mid):
     code = int(np.clip(round(TRIM_TARGET / (kv / 1e9) - 1), 0, 15))
     xs = np.array([HOLD_LO, 0.5, HOLD_HI]) * vdd
     ys = np.array([found["hl"], f_mid, found["hh"]])
-    return code, kv, lock_estimate(xs, ys, vdd)
+    guess = lock_estimate(xs, ys, vdd)
+    return code, kv, guess, parabola_slope(xs, ys, guess)
 
 
 def lock_estimate(xs, ys, vdd):
@@ -54,66 +55,67 @@ def open_loop(setting, clock, name, band, values, step):
     return np.array([found[point.name] for point in points])
 
 
-def search_lock(setting, clock, band, guess, spacing=0.002, tolerance=0.05e-3, tries=4):
+def search_lock(setting, clock, band, guess, slope, tolerance=0.05e-3, tries=4):
     """vctrl at which ring, buffer and divider run at the target on average with the ripple on vddr,
     at the closed loop's own step.
 
-    A line through three points gives the slope; then single points are corrected by it until the
-    one just run lies within tolerance. The last point run is the start voltage, so its frequency
-    error is measured, not predicted.
+    Newton's method on single points, with the slope of the trim's parabola at the guess: the slope
+    need not be exact, since each step only has to shrink the error. The last point run is the start
+    voltage, so its frequency error is measured, not predicted.
     """
-    xs = guess + np.array([-spacing, 0.0, spacing])
-    ys = open_loop(setting, clock, "lock_search0", band, xs, STEPS[1])
-    slope, intercept = np.polyfit(xs, ys, 1)
     if slope <= 0:
         raise SimulationError(f"the ring does not speed up with vctrl near {guess:.4f} V")
-    value = (F_TARGET - intercept) / slope
-    for attempt in range(1, tries + 1):
+    value = guess
+    for attempt in range(tries):
         measured = float(open_loop(setting, clock, f"lock_search{attempt}", band, [value], STEPS[1])[0])
         error = (measured - F_TARGET) / slope
         if abs(error) <= tolerance:
-            return float(value), measured, float(slope)
+            return float(value), measured
         value -= error
     raise SimulationError(f"the lock voltage search did not close in {tries} runs (last {value:.5f} V)")
+
+
+def parabola_slope(xs, ys, at):
+    """Slope at one voltage of the parabola through three points."""
+    return float(np.polyval(np.polyder(np.polyfit(xs, ys, 2)), at))
 
 
 # The drawn band legs find no operating point at ff_cold by source stepping, and gmin stepping takes
 # about 50 s a seed there, so that corner's band step is not measured; it stands in signoff/pending.
 LEGS_UNSOLVED = {"ff_cold"}
 
-# The supply ramp pulls vctrl a few mV down through the gates on it, and R C2 gives most of that
-# back in about 5 ns, so the loop's dividers leave reset only once vctrl has settled.
-LOOP_RESET = 20e-9
+# The deck holds vctrl at the start voltage until just before the first divided edge, and the ring
+# has settled to its open-loop frequency 4 ns after its enable (the grid reads it from there), so
+# the dividers leave reset at 8 ns. The hold opens HOLD_LEAD before the first divided edge of the
+# fine-step probe, which is before that edge at the coarse step too.
+LOOP_RESET = 8e-9
+HOLD_LEAD = 0.1e-9
 
 
-def loop_run(setting, clock, name, band, code, vstart, ref_delay, stop, step):
+def loop_run(setting, clock, name, band, code, vstart, ref_delay, stop, step, hold_release):
     deck = fixed_deck(setting, "loop", band=band, code=code, m=N_LOOP // 2, vstart=vstart, ref_delay=ref_delay,
-                      tstep=step, tstop=stop, reset_release=LOOP_RESET, nr_start=nr_level(setting, clock))
+                      tstep=step, tstop=stop, reset_release=LOOP_RESET, hold_release=hold_release,
+                      nr_start=nr_level(setting, clock))
     folder = setting.folder / name
     clock.run(name, deck, folder)
     return read_table(folder / "loop.dat")
 
 
 def first_feedback_edge(setting, clock, band, code, vlock, step):
-    """Where the first divided edge falls when nothing has yet disturbed vctrl, the filter's start
-    value, and vctrl just before that edge.
+    """Where the first divided edge falls in a run with no reference edge and vctrl held at vlock
+    throughout.
 
-    The supply ramp takes charge off the filter through the gates and switches on it, which leaves
-    vctrl about a mV low once R C2 has settled. A second run starts both capacitors that much
-    higher, so the loop begins at the lock voltage.
+    Up to the reference's first edge and the hold's release the lock run is this run, so its first
+    divided edge falls at the same time.
     """
-    start = vlock
-    for attempt, probe_step in enumerate((STEPS[0], step)):
-        # the dip is read at the coarse step, the first edge at the run's own
-        table = loop_run(setting, clock, f"loop_start{attempt}_{step * 1e12:.2f}ps", band, code, start,
-                         ref_delay=1.0, stop=LOOP_RESET + 6e-9, step=probe_step)
-        edges = measure.rising_edges(table["time"], table["v(fb)"], setting.corner.vdd / 2)
-        edges = edges[edges > LOOP_RESET]
-        if not len(edges):
-            raise SimulationError("no feedback edge within 6 ns of the divider reset")
-        settled = float(np.interp(edges[0] - 0.1e-9, table["time"], table["v(vctrl)"]))
-        start += vlock - settled
-    return float(edges[0]), start - (vlock - settled), settled
+    stop = LOOP_RESET + 6e-9
+    table = loop_run(setting, clock, f"loop_start_{step * 1e12:.2f}ps", band, code, vlock,
+                     ref_delay=1.0, stop=stop, step=step, hold_release=stop)
+    edges = measure.rising_edges(table["time"], table["v(fb)"], setting.corner.vdd / 2)
+    edges = edges[edges > LOOP_RESET]
+    if not len(edges):
+        raise SimulationError("no feedback edge within 6 ns of the divider reset")
+    return float(edges[0])
 
 
 # MODEL COMPARISON
@@ -170,20 +172,21 @@ def model_error_pct(transistor, modelled):
     return float(np.max(np.abs(transistor[:count] - modelled[:count])) / peak * 100)
 
 
-def step_comparison(setting, clock, band, code, vlock, start, first_fb, slope, pump, cycles=24, step=150e-12):
+def step_comparison(setting, clock, band, code, vlock, first_fb, slope, pump, cycles=16, step=150e-12):
     """The loop from the lock voltage with the reference 150 ps late, at the coarse step, on
-    transistors and on the model started from the frequency measured open loop at that step."""
+    transistors and on the model started from the frequency measured open loop at that step. The
+    closed-loop time constant is near 5 reference cycles, so 16 cycles hold the whole response."""
     f_open = float(open_loop(setting, clock, "step_open_loop", band, [vlock], STEPS[0])[0])
     ref_delay = first_fb + step - 10e-12
     stop = ref_delay + cycles * T_REF + 0.2e-9
-    table = loop_run(setting, clock, "step", band, code, start, ref_delay, stop, STEPS[0])
+    table = loop_run(setting, clock, "step", band, code, vlock, ref_delay, stop, STEPS[0], first_fb - HOLD_LEAD)
     vdd = setting.corner.vdd
     ref = measure.rising_edges(table["time"], table["v(ref)"], vdd / 2)
     fb = measure.rising_edges(table["time"], table["v(fb)"], vdd / 2)
     _, transistor = measure.paired_edges(ref, fb)
     fit = local_fit(setting, band, code, vlock, f_open, slope, pump, model_bench.filter_run(setting, clock))
     first = fb[fb > LOOP_RESET][0]
-    settled = float(np.interp(first - 0.1e-9, table["time"], table["v(vctrl)"]))
+    settled = float(np.interp(first - HOLD_LEAD / 2, table["time"], table["v(vctrl)"]))
     modelled = model_edge_errors(fit, band, code, settled, transistor[0], len(transistor))
     return {"model_error_pct": model_error_pct(transistor, modelled),
             "step_initial_error_ps": transistor[0] * 1e12,
@@ -197,17 +200,20 @@ def loop(setting, clock, cycles=48, settle=16, late=10e-12):
     the static phase error adds."""
     vdd = setting.corner.vdd
     band, f_mid = band_search(setting, clock)
-    code, kv, guess = trim(setting, clock, band, f_mid)
-    vlock, f_open, slope = search_lock(setting, clock, band, guess)
-    first_fb, start, settled = first_feedback_edge(setting, clock, band, code, vlock, STEPS[1])
+    code, kv, guess, slope = trim(setting, clock, band, f_mid)
+    vlock, f_open = search_lock(setting, clock, band, guess, slope)
+    first_fb = first_feedback_edge(setting, clock, band, code, vlock, STEPS[1])
 
     # LOCK RUN
     # The source's edge reaches mid-rail half its 20 ps rise after it starts. The whole run takes the
     # fine step, because a hand-over to a finer step through the node voltages lost divided edges.
     ref_delay = first_fb + late - 10e-12
     stop = ref_delay + cycles * T_REF + 0.2e-9
-    table = loop_run(setting, clock, "loop", band, code, start, ref_delay, stop, STEPS[1])
+    table = loop_run(setting, clock, "loop", band, code, vlock, ref_delay, stop, STEPS[1], first_fb - HOLD_LEAD)
     figures = loop_figures(table, vdd, settle, cycles)
+    fb = measure.rising_edges(table["time"], table["v(fb)"], vdd / 2)
+    # vctrl once the hold has opened, half way to the first divided edge
+    settled = float(np.interp(fb[fb > LOOP_RESET][0] - HOLD_LEAD / 2, table["time"], table["v(vctrl)"]))
 
     # SYSTEMATIC PART AND MODEL
     pump = mismatch.net_charge(setting, clock, code, vlock)
@@ -215,7 +221,7 @@ def loop(setting, clock, cycles=48, settle=16, late=10e-12):
     pump_figures = {"up_current": measured.up_current, "down_current": measured.down_current,
                     "overlap": 0.5 * (measured.up_on + measured.down_on), "leakage": measured.idle,
                     "charge_zero": measured.charge}
-    comparison, fit = step_comparison(setting, clock, band, code, vlock, start, first_fb, slope, pump_figures)
+    comparison, fit = step_comparison(setting, clock, band, code, vlock, first_fb, slope, pump_figures)
     figures |= comparison
 
     # the model's own tail for the lock run's start, at the fine step's frequency, beside the row

@@ -64,8 +64,9 @@ def check_instances(name, deck_text, netlist_text):
                                   f"{' '.join(ports[block])}")
 
 
-def deck(setting, name, netlist, seed=None, **params):
-    """A deck of benches/ with the corner's files, the seed and the given .param values in place."""
+def deck(setting, name, netlist, seed=None, nodeset=None, **params):
+    """A deck of benches/ with the corner's files, the seed, an optional .nodeset file and the given
+    .param values in place."""
     text = (ROOT / "benches" / f"{name}.sp").read_text()
     check_instances(name, text, Path(netlist).read_text())
     if seed is not None:
@@ -76,16 +77,55 @@ def deck(setting, name, netlist, seed=None, **params):
             raise SimulationError(f"benches/{name}.sp has no seed option ahead of its header")
         text = text[:seed_line.start()] + f".option seed={int(seed)}" + text[seed_line.end():]
     text = text.replace("$HEADER", str(setting.header)).replace("$NETLIST", str(netlist))
+    if nodeset is not None:
+        text = text.replace("\n.control", f"\n.include {nodeset}\n.control", 1)
     return set_params(text, name, params)
 
 
-def run_deck(setting, clock, clock_name, folder, name, netlist, seed=None, **params):
-    """Run a deck whose operating point is found by source stepping, and once more by gmin stepping
-    if that run fails, as it does for a few seeds."""
+def run_deck(setting, clock, clock_name, folder, name, netlist, seed=None, nodeset=None, **params):
+    """Run a deck and return its output.
+
+    With a nodeset (the nominal circuit's operating point), Newton starts from it, which finds a
+    seed's operating point in a fraction of a second. Without one, or if that run fails, the
+    operating point is found by source stepping, and once more by gmin stepping if that fails too.
+    """
+    attempts = ([dict(nodeset=nodeset, source_stepping=0)] if nodeset is not None else []) + [
+        dict(source_stepping=1), dict(source_stepping=0)]
+    for index, attempt in enumerate(attempts):
+        try:
+            return clock.run(clock_name, deck(setting, name, netlist, seed, **attempt, **params), folder)
+        except SimulationError:
+            if index == len(attempts) - 1:
+                raise
+
+
+def operating_point(path):
+    """The node voltages in an ASCII raw file of one operating point, as .nodeset lines. Device-internal
+    nodes (with #) are kept: at ff_cold Newton went straight to a seed's operating point from all of
+    the nominal circuit's nodes, and needed gmin stepping without the internal ones."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    lines = path.read_text().splitlines()
     try:
-        return clock.run(clock_name, deck(setting, name, netlist, seed, source_stepping=1, **params), folder)
-    except SimulationError:
-        return clock.run(clock_name, deck(setting, name, netlist, seed, source_stepping=0, **params), folder)
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split()[-1])
+        names = [lines[lines.index("Variables:") + 1 + index].split()[1] for index in range(count)]
+        start = lines.index("Values:") + 1
+        numbers = [float(lines[start].split()[1])] + [float(lines[start + index].strip()) for index in range(1, count)]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise SimulationError(f"{path} is not an ASCII raw file of one point: {error}") from None
+    nodes = [f".nodeset {name}={value:.9g}" for name, value in zip(names, numbers)
+             if name.startswith("v(") and math.isfinite(value)]
+    if not nodes:
+        raise SimulationError(f"{path} holds no node voltage")
+    return "\n".join(nodes) + "\n"
+
+
+def keep_operating_point(folder):
+    """The .nodeset file made from the operating point that a keep_op run wrote in folder."""
+    path = Path(folder) / "nodeset.inc"
+    path.write_text(operating_point(Path(folder) / "operating_point.raw"))
+    return path
 
 
 def printed(output, names):
@@ -364,18 +404,19 @@ def iu_r_over_vdd(cycles, code, resistance, vdd):
     return (cycles.up_current + cycles.down_current) / 2 / (code + 1) * resistance / vdd
 
 
-def pump_run(setting, clock, name, netlist, seed, code, vctrl, drawn):
+def pump_run(setting, clock, name, netlist, seed, code, vctrl, drawn, nodeset=None, keep_op=False):
     folder = setting.folder / "mismatch" / name
-    output = run_deck(setting, clock, "mismatch_pump", folder, "mismatch_pump", netlist, seed,
-                      **pump_parameters(code, vctrl, int(drawn)))
+    output = run_deck(setting, clock, "mismatch_pump", folder, "mismatch_pump", netlist, seed, nodeset,
+                      keep_op=int(keep_op), **pump_parameters(code, vctrl, int(drawn)))
     cycles = read_cycles(read_table(folder / "mismatch_pump.dat"), setting.corner.vdd)
     resistance = printed(output, ["rfilter"])["rfilter"]
     return cycles, iu_r_over_vdd(cycles, code, resistance, setting.corner.vdd)
 
 
-def legs_run(setting, clock, name, netlist, seed, vctrl, feet, drawn):
+def legs_run(setting, clock, name, netlist, seed, vctrl, feet, drawn, nodeset=None, keep_op=False):
     output = run_deck(setting, clock, "mismatch_legs", setting.folder / "mismatch" / name, "mismatch_legs", netlist,
-                      seed, mismatch=int(drawn), vctrl_level=vctrl, foot7=feet[0], foot8=feet[1])
+                      seed, nodeset, keep_op=int(keep_op), mismatch=int(drawn), vctrl_level=vctrl, foot7=feet[0],
+                      foot8=feet[1])
     return leg_currents(output)
 
 
@@ -384,7 +425,8 @@ def mismatch(setting, clock, code, vctrl, seeds=SEEDS, legs=True):
     seeds: each seed's held offset, Iu R / vdd and band 7 to 8 step, and the nominal figures beside them.
 
     Draws come from each run's own seed option, on the netlist as written. The pump deck and the legs
-    deck each draw their own bias for a seed. With legs False the band legs are left out, and the
+    deck each draw their own bias for a seed. Each seed's operating point is sought first from the
+    nominal circuit's, as a .nodeset. With legs False the band legs are left out, and the
     result holds no band step.
     """
     if seeds < 2:
@@ -392,10 +434,12 @@ def mismatch(setting, clock, code, vctrl, seeds=SEEDS, legs=True):
     vdd = setting.corner.vdd
     nominal, drawn = simulated_netlist(setting), setting.netlist
 
-    cycles, iu_nominal = pump_run(setting, clock, "pump_nominal", nominal, None, code, vctrl, False)
+    cycles, iu_nominal = pump_run(setting, clock, "pump_nominal", nominal, None, code, vctrl, False, keep_op=True)
+    pump_nodeset = keep_operating_point(setting.folder / "mismatch" / "pump_nominal")
     offsets, iu = [], []
     for seed in range(1, seeds + 1):
-        drawn_cycles, drawn_iu = pump_run(setting, clock, f"pump_seed{seed:02d}", drawn, seed, code, vctrl, True)
+        drawn_cycles, drawn_iu = pump_run(setting, clock, f"pump_seed{seed:02d}", drawn, seed, code, vctrl, True,
+                                          pump_nodeset)
         offsets.append(drawn_cycles.offset)
         iu.append(drawn_iu)
     result = Mismatch(seeds, np.array(offsets), cycles.offset, np.array(iu), iu_nominal, None, None, None, None,
@@ -412,13 +456,14 @@ def mismatch(setting, clock, code, vctrl, seeds=SEEDS, legs=True):
     feet = (running_foot(table, vdd, LOW), running_foot(table, vdd, HIGH))
 
     # nominal legs, then each seed's
-    nominal_legs = legs_run(setting, clock, "legs_nominal", nominal, None, vctrl, feet, False)
+    nominal_legs = legs_run(setting, clock, "legs_nominal", nominal, None, vctrl, feet, False, keep_op=True)
+    legs_nodeset = keep_operating_point(setting.folder / "mismatch" / "legs_nominal")
     step_nominal = nominal_legs["foot_band8"] - nominal_legs["foot_band7"]
     if step_nominal <= 0:
         raise SimulationError(f"band 8 draws {step_nominal:g} A more than band 7 on the nominal netlist")
     steps, lows = [], []
     for seed in range(1, seeds + 1):
-        drawn_legs = legs_run(setting, clock, f"legs_seed{seed:02d}", drawn, seed, vctrl, feet, True)
+        drawn_legs = legs_run(setting, clock, f"legs_seed{seed:02d}", drawn, seed, vctrl, feet, True, legs_nodeset)
         steps.append(drawn_legs["foot_band8"] - drawn_legs["foot_band7"])
         lows.append(drawn_legs["foot_band7"])
     result.steps, result.step_nominal = np.array(steps), step_nominal

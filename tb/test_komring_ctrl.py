@@ -146,9 +146,13 @@ async def case_relock(dut, fit):
     result = Result(plant)
     if not result.check(await run(plant, LOCK_LIMIT_US, locked_for(0.3)), "no first lock"):
         return result.finish()
-    shift.at, shift.size = plant.t + 2 * plant.period, -0.15
+    # Every band drops past the lock band's reach: by 15%, or more where the lock band at vctrl = vdd
+    # would still come within 10% of the target (at ff_cold the loop tracks a 15% drop).
+    top = fit.frequency(plant.last("band"), fit.vdd)
+    shift.at, shift.size = plant.t + 2 * plant.period, min(-0.15, 0.9 * 16 * fit.f_ref / top - 1)
+    result.data["shift_pct"] = round(100 * shift.size, 1)
     lost = await run(plant, 1.0, lambda p: p.last("loss_of_lock"))
-    result.check(lost, "no loss of lock within 1 us of a 15% band shift")
+    result.check(lost, f"no loss of lock within 1 us of a {-100 * shift.size:.0f}% band shift")
     lost_at = plant.t
     result.check(await run(plant, LOCK_LIMIT_US, locked_for(0.5)), "no relock")
     result.lock_quality(exempt=[(shift.at, lost_at)])

@@ -67,6 +67,14 @@ def test_lock_estimate_finds_the_target_on_a_curve():
     assert 0.2 < estimate < 0.5
 
 
+def test_parabola_slope_of_a_known_curve():
+    # y = 2 + 3 x - 5 x^2 has slope 3 - 10 x: 1.5 at x = 0.15, and -1.5 at x = 0.45
+    xs = [0.1, 0.3, 0.5]
+    ys = [2 + 3 * x - 5 * x * x for x in xs]
+    assert loop.parabola_slope(xs, ys, 0.15) == pytest.approx(1.5, rel=1e-9)
+    assert loop.parabola_slope(xs, ys, 0.45) == pytest.approx(-1.5, rel=1e-9)
+
+
 def edges_table(drop=None):
     time = np.arange(0, 40e-9, 1e-12)
     tap_edges = np.arange(4e-9, 38e-9, 250e-12)

@@ -315,3 +315,30 @@ def test_mismatch_figures_without_legs_hold_no_band_step():
     assert figures["offset_shift_ps"] == pytest.approx(-1.0)
     assert figures["offset_3sigma_ps"] == pytest.approx(6.0)
     assert not any(name.startswith("band") for name in figures)
+
+
+def test_operating_point_gives_each_circuit_node_as_a_nodeset():
+    text = mismatch.operating_point(ROOT / "tests/cases/operating_point.raw")
+    assert text.splitlines() == [".nodeset v(vdd)=0.735", ".nodeset v(xbias.pb)=0.4125",
+                                 ".nodeset v(n.xbias.nbm_n1#di)=0.1", ".nodeset v(vctrl)=0.367"]
+
+
+def test_operating_point_cut_short_fails():
+    with pytest.raises(SimulationError):
+        mismatch.operating_point(ROOT / "tests/cases/operating_point_garbled.raw")
+
+
+def test_operating_point_missing_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        mismatch.operating_point(tmp_path / "operating_point.raw")
+
+
+def test_nodeset_file_goes_ahead_of_the_control_section(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "circuits/bias.sp").read_text() + (ROOT / "circuits/pfd.sp").read_text()
+                       + (ROOT / "circuits/cp.sp").read_text() + (ROOT / "circuits/lpf.sp").read_text())
+    setting = SimpleNamespace(header=tmp_path / "header.spice")
+    text = mismatch.deck(setting, "mismatch_pump", netlist, seed=3, nodeset=tmp_path / "nodeset.inc")
+    include = text.index(f".include {tmp_path / 'nodeset.inc'}")
+    assert text.index(".ic ") < include < text.index(".control")
+    assert ".option seed=3" in text

@@ -68,24 +68,27 @@ works on the netlist that signoff hands it.
    logic searches, and the nearer of the found band and the next is taken.
 2. Trim. Two rings at the hold taps give Kv, and the DAC code sets (code + 1) Kv near
    22.4 GHz/V.
-3. Lock voltage. Three rings with buffer and div2 run open loop 2 mV apart with the ripple on
-   vddr, at the closed loop's own step, and a line through them gives a first estimate. Single
-   rings then correct it by that slope until the one just run is within 0.05 mV of the target.
-   That last point is the start voltage, so its frequency error (residual_freq_error_ppm) is
-   measured rather than predicted.
-4. Start. Two short runs of the whole loop with no reference edge measure the vctrl dip of the
-   supply ramp and the time of the first divided edge, and the filter capacitors start that much
-   higher.
+3. Lock voltage. Single rings with buffer and div2 run open loop with the ripple on vddr, at the
+   closed loop's own step, starting from the trim's estimate; each next point is corrected by the
+   slope of the trim's parabola until the one just run is within 0.05 mV of the target (Newton's
+   method). That last point is the start voltage, so its frequency error
+   (residual_freq_error_ppm) is measured rather than predicted.
+4. Start. An ideal switch holds vctrl at the start voltage while the supplies ramp and until
+   0.1 ns before the first divided edge; the dividers leave reset at 8 ns. One short run of the
+   whole loop with no reference edge and the hold kept closed gives the time of the first divided
+   edge. vctrl_start_error_mv is vctrl 50 ps before that edge in the lock run.
 5. Lock run. The reference edge comes 10 ps after the first divided edge, and the loop runs 48
    reference cycles at a maximum step of 1.23 ps with 10 mV of 50 MHz ripple on vddr. The rows
    are read over the last 32 cycles.
-6. Model comparison. The same start with the reference 150 ps late runs 24 cycles at 2.9 ps. A
-   model fitted from this bench's own runs (the lock band as a line through the frequency measured
-   open loop at 2.9 ps, the pump as measured at zero error, the filter by AC) runs the same step,
-   and model_error_pct is the largest gap over the transistor run's peak.
+6. Model comparison. The same start with the reference 150 ps late runs 16 cycles at 2.9 ps (the
+   closed loop's time constant is near 5 cycles). A model fitted from this bench's own runs (the
+   lock band as a line through the frequency measured open loop at 2.9 ps with the trim's slope,
+   the pump as measured at zero error, the filter by AC) runs the same step, and model_error_pct
+   is the largest gap over the transistor run's peak.
 7. Systematic offset and mismatch. benches/net_charge.sp gives the detector and pump's net charge
    at zero error, skew and idle leakage. benches/mismatch_pump.sp and benches/mismatch_legs.sp
-   run 30 fixed seeds with 15 mV sigma on every transistor of bias, detector, pump and band legs.
+   run 30 fixed seeds with 15 mV sigma on every transistor of bias, detector, pump and band legs;
+   each seed's operating point is sought first from the nominal circuit's, as a .nodeset.
    static_phase_error_ps is the worse of |mean edge error + mean shift +- 3 sigma| of the held
    offset.
 
