@@ -81,14 +81,16 @@ xdut vdd vddr 0 bias_en byp vco_en pump_en rstb ref hold_lo hold_mid hold_hi
 Cspine clkout 0 50f
 
 * START
-* Both loop filter capacitors start at vstart and the detector's flip-flops start cleared. An ideal
-* switch holds vctrl at vstart until the dividers have left reset, so the supply ramp can't pull
-* charge off the filter through the gates on it; vc1 sits at vstart behind R meanwhile. The nr filter
-* settles over hundreds of microseconds, so its capacitor starts at the level the bias settles to
-* with the bypass open, and the bypass stays open.
+* Both loop filter capacitors start at vstart and the detector's flip-flops start cleared. Ideal
+* switches hold vctrl and vc1 at vstart until the dividers have left reset, so the supply ramp
+* can't pull charge off the filter through the gates and switches on it, nor the dividers' release
+* kick it. They open at hold_release, just before the first divided edge. The nr filter settles
+* over hundreds of microseconds, so its capacitor starts at the level the bias settles to with the
+* bypass open, and the bypass stays open.
 Vstart start_level 0 {vstart}
 Vstart_hold start_hold 0 PWL(0 1 {hold_release} 1 {hold_release+1p} 0)
 Sstart vctrl start_level start_hold 0 bench_switch
+Sstart_c1 xdut.vc1 start_level start_hold 0 bench_switch
 .model bench_switch sw vt=0.5 vh=0 ron=1 roff=1e16
 .ic v(vctrl)={vstart} v(xdut.vc1)={vstart} v(xdut.xpfd.qup)=0 v(xdut.xpfd.qdn)=0 v(xdut.nr)={nr_start}
 

@@ -21,12 +21,23 @@ def missing_edges(table, name, vdd):
     return lost
 
 
+# The band ends and gains are read on the ring supply without ripple (the specification puts the
+# ripple on the loop run), so 8 ns of edges after the 4 ns start suffice; a grid averaged over a
+# whole ripple period took twice as long.
+SPAN = 8e-9
+CLEAN = "vddr_dc"
+# the divider check, on the rippled supply, runs 40 ns past the reset: 100 to 250 tap edges at the
+# two band ends
+EDGES_STOP = 43e-9
+
+
 def osc(setting, clock):
     vdd = setting.corner.vdd
     low, high = window(vdd)
     mid = vdd / 2
-    ends = [Point(f"b{band}{side}", band, value) for band in range(16) for side, value in (("lo", low), ("hi", high))]
-    found, _ = grid_frequencies(setting, clock, "osc_bands", ends)
+    ends = [Point(f"b{band}{side}", band, value, CLEAN) for band in range(16)
+            for side, value in (("lo", low), ("hi", high))]
+    found, _ = grid_frequencies(setting, clock, "osc_bands", ends, span=SPAN)
     lo = np.array([found[f"b{band}lo"] for band in range(16)])
     hi = np.array([found[f"b{band}hi"] for band in range(16)])
     centre = 0.5 * (lo + hi)
@@ -39,11 +50,11 @@ def osc(setting, clock):
     detail = []
     for band in sorted({0, chosen, 15}):
         for label, value in (("hl", HOLD_LO * vdd), ("hh", HOLD_HI * vdd), ("ml", mid - 0.01), ("mh", mid + 0.01)):
-            detail.append(Point(f"d{band}{label}", band, value))
+            detail.append(Point(f"d{band}{label}", band, value, CLEAN))
     if low + 0.01 < lock < high - 0.01:
-        detail += [Point("lockl", chosen, lock - 0.01), Point("lockh", chosen, lock + 0.01)]
+        detail += [Point("lockl", chosen, lock - 0.01, CLEAN), Point("lockh", chosen, lock + 0.01, CLEAN)]
     detail += [Point("suphi", chosen, mid, "vddr_hi"), Point("suplo", chosen, mid, "vddr_lo")]
-    fine, _ = grid_frequencies(setting, clock, "osc_detail", detail)
+    fine, _ = grid_frequencies(setting, clock, "osc_detail", detail, span=SPAN)
 
     ratios = []
     for band in sorted({0, chosen, 15}):
@@ -66,7 +77,7 @@ def osc(setting, clock):
     figures["supply_sensitivity"] = (fine["suphi"] - fine["suplo"]) / middle / (0.02 / vdd)
 
     corners = [Point("edge0", 0, low, divider=True), Point("edge15", 15, high, divider=True)]
-    table = run_grid(setting, clock, "osc_edges", corners, 103e-9, STEPS[0])
+    table = run_grid(setting, clock, "osc_edges", corners, EDGES_STOP, STEPS[0])
     figures["missing_edges"] = sum(missing_edges(table, point.name, vdd) for point in corners)
     return figures
 

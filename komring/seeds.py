@@ -9,22 +9,14 @@ from pathlib import Path
 import numpy as np
 
 from komring import spice
+from komring.measure import _series
 
 
 # STATISTICS
 
 def spread(name, values):
     """Mean, sample sigma, sigma relative to the mean, 3 sigma and the draw furthest from zero."""
-    if values is None:
-        raise ValueError(f"{name}: no values")
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name}: values are not numeric") from None
-    if array.ndim != 1 or array.size < 2:
-        raise ValueError(f"{name}: at least two seeds are needed, got {array.size}")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name}: NaN or infinite value")
+    array = _series(f"{name}: seeds", values, 2)
     mean = float(array.mean())
     sigma = float(array.std(ddof=1))
     worst = float(array[np.argmax(np.abs(array))])

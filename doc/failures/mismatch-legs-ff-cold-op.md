@@ -11,3 +11,12 @@ Not found. The run that fails holds the drawn bias and the drawn vco, and the le
 ## Fix
 
 Open. With gmin stepping, 30 seeds would take about 25 CPU-minutes at ff_cold, so the mismatch measurement was run at tt and ss_hot only.
+
+## Second attempt
+
+Each seed now starts Newton from the nominal (merged) circuit's operating point as a .nodeset,
+device-internal nodes included. That solves the drawn pump decks at once, seed 19 of ff_cold
+wire 1 among them (below), but not the drawn legs: their 200 to 320 stack middles are merged away
+in the nominal netlist, so they start at zero, and each seed still fell back to gmin stepping at
+about 60 CPU-seconds (3 seeds at ff_cold, wire 1, code 6, 0.367 V). The legs stay out at
+ff_cold.
