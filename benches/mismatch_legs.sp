@@ -11,9 +11,6 @@ komring mismatch: band 7 and band 8 foot current with the foot held at its runni
 .csparam supply={vdd}
 .param source_stepping=1
 .csparam source_stepping={source_stepping}
-* keep_op=1 writes band 7's operating point, which the seeds' runs take as their .nodeset.
-.param keep_op=0
-.csparam keep_op={keep_op}
 
 * SUPPLY AND BIAS
 * byp is low, as once the bias has settled.
@@ -53,10 +50,6 @@ let foot_band7 = -i(vfoot)
 let nr_level = v(nr)
 let vctrl_leakage = i(vctrl)
 print foot_band7 nr_level vctrl_leakage
-if keep_op > 0
-  set filetype=ascii
-  write operating_point.raw all
-end
 
 * BAND 8
 alter vb0 dc = 0

@@ -55,7 +55,7 @@ def open_loop(setting, clock, name, band, values, step):
     return np.array([found[point.name] for point in points])
 
 
-def search_lock(setting, clock, band, guess, slope, tolerance=0.05e-3, tries=4):
+def search_lock(setting, clock, band, guess, slope, tolerance=0.02e-3, tries=5):
     """vctrl at which ring, buffer and divider run at the target on average with the ripple on vddr,
     at the closed loop's own step.
 

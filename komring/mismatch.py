@@ -413,10 +413,9 @@ def pump_run(setting, clock, name, netlist, seed, code, vctrl, drawn, nodeset=No
     return cycles, iu_r_over_vdd(cycles, code, resistance, setting.corner.vdd)
 
 
-def legs_run(setting, clock, name, netlist, seed, vctrl, feet, drawn, nodeset=None, keep_op=False):
+def legs_run(setting, clock, name, netlist, seed, vctrl, feet, drawn):
     output = run_deck(setting, clock, "mismatch_legs", setting.folder / "mismatch" / name, "mismatch_legs", netlist,
-                      seed, nodeset, keep_op=int(keep_op), mismatch=int(drawn), vctrl_level=vctrl, foot7=feet[0],
-                      foot8=feet[1])
+                      seed, mismatch=int(drawn), vctrl_level=vctrl, foot7=feet[0], foot8=feet[1])
     return leg_currents(output)
 
 
@@ -425,8 +424,9 @@ def mismatch(setting, clock, code, vctrl, seeds=SEEDS, legs=True):
     seeds: each seed's held offset, Iu R / vdd and band 7 to 8 step, and the nominal figures beside them.
 
     Draws come from each run's own seed option, on the netlist as written. The pump deck and the legs
-    deck each draw their own bias for a seed. Each seed's operating point is sought first from the
-    nominal circuit's, as a .nodeset. With legs False the band legs are left out, and the
+    deck each draw their own bias for a seed. Each pump seed's operating point is sought first from
+    the nominal circuit's, as a .nodeset; the legs' seeds solve faster by source stepping, because
+    the nominal netlist has merged away most of their stack middles. With legs False the band legs are left out, and the
     result holds no band step.
     """
     if seeds < 2:
@@ -456,14 +456,13 @@ def mismatch(setting, clock, code, vctrl, seeds=SEEDS, legs=True):
     feet = (running_foot(table, vdd, LOW), running_foot(table, vdd, HIGH))
 
     # nominal legs, then each seed's
-    nominal_legs = legs_run(setting, clock, "legs_nominal", nominal, None, vctrl, feet, False, keep_op=True)
-    legs_nodeset = keep_operating_point(setting.folder / "mismatch" / "legs_nominal")
+    nominal_legs = legs_run(setting, clock, "legs_nominal", nominal, None, vctrl, feet, False)
     step_nominal = nominal_legs["foot_band8"] - nominal_legs["foot_band7"]
     if step_nominal <= 0:
         raise SimulationError(f"band 8 draws {step_nominal:g} A more than band 7 on the nominal netlist")
     steps, lows = [], []
     for seed in range(1, seeds + 1):
-        drawn_legs = legs_run(setting, clock, f"legs_seed{seed:02d}", drawn, seed, vctrl, feet, True, legs_nodeset)
+        drawn_legs = legs_run(setting, clock, f"legs_seed{seed:02d}", drawn, seed, vctrl, feet, True)
         steps.append(drawn_legs["foot_band8"] - drawn_legs["foot_band7"])
         lows.append(drawn_legs["foot_band7"])
     result.steps, result.step_nominal = np.array(steps), step_nominal

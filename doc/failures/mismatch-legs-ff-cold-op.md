@@ -14,9 +14,10 @@ Open. With gmin stepping, 30 seeds would take about 25 CPU-minutes at ff_cold, s
 
 ## Second attempt
 
-Each seed now starts Newton from the nominal (merged) circuit's operating point as a .nodeset,
+Each seed started Newton from the nominal (merged) circuit's operating point as a .nodeset,
 device-internal nodes included. That solves the drawn pump decks at once, seed 19 of ff_cold
-wire 1 among them (below), but not the drawn legs: their 200 to 320 stack middles are merged away
-in the nominal netlist, so they start at zero, and each seed still fell back to gmin stepping at
-about 60 CPU-seconds (3 seeds at ff_cold, wire 1, code 6, 0.367 V). The legs stay out at
-ff_cold.
+wire 1 among them (failure note on that seed), but not the drawn legs: their 200 to 320 stack
+middles are merged away in the nominal netlist, so they start at zero, and each seed still fell
+back to gmin stepping at about 60 CPU-seconds (3 seeds at ff_cold, wire 1, code 6, 0.367 V). At
+tt the same start made each legs seed take about 40 seconds against about 6 by source stepping,
+so the legs' seeds keep source stepping first, and the legs stay out at ff_cold.
