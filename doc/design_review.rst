@@ -173,15 +173,19 @@ that now covers it. Figures are from the schematic unless a line says model or e
      - Every buffer output carries the 0.15 fF of the div2 clock pin it drives, the bias and ring
        enables come through a source resistance with a real edge, and the nr filter starts at the
        bias's settled level (doc/failures/bias-osc-start-ff-cold.md).
-     - osc and loop benches at all six corner and wire settings in signoff run.
+     - osc and loop benches at all six corner and wire settings in signoff run (CI run of commit
+       9b3f0ed: every osc and loop row has a figure at all six).
    * - L4
      - A 50 ps start and a vctrl search to 0.3 mV leave about 10 ps of tail in the window mean.
      - breaks static_phase_error, hides the systematic part
-     - The lock run starts 10 ps late from vctrl searched to 0.05 mV (the last point run is the
-       start, so its frequency error is measured). The detector and pump's net charge at zero
-       error, skew and leakage are measured on a short bench.
+     - The lock run starts 10 ps late from vctrl searched to 0.02 mV (the last point run is the
+       start, so its frequency error is measured), with vctrl and vc1 held at that voltage until
+       just before the first divided edge. The detector and pump's net charge at zero error,
+       skew and leakage are measured on a short bench.
      - loop bench: residual_freq_error_ppm, model_mean_edge_error_ps beside mean_edge_error_ps,
-       pump_systematic_offset_ps, pump_detector_skew_ps, pump_leakage_offset_ps.
+       pump_systematic_offset_ps, pump_detector_skew_ps, pump_leakage_offset_ps. CI run of
+       commit 9b3f0ed: mean edge error -4.8 to +6.4 ps, residual within 9.7 ppm, systematic
+       offset -1.8 to +2.2 ps.
    * - L5
      - Single-stack band legs make the band 7 to 8 step 2.7 units at 3 sigma.
      - breaks calibration_bench under mismatch
@@ -203,14 +207,20 @@ that now covers it. Figures are from the schematic unless a line says model or e
      - The loop bench fits its own model (lock band from the frequency measured open loop at the
        comparison's step, pump as measured at zero error, filter by AC) and compares on a 150 ps
        phase step at the coarse step.
-     - loop bench model_error_pct at every corner and wire setting.
+     - loop bench model_error_pct at every corner and wire setting: 2.8 to 4.4% in the CI run of
+       commit 9b3f0ed, on 16 cycles of the step.
    * - L8
      - With model, mismatch, noise and faults, CI would pass the 120-minute limit.
      - over the CI limit
-     - Cheap benches: band search and trim on single rings, one three-point line and single-point
-       corrections for the lock voltage, the model bench's band table from DC foot currents and
-       a few held-foot ring runs, mismatch seeds as short runs.
-     - Every bench prints cpu_min_total; .ci/run prints them all (komring/timing.py).
+     - Cheap benches: band search and trim on single rings, the lock voltage by Newton's method
+       on single points, one start run with the filter held (8 ns of reset), a 16-cycle step
+       comparison, pump seeds from the nominal operating point, the osc bands on the clean ring
+       supply over 8 ns, the model bench's band table from DC foot currents and a few held-foot
+       ring runs.
+     - Every bench prints cpu_min_total; .ci/run prints them all (komring/timing.py). CI run of
+       commit 9b3f0ed: 70 minutes wall; loop 43.5 to 49.8 CPU-minutes a run (closed loop 24.0
+       to 25.9), osc 6.3 to 8.6, model 7.0 to 8.0, logic 3.0. The loop bench is still over its
+       40 (signoff/pending).
    * - L9
      - At Kv/f of 1.1 to 1.4 /V the trimmed code lands at 2 to 4.
      - margin on bandwidth rows

@@ -31,57 +31,55 @@ lock.
 
 | row | unit | tt wire=1 | tt wire=2 | ss_hot wire=1 | ss_hot wire=2 | ff_cold wire=1 | ff_cold wire=2 |
 |---|---|---|---|---|---|---|---|
-| range_low | GHz | 2.528 | 2.527 | 2.61 | 2.609 | 2.788 | 2.787 |
-| range_high | GHz | 6.397 | 6.395 | 5.884 | 5.881 | 7.587 | 7.585 |
-| band_overlap | % | 8.846 | 8.849 | 7.407 | 7.407 | 9.535 | 9.526 |
-| lock_typical | ps | 9.583 | 8.008 | 4.212 | 1.709 | - | - |
-| lock | ps | 9.583 | 8.008 | 4.212 | 1.709 | - | - |
-| static_phase_error | ps | 18.81 | 18.71 | 19.16 | 20.1 | - | - |
-| reference_spur | dBc | -68.19 | -68.49 | -80.62 | -81.02 | - | - |
-| supply_jitter | ps | 0.4521 | 0.4468 | 0.1492 | 0.1406 | - | - |
-| power | mW | 2.029 | 2.035 | 1.606 | 1.612 | - | - |
-| model_match | % | 5.036 | 4.692 | 2.648 | 2.887 | - | - |
+| range_low | GHz | 2.529 | 2.528 | 2.611 | 2.61 | 2.789 | 2.788 |
+| range_high | GHz | 6.398 | 6.396 | 5.885 | 5.883 | 7.586 | 7.584 |
+| band_overlap | % | 8.85 | 8.85 | 7.409 | 7.409 | 9.523 | 9.523 |
+| lock_typical | ps | 6.067 | 4.579 | - | - | - | - |
+| lock | ps | 6.067 | 4.579 | 5.487 | 6.709 | 10.39 | 9.131 |
+| static_phase_error | ps | 16.03 | 16.01 | 20.04 | 25.55 | 17.68 | 17.58 |
+| reference_spur | dBc | -62.2 | -62.37 | -73.99 | -74.84 | -59 | -59.1 |
+| supply_jitter | ps | 0.4589 | 0.4535 | 0.1498 | 0.1431 | 0.6878 | 0.6877 |
+| power | mW | 2.027 | 2.032 | - | - | - | - |
+| model_match | % | 2.825 | 3.185 | 4.024 | 3.901 | 3.92 | 4.373 |
 | lock_time | us | 4.192 | 4.192 | 4.464 | 4.464 | 4.464 | 4.464 |
 | bandwidth_low | MHz | 7.295 | 7.293 | 7.314 | 7.315 | 7.921 | 7.922 |
 | bandwidth_high | MHz | 8.598 | 7.776 | 8.098 | 8.096 | 8.229 | 8.228 |
 | phase_margin | deg | 68.6 | 68.6 | 68.23 | 68.23 | 65.98 | 65.98 |
-| calibration_bench |  | 0 | 0 | 0 | 0 | 1 | 1 |
+| calibration_bench |  | 0 | 0 | 0 | 0 | 0 | 0 |
 | random_jitter |  | - | - | - | - | - | - |
 | logic_bench |  | - | - | - | - | - | - |
 | logic_reset |  | - | - | - | - | - | - |
-| supply_jitter_stretch | ps | 0.4521 | 0.4468 | 0.1492 | 0.1406 | - | - |
+| supply_jitter_stretch | ps | 0.4589 | 0.4535 | 0.1498 | 0.1431 | 0.6878 | 0.6877 |
 
 Rows are judged by `signoff run signoff/komring.toml`; every figure above is on the schematic
 (ASAP7 models, estimated wire loads of 0.15 fF a local net times `wire`) except the last six
 model rows, which come from the loop model fitted to the schematic at that corner. power and
 lock_typical are judged at tt alone. logic_bench and logic_reset read 0 failures and 0 unknown
-outputs (17 cocotb cases against the tt fit kept as a test case). random_jitter and the flow rows
-are not built, and `signoff/pending` lists every row above that is not met with its reason.
+outputs (17 cocotb cases against the tt fit kept as a test case; they are judged once, with no
+corner, so the table has no column for them). random_jitter and the flow rows are not built, and
+`signoff/pending` lists them with their reasons.
 
-The runs behind the figures:
+Every figure in the table comes from one run: `.ci/run` of commit 9b3f0ed on a clean clone with an
+empty HOME, which passed its tests (258 passed, 2 expected failures), ended SIGNOFF OPEN with only
+random_jitter and the three flow rows open, and caught both faults (fault-logic and
+fault-circuit-model). It took 70 minutes wall and 417 CPU-minutes on 8 cores: spec check 54
+minutes, faults 14. Per run, the loop bench took 43.5 to 49.8 CPU-minutes (closed loop 24.0 to
+25.9), osc 6.3 to 8.6, model 7.0 to 8.0 and logic 3.0.
 
-- osc, model and logic rows: a `signoff run` of commit aff866f on a clean clone with an empty HOME
-  (osc 16.8 to 21.7 CPU-minutes a run, model 8.3 to 9.5, logic 3.1). That run was stopped once its
-  spec check had finished, because its loop bench had a fault in the model comparison, so it
-  judged no fault.
-- loop rows at tt and ss_hot: `signoff sim signoff/komring.toml loop` at each corner, on clean
-  clones of commit 75cac76 (later commits move the benches' printing into one function and change no figure). Each run took 65 to
-  67 CPU-minutes, 35 of them in the closed loop and 8 to 9 in the model comparison.
-- At ff_cold, wire 1, the same loop bench stops in seed 19 of its 30-seed mismatch run (the pump
-  deck finds no operating point), so no loop row has a figure there. At ff_cold, wire 2, the same
-  bench finished in 77.9 CPU-minutes and met every loop row: lock 12.3 ps, static phase error
-  19.4 ps, spur -64.1 dBc, 0.67 ps pp, model_match 5.8% (these figures are not in the table). The lock run itself had
-  finished: read outside signoff from its waveform, it gave a worst edge error of 13.6 ps, a mean
-  of 8.2 ps, a spur of -63.7 dBc, 0.68 ps pp of period jitter and 2.49 mW.
-- The band frequencies of the osc bench read high by a bench artifact (its rings share one nr line,
-  whose start the supply ramp kicks more with every ring). The model bench's band table, within
-  0.1 to 0.4% of a lone free-running ring, gives 2.34 to 5.96 GHz at tt and 2.51 to 5.64 GHz at
-  ss_hot, which still meet range_low and range_high.
+Beside the rows, the same loop runs give: mean edge error over the read window -4.8 to +6.4 ps,
+drift -0.3 to +1.8 ps, residual frequency error at the start within 9.7 ppm, the 3-sigma phase
+offset of 30 mismatch seeds 11.5 to 19.8 ps, Iu R / vdd 5.0 to 6.1% sigma, and the band 7 to 8
+step 1.57 (tt) and 1.45 (ss_hot) nominal steps at +3 sigma (1.32 and 1.27 over each seed's own
+band 7 current; not measured at ff_cold, where the drawn legs find no operating point in
+reasonable time). The osc bench reads the bands on the clean ring supply; its rings share one nr
+line, whose start the supply ramp kicks more with every ring, so its band frequencies read high.
+The model bench's band table (DC foot currents, within 0.1 to 0.4% of a lone free-running ring)
+gives 2.34 to 5.96 GHz at tt and 2.51 to 5.64 GHz at ss_hot, which still meet range_low and
+range_high.
 
 No random jitter is given: the noise bench is not built, and the jitter of a noiseless run is not
 random jitter. The ring's own phase noise is estimated at -86.7 to -83.7 dBc/Hz at 1 MHz at ss_hot
-from its impulse sensitivity and device noise (doc/noise-ring.md). A whole CI run is expected to
-take about 100 minutes wall on 8 cores, over the 90-minute aim, because the loop bench takes 65 CPU-minutes a run.
+from its impulse sensitivity and device noise (doc/noise-ring.md). The whole CI took 70 minutes wall on 8 cores in the run above.
 
 ## Getting started
 

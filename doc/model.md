@@ -114,13 +114,17 @@ a phase margin of 68.6 deg and a lock time of 4.19 us with no case failed.
 | CPU time (min) | 8.2 | 7.6 | 8.0 |
 
 The trim gain error is past the 12% that the trim is allowed, although both bandwidth rows pass
-(failure note on the trim's resolution). The relock case drops every band past the lock band's reach: by 15%, or by more where the
-lock band at vctrl = vdd would still come within 10% of the target. In the CI run of commit
-aff866f the case used a fixed 15%, which the loop tracked at ff_cold (vctrl moved 207 mV) with no
-loss of lock; on that run's fits (wire 1) the reworked case shifts by 25.6% at tt, 23.6% at
-ss_hot and 29.1% at ff_cold, and loses lock within 0.04 us and relocks at all three. With the planted fault that types the filter
-resistor as 18k (tt, wire 1) the bandwidth reads 16.0 to
-18.1 MHz and bandwidth_high fails.
+(failure note on the trim's resolution).
+
+The relock case drops every band past the lock band's reach: by 15%, or by more where the lock
+band at vctrl = vdd would still come within 10% of the target. In the CI run of commit aff866f
+the case used a fixed 15%, which the loop tracked at ff_cold (vctrl moved 207 mV) with no loss of
+lock; on that run's fits (wire 1) the reworked case shifts by 25.6% at tt, 23.6% at ss_hot and
+29.1% at ff_cold, and loses lock within 0.04 us and relocks at all three. In the CI run of commit
+9b3f0ed cal_failures reads 0 at all six corner and wire settings.
+
+With the planted fault that types the filter resistor as 18k (tt, wire 1) the bandwidth reads
+16.0 to 18.1 MHz and bandwidth_high fails; the CI run of commit 9b3f0ed caught that fault.
 
 ## Limits
 
