@@ -318,14 +318,14 @@ def test_mismatch_figures_without_legs_hold_no_band_step():
 
 
 def test_operating_point_gives_each_circuit_node_as_a_nodeset():
-    text = mismatch.operating_point(ROOT / "tests/cases/operating_point.raw")
+    text = mismatch.operating_point(ROOT / "tests/cases/operating_point_ascii.txt")
     assert text.splitlines() == [".nodeset v(vdd)=0.735", ".nodeset v(xbias.pb)=0.4125",
                                  ".nodeset v(n.xbias.nbm_n1#di)=0.1", ".nodeset v(vctrl)=0.367"]
 
 
 def test_operating_point_cut_short_fails():
     with pytest.raises(SimulationError):
-        mismatch.operating_point(ROOT / "tests/cases/operating_point_garbled.raw")
+        mismatch.operating_point(ROOT / "tests/cases/operating_point_garbled.txt")
 
 
 def test_operating_point_missing_fails(tmp_path):
