@@ -5,13 +5,14 @@ komring closed loop at N = 16 with 10 mV of 50 MHz ripple on the ring supply
 .param mismatch=0
 
 * RUN
-* The bench script rewrites these lines for each run. The defaults are a tt lock run.
+* The bench script rewrites these lines for each run. The defaults are the tt, wire 1 lock run of
+* the CI run of commit 9b3f0ed.
 .param band=6 code=7 m=8
-.param vstart=0.35
-.param ref_delay=21.5n
-.param tstep=1.23p tstop=214n
-.param reset_release=8n hold_release=8.5n
-.param nr_start=0.3
+.param vstart=0.34929951
+.param ref_delay=8.6156n
+.param tstep=1.23p tstop=200.82n
+.param reset_release=8n hold_release=8.5156n
+.param nr_start=0.3158
 .csparam tstep={tstep}
 .csparam tstop={tstop}
 

@@ -85,9 +85,11 @@ def deck(setting, name, netlist, seed=None, nodeset=None, **params):
 def run_deck(setting, clock, clock_name, folder, name, netlist, seed=None, nodeset=None, **params):
     """Run a deck and return its output.
 
-    With a nodeset (the nominal circuit's operating point), Newton starts from it, which finds a
-    seed's operating point in a fraction of a second. Without one, or if that run fails, the
-    operating point is found by source stepping, and once more by gmin stepping if that fails too.
+    With a nodeset (the nominal circuit's operating point) the first run starts Newton from it, with
+    ngspice's own gmin and source stepping behind; that solved seed 19 of the pump at ff_cold, which
+    source and gmin stepping alone did not, but at tt it took a seed 21 s against 9 s by source
+    stepping. Without a nodeset, or if that run fails, the operating point is found by source
+    stepping, and once more by gmin stepping if that fails too.
     """
     attempts = ([dict(nodeset=nodeset, source_stepping=0)] if nodeset is not None else []) + [
         dict(source_stepping=1), dict(source_stepping=0)]
@@ -426,8 +428,8 @@ def mismatch(setting, clock, code, vctrl, seeds=SEEDS, legs=True):
     Draws come from each run's own seed option, on the netlist as written. The pump deck and the legs
     deck each draw their own bias for a seed. Each pump seed's operating point is sought first from
     the nominal circuit's, as a .nodeset; the legs' seeds solve faster by source stepping, because
-    the nominal netlist has merged away most of their stack middles. With legs False the band legs are left out, and the
-    result holds no band step.
+    the nominal netlist has merged away most of their stack middles. With legs False the band legs
+    are left out, and the result holds no band step.
     """
     if seeds < 2:
         raise ValueError("at least two seeds are needed for a sigma")

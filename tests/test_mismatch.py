@@ -308,6 +308,20 @@ def test_operating_point_falls_back_to_gmin_stepping_once(tmp_path):
         mismatch.run_deck(setting, FailingClock(2), "pump", tmp_path, "mismatch_pump", netlist, 4)
 
 
+def test_a_nodeset_run_comes_first_then_source_and_gmin_stepping(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells_text(existing_cells()))
+    setting = SimpleNamespace(header=tmp_path / "header.spice")
+    nodeset = tmp_path / "nodeset.inc"
+    clock = FailingClock(2)
+    assert mismatch.run_deck(setting, clock, "pump", tmp_path, "mismatch_pump", netlist, 4, nodeset) == "done"
+    assert f".include {nodeset}" in clock.decks[0] and ".param source_stepping=0" in clock.decks[0]
+    assert f".include {nodeset}" not in clock.decks[1] and ".param source_stepping=1" in clock.decks[1]
+    assert f".include {nodeset}" not in clock.decks[2] and ".param source_stepping=0" in clock.decks[2]
+    with pytest.raises(SimulationError):
+        mismatch.run_deck(setting, FailingClock(3), "pump", tmp_path, "mismatch_pump", netlist, 4, nodeset)
+
+
 def test_mismatch_figures_without_legs_hold_no_band_step():
     result = mismatch.Mismatch(3, np.array([-2e-12, 0.0, 2e-12]), 1e-12, np.array([0.036, 0.04, 0.044]), 0.04,
                                None, None, None, None, None, None)
