@@ -215,28 +215,32 @@ class Fit:
         return cls(**data)
 
 
-def loop_response(icp, kv, n, r, c1, c2, f_ref, points=4000):
-    """-3 dB bandwidth of the sampled closed-loop phase transfer, open-loop crossover and phase margin.
+def open_loop_gain(frequency, icp, kv, n, r, c1, c2, f_ref):
+    """Open-loop phase gain at each frequency, from the reference's phase to the divided phase.
 
-    The detector is taken as an impulse sampler at f_ref, so the open loop is the impulse-invariant
-    transform of Icp Kv Z(s) / (N s), which carries the sampling lag.
+    The detector is taken as an impulse sampler at f_ref, so this is the impulse-invariant transform
+    of Icp Kv Z(s) / (N s), which carries the sampling lag.
     """
     values = [_scalar(name, value) for name, value in
               (("icp", icp), ("kv", kv), ("n", n), ("r", r), ("c1", c1), ("c2", c2), ("f_ref", f_ref))]
     icp, kv, n, r, c1, c2, f_ref = values
     if min(icp, kv, n, r, c1, f_ref) <= 0 or c2 < 0:
-        raise ValueError("loop_response needs positive icp, kv, n, r, c1, f_ref and c2 >= 0")
+        raise ValueError("the loop needs positive icp, kv, n, r, c1, f_ref and c2 >= 0")
     period = 1 / f_ref
     gain = icp * kv / (n * (c1 + c2))
     zero = r * c1
     pole = r * c1 * c2 / (c1 + c2)
     alpha = math.exp(-period / pole) if pole > 0 else 0.0
-
-    frequency = np.geomspace(f_ref * 1e-5, 0.5 * f_ref, points)
-    inverse = np.exp(-2j * np.pi * frequency * period)
+    inverse = np.exp(-2j * np.pi * np.asarray(frequency, dtype=float) * period)
     ramp = period * inverse / (1 - inverse) ** 2
     step = 1 / (1 - inverse) - 1 / (1 - alpha * inverse)
-    open_loop = period * gain * (ramp + (zero - pole) * step)
+    return period * gain * (ramp + (zero - pole) * step)
+
+
+def loop_response(icp, kv, n, r, c1, c2, f_ref, points=4000):
+    """-3 dB bandwidth of the sampled closed-loop phase transfer, open-loop crossover and phase margin."""
+    frequency = np.geomspace(_scalar("f_ref", f_ref) * 1e-5, 0.5 * f_ref, points)
+    open_loop = open_loop_gain(frequency, icp, kv, n, r, c1, c2, f_ref)
     closed = np.abs(open_loop / (1 + open_loop))
 
     below = np.nonzero(closed < 1 / math.sqrt(2))[0]

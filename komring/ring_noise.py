@@ -50,13 +50,14 @@ def kicks(time, current, floor=0.1):
 
 # IMPULSE SENSITIVITY
 
-def isf(time, reference, kicked, current, settle=0.8, before=3):
+def isf(time, reference, kicked, current, settle=0.8, before=3, boundaries=None):
     """Phase of each kick within the kicked ring's cycle (0 to 1 after its rising edge), and the phase it
     moved per coulomb.
 
     reference and kicked are the signals of the twin rings whose upward zero crossings mark their cycles.
     The offset between the twins is averaged over the few edges before each kick and again at settle of the
-    way to the next, so the slow recovery of the ring supply is counted with the kick.
+    way to the next, so the slow recovery of the ring supply is counted with the kick. boundaries, when
+    given, are the times of every kick in the run (other kinds too), and the next of them ends the window.
     """
     time = _array("time", time, 3)
     ref_edges = measure.rising_edges(time, _array("reference", reference, 3), 0.0)
@@ -81,7 +82,12 @@ def isf(time, reference, kicked, current, settle=0.8, before=3):
 
     phases, gains = [], []
     centres = pulses[:, 0]
-    ends = np.append(centres[1:], kick_edges[-1])
+    if boundaries is None:
+        ends = np.append(centres[1:], kick_edges[-1])
+    else:
+        boundaries = np.sort(np.asarray(boundaries, dtype=float))
+        following = [boundaries[boundaries > centre + 1e-12] for centre in centres]
+        ends = np.array([later[0] if later.size else kick_edges[-1] for later in following])
     for (centre, charge), end in zip(pulses, ends):
         if centre >= kick_edges[-1]:
             raise ValueError("a kick lands after the last edge")

@@ -80,6 +80,28 @@ def test_swapped_rings_flip_the_sign():
     assert np.all(swapped == pytest.approx(4e13, rel=0.02))
 
 
+def test_two_kinds_of_kick_interleaved():
+    count = 40
+    centres = 5e-9 + SPACING * np.arange(count)
+    charges = CHARGE * np.where(np.arange(count) % 4 < 2, 1.0, -1.0)
+    gains = np.where(np.arange(count) % 2, 2e13, -4e13)
+    time = np.arange(0, centres[-1] + 10e-9, STEP)
+    theta = 2 * math.pi * time / PERIOD
+    phase = np.zeros_like(time)
+    for centre, charge, gain in zip(centres, charges, gains):
+        phase[time >= centre] += gain * charge
+    reference, kicked = np.sin(theta), np.sin(theta + phase)
+    node = kick_record(time, centres[::2], charges[::2])
+    foot = kick_record(time, centres[1::2], charges[1::2])
+    _, node_gains, _ = ring_noise.isf(time, reference, kicked, node, boundaries=centres)
+    _, foot_gains, _ = ring_noise.isf(time, reference, kicked, foot, boundaries=centres)
+    assert node_gains == pytest.approx(np.full(count // 2, -4e13), rel=0.02)
+    assert foot_gains == pytest.approx(np.full(count // 2, 2e13), rel=0.02)
+    # read up to the next kick of its own kind, the window takes in the other kind's kick too
+    _, mixed, _ = ring_noise.isf(time, reference, kicked, node)
+    assert not np.allclose(mixed, -4e13, rtol=0.1)
+
+
 def test_kicks_read_back_charge_and_centre():
     time = np.arange(0, 20e-9, STEP)
     found = ring_noise.kicks(time, kick_record(time, [5e-9, 12e-9], [CHARGE, -2 * CHARGE]))
