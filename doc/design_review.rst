@@ -158,7 +158,9 @@ that now covers it. Figures are from the schematic unless a line says model or e
        the legs at 1 MHz, at least 18.8 and 14.9 dB under from 3 MHz up. benches/bias_start.sp:
        the leg current within 1% 139 to 223 ns after en. Ring kick method at ss_hot: -86.7 to
        -83.7 dBc/Hz at 1 MHz (estimate from sensitivities and device noise, doc/noise-ring.md).
-       random_jitter itself comes with the noise bench (signoff/pending).
+       The noise bench (signoff, ss_hot, wire 1 and 2) estimates random_jitter at 1.24 and
+       1.30 ps against 5 ps, with the foot legs at 28 to 31% of the variance and the filtered
+       bias under 1% (doc/noise.md).
    * - L2
      - One-fin pump units at Iu/16 sit at gm/Id near 32 /V: 69% up/down at 3 sigma at code 3.
      - breaks static_phase_error

@@ -111,10 +111,14 @@ bias share is almost all the filter resistor. benches/bias_start.sp puts one leg
 of its settled current 139 ns (tt), 218 ns (ss_cold) and 223 ns (ss_hot) after en, with the
 bypass closed until 320 ns after en.
 
-Ring noise (benches/ring_kick.sp, 40 kicks of 0.5 fC, ss_hot, wire 1, band 6, 4.00 GHz, 1.91 mA):
-ISF rms 7.42e12 rad/C, mean -4.97e12 rad/C, and -86.7 to -83.7 dBc/Hz at 1 MHz for 2qI to 4qI
-over the cycle. This is an estimate from sensitivities and device noise, and leaves out the legs,
-the bias and flicker (doc/noise-ring.md). It is not random jitter, which comes with the noise bench.
+Random jitter (the noise bench, `signoff sim signoff/komring.toml noise --corner ss_hot --at wire=1,2`,
+schematic): 1.24 ps at wire 1 and 1.30 ps at wire 2, rms from 10 kHz to 100 MHz at 4.0 GHz, against
+5 ps. The locked output sits at -103.8 dBc/Hz at 1 MHz and -107.8 dBc/Hz at 10 MHz (wire 1), and the
+free-running oscillator at -88.5 dBc/Hz at 1 MHz. The loop filter's resistor gives 41 to 45% of the
+variance, the foot legs 28 to 31%, the ring's own devices 20 to 26% and the pump 3 to 4%. These are
+estimates from sensitivities and device noise (charge kicks, .noise at the cycle's bias points and
+the loop fitted at the corner), not the jitter of a simulated run; doc/noise.md gives the method and
+what it leaves out.
 
 Pump matching (benches/cp_mismatch.sp, 30 seeds, mismatch drawn, wire 1, mid window):
 

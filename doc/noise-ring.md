@@ -68,3 +68,11 @@ dBc/Hz.
 - Flicker noise of the ring's own devices, which the large ISF mean converts, was not estimated. It needs
   the flicker density of the inverters at the cycle's bias points from .noise.
 - Only ss_hot at wire 1 was run.
+
+## Since then
+
+The noise bench (doc/noise.md) replaces the 2qI to 4qI bracket. It reads the pull-up's and
+pull-down's current density by .noise at 64 phases of the cycle, flicker included, and weights the
+pull-down by the sensitivity of its node against the foot. It puts the ring's own devices at -94 to
+-96 dBc/Hz at 1 MHz at ss_hot, and adds the legs, the bias, the filter, the pump and the detector
+through the loop's transfer.
