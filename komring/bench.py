@@ -150,8 +150,11 @@ def nr_level(setting, clock):
     return _NR_LEVELS[key]
 
 
-def oscillator_deck(setting, points, stop, step, nr_start):
-    """One bias, and a ring with its buffer for each point; divclk loaded by div2 where asked."""
+def oscillator_deck(setting, points, stop, step, nr_start, nr_held=False):
+    """One bias, and a ring with its buffer for each point; divclk loaded by div2 where asked.
+
+    With nr_held, a source holds nr at nr_start in place of the bias and its filter.
+    """
     lines = [deck_head(setting, "komring oscillator grid"),
              f"Vdd vdd 0 {RAMP}",
              f"Vddr_dc vddr_dc 0 {RAMP}",
@@ -164,11 +167,12 @@ def oscillator_deck(setting, points, stop, step, nr_start):
              f"Ven en_src 0 {ENABLE}",
              "Ren en_src en 100",
              f"Vrstb rstb 0 PWL(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 20e-12:.4g} {{vdd}})",
-             "xbias vdd 0 bias_en byp nb pb nr bias",
+             f"Vnr nr 0 {nr_start:.6f}" if nr_held else "xbias vdd 0 bias_en byp nb pb nr bias",
              "Cw_nr nr 0 {0.15f*wire}",
              "Cw_en en 0 {0.15f*wire}",
-             "Cw_bias_en bias_en 0 {0.15f*wire}",
-             f".ic v(nr)={nr_start:.6f}"]
+             "Cw_bias_en bias_en 0 {0.15f*wire}"]
+    if not nr_held:
+        lines.append(f".ic v(nr)={nr_start:.6f}")
     vectors = []
     for point in points:
         name = point.name
@@ -192,9 +196,9 @@ def oscillator_deck(setting, points, stop, step, nr_start):
     return "\n".join(lines)
 
 
-def run_grid(setting, clock, name, points, stop, step):
+def run_grid(setting, clock, name, points, stop, step, nr_held=False):
     folder = setting.folder / name
-    deck = oscillator_deck(setting, points, stop, step, nr_level(setting, clock))
+    deck = oscillator_deck(setting, points, stop, step, nr_level(setting, clock), nr_held)
     clock.run(name, deck, folder)
     return read_table(folder / "grid.dat")
 
@@ -207,8 +211,8 @@ def frequency(table, name, vdd, start, stop):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def grid_frequencies(setting, clock, name, points, start=4e-9, span=RIPPLE_PERIOD, step=STEPS[0]):
-    table = run_grid(setting, clock, name, points, start + span + 0.5e-9, step)
+def grid_frequencies(setting, clock, name, points, start=4e-9, span=RIPPLE_PERIOD, step=STEPS[0], nr_held=False):
+    table = run_grid(setting, clock, name, points, start + span + 0.5e-9, step, nr_held)
     vdd = setting.corner.vdd
     return {point.name: frequency(table, point.name, vdd, start, start + span) for point in points}, table
 

@@ -1,5 +1,6 @@
 """The logic's bench: Icarus reset test and the cocotb bench of komring_ctrl around the loop model."""
 
+import argparse
 import json
 import os
 import re
@@ -115,6 +116,13 @@ def lock_violations(cycle_times, lock, error_times, errors, limit=LOCK_LIMIT, ex
     return int(np.count_nonzero(held & judged & ~(np.abs(values) < limit)))
 
 
+def peak_error(error_times, errors, start, stop):
+    """Largest edge error magnitude from start to stop, or None when no edge falls there."""
+    times, values = _errors(error_times, errors)
+    inside = (times >= start) & (times <= stop)
+    return float(np.max(np.abs(values[inside]))) if np.any(inside) else None
+
+
 # RESULTS
 
 def count_failures(results, cases):
@@ -160,6 +168,24 @@ def reset_test(folder):
     return unknowns
 
 
+def _cocotb(get_runner, module, folder, results_path, seed, environment):
+    """Build komring_ctrl in Icarus and run one cocotb module in folder, its results to results_path."""
+    results_path.unlink(missing_ok=True)
+    runner = get_runner("icarus")
+    runner.build(sources=RTL, hdl_toplevel="komring_ctrl", build_dir=folder / "sim_build",
+                 timescale=("1ps", "1ps"), always=True, log_file=folder / "build.log")
+    # the runner hands its own sys.path to the simulator's Python as PYTHONPATH
+    added = [str(path) for path in (TB, ROOT) if str(path) not in sys.path]
+    sys.path[:0] = added
+    try:
+        runner.test(test_module=module, hdl_toplevel="komring_ctrl", build_dir=folder / "sim_build",
+                    test_dir=folder, seed=seed, timescale=("1ps", "1ps"), log_file=folder / "cases.log",
+                    extra_env=environment | {"KOMRING_RESULTS": str(results_path)})
+    finally:
+        for path in added:
+            sys.path.remove(path)
+
+
 def run_cases(cases, fit_path, folder, seed=1):
     """Run the cocotb cases (every case when None) against a fit file, with its output in folder.
 
@@ -181,21 +207,8 @@ def run_cases(cases, fit_path, folder, seed=1):
     folder.mkdir(parents=True, exist_ok=True)
 
     results_path = folder / "cases.json"
-    results_path.unlink(missing_ok=True)
-    runner = get_runner("icarus")
-    runner.build(sources=RTL, hdl_toplevel="komring_ctrl", build_dir=folder / "sim_build",
-                 timescale=("1ps", "1ps"), always=True, log_file=folder / "build.log")
-    # the runner hands its own sys.path to the simulator's Python as PYTHONPATH
-    added = [str(path) for path in (TB, ROOT) if str(path) not in sys.path]
-    sys.path[:0] = added
-    try:
-        runner.test(test_module="test_komring_ctrl", hdl_toplevel="komring_ctrl", build_dir=folder / "sim_build",
-                    test_dir=folder, seed=seed, timescale=("1ps", "1ps"), log_file=folder / "cases.log",
-                    extra_env={"KOMRING_FIT": str(fit_path), "KOMRING_CASES": ",".join(cases),
-                               "KOMRING_RESULTS": str(results_path)})
-    finally:
-        for path in added:
-            sys.path.remove(path)
+    _cocotb(get_runner, "test_komring_ctrl", folder, results_path, seed,
+            {"KOMRING_FIT": str(fit_path), "KOMRING_CASES": ",".join(cases)})
     if not results_path.exists():
         raise BenchError(f"the cocotb bench wrote no results; see {folder / 'cases.log'}")
     results = json.loads(results_path.read_text())
@@ -213,16 +226,62 @@ def run_cases(cases, fit_path, folder, seed=1):
             **{key: {n: row[key] for n, row in lock.items()} for key in ("lock_time_us", "band", "code")}}
 
 
+# band steps and ramps of every band after lock, at N = 16: (size, ramp time in us)
+SHIFTS = [(0.02, 0), (0.01, 0), (0.005, 0), (0.004, 0), (0.0025, 0), (0.02, 0.1), (0.02, 1), (0.02, 10)]
+
+
+def run_shifts(fit_path, folder, shifts=SHIFTS, seed=1):
+    """Peak edge error and edges of 100 ps or more under lock for each band shift after lock."""
+    from cocotb_tools.runner import get_runner
+
+    fit_path = Path(fit_path).resolve()
+    if not fit_path.exists():
+        raise BenchError(f"{fit_path} does not exist")
+    _tool("iverilog")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    results_path = folder / "shifts.json"
+    _cocotb(get_runner, "test_band_shift_sizes", folder, results_path, seed,
+            {"KOMRING_FIT": str(fit_path), "KOMRING_SHIFTS": json.dumps(shifts)})
+    if not results_path.exists():
+        raise BenchError(f"the shift runs wrote no results; see {folder / 'cases.log'}")
+    results = json.loads(results_path.read_text())
+    if len(results) != len(shifts):
+        raise BenchError(f"the shift runs stopped after {len(results)} of {len(shifts)}; see {folder / 'cases.log'}")
+    return results
+
+
 def _cpu_minutes():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
+def shifts_main(fit_path, folder):
+    try:
+        results = run_shifts(fit_path, folder)
+    except Exception as error:
+        print(f"band shift runs error: {error}", file=sys.stderr)
+        return 2
+    print("size_pct ramp_us peak_ps edges_over_100ps_in_lock loss_of_lock band code")
+    for row in results:
+        print(" ".join(str(row.get(key)) for key in
+                       ("size_pct", "ramp_us", "peak_ps", "edges_over_100ps_in_lock", "loss_of_lock", "band", "code")))
+    print(f"cpu_min_total = {_cpu_minutes():.3f}")
+    return 0
+
+
 def main(argv=None):
+    parser = argparse.ArgumentParser(description="komring logic bench")
+    parser.add_argument("--band-shifts", action="store_true",
+                        help="run the band steps and ramps after lock instead of the bench")
+    parser.add_argument("--fit", help="fit file of the band shift runs (default: the tt fit kept as a test case)")
+    args = parser.parse_args(argv)
     started = time.monotonic()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic/bench").resolve()
     fit_path = FITTED_CASE if FITTED_CASE.exists() else HANDWRITTEN_CASE
+    if args.band_shifts:
+        return shifts_main(Path(args.fit) if args.fit else fit_path, folder / "shifts")
     print(f"fit case: {fit_path.relative_to(ROOT)}")
     try:
         unknowns = reset_test(folder / "reset")

@@ -20,6 +20,9 @@ from .spice import CELLS, ROOT, Setting, SimulationError
 
 DIVISIONS = (12, 14, 16, 18, 20)
 TRIM_WINDOW = 160           # reference cycles of each trim count
+# A window of whole reference periods holds the floor or the ceiling of the exact count of fb edges,
+# so each trim count is judged at both and never one below the floor.
+COUNT_ERRORS = (0, 1)
 STEP_MV = 25                # vctrl and foot grids of the leg table
 RING_START, RING_STOP = 3e-9, 7.5e-9     # read window of the held-foot rings
 FREE_STOP, FREE_SPAN = 22e-9, 6e-9       # free rings wait for the foot to climb through the rail capacitor
@@ -712,6 +715,18 @@ def gain_error(fit, band, code, n):
     return (code + 1) * fit.code_scale(code) * local / trim_count_target() - 1
 
 
+def trim_errors(fit, band, n):
+    """Gain error of the trimmed code with each trim count at the floor or the ceiling of its exact value."""
+    errors = []
+    for error_lo in COUNT_ERRORS:
+        for error_hi in COUNT_ERRORS:
+            code = trimmed_code(fit, band, n, error_lo, error_hi)
+            if code is None:
+                raise ValueError(f"band {band} gives no count difference at N = {n}")
+            errors.append(gain_error(fit, band, code, n))
+    return errors
+
+
 def worst(values):
     """The value of largest magnitude, with its sign."""
     values = list(values)
@@ -732,12 +747,7 @@ def loop_figures(fit, picks):
         bandwidths.append(response["bandwidth"])
         margins.append(response["phase_margin"])
         offsets.append(response["vctrl"] - fit.hold["mid"])
-        for error_lo in (-1, 0, 1):
-            for error_hi in (-1, 0, 1):
-                miscounted = trimmed_code(fit, band, n, error_lo, error_hi)
-                if miscounted is None:
-                    raise ValueError(f"band {band} gives no count difference at N = {n}")
-                errors.append(gain_error(fit, band, miscounted, n))
+        errors += trim_errors(fit, band, n)
         figures[f"bw_n{n}_mhz"] = response["bandwidth"] / 1e6
     figures |= {"bw_min_mhz": min(bandwidths) / 1e6, "bw_max_mhz": max(bandwidths) / 1e6,
                 "pm_min_deg": min(margins), "lock_vctrl_minus_mid_mv": worst(offsets) * 1e3,

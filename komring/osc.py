@@ -37,7 +37,9 @@ def osc(setting, clock):
     mid = vdd / 2
     ends = [Point(f"b{band}{side}", band, value, CLEAN) for band in range(16)
             for side, value in (("lo", low), ("hi", high))]
-    found, _ = grid_frequencies(setting, clock, "osc_bands", ends, span=SPAN)
+    # Every ring takes nr from a source at the bias's own operating point. On one shared bias the start
+    # of 32 rings kicked nr so far that every band ran 5 to 9% fast at tt, and the nr filter held it.
+    found, _ = grid_frequencies(setting, clock, "osc_bands", ends, span=SPAN, nr_held=True)
     lo = np.array([found[f"b{band}lo"] for band in range(16)])
     hi = np.array([found[f"b{band}hi"] for band in range(16)])
     centre = 0.5 * (lo + hi)
@@ -54,7 +56,7 @@ def osc(setting, clock):
     if low + 0.01 < lock < high - 0.01:
         detail += [Point("lockl", chosen, lock - 0.01, CLEAN), Point("lockh", chosen, lock + 0.01, CLEAN)]
     detail += [Point("suphi", chosen, mid, "vddr_hi"), Point("suplo", chosen, mid, "vddr_lo")]
-    fine, _ = grid_frequencies(setting, clock, "osc_detail", detail, span=SPAN)
+    fine, _ = grid_frequencies(setting, clock, "osc_detail", detail, span=SPAN, nr_held=True)
 
     ratios = []
     for band in sorted({0, chosen, 15}):
@@ -77,7 +79,7 @@ def osc(setting, clock):
     figures["supply_sensitivity"] = (fine["suphi"] - fine["suplo"]) / middle / (0.02 / vdd)
 
     corners = [Point("edge0", 0, low, divider=True), Point("edge15", 15, high, divider=True)]
-    table = run_grid(setting, clock, "osc_edges", corners, EDGES_STOP, STEPS[0])
+    table = run_grid(setting, clock, "osc_edges", corners, EDGES_STOP, STEPS[0], nr_held=True)
     figures["missing_edges"] = sum(missing_edges(table, point.name, vdd) for point in corners)
     return figures
 

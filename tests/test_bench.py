@@ -126,6 +126,19 @@ def test_fixed_deck_sets_each_parameter_once(tmp_path):
     assert "$HEADER" not in deck and "$NETLIST" not in deck and "$TOP" not in deck
 
 
+def test_oscillator_deck_holds_nr_only_when_asked(tmp_path):
+    setting = Setting.local("tt", 1, tmp_path, cells=[])
+    points = [bench.Point("a", 4, 0.35), bench.Point("b", 11, 0.2)]
+    held = bench.oscillator_deck(setting, points, 10e-9, 2.9e-12, 0.315806, nr_held=True).splitlines()
+    assert "Vnr nr 0 0.315806" in held
+    assert not any(line.startswith(("xbias", ".ic")) for line in held)
+    assert sum(line.startswith("xvco_") and " nr " in line for line in held) == 2
+    shared = bench.oscillator_deck(setting, points, 10e-9, 2.9e-12, 0.315806).splitlines()
+    assert "xbias vdd 0 bias_en byp nb pb nr bias" in shared
+    assert ".ic v(nr)=0.315806" in shared
+    assert not any(line.startswith("Vnr") for line in shared)
+
+
 def test_fixed_deck_refuses_a_parameter_it_does_not_have(tmp_path):
     setting = Setting.local("tt", 1, tmp_path, cells=[])
     with pytest.raises(SimulationError):

@@ -111,6 +111,29 @@ def test_violations_reject_garbled_input():
         logic.lock_violations(times, lock_from(0, 30), times, [0.0] * 29)
 
 
+def test_peak_error_takes_the_magnitude_inside_the_span():
+    times = cycles(30)
+    errors = [0.0] * 30
+    errors[4] = 900 * PS      # before the span
+    errors[12] = 150 * PS
+    errors[18] = -440 * PS
+    errors[27] = 600 * PS     # after it
+    assert logic.peak_error(times, errors, 10 * PERIOD, 20 * PERIOD) == pytest.approx(440 * PS)
+    errors[12], errors[18] = 440 * PS, -150 * PS
+    assert logic.peak_error(times, errors, 10 * PERIOD, 20 * PERIOD) == pytest.approx(440 * PS)
+    assert logic.peak_error(times, errors, 10.2 * PERIOD, 10.8 * PERIOD) is None
+
+
+def test_peak_error_rejects_garbled_input():
+    times = cycles(30)
+    with pytest.raises(ValueError):
+        logic.peak_error(times, [0.0] * 29, 0, PERIOD)
+    with pytest.raises(ValueError):
+        logic.peak_error(times, [math.nan] * 30, 0, PERIOD)
+    with pytest.raises(ValueError):
+        logic.peak_error([], [], 0, PERIOD)
+
+
 # RESULTS
 
 def test_failures_count_failed_missing_and_garbled_cases():
@@ -144,6 +167,11 @@ def test_figures_are_read_by_exact_name():
 def test_every_case_has_a_name_the_bench_knows():
     with pytest.raises(logic.BenchError):
         logic.run_cases(["no_such_case"], ROOT / "tests/cases/fit_handwritten.json", ROOT / "build/logic/unused")
+
+
+def test_band_shifts_need_a_fit():
+    with pytest.raises(logic.BenchError):
+        logic.run_shifts(ROOT / "tests/cases/no_such_fit.json", ROOT / "build/logic/unused")
 
 
 # PLANT VARIANTS
@@ -191,3 +219,19 @@ def test_wide_step_is_one_and_a_half_nominal_steps(variants, fit):
     step = wide.frequency(8, mid) / wide.frequency(7, mid)
     assert math.log(step) / math.log(nominal) == pytest.approx(1.5, rel=1e-6)
     assert wide.frequency(7, mid) < 16 * fit.f_ref < wide.frequency(8, mid)
+
+
+def test_band_ramp_reaches_its_size_linearly():
+    pytest.importorskip("cocotb")
+    sys.path.insert(0, str(ROOT / "tb"))
+    try:
+        from test_band_shift_sizes import Ramp
+    finally:
+        sys.path.remove(str(ROOT / "tb"))
+    ramp = Ramp(0.02, 1e-6)
+    assert float(ramp(0.5e-6)) == 0.0
+    ramp.at = 1e-6
+    assert list(ramp([0.5e-6, 1.25e-6, 1.5e-6, 2e-6, 5e-6])) == pytest.approx([0, 0.005, 0.01, 0.02, 0.02])
+    step = Ramp(-0.01, 0)
+    step.at = 1e-6
+    assert list(step([0.999e-6, 1e-6, 3e-6])) == pytest.approx([0, -0.01, -0.01])

@@ -254,6 +254,22 @@ def test_trim_picks_the_code_for_the_count_target():
     assert (bench.reference_calibration(steep, 16)[1] + 1) == pytest.approx((code + 1) / 2, abs=1)
 
 
+def test_trim_error_takes_each_count_at_its_floor_or_ceiling():
+    # band 7 gives exact counts of 150.9 and 170.9 at N = 16, so dC is 19, 20 or 21 and the code + 1
+    # picked is 9 or 8; a count one below its floor would allow 7 as well
+    bands = [((2.9e9 + 0.16e9 * band) * (1 + 0.8 * (np.linspace(0.1, 0.6, 21) - 0.35))).tolist()
+             for band in range(16)]
+    bands[7] = (4.0225e9 + 0.25e9 / 0.091 * (np.linspace(0.1, 0.6, 21) - 0.35)).tolist()
+    fit = straight_fit(band_hz=bands)
+    assert bench.counts(fit, 7, fit.hold["lo"], 16, 160) == pytest.approx(150.9, abs=1e-3)
+    assert bench.counts(fit, 7, fit.hold["hi"], 16, 160) == pytest.approx(170.9, abs=1e-3)
+    errors = bench.trim_errors(fit, 7, 16)
+    target = bench.trim_count_target()
+    low, high = 8 * 20 / target - 1, 9 * 20 / target - 1
+    assert sorted(errors) == pytest.approx([low, low, low, high], abs=1e-3)
+    assert bench.worst(errors) == pytest.approx(9 * 20 / target - 1, abs=1e-3)
+
+
 def test_loop_figures_move_with_the_code():
     fit = straight_fit()
     picks = {n: bench.reference_calibration(fit, n) for n in bench.DIVISIONS}

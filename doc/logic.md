@@ -121,23 +121,29 @@ edge error peaks at several hundred ps. The count detector cannot see this, and 
 the number of such edges in the microsecond after the step instead of failing on them. Every edge
 after that microsecond is judged as in the other cases.
 
+`python3 -m komring.logic --band-shifts` runs the same plant at N = 16 with steps and ramps of
+every band after lock (tb/test_band_shift_sizes.py) and prints the peak edge error and the edges of
+100 ps or more under lock for each. It is not part of the signoff bench.
+
 tests/faults/logic_gray_rising_capture.patch moves the Gray capture to the rising edge. Only
 gray_capture fails with it.
 
 ## Results
 
 From `python3 -m komring.logic` with the fitted tt case (the model fitted at tt, wire 1, on the
-schematic), every case passed and no output bit was unknown after reset. The bench took 2.5 CPU
+schematic), every case passed and no output bit was unknown after reset. The bench took 3.3 CPU
 minutes.
 
 | N | band | code | lock time | lock vctrl minus mid |
 |---|---|---|---|---|
-| 12 | 1 | 4 | 4.19 us | 5.2 mV |
-| 14 | 4 | 6 | 4.19 us | -25.3 mV |
-| 16 | 6 | 7 | 4.19 us | 15.9 mV |
-| 18 | 9 | 8 | 4.19 us | 2.2 mV |
-| 20 | 12 | 10 | 4.19 us | -4.1 mV |
+| 12 | 1 | 4 | 4.19 us | -5.6 mV |
+| 14 | 3 | 5 | 4.19 us | 25.0 mV |
+| 16 | 6 | 6 | 4.19 us | -0.1 mV |
+| 18 | 9 | 9 | 4.19 us | -17.4 mV |
+| 20 | 12 | 9 | 4.19 us | -26.9 mV |
 
 The edge error had settled below 100 ps before lock was asserted at every N, so the lock time is
-that of the lock flag. In band_shift, 60 edges in the microsecond after the step had an error over
-100 ps with lock asserted, with a peak of 440 ps.
+that of the lock flag. In band_shift, 65 edges in the microsecond after the step had an error over
+100 ps with lock asserted, with a peak of 491 ps. Steps of up to 0.4% of every band, and a 2% shift
+spread over 1 us, stayed below 100 ps in the band shift runs at tt and ff_cold (failure note on
+the band shift transient).

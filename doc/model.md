@@ -84,7 +84,8 @@ logic picks at each N, and:
   100 ps, and cal_failures, the logic's failed cases
 - lock_vctrl_minus_mid_mv, the worst lock voltage's distance from mid
 - trim_gain_error_pct, the worst error of (code + 1) times the count slope at lock against the trim
-  target, with each of the two trim counts off by -1, 0 or +1
+  target, with each of the two trim counts at the floor or the ceiling of its exact value (a window
+  of whole reference periods holds one or the other number of fb edges)
 - reference_code_nNN, the code that a plain rounding of the trim target gives, as a check on the RTL
 - ring_check_error_pct, the band table against the free-running check ring
 
@@ -107,13 +108,16 @@ a phase margin of 68.6 deg and a lock time of 4.19 us with no case failed.
 | logic cases failed | 0 | 0 | 1 (relock) |
 | code at N = 12 and 20 | 4, 9 | 5, 13 | 3, 7 |
 | worst lock vctrl minus mid (mV) | -26.9 | 29.9 | 35.6 |
-| trim gain error, worst (%) | 21.0 | 20.8 | 19.6 |
+| trim gain error, worst (%) | 15.6 | 16.2 | 11.8 |
 | band table at the check ring (%) | 0.11 | 0.44 | 0.04 |
 | supply sensitivity | 0.048 | 0.009 | 0.077 |
 | overlap (ps) | 39.6 | 53.5 | 30.4 |
 | CPU time (min) | 8.2 | 7.6 | 8.0 |
 
-The trim gain error is past the 12% that the trim is allowed, although both bandwidth rows pass
+The trim gain error row takes each trim count at the floor or the ceiling of its exact value. It
+was recomputed on the fits of these runs, with the bands that the logic picks around each fit,
+after the bench stopped counting a count one below its floor (which had read 21.0, 20.8 and 19.6%).
+It is past the 12% that the trim is allowed at tt and ss_hot, although both bandwidth rows pass
 (failure note on the trim's resolution).
 
 The relock case drops every band past the lock band's reach: by 15%, or by more where the lock
