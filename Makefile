@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 WIRE ?= 1
 
-.PHONY: setup test loop osc bringup crossings footnoise signoff clean
+.PHONY: setup test loop osc noise bringup crossings footnoise signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -15,6 +15,10 @@ loop: setup
 
 osc: setup
 	signoff sim signoff/komring.toml osc --corner $(CORNER)
+
+# random jitter at ss_hot, an estimate from sensitivities and device noise
+noise: setup
+	signoff sim signoff/komring.toml noise --corner ss_hot
 
 # the closed loop on behavioural blocks, then with each block swapped for its transistors
 bringup: setup
@@ -33,3 +37,10 @@ signoff: setup
 
 clean:
 	rm -rf build
+
+# doc/tuning-curves.png, doc/lock-transient.png and doc/phase-noise.png, each from its own transistor runs (outside CI)
+.PHONY: plots
+plots: setup
+	$(PYTHON) -m komring.plots tuning
+	$(PYTHON) -m komring.plots lock
+	$(PYTHON) -m komring.plots noise

@@ -1,0 +1,31 @@
+# Figures
+
+Each figure in doc/ is drawn by komring/plots.py from transistor runs that the script starts itself, on the schematic at wire 1. `make plots` remakes both. `python3 -m komring.plots FIGURE --replot --folder F` draws again from the table of an earlier run in F without simulating.
+
+## Tuning curves
+
+![tuning curves](tuning-curves.png)
+
+The figure shows the output frequency of all 16 bands against vctrl at tt, ss_hot and ff_cold. Each band has five points evenly spaced over the control window (0.20 V from each rail). Each point is one ring with its buffer on the clean ring supply, read over 8 ns after a 4 ns start, as the osc bench reads its band ends.
+
+Every ring runs in a deck of its own, with its own bias, as on the chip. When several rings share one bias, the supply ramp kicks the nr line more with every ring on it and the grid reads high. At tt, band 4 at vctrl = 0.35 V read 3.757 GHz among 16 rings, 3.648 GHz among 5 and 3.619 GHz alone, at 0.155 CPU-minutes a ring in each case.
+
+| corner | band 0 at the bottom | band 15 at the top | least overlap of adjacent bands |
+|---|---|---|---|
+| tt | 2.330 GHz | 5.975 GHz | 10.1% |
+| ss_hot | 2.482 GHz | 5.632 GHz | 8.2% |
+| ff_cold | 2.453 GHz | 6.857 GHz | 11.5% |
+
+The curves are close to straight. The slope of the band nearest 4 GHz at mid runs from 2.69 to 2.94 GHz/V at tt, 2.51 to 2.66 GHz/V at ss_hot and 3.12 to 3.47 GHz/V at ff_cold, lowest at the bottom of the window.
+
+Run: `python3 -m komring.plots tuning --folder build/faultplots/tuning`, 240 rings in 52.5 CPU-minutes. Wire 2 was not run.
+
+## Lock transient
+
+![lock transient](lock-transient.png)
+
+The figure shows the loop bench's lock run at tt: the edge error (fb minus ref) of each reference cycle and vctrl over the 48 reference cycles, with the 10 mV, 50 MHz ripple on the ring supply. The script runs the loop bench's calibration on transistors (band search, gain trim and lock voltage search, open loop) and then its closed loop at N = 16. The mismatch runs and the model comparison of the loop bench are left out.
+
+Note that this is not an acquisition from reset. The loop starts at the open-loop lock voltage with vctrl held until just before the first divided edge, and the reference's first edge 10 ps after it. The error settles from -10 ps within about 15 cycles and then follows the ripple, between 0.5 and 6 ps with a 20 ns period. The same table gives a lock error of 6.03 ps and a mean edge error of 3.45 ps over the last 32 reference cycles (band 6, code 7, lock voltage 0.3493 V).
+
+Run: `python3 -m komring.plots lock --folder build/faultplots/lock_tt`, 39.3 CPU-minutes, of which the closed loop took 32.5. Only tt at wire 1 was run.
