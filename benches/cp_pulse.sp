@@ -7,6 +7,11 @@ cp pulse: net charge per reference cycle for 30 ps up and down pulses that fully
 .param edge=20p
 .param start=1n
 
+* A fixed 1 ps step over the five runs took more than 8 CPU-minutes, so the step may grow to 100 ps
+* between pulses. The charge tolerance is set 100 times lower so that it stays short on the edges,
+* where Newton otherwise fails from a poor prediction.
+.options chgtol=1e-16 trtol=3
+
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Xbias vdd 0 vdd 0 nb pb nr bias
@@ -90,7 +95,7 @@ foreach case 0 1 2 3 4
   set vlevel = "$&level"
 
   * The third cycle is read, after the pump's internal nodes have settled.
-  tran 1p 13n 0 1p
+  tran 10p 13n 0 100p
   meas tran q_cycle integ i(vctrl) from=9n to=13n
   let icp = ($code + 1) * $iu
   let case{$case}_charge_fc = q_cycle * 1e15

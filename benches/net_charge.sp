@@ -76,5 +76,11 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata net_charge.dat v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) i(vctrl) i(vpreset_ctrl) i(vpreset_c1)
+
+* FILTER VALUES
+let lpf_r_kohm = @r.xlpf.r1[resistance] * 1e-3
+let lpf_c1_pf = @c.xlpf.c1[capacitance] * 1e12
+let lpf_c2_pf = @c.xlpf.c2[capacitance] * 1e12
+print lpf_r_kohm lpf_c1_pf lpf_c2_pf
 .endc
 .end

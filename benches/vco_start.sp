@@ -80,6 +80,10 @@ meas tran ten when v(en)=$&vh rise=1
 * of periods 15 to 20. The first periods are short because the ring starts with the full rail capacitor voltage.
 let vthr = vsup - 0.15
 
+* A failed measure keeps its old value, so each ring's times are cleared first.
+let tfirst = -1
+let t15 = -1
+let t20 = -1
 meas tran heldmin min v(taplowlow) from=8n to=9.95n
 meas tran stopmin min v(taplowlow) from=23n to=24n
 meas tran tfirst when v(taplowlow)=$&vthr fall=1 td=$&ten
@@ -107,6 +111,9 @@ echo "lowlow_settle_ns = $&settle"
 echo "lowlow_held_drop_v = $&held"
 echo "lowlow_stopped_drop_v = $&stopped"
 
+let tfirst = -1
+let t15 = -1
+let t20 = -1
 meas tran heldmin min v(taplowhigh) from=8n to=9.95n
 meas tran stopmin min v(taplowhigh) from=23n to=24n
 meas tran tfirst when v(taplowhigh)=$&vthr fall=1 td=$&ten
@@ -134,6 +141,9 @@ echo "lowhigh_settle_ns = $&settle"
 echo "lowhigh_held_drop_v = $&held"
 echo "lowhigh_stopped_drop_v = $&stopped"
 
+let tfirst = -1
+let t15 = -1
+let t20 = -1
 meas tran heldmin min v(taphighlow) from=8n to=9.95n
 meas tran stopmin min v(taphighlow) from=23n to=24n
 meas tran tfirst when v(taphighlow)=$&vthr fall=1 td=$&ten
@@ -161,6 +171,9 @@ echo "highlow_settle_ns = $&settle"
 echo "highlow_held_drop_v = $&held"
 echo "highlow_stopped_drop_v = $&stopped"
 
+let tfirst = -1
+let t15 = -1
+let t20 = -1
 meas tran heldmin min v(taphighhigh) from=8n to=9.95n
 meas tran stopmin min v(taphighhigh) from=23n to=24n
 meas tran tfirst when v(taphighhigh)=$&vthr fall=1 td=$&ten

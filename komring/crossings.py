@@ -1,0 +1,387 @@
+"""Each block's shortest bench at tt and at the crossings of the specification's ranges, outside CI."""
+
+import argparse
+import json
+import math
+import re
+import resource
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import netlist
+from .bench import set_params
+from .spice import CORNERS, ROOT, Setting, SimulationError, run, values
+
+CROSSINGS = ["ss_cold", "ff_hot_low", "ss_passive_low", "ff_passive_high"]
+ORDER = ["tt"] + CROSSINGS
+FOLDER = ROOT / "build/crossings"
+WIRE = 1
+
+# benches of each block; blocks that share a bench run it once a corner
+BENCHES = {
+    "bias": "bias_check+bias_start",
+    "pfd": "pfd_check",
+    "cp": "cp_leak",
+    "lpf": "net_charge",
+    "vpreset": "vpreset_leak",
+    "vco": "vco_start+vcobuf_edges",
+    "vcobuf": "vcobuf_edges",
+    "div2": "div_check",
+    "divn": "div_check",
+}
+# decks in the order they run, each at every corner before the next
+RUN_ORDER = ["vco_start", "net_charge", "vcobuf_edges", "cp_leak", "vpreset_leak", "pfd_check", "bias_start",
+             "bias_check", "div_check"]
+# The pump decks find their operating point by source stepping alone, which fails at some corners;
+# their own scripts then run them again with gmin stepping, and so do the crossings.
+FALLBACK = {"net_charge": {"source_stepping": 0}}
+MINUTES = 30  # wall-clock stop for one run, counted as a miss
+
+IU_R_OVER_VDD = 0.4 / 10  # the servo holds 0.4 vdd across Rb = 10 kOhm at 8 Iu, with R = 8 kOhm
+NR_UNITS = 40  # ring-leg units in the bias's nr bank, one Iu each
+RINGS = ["lowlow", "lowhigh", "highlow", "highhigh"]
+MODES = range(6, 11)
+
+
+class Missing(Exception):
+    """A figure that a judgement needs was not printed, or its bench did not run."""
+
+
+@dataclass
+class Run:
+    deck: str
+    corner: str
+    ok: bool
+    reason: str = ""
+    figures: dict = None
+    cpu_min: float = 0.0
+    note: str = ""
+
+    def figure(self, name):
+        if not self.ok:
+            raise Missing(f"did not run: {self.deck}: {self.reason}")
+        if name not in self.figures:
+            raise Missing(f"miss: {self.deck} printed no {name}")
+        value = self.figures[name]
+        if not math.isfinite(value):
+            raise Missing(f"miss: {self.deck} printed {name} = {value}")
+        return value
+
+
+@dataclass
+class Verdict:
+    figure: str
+    value: float
+    limit: str
+    ok: bool
+    source: str = ""  # the printed figure that a worst case was taken from
+
+    def text(self):
+        source = f" [{self.source}]" if self.source else ""
+        return f"{self.figure} {self.value:.4g}{source} ({self.limit}) {'pass' if self.ok else 'FAIL'}"
+
+
+# JUDGEMENTS
+
+def worst(run, names, key=abs):
+    """The name and value among names whose key is largest; every name must be there."""
+    found = [(name, run.figure(name)) for name in names]
+    return max(found, key=lambda item: key(item[1]))
+
+
+def judge_bias(runs, corner):
+    run = runs["bias_check"]
+    verdicts = []
+    for name in ("iu_r_over_vdd", "iu_r_over_vdd_pb"):
+        value = run.figure(name)
+        verdicts.append(Verdict(name, value, f"{IU_R_OVER_VDD:g} +-5%", abs(value / IU_R_OVER_VDD - 1) <= 0.05))
+    # the ring legs mirror the nr bank, so its unit is held to the same ratio
+    setting = CORNERS[corner]
+    unit = run.figure("nr_bank_ua") * 1e-6 / NR_UNITS * 8e3 * setting.rscale / setting.vdd
+    verdicts.append(Verdict("nr_unit_r_over_vdd", unit, f"{IU_R_OVER_VDD:g} +-5%", abs(unit / IU_R_OVER_VDD - 1) <= 0.05))
+    start = run.figure("startup_ns")
+    verdicts.append(Verdict("startup_ns", start, "0 to 400", 0 < start <= 400))
+    # the start with the nr bypass closed at en and opened 320 ns later, as the logic does it
+    run = runs["bias_start"]
+    name, settle = worst(run, ["nr_settle_ns", "nb_settle_ns"], key=lambda value: math.inf if value <= 0 else value)
+    verdicts.append(Verdict("settle_ns", settle, "0 to 400", 0 < settle <= 400, name))
+    return verdicts
+
+
+def judge_pfd(runs, corner):
+    run = runs["pfd_check"]
+    name, skew = worst(run, ["up_upb_skew_ps", "dn_dnb_skew_ps"])
+    full_on = run.figure("full_on_ps")
+    return [Verdict("skew_ps", skew, "at most 3", abs(skew) <= 3, name),
+            Verdict("full_on_ps", full_on, "above 0", full_on > 0)]
+
+
+def judge_cp(runs, corner):
+    run = runs["cp_leak"]
+    names = [f"off_s{state}_v{point}_na" for state in range(4) for point in range(3)]
+    name, current = worst(run, names)
+    return [Verdict("off_na", current, "magnitude below 10", abs(current) < 10, name)]
+
+
+def judge_lpf(runs, corner):
+    run = runs["net_charge"]
+    setting = CORNERS[corner]
+    verdicts = []
+    for name, nominal in (("lpf_r_kohm", 8 * setting.rscale), ("lpf_c1_pf", 18 * setting.cscale),
+                          ("lpf_c2_pf", 18 / 29 * setting.cscale)):
+        value = run.figure(name)
+        verdicts.append(Verdict(name, value, f"{nominal:.4g} +-0.1%", abs(value / nominal - 1) <= 1e-3))
+    return verdicts
+
+
+def judge_vpreset(runs, corner):
+    run = runs["vpreset_leak"]
+    current = run.figure("worst_na")
+    return [Verdict("worst_na", current, "magnitude below 10", abs(current) < 10)]
+
+
+def judge_vco(runs, corner):
+    run = runs["vco_start"]
+    # the loop bench releases the divider reset 1 ns after en, so the ring must run by then
+    name, start = worst(run, [f"{ring}_start_ns" for ring in RINGS], key=lambda value: math.inf if value <= 0 else value)
+    held_name, held = worst(run, [f"{ring}_{state}_drop_v" for ring in RINGS for state in ("held", "stopped")])
+    low, high = range_ends(runs)
+    return [Verdict("start_ns", start, "0 to 1", 0 < start <= 1, name),
+            Verdict("drop_v", held, "below 0.15", abs(held) < 0.15, held_name),
+            Verdict("band0_low_ghz", low, "above 0, at most 3.0", 0 < low <= 3.0),
+            Verdict("band15_high_ghz", high, "at least 5.0", high >= 5.0)]
+
+
+def range_ends(runs):
+    """Band 0 at 0.20 V and band 15 at vdd - 0.20 V in GHz, from the tap edges that the buffer bench counts
+    over 100 ns, well after the start."""
+    run = runs["vcobuf_edges"]
+    return run.figure("band0_low_tap_edges") / 100, run.figure("band15_high_tap_edges") / 100
+
+
+def judge_vcobuf(runs, corner):
+    run = runs["vcobuf_edges"]
+    verdicts = []
+    for ring in ("band0_low", "band15_high"):
+        taps = run.figure(f"{ring}_tap_edges")
+        # 100 ns at 1 GHz, far under any band; fewer tap edges mean the ring itself stopped
+        verdicts.append(Verdict(f"{ring}_tap_edges", taps, "at least 100", taps >= 100))
+        name, lost = worst(run, [f"{ring}_lost_edges", f"{ring}_lost_clk_edges"])
+        verdicts.append(Verdict(f"{ring}_lost", lost, "0", lost == 0, name))
+    return verdicts
+
+
+def judge_div2(runs, corner):
+    run = runs["div_check"]
+    name, ratio = worst(run, [f"div2_ratio_m{mode}" for mode in MODES], key=lambda value: abs(value - 2))
+    verdicts = [Verdict("div2_ratio", ratio, "2", ratio == 2, name)]
+    fmax = run.figure("div2_fmax_ghz")
+    try:
+        top = range_ends(runs)[1]
+    except (KeyError, Missing) as error:
+        raise Missing(f"miss: no ring top frequency to judge div2_fmax_ghz against ({error})") from None
+    limit = 1.2 * top
+    verdicts.append(Verdict("div2_fmax_ghz", fmax, "at least 1.2 x band15_high_ghz", fmax >= limit))
+    return verdicts
+
+
+def judge_divn(runs, corner):
+    run = runs["div_check"]
+    worst_mode, worst_error = None, -1.0
+    for mode in MODES:
+        error = abs(run.figure(f"ratio_m{mode}") - 2 * mode)
+        if error > worst_error:
+            worst_mode, worst_error = mode, error
+    ratio = run.figure(f"ratio_m{worst_mode}")
+    restart = worst(run, [f"restart_fb_clk_edges_m{mode}" for mode in MODES],
+                    key=lambda value: abs(value - run.figure("first_fb_clk_edges_m6")))
+    first = run.figure("first_fb_clk_edges_m6")
+    return [Verdict("ratio", ratio, "2M", worst_error == 0, f"ratio_m{worst_mode}"),
+            Verdict("restart_edges", restart[1], "as after the first reset", restart[1] == first, restart[0])]
+
+
+JUDGES = {"bias": judge_bias, "pfd": judge_pfd, "cp": judge_cp, "lpf": judge_lpf, "vpreset": judge_vpreset,
+          "vco": judge_vco, "vcobuf": judge_vcobuf, "div2": judge_div2, "divn": judge_divn}
+
+
+def judge(block, runs, corner):
+    """(verdicts, None) or (None, reason) for one block at one corner."""
+    try:
+        return JUDGES[block](runs, corner), None
+    except Missing as missing:
+        return None, str(missing)
+
+
+# RUNS
+
+def simulate(deck, corner, folder):
+    """One plain deck of benches/ at one corner, wire 1; CPU minutes from this process's children, so
+    the runs must not share a process."""
+    folder = Path(folder)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        setting = Setting.local(corner, WIRE, folder)
+        text = (ROOT / "benches" / f"{deck}.sp").read_text()
+        # repeated transistors merged, which is exact at zero mismatch only
+        if re.search(r"(?m)^\.param\s+mismatch\s*=\s*(?!0(\s|$))", text):
+            raise SimulationError(f"benches/{deck}.sp draws mismatch, which a merged netlist cannot carry")
+        merged, count, kept = netlist.merged(setting.netlist.read_text())
+        cells = folder / "cells_merged.spice"
+        cells.write_text(f"* {count} transistors merged into {kept}\n" + merged)
+        text = text.replace("$HEADER", str(setting.header)).replace("$NETLIST", str(cells))
+        note = ""
+        try:
+            output = run(text, folder, deck, minutes=MINUTES)
+        except SimulationError as error:
+            if deck not in FALLBACK:
+                raise
+            note = f"first run failed ({error}), run again with {FALLBACK[deck]}"
+            output = run(set_params(text, deck, FALLBACK[deck]), folder, deck, minutes=MINUTES)
+        result = {"ok": True, "reason": "", "note": note, "figures": values(output)}
+    except (SimulationError, OSError, ValueError) as error:
+        result = {"ok": False, "reason": str(error), "figures": {}}
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result["cpu_min"] = ((after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)) / 60
+    (folder / "result.json").write_text(json.dumps(result, indent=1))
+    return result
+
+
+def load(deck, corner, folder):
+    path = Path(folder) / "result.json"
+    if not path.exists():
+        return Run(deck, corner, False, f"no result in {path}", {}, 0.0)
+    try:
+        data = json.loads(path.read_text())
+        return Run(deck, corner, bool(data["ok"]), data["reason"], dict(data["figures"]), float(data["cpu_min"]),
+                   data.get("note", ""))
+    except (ValueError, KeyError, TypeError) as error:
+        return Run(deck, corner, False, f"{path} is garbled: {error}", {}, 0.0)
+
+
+def run_all(decks, corners, root, jobs, reuse):
+    """Every deck at every corner, deck by deck, so that the short benches finish first."""
+    runs = {}
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        pending = {}
+        for deck in decks:
+            for corner in corners:
+                folder = Path(root) / f"{deck}_{corner}"
+                if reuse and (folder / "result.json").exists():
+                    runs[corner, deck] = load(deck, corner, folder)
+                else:
+                    pending[corner, deck] = pool.submit(simulate, deck, corner, folder)
+        for (corner, deck), future in pending.items():
+            data = future.result()
+            runs[corner, deck] = Run(deck, corner, data["ok"], data["reason"], data["figures"], data["cpu_min"],
+                                     data.get("note", ""))
+            state = "ran" if data["ok"] else "failed"
+            note = f" ({data['note']})" if data.get("note") else ""
+            print(f"# {deck} at {corner} {state} in {data['cpu_min']:.2f} CPU-minutes{note}", flush=True)
+    return runs
+
+
+# REPORT
+
+def line(block, corner, verdicts, reason):
+    head = f"{block:8} {corner:16} {BENCHES[block]:13}"
+    if reason is not None:
+        return f"{head} {reason}"
+    verdict = "pass" if all(item.ok for item in verdicts) else "FAIL"
+    return f"{head} {verdict}: " + "; ".join(item.text() for item in verdicts)
+
+
+def markdown(results, runs, corners, blocks, extra):
+    rows = ["| block | bench | figure | limit | " + " | ".join(corners) + " |",
+            "|---|---|---|---|" + "---|" * len(corners)]
+    for block in blocks:
+        figures = []
+        for corner in corners:
+            verdicts, _ = results[block, corner]
+            for verdict in verdicts or []:
+                if verdict.figure not in [name for name, _ in figures]:
+                    figures.append((verdict.figure, verdict.limit))
+        for name, limit in figures:
+            cells = []
+            for corner in corners:
+                verdicts, reason = results[block, corner]
+                found = [item for item in verdicts or [] if item.figure == name]
+                if reason is not None:
+                    cells.append(reason.split(":")[0])
+                elif found:
+                    cells.append(f"{found[0].value:.4g} {'pass' if found[0].ok else 'FAIL'}")
+                else:
+                    cells.append("-")
+            rows.append(f"| {block} | {BENCHES[block]} | {name} | {limit} | " + " | ".join(cells) + " |")
+        missed = [(corner, results[block, corner][1]) for corner in corners if results[block, corner][1] is not None]
+        if not figures:
+            rows.append(f"| {block} | {BENCHES[block]} | - | - | " + " | ".join("did not run" for _ in corners) + " |")
+        for corner, reason in missed:
+            rows.append(f"| {block} | {BENCHES[block]} | {corner}: {reason} | | " + " | ".join("" for _ in corners) + " |")
+    for deck in extra:
+        rows += ["", f"{deck} (not judged):", "", "| figure | " + " | ".join(corners) + " |",
+                 "|---|" + "---|" * len(corners)]
+        names = sorted({name for corner in corners for name in runs[corner, deck].figures})
+        for name in names:
+            cells = [f"{runs[corner, deck].figures[name]:.4g}" if name in runs[corner, deck].figures else "-"
+                     for corner in corners]
+            rows.append(f"| {name} | " + " | ".join(cells) + " |")
+        for corner in corners:
+            if not runs[corner, deck].ok:
+                rows.append(f"| did not run at {corner}: {runs[corner, deck].reason} |" + " |" * len(corners))
+    rows += ["", "| bench | " + " | ".join(corners) + " | total |", "|---|" + "---|" * (len(corners) + 1)]
+    for deck in dict.fromkeys(deck for _, deck in runs):
+        minutes = [runs[corner, deck].cpu_min for corner in corners]
+        rows.append(f"| {deck} | " + " | ".join(f"{value:.2f}" for value in minutes) + f" | {sum(minutes):.2f} |")
+    total = sum(run.cpu_min for run in runs.values())
+    rows.append(f"\nCPU minutes of all runs: {total:.1f} (wire {WIRE:g}, schematic)")
+    rows += [f"\n{run.deck} at {run.corner}: {run.note}" for run in runs.values() if run.note]
+    return "\n".join(rows) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corners", default=",".join(ORDER), help="comma-separated corners")
+    parser.add_argument("--blocks", default=",".join(BENCHES), help="comma-separated blocks")
+    parser.add_argument("--jobs", type=int, default=2, choices=[1, 2])
+    parser.add_argument("--folder", default=str(FOLDER))
+    parser.add_argument("--reuse", action="store_true", help="judge the runs already in the folder again")
+    parser.add_argument("--extra", default="", help="comma-separated decks run as well, whose figures are listed "
+                        "but not judged")
+    args = parser.parse_args(argv)
+    corners = [name for name in args.corners.split(",") if name]
+    blocks = [name for name in args.blocks.split(",") if name]
+    unknown = [name for name in corners if name not in CORNERS] + [name for name in blocks if name not in BENCHES]
+    if unknown or not corners or not blocks:
+        parser.error(f"unknown or no corners or blocks: {', '.join(unknown)}")
+
+    decks = [deck for deck in RUN_ORDER if any(deck in BENCHES[block].split("+") for block in blocks)]
+    if {"div2", "vco"} & set(blocks) and "vcobuf_edges" not in decks:
+        decks.insert(0, "vcobuf_edges")
+    folder = Path(args.folder).resolve()
+    extra = [name for name in args.extra.split(",") if name and name not in decks]
+    missing = [name for name in extra if not (ROOT / "benches" / f"{name}.sp").exists()]
+    if missing:
+        parser.error(f"no such bench: {', '.join(missing)}")
+    # the dividers' bench takes longest, so it goes last
+    order = [name for name in decks if name != "div_check"] + extra + [name for name in decks if name == "div_check"]
+    runs = run_all(order, corners, folder, args.jobs, args.reuse)
+
+    results, failed = {}, 0
+    for block in blocks:
+        for corner in corners:
+            verdicts, reason = judge(block, {deck: runs[corner, deck] for deck in decks}, corner)
+            results[block, corner] = verdicts, reason
+            failed += reason is not None or not all(item.ok for item in verdicts)
+            print(line(block, corner, verdicts, reason), flush=True)
+    total = sum(run.cpu_min for run in runs.values())
+    print(f"cpu_min_total = {total:.2f}")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "results.md").write_text(markdown(results, runs, corners, blocks, extra))
+    print(f"{failed} of {len(blocks) * len(corners)} block runs failed or missed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,115 @@
+# Crossings
+
+The corners that signoff runs move process, supply, temperature and the passives together: ss_hot is slow, hot, at 0.665 V with the resistors and capacitors 20% high, and ff_cold is fast, cold, at 0.735 V with them 20% low. The specification's ranges also allow the crossings, where these move against each other. We run each block's shortest bench once at each crossing, with tt as the reference. These runs are outside CI.
+
+| corner | models | vdd | temperature | rscale, cscale |
+|---|---|---|---|---|
+| tt | tt | 0.70 V | 25 C | 1.0 |
+| ss_cold | ss | 0.665 V | -40 C | 1.2 |
+| ff_hot_low | ff | 0.665 V | 125 C | 0.8 |
+| ss_passive_low | ss | 0.665 V | 125 C | 0.8 |
+| ff_passive_high | ff | 0.735 V | -40 C | 1.2 |
+
+## Benches and limits
+
+Every figure below is from the schematic at wire 1, with repeated transistors merged, which is exact at zero mismatch. The limits are those of the block table in "komring architecture" (Blocks and ports) and the specification's range row. Where the block table gives a limit at ss_hot alone (the leakage of the pump and the preset), we hold every crossing to it.
+
+| block | bench | judged | limit |
+|---|---|---|---|
+| bias | benches/bias_check.sp | Iu R / vdd from the nb bank (pump down side) and the pb bank (up side) | 0.04 within 5% |
+| | | the same ratio for one unit of the nr bank, which the ring legs mirror | 0.04 within 5% |
+| | | start of the Iu feed after en, nr bypass closed | 400 ns |
+| | benches/bias_start.sp | ring-leg unit and the pump's nb load within 1% of settled, bypass opened 320 ns after en | 400 ns |
+| pfd | benches/pfd_check.sp | skew of up against upb and dn against dnb, worse of the two | 3 ps |
+| | | time with both up and dn above 90% of vdd at zero error | above 0 |
+| cp | benches/cp_leak.sp | current into vctrl with the pump off, every up and down state, vctrl at 0.20 V, mid and vdd - 0.20 V | 10 nA |
+| lpf | benches/net_charge.sp | R, C1 and C2 | 8 kOhm x rscale, 18 pF x cscale, C1/29, within 0.1% |
+| vpreset | benches/vpreset_leak.sp | released current into vctrl and vc1 at 0.20 V, mid and vdd - 0.20 V | 10 nA |
+| vco | benches/vco_start.sp | first tap edge after en, worst of four rings | 1 ns |
+| | | tap below vddr while held and 3 ns after en falls | 150 mV |
+| | benches/vcobuf_edges.sp | band 0 at 0.20 V and band 15 at vdd - 0.20 V, tap edges over 100 ns | at most 3.0 GHz, at least 5.0 GHz |
+| vcobuf | benches/vcobuf_edges.sp | divclk and clkout edges lost against tap over 100 ns, same two rings | 0 |
+| div2 | benches/div_check.sp | ratio at M = 6 to 10, highest input frequency divided | 2, and 1.2 times band 15 at vdd - 0.20 V |
+| divn | benches/div_check.sp | ratio at M = 6 to 10, clock edges to the first fb after a second reset | 2M, and as after the first reset |
+
+The block table sets no time for the ring's start. We hold it to 1 ns because the loop bench releases the divider reset 1 ns after en. The range is judged on the tap edges that benches/vcobuf_edges.sp counts from 5 ns after en, because the ring's first periods after en are short while the rail capacitor settles.
+
+Some blocks have a shorter deck than the one used. benches/vco_leg_mismatch.sp (two operating points) draws mismatch around a foot held at its tt level and has no nominal figure to judge. benches/net_charge.sp is the shortest deck that holds the filter block. The filter's parts are ideal, so its row only shows that the corner's scales reach it.
+
+## Results
+
+Schematic, wire 1. A worst case over several printed figures names the one it came from in build/crossings/results.md.
+
+| block | figure | limit | tt | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
+|---|---|---|---|---|---|---|---|
+| bias | Iu R / vdd, nb bank | 0.038 to 0.042 | 0.0406 | 0.0398 | 0.0415 | 0.0401 | 0.0413 |
+| bias | Iu R / vdd, pb bank | 0.038 to 0.042 | 0.0398 | 0.0395 | 0.0401 | 0.0396 | 0.0398 |
+| bias | nr unit R / vdd (ring legs) | 0.038 to 0.042 | 0.0390 | **0.0365** | 0.0398 | **0.0350** | 0.0410 |
+| bias | Iu feed start, bypass closed | 400 ns | 1.7 ns | 2.9 ns | 1.2 ns | 1.5 ns | 2.0 ns |
+| bias | leg unit settled, bypass opened at 320 ns | 400 ns | 139 ns | 218 ns | 95 ns | 124 ns | 154 ns |
+| pfd | output skew, worse pair | 3 ps | 0.69 ps | 0.22 ps | 0.83 ps | 0.90 ps | 0.60 ps |
+| pfd | both outputs fully on | above 0 | 25.0 ps | 29.7 ps | 23.9 ps | 32.5 ps | 19.5 ps |
+| cp | off-state current, worst | 10 nA | 0.20 nA | 0.11 nA | 0.62 nA | 0.39 nA | 0.32 nA |
+| lpf | R, C1, C2 against the corner's scales | 0.1% | pass | pass | pass | pass | pass |
+| vpreset | released leakage, worst | 10 nA | 0.18 nA | 0.09 nA | 3.00 nA | 1.80 nA | 0.31 nA |
+| vco | start after en, worst ring | 1 ns | 14 ps | 16 ps | 14 ps | 18 ps | 11 ps |
+| vco | tap drop while held or stopped, worst | 150 mV | 0.04 mV | 0.02 mV | 0.07 mV | 0.07 mV | 0.02 mV |
+| vco | band 0 at 0.20 V | at most 3.0 GHz | 2.37 GHz | 1.65 GHz | **3.53 GHz** | **3.33 GHz** | 1.79 GHz |
+| vco | band 15 at vdd - 0.20 V | at least 5.0 GHz | 6.05 GHz | **4.63 GHz** | 7.71 GHz | 7.43 GHz | 5.05 GHz |
+| vcobuf | lost divclk or clkout edges, both rings | 0 | 0 | 0 | 0 | 0 | 0 |
+| div2 | ratio at M = 6 to 10 | 2 | 2 | 2 | 2 | 2 | 2 |
+| div2 | highest input divided | 1.2 x band 15 top | 20 GHz | 20 GHz | 20 GHz | 20 GHz | 20 GHz |
+| divn | ratio at M = 6 to 10 | 2M | 2M | 2M | 2M | 2M | 2M |
+| divn | clock edges to fb after a second reset | as after the first | 2 | 2 | 2 | 2 | 2 |
+
+Every block works at every crossing. The misses, in bold, are the oscillator's range and the current of the ring legs' bias at the slow crossings. 20 GHz is the top of the divider bench's sweep, so div2 divides at least that fast. The fb delay of divn moves by 0.03 to 0.05 ps over M = 6 to 10 at every corner, which the block table asks to be independent of M without a number.
+
+## Failures
+
+- The oscillator's range misses 3.0 to 5.0 GHz at three crossings: band 15 at the top of the window reaches only 4.63 GHz at ss_cold, and band 0 at the bottom starts at 3.53 GHz at ff_hot_low and 3.33 GHz at ss_passive_low. The leg currents follow vdd over a resistor, and at the same Iu the ring runs faster hot than cold. The signed-off corners pair these so that they cancel, and the crossings pair them so that they add. The failure note on the range at three crossings has the figures. The circuits were not changed, so the three cases stand as listed misses. These figures come from the oscillator benches' own bias (3.5 uA x (vdd/0.7)/rscale a unit, that is 0.04 exactly). The osc bench, with the bias as drawn, was not run at the crossings.
+- ff_passive_high reaches 5.0 GHz with 1% to spare, so it is close to the same miss.
+- The nr bank's unit reads 8.7% under 0.04 at ss_cold and 12.6% under at ss_passive_low, while both pump banks stay within 4%. The follower that copies the servo into the nr branch has only 31 to 39 mV across it there and runs in triode (failure note on the ring-leg unit current at the slow crossings). The block table holds Iu R / vdd to 5%, and the ring legs mirror that current, so we count these as misses. The same bench gives 0.0389 at ss_hot and 0.0395 at ff_cold. This also means that the oscillator benches give the ring 9 to 13% more current than the bias as drawn at these two crossings, which makes the ss_cold range miss larger and may undo the one at ss_passive_low.
+- benches/net_charge.sp found no operating point by source stepping alone at ss_cold and ff_passive_high ("timestep too small" at the initial point, node xbias.enb). As in the loop bench's own fallback, the run was made again with gmin stepping (source_stepping=0), which solved at both corners. The filter's figures come from that second run (failure note on the net charge operating point).
+- With a fixed 1 ps step, benches/cp_pulse.sp did not finish within 8.6 CPU-minutes on the reworked pump. The failure note on the pulse testbench gives the cause and the shorter deck.
+
+## Pump pulse response
+
+benches/cp_pulse.sp was rerun at the same corners (not judged, since the block table sets no limit on it). It reports the offset that holds the net charge of 30 ps fully overlapped up and down pulses at zero:
+
+| case | tt | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
+|---|---|---|---|---|---|
+| code 3, mid | 0.32 ps | 0.06 ps | 2.41 ps | 2.94 ps | -1.47 ps |
+| code 7, mid | 0.63 ps | 0.75 ps | 2.55 ps | 2.92 ps | -1.91 ps |
+| code 15, mid | 1.13 ps | 1.30 ps | 2.83 ps | 2.34 ps | -1.99 ps |
+| code 7, 0.20 V | 3.01 ps | 2.31 ps | 7.30 ps | 7.70 ps | -1.06 ps |
+| code 7, vdd - 0.20 V | -2.80 ps | -0.80 ps | -3.61 ps | -3.86 ps | -4.26 ps |
+
+At mid window the pump stays within 3 ps at every crossing. At the hot crossings with low resistors it reaches 7.7 ps at the bottom of the window, near the 8 ps that the loop budget of "komring architecture" (Other budgets, static phase error) gives the systematic part as a whole. In lock the control voltage sits in the middle 60% of the window, but the band search can leave it near either end.
+
+## How the runs were made
+
+The runs were made with
+
+```
+python3 -m komring.crossings --reuse --extra cp_pulse --folder build/crossings/run
+```
+
+in two passes and judged once more with nothing left to run. The first pass ran every bench but bias_start. The second added bias_start and ran net_charge again at ss_cold and ff_passive_high with the gmin fallback, reusing every other result. `make crossings` runs the same module into build/crossings. The divider bench at tt came from an earlier run of the same deck on the netlist as written, which for the dividers has no repeats to merge (86 transistors either way). benches/bias_check.sp was also run at tt on the netlist as written (9.4 CPU-minutes against 0.5 merged), and every figure agreed with the merged run to six digits.
+
+| bench | CPU minutes, five corners |
+|---|---|
+| benches/div_check.sp | 59.8 |
+| benches/vcobuf_edges.sp | 29.9 |
+| benches/vco_start.sp | 10.9 |
+| benches/pfd_check.sp | 6.8 |
+| benches/bias_check.sp | 2.7 |
+| benches/bias_start.sp | 1.9 |
+| benches/cp_pulse.sp | 1.0 |
+| benches/cp_leak.sp | 0.9 |
+| benches/net_charge.sp | 0.5 |
+| benches/vpreset_leak.sp | 0.04 |
+| all | 114.4 |
+
+The dividers' bench and the buffer's bench take three quarters of it, because both run at a maximum step near 1 ps for hundreds of ns. Besides these, the bias benches at ss_hot and ff_cold for comparison (`--blocks bias --corners ss_hot,ff_cold`, 1.5 CPU-minutes), the runs on the netlist as written at tt (11.8 CPU-minutes), the step comparison of the pulse testbench (4.2 CPU-minutes) and trial runs (about 1 CPU-minute) bring the total to about 133 CPU-minutes.
+
+What was not run at the crossings: wire 2, any mismatch, the osc, loop and model benches, the bias with its nr filter bypass held open from the start, the pump's DC sweep (benches/cp_dc.sp), the preset's settling, the tuning curves and the supply sensitivity of the ring. The buffer was run at two of the sixteen bands.
