@@ -1,6 +1,6 @@
 # Figures
 
-Each figure in doc/ is drawn by komring/plots.py from transistor runs that the script starts itself, on the schematic at wire 1. `make plots` remakes both. `python3 -m komring.plots FIGURE --replot --folder F` draws again from the table of an earlier run in F without simulating.
+Each figure in doc/ is drawn by komring/plots.py from transistor runs that the script starts itself, on the schematic at wire 1. `make plots` remakes all three. `python3 -m komring.plots FIGURE --replot --folder F` draws again from the table of an earlier run in F without simulating.
 
 ## Tuning curves
 
@@ -29,3 +29,19 @@ The figure shows the loop bench's lock run at tt: the edge error (fb minus ref) 
 Note that this is not an acquisition from reset. The loop starts at the open-loop lock voltage with vctrl held until just before the first divided edge, and the reference's first edge 10 ps after it. The error settles from -10 ps within about 15 cycles and then follows the ripple, between 0.5 and 6 ps with a 20 ns period. The same table gives a lock error of 6.03 ps and a mean edge error of 3.45 ps over the last 32 reference cycles (band 6, code 7, lock voltage 0.3493 V).
 
 Run: `python3 -m komring.plots lock --folder build/faultplots/lock_tt`, 39.3 CPU-minutes, of which the closed loop took 32.5. Only tt at wire 1 was run.
+
+## Phase noise by source
+
+![phase noise by source](phase-noise.png)
+
+The figure shows the locked phase noise at ss_hot by source group, as the noise bench estimates it
+from charge kicks, .noise at the cycle's bias points and the loop fitted at the corner
+(doc/noise.md). It is an estimate from sensitivities and device noise, not a simulated spectrum.
+The oscillator's groups fall away below the loop's 7.5 MHz bandwidth and the detector's groups
+above it. The loop filter's resistor, the foot legs and the ring's own devices set the peak near
+2 MHz. Below about 100 kHz the filtered bias leads, because the loop leaves more of its slow noise
+there, but that part adds little to the jitter.
+
+Run: `python3 -m komring.plots noise --folder build/plots/noise`, ss_hot, wire 1, schematic, 15.1
+CPU-minutes. It read 1.24 ps of random jitter, as the bench's signoff run at the same setting did.
+Wire 2 was not plotted.
