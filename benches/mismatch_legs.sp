@@ -11,6 +11,12 @@ komring mismatch: band 7 and band 8 foot current with the foot held at its runni
 .csparam supply={vdd}
 .param source_stepping=1
 .csparam source_stepping={source_stepping}
+* warm_start > 0 reaches the corner's temperature by a dc sweep from warm_start in temp_step
+* steps and reads its last point.
+.param warm_start=0 temp_stop=-40 temp_step=-1
+.csparam warm_start={warm_start}
+.csparam temp_stop={temp_stop}
+.csparam temp_step={temp_step}
 
 * SUPPLY AND BIAS
 * byp is low, as once the bias has settled.
@@ -45,10 +51,18 @@ if source_stepping > 0
 end
 
 * BAND 7
-op
-let foot_band7 = -i(vfoot)
-let nr_level = v(nr)
-let vctrl_leakage = i(vctrl)
+if warm_start > 0
+  dc temp $&warm_start $&temp_stop $&temp_step
+  let last = length(i(vfoot)) - 1
+  let foot_band7 = -i(vfoot)[last]
+  let nr_level = v(nr)[last]
+  let vctrl_leakage = i(vctrl)[last]
+else
+  op
+  let foot_band7 = -i(vfoot)
+  let nr_level = v(nr)
+  let vctrl_leakage = i(vctrl)
+end
 print foot_band7 nr_level vctrl_leakage
 
 * BAND 8
@@ -57,8 +71,14 @@ alter vb1 dc = 0
 alter vb2 dc = 0
 alter vb3 dc = supply
 alter vfoot dc = foot8
-op
-let foot_band8 = -i(vfoot)
+if warm_start > 0
+  dc temp $&warm_start $&temp_stop $&temp_step
+  let last = length(i(vfoot)) - 1
+  let foot_band8 = -i(vfoot)[last]
+else
+  op
+  let foot_band8 = -i(vfoot)
+end
 print foot_band8
 .endc
 .end

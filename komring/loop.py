@@ -1,11 +1,17 @@
 """Loop bench: the closed loop on transistors at N = 16 with the ripple on the ring supply."""
 
+import argparse
+import re
+import resource
+import sys
+from pathlib import Path
+
 import numpy as np
 
 from . import measure, mismatch, model, model_bench
 from .bench import (F_REF, F_TARGET, HOLD_HI, HOLD_LO, N_LOOP, RIPPLE_PERIOD, STEPS, T_REF, TRIM_TARGET, Point,
-                    fixed_deck, grid_frequencies, nr_level, read_table, window)
-from .spice import SimulationError
+                    fixed_deck, grid_frequencies, nr_level, read_table, report, window)
+from .spice import ROOT, Setting, SimulationError, run
 
 
 def band_search(setting, clock):
@@ -80,8 +86,9 @@ def parabola_slope(xs, ys, at):
     return float(np.polyval(np.polyder(np.polyfit(xs, ys, 2)), at))
 
 
-# The drawn band legs find no operating point at ff_cold by source stepping, and gmin stepping takes
-# about 50 s a seed there, so that corner's band step is not measured; it stands in signoff/pending.
+# The drawn band legs find no operating point at ff_cold by source stepping. They solve through a
+# temperature sweep from 27 C at about 11 CPU-seconds a seed, which the bench's CPU budget can't
+# take yet, so that corner's band step is not measured; it stands in signoff/pending.
 LEGS_UNSOLVED = {"ff_cold"}
 
 # The deck holds vctrl at the start voltage until just before the first divided edge, and the ring
@@ -241,7 +248,12 @@ def loop(setting, clock, cycles=48, settle=16, late=10e-12):
         "residual_freq_error_ppm": (f_open / F_TARGET - 1) * 1e6, "vlock_slope_ghz_per_v": slope / 1e9}
 
 
-def loop_figures(table, vdd, settle, cycles):
+def read_window(table, vdd, settle, cycles):
+    """Edge errors (fb minus ref) of the reference edges settle to cycles - 1, every error of the run,
+    and the window's bounds."""
+    for name in ("time", "v(ref)", "v(fb)"):
+        if name not in table:
+            raise SimulationError(f"the loop run wrote no {name}")
     time = table["time"]
     ref = measure.rising_edges(time, table["v(ref)"], vdd / 2)
     fb = measure.rising_edges(time, table["v(fb)"], vdd / 2)
@@ -254,6 +266,12 @@ def loop_figures(table, vdd, settle, cycles):
     errors = errors_all[keep]
     if len(errors) < cycles - settle - 1:
         raise SimulationError(f"only {len(errors)} paired edges in the read window")
+    return errors, errors_all, start, stop
+
+
+def loop_figures(table, vdd, settle, cycles):
+    time = table["time"]
+    errors, errors_all, start, stop = read_window(table, vdd, settle, cycles)
     out = measure.rising_edges(time, table["v(clkout)"], vdd / 2)
     out = out[(out > start) & (out < stop)]
     # source currents flow out of the positive node, so the circuit draws minus them
@@ -271,3 +289,70 @@ def loop_figures(table, vdd, settle, cycles):
     }
 
 
+# LONG RUN
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def deck_default(name, key):
+    """A .param default of a deck in benches/, as a number."""
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    found = re.search(rf"^\.param\b.*?\s{key}=([-+0-9.eE]+)([fpnum]?)\s", text + "\n", re.M)
+    if not found:
+        raise SimulationError(f"benches/{name}.sp has no numeric .param {key}")
+    return float(found.group(1)) * SCALE.get(found.group(2), 1.0)
+
+
+def long_run(setting, cycles, late, minutes):
+    """The lock run from the deck's own defaults (the tt, wire 1 lock run of the CI), held for cycles
+    reference edges with the reference late by late (early if negative)."""
+    first_fb = deck_default("loop", "hold_release") + HOLD_LEAD
+    ref_delay = first_fb + late - 10e-12
+    stop = ref_delay + cycles * T_REF + 0.2e-9
+    deck = fixed_deck(setting, "loop", ref_delay=ref_delay, tstop=stop)
+    name = f"loop_{cycles}_{late * 1e12:+.0f}ps"
+    folder = setting.folder / name
+    run(deck, folder, "loop", minutes=minutes)
+    return read_table(folder / "loop.dat")
+
+
+def windows(table, vdd, spans):
+    """Mean edge error and drift over each (settle, cycles) window of one run, in ps, the window
+    named by its first and last reference edge counted from 1."""
+    figures = {}
+    for settle, cycles in spans:
+        errors = read_window(table, vdd, settle, cycles)[0]
+        figures[f"mean_edge_error_{settle + 1}_{cycles}_ps"] = measure.mean_edge_error(errors) * 1e12
+        figures[f"drift_{settle + 1}_{cycles}_ps"] = measure.drift(errors) * 1e12
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="long closed-loop run of the loop deck's defaults")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--wire", type=float, default=1)
+    parser.add_argument("--cycles", type=int, default=200)
+    parser.add_argument("--late", type=float, default=10, help="reference lateness in ps, negative for early")
+    parser.add_argument("--minutes", type=float, default=240)
+    parser.add_argument("--folder", required=True)
+    args = parser.parse_args(argv)
+    if (args.corner, args.wire) != ("tt", 1):
+        # the deck's start values were searched at tt, wire 1 only
+        print("the loop deck's defaults hold at tt, wire 1 only", file=sys.stderr)
+        return 1
+
+    def work(clock):
+        setting = Setting.local(args.corner, args.wire, Path(args.folder).resolve())
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        table = long_run(setting, args.cycles, args.late * 1e-12, args.minutes)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        clock.minutes["long_run"] = (after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime) / 60
+        spans = [(16, 48)] + ([(args.cycles - 50, args.cycles)] if args.cycles >= 100 else [])
+        figures = windows(table, setting.corner.vdd, spans)
+        return figures | {"initial_error_ps": read_window(table, setting.corner.vdd, 16, 48)[1][0] * 1e12}
+
+    return report("loop long run", work)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

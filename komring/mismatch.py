@@ -82,23 +82,45 @@ def deck(setting, name, netlist, seed=None, nodeset=None, **params):
     return set_params(text, name, params)
 
 
-def run_deck(setting, clock, clock_name, folder, name, netlist, seed=None, nodeset=None, **params):
-    """Run a deck and return its output.
+# ways of finding a seed's operating point, tried in the order given until one solves
+ATTEMPTS = {"nodeset": dict(source_stepping=0), "source": dict(source_stepping=1), "gmin": dict(source_stepping=0)}
+NODESET_FIRST = ("nodeset", "source", "gmin")
+SOURCE_FIRST = ("source", "nodeset", "gmin")
+COLD_FIRST = ("nodeset", "gmin", "source")
 
-    With a nodeset (the nominal circuit's operating point) the first run starts Newton from it, with
-    ngspice's own gmin and source stepping behind; that solved seed 19 of the pump at ff_cold, which
-    source and gmin stepping alone did not, but at tt it took a seed 21 s against 9 s by source
-    stepping. Without a nodeset, or if that run fails, the operating point is found by source
-    stepping, and once more by gmin stepping if that fails too.
+
+def pump_order(corner):
+    """Attempt order of the pump runs, nominal and drawn. At ff_cold source stepping failed on the
+    nominal pump and on every drawn seed tried, gmin stepping solved the nominal one, and the
+    nominal operating point as a .nodeset solved every seed. At tt Newton from that nodeset failed
+    on every seed, so ngspice fell back to gmin stepping and took half as long again as source
+    stepping alone."""
+    return COLD_FIRST if corner.temp < 0 else SOURCE_FIRST
+
+
+def run_deck(setting, clock, clock_name, folder, name, netlist, seed=None, nodeset=None, order=NODESET_FIRST,
+             **params):
+    """Run a deck and return its output, trying the operating point attempts in order.
+
+    nodeset starts Newton from the nominal circuit's operating point (a .nodeset file), with ngspice's
+    own gmin and source stepping behind, and is skipped without one. source is source stepping alone,
+    gmin is gmin stepping then source stepping. Each attempt's time is clocked under its own name, and
+    the attempt that solved is written to solved_by in the folder.
     """
-    attempts = ([dict(nodeset=nodeset, source_stepping=0)] if nodeset is not None else []) + [
-        dict(source_stepping=1), dict(source_stepping=0)]
-    for index, attempt in enumerate(attempts):
+    attempts = [label for label in order if label != "nodeset" or nodeset is not None]
+    if not attempts or set(attempts) - ATTEMPTS.keys():
+        raise ValueError(f"no usable operating point attempt in {order!r}")
+    for index, label in enumerate(attempts):
+        extra = dict(ATTEMPTS[label], nodeset=nodeset if label == "nodeset" else None)
         try:
-            return clock.run(clock_name, deck(setting, name, netlist, seed, **attempt, **params), folder)
+            output = clock.run(f"{clock_name}_{label}", deck(setting, name, netlist, seed, **extra, **params), folder)
         except SimulationError:
             if index == len(attempts) - 1:
                 raise
+            continue
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "solved_by").write_text(label + "\n")
+        return output
 
 
 def operating_point(path):
@@ -384,10 +406,13 @@ class Mismatch:
         }
         if self.steps is None:
             return figures
+        return figures | self.band_figures()
+
+    def band_figures(self):
         ratio_mean, ratio_sigma = self.step_ratio
         scaled_mean, scaled_sigma = self.scaled_step_ratio
         low_mean, low_sigma = spread("lows", self.lows)
-        return figures | {
+        return {
             "band_step_nominal_ua": self.step_nominal * 1e6,
             "band_step_ratio_mean": ratio_mean,
             "band_step_ratio_sigma": ratio_sigma,
@@ -406,48 +431,69 @@ def iu_r_over_vdd(cycles, code, resistance, vdd):
     return (cycles.up_current + cycles.down_current) / 2 / (code + 1) * resistance / vdd
 
 
-def pump_run(setting, clock, name, netlist, seed, code, vctrl, drawn, nodeset=None, keep_op=False):
+def pump_run(setting, clock, name, netlist, seed, code, vctrl, drawn, nodeset=None, keep_op=False,
+             order=NODESET_FIRST):
     folder = setting.folder / "mismatch" / name
-    output = run_deck(setting, clock, "mismatch_pump", folder, "mismatch_pump", netlist, seed, nodeset,
+    output = run_deck(setting, clock, "mismatch_pump", folder, "mismatch_pump", netlist, seed, nodeset, order,
                       keep_op=int(keep_op), **pump_parameters(code, vctrl, int(drawn)))
     cycles = read_cycles(read_table(folder / "mismatch_pump.dat"), setting.corner.vdd)
     resistance = printed(output, ["rfilter"])["rfilter"]
     return cycles, iu_r_over_vdd(cycles, code, resistance, setting.corner.vdd)
 
 
+# Below 0 C source stepping missed the drawn legs' operating point at ff_cold, and gmin stepping
+# took one to seven minutes a seed, so a drawn legs run there solves at this temperature first and
+# then steps straight to the corner's by a dc temperature sweep.
+WARM_START = 27.0
+
+
 def legs_run(setting, clock, name, netlist, seed, vctrl, feet, drawn):
+    temp = setting.corner.temp
+    warm = dict(warm_start=WARM_START, temp_stop=temp, temp_step=temp - WARM_START) if drawn and temp < 0 else {}
     output = run_deck(setting, clock, "mismatch_legs", setting.folder / "mismatch" / name, "mismatch_legs", netlist,
-                      seed, mismatch=int(drawn), vctrl_level=vctrl, foot7=feet[0], foot8=feet[1])
+                      seed, mismatch=int(drawn), vctrl_level=vctrl, foot7=feet[0], foot8=feet[1], **warm)
     return leg_currents(output)
 
 
-def mismatch(setting, clock, code, vctrl, seeds=SEEDS, legs=True):
+def mismatch(setting, clock, code, vctrl, seeds=SEEDS, legs=True, order=None):
     """Detector, pump, bias and band legs with 15 mV sigma on every transistor, over fixed seeds 1 to
     seeds: each seed's held offset, Iu R / vdd and band 7 to 8 step, and the nominal figures beside them.
 
     Draws come from each run's own seed option, on the netlist as written. The pump deck and the legs
-    deck each draw their own bias for a seed. Each pump seed's operating point is sought first from
-    the nominal circuit's, as a .nodeset; the legs' seeds solve faster by source stepping, because
-    the nominal netlist has merged away most of their stack middles. With legs False the band legs
-    are left out, and the result holds no band step.
+    deck each draw their own bias for a seed. The pump seeds try their operating point attempts in
+    order (by default the corner's pump_order), with the nominal circuit's operating point as the
+    .nodeset; the legs' seeds solve faster by source stepping, because the nominal netlist has merged
+    away most of their stack middles. With legs False the band legs are left out, and the result
+    holds no band step.
     """
     if seeds < 2:
         raise ValueError("at least two seeds are needed for a sigma")
-    vdd = setting.corner.vdd
     nominal, drawn = simulated_netlist(setting), setting.netlist
 
-    cycles, iu_nominal = pump_run(setting, clock, "pump_nominal", nominal, None, code, vctrl, False, keep_op=True)
+    order = order or pump_order(setting.corner)
+    cycles, iu_nominal = pump_run(setting, clock, "pump_nominal", nominal, None, code, vctrl, False, keep_op=True,
+                                  order=order)
     pump_nodeset = keep_operating_point(setting.folder / "mismatch" / "pump_nominal")
     offsets, iu = [], []
     for seed in range(1, seeds + 1):
         drawn_cycles, drawn_iu = pump_run(setting, clock, f"pump_seed{seed:02d}", drawn, seed, code, vctrl, True,
-                                          pump_nodeset)
+                                          pump_nodeset, order=order)
         offsets.append(drawn_cycles.offset)
         iu.append(drawn_iu)
     result = Mismatch(seeds, np.array(offsets), cycles.offset, np.array(iu), iu_nominal, None, None, None, None,
                       None, None)
     if not legs:
         return result
+    for key, value in band_legs(setting, clock, vctrl, seeds).items():
+        setattr(result, key, value)
+    return result
+
+
+def band_legs(setting, clock, vctrl, seeds=SEEDS):
+    """Band 7 and 8 foot currents of the nominal netlist and of each drawn seed, at the running foot
+    levels, as the fields of Mismatch that hold them."""
+    vdd = setting.corner.vdd
+    nominal, drawn = simulated_netlist(setting), setting.netlist
 
     # running foot levels, from the nominal bias's nr
     first = legs_run(setting, clock, "legs_guess", nominal, None, vctrl, (FOOT_GUESS, FOOT_GUESS), False)
@@ -467,10 +513,8 @@ def mismatch(setting, clock, code, vctrl, seeds=SEEDS, legs=True):
         drawn_legs = legs_run(setting, clock, f"legs_seed{seed:02d}", drawn, seed, vctrl, feet, True)
         steps.append(drawn_legs["foot_band8"] - drawn_legs["foot_band7"])
         lows.append(drawn_legs["foot_band7"])
-    result.steps, result.step_nominal = np.array(steps), step_nominal
-    result.lows, result.low_nominal = np.array(lows), nominal_legs["foot_band7"]
-    result.feet, result.vco_vctrl_leakage = feet, nominal_legs["vctrl_leakage"]
-    return result
+    return {"steps": np.array(steps), "step_nominal": step_nominal, "lows": np.array(lows),
+            "low_nominal": nominal_legs["foot_band7"], "feet": feet, "vco_vctrl_leakage": nominal_legs["vctrl_leakage"]}
 
 
 def static_phase_error(mean_edge_error, offset_mean, offset_sigma):
@@ -491,6 +535,18 @@ def static_phase_error(mean_edge_error, offset_mean, offset_sigma):
 
 # COMMAND LINE
 
+def solved_counts(folder, seeds):
+    """How many of the pump seeds' runs each operating point attempt solved."""
+    counts = dict.fromkeys(ATTEMPTS, 0)
+    for seed in range(1, seeds + 1):
+        path = Path(folder) / "mismatch" / f"pump_seed{seed:02d}" / "solved_by"
+        label = path.read_text().strip() if path.exists() else ""
+        if label not in counts:
+            raise SimulationError(f"{path} does not name an operating point attempt")
+        counts[label] += 1
+    return {f"pump_seeds_by_{label}": count for label, count in counts.items()}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="net charge and 30-seed mismatch of detector, pump, bias and legs")
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
@@ -498,20 +554,27 @@ def main(argv=None):
     parser.add_argument("--code", type=int, default=7)
     parser.add_argument("--vctrl", type=float, help="control voltage (default mid-supply)")
     parser.add_argument("--seeds", type=int, default=SEEDS)
-    parser.add_argument("--only", choices=["net_charge", "mismatch"])
+    parser.add_argument("--only", choices=["net_charge", "mismatch", "pump", "legs"])
+    parser.add_argument("--order", help="operating point attempts of the pump seeds, e.g. source,nodeset,gmin")
     parser.add_argument("--folder")
     args = parser.parse_args(argv)
     folder = Path(args.folder or ROOT / "build/mismatch" / f"{args.corner}_w{args.wire:g}").resolve()
     setting = Setting.local(args.corner, args.wire, folder)
     (folder / "cells_merged.spice").unlink(missing_ok=True)
     vctrl = setting.corner.vdd / 2 if args.vctrl is None else args.vctrl
+    order = tuple(args.order.split(",")) if args.order else None
 
     def work(clock):
         figures = {}
-        if args.only != "mismatch":
+        if args.only in (None, "net_charge"):
             figures |= net_charge(setting, clock, args.code, vctrl).figures()
+        if args.only == "legs":
+            legs = Mismatch(args.seeds, None, None, None, None, **band_legs(setting, clock, vctrl, args.seeds))
+            return {"mismatch_seeds": args.seeds} | legs.band_figures()
         if args.only != "net_charge":
-            figures |= mismatch(setting, clock, args.code, vctrl, args.seeds).figures()
+            figures |= mismatch(setting, clock, args.code, vctrl, args.seeds, legs=args.only != "pump",
+                                order=order).figures()
+            figures |= solved_counts(folder, args.seeds)
         return figures
 
     return report("mismatch", work)

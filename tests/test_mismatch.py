@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from komring import mismatch
-from komring.spice import ROOT, SimulationError, cells_text, existing_cells
+from komring.spice import CORNERS, ROOT, SimulationError, cells_text, existing_cells
 
 PS = 1e-12
 VDD = 0.7
@@ -320,6 +320,98 @@ def test_a_nodeset_run_comes_first_then_source_and_gmin_stepping(tmp_path):
     assert f".include {nodeset}" not in clock.decks[2] and ".param source_stepping=0" in clock.decks[2]
     with pytest.raises(SimulationError):
         mismatch.run_deck(setting, FailingClock(3), "pump", tmp_path, "mismatch_pump", netlist, 4, nodeset)
+
+
+def test_source_stepping_first_then_the_nodeset(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells_text(existing_cells()))
+    setting = SimpleNamespace(header=tmp_path / "header.spice")
+    nodeset = tmp_path / "nodeset.inc"
+    clock = FailingClock(1)
+    order = ("source", "nodeset", "gmin")
+    assert mismatch.run_deck(setting, clock, "pump", tmp_path, "mismatch_pump", netlist, 4, nodeset, order) == "done"
+    assert f".include {nodeset}" not in clock.decks[0] and ".param source_stepping=1" in clock.decks[0]
+    assert f".include {nodeset}" in clock.decks[1] and ".param source_stepping=0" in clock.decks[1]
+    assert (tmp_path / "solved_by").read_text() == "nodeset\n"
+
+
+def test_each_attempt_is_clocked_under_its_own_name(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells_text(existing_cells()))
+    setting = SimpleNamespace(header=tmp_path / "header.spice")
+    names = []
+
+    class NamingClock(FailingClock):
+        def run(self, name, text, folder):
+            names.append(name)
+            return super().run(name, text, folder)
+
+    mismatch.run_deck(setting, NamingClock(1), "pump", tmp_path, "mismatch_pump", netlist, 4, tmp_path / "n.inc")
+    assert names == ["pump_nodeset", "pump_source"]
+
+
+@pytest.mark.parametrize("order", [(), ("nodeset",), ("source", "newton")])
+def test_an_order_with_no_usable_attempt_fails(tmp_path, order):
+    setting = SimpleNamespace(header=tmp_path / "header.spice")
+    with pytest.raises(ValueError):
+        mismatch.run_deck(setting, FailingClock(0), "pump", tmp_path, "mismatch_pump", tmp_path / "cells.spice", 4,
+                          None, order)
+
+
+def test_solved_counts_over_the_seeds(tmp_path):
+    for seed, label in enumerate(["source", "nodeset", "source"], start=1):
+        folder = tmp_path / "mismatch" / f"pump_seed{seed:02d}"
+        folder.mkdir(parents=True)
+        (folder / "solved_by").write_text(label + "\n")
+    assert mismatch.solved_counts(tmp_path, 3) == {"pump_seeds_by_nodeset": 1, "pump_seeds_by_source": 2,
+                                                   "pump_seeds_by_gmin": 0}
+    with pytest.raises(SimulationError):
+        mismatch.solved_counts(tmp_path, 4)
+    (tmp_path / "mismatch" / "pump_seed02" / "solved_by").write_text("garbled\n")
+    with pytest.raises(SimulationError):
+        mismatch.solved_counts(tmp_path, 3)
+
+
+def test_pump_runs_start_from_the_nodeset_and_gmin_stepping_only_below_freezing(tmp_path):
+    assert mismatch.pump_order(CORNERS["ff_cold"]) == ("nodeset", "gmin", "source")
+    assert mismatch.pump_order(CORNERS["tt"]) == ("source", "nodeset", "gmin")
+    assert mismatch.pump_order(CORNERS["ss_hot"]) == ("source", "nodeset", "gmin")
+
+    # the nominal run has no nodeset, so at ff_cold it starts with gmin stepping
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells_text(existing_cells()))
+    setting = SimpleNamespace(header=tmp_path / "header.spice")
+    clock = FailingClock(0)
+    mismatch.run_deck(setting, clock, "pump", tmp_path, "mismatch_pump", netlist, None, None,
+                      mismatch.pump_order(CORNERS["ff_cold"]))
+    plain = mismatch.deck(setting, "mismatch_pump", netlist)
+    assert ".param source_stepping=0" in clock.decks[0]
+    assert clock.decks[0].count(".include ") == plain.count(".include ")
+
+
+class LegsClock:
+    """Prints a legs run's figures and keeps each deck."""
+
+    def __init__(self):
+        self.decks = []
+
+    def run(self, name, text, folder):
+        self.decks.append(text)
+        return "foot_band7 = 2.5e-3\nnr_level = 0.31\nvctrl_leakage = 1e-13\nfoot_band8 = 2.6e-3\n"
+
+
+@pytest.mark.parametrize("corner, drawn, warm", [("ff_cold", True, True), ("ff_cold", False, False),
+                                                 ("tt", True, False)])
+def test_drawn_legs_below_freezing_sweep_down_from_warm(tmp_path, corner, drawn, warm):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells_text(existing_cells()))
+    setting = SimpleNamespace(header=tmp_path / "header.spice", folder=tmp_path, corner=CORNERS[corner])
+    clock = LegsClock()
+    found = mismatch.legs_run(setting, clock, "legs", netlist, 3, 0.36, (0.4, 0.4), drawn)
+    assert found["foot_band8"] - found["foot_band7"] == pytest.approx(1e-4)
+    swept = ".param warm_start=27 temp_stop=-40 temp_step=-67" in clock.decks[0]
+    assert swept == warm
+    assert warm or ".param warm_start=0 " in clock.decks[0]
 
 
 def test_mismatch_figures_without_legs_hold_no_band_step():

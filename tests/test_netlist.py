@@ -55,8 +55,9 @@ def test_a_transistor_without_fins_is_refused():
         merged(".subckt x a b\nN1 a b 0 0 nmos_lvt l=20n\n.ends x\n")
 
 
-# Listed miss: with the nr filter's 4 MOhm resistor, merging moves v(nr) by 0.12 mV at tt (0.3154819 V
-# merged against 0.3156038 V as written) while nb and pb agree within 1 uV. It stands in signoff/pending.
+# Listed miss: joined, v(nr) behind the nr filter's 4 MOhm resistor reads 0.12 mV apart at tt (0.3154819 V
+# merged against 0.3156038 V as written) while nb and pb agree within 1 uV. Apart, the two tests below
+# agree within 1e-4; the gap is within Newton's tolerance at nr. It stands in signoff/pending.
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="merging moves v(nr) by about 0.12 mV behind the nr filter")
 @pytest.mark.parametrize("corner", ["tt", "ss_hot"])
 def test_merged_bias_and_ring_have_the_same_operating_point(tmp_path, corner):
@@ -79,3 +80,47 @@ def test_merged_bias_and_ring_have_the_same_operating_point(tmp_path, corner):
         readings.append(values)
     for plain, merged_value in zip(*readings):
         assert merged_value == pytest.approx(plain, rel=1e-4, abs=1e-12)
+
+
+def operating_point(folder, cells, body, names):
+    """Named values printed by one operating point of body on cells, as written and merged."""
+    (folder / ".spiceinit").write_text(f"osdi {OSDI}\n")
+    readings = []
+    for text in (cells, merged(cells)[0]):
+        (folder / "cells.spice").write_text(text)
+        (folder / "deck.sp").write_text(
+            "* merge check\n.include header.spice\n.include cells.spice\n.param mismatch=0\n" + body
+            + f".control\nset num_threads=1\nop\nprint {' '.join(names)}\n.endc\n.end\n")
+        output = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True).stdout
+        found = {line.split("=")[0].strip(): float(line.split("=")[1]) for line in output.splitlines()
+                 if line.split("=")[0].strip() in names}
+        if len(found) != len(names):
+            raise RuntimeError(output[-2000:])
+        readings.append([found[name] for name in names])
+    return readings
+
+
+# The ring and the bias are checked apart, with nr held by a source for the ring. Joined, nr sits
+# behind the 4 MOhm filter resistor, where Newton's relative tolerance of 1e-3 leaves the netlist as
+# written up to 0.3 mV off its own solution, and the merged netlist meets the leakage balance.
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+def test_merged_ring_draws_the_same_currents(tmp_path, corner):
+    (tmp_path / "header.spice").write_text(header_text(CORNERS[corner], 1))
+    plain, merged_values = operating_point(
+        tmp_path, cells_text(["vco"]),
+        "vdd vdd 0 {vdd}\nvnr nr 0 0.3156\nxv vdd 0 0 nr ctl 0 0 0 1 tap vco\nvc ctl 0 0.35\n",
+        ["i(vnr)", "i(vdd)", "i(vc)"])
+    assert plain[0] < -1e-12  # the legs' gate leakage, which flows out of nr
+    for plain_value, merged_value in zip(plain, merged_values):
+        assert merged_value == pytest.approx(plain_value, rel=1e-4, abs=1e-15)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+def test_merged_bias_has_the_same_operating_point(tmp_path, corner):
+    (tmp_path / "header.spice").write_text(header_text(CORNERS[corner], 1))
+    plain, merged_values = operating_point(
+        tmp_path, cells_text(["bias"]),
+        "vdd vdd 0 {vdd}\nxb vdd 0 vdd 0 nb pb nr bias\nvn load 0 0\nNl load nb 0 0 nmos_lvt l=20n nfin=4\n",
+        ["v(nb)", "v(pb)", "v(nr)", "i(vdd)"])
+    for plain_value, merged_value in zip(plain, merged_values):
+        assert merged_value == pytest.approx(plain_value, rel=1e-4, abs=1e-12)

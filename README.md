@@ -71,11 +71,9 @@ drift -0.3 to +1.8 ps, residual frequency error at the start within 9.7 ppm, the
 offset of 30 mismatch seeds 11.5 to 19.8 ps, Iu R / vdd 5.0 to 6.1% sigma, and the band 7 to 8
 step 1.57 (tt) and 1.45 (ss_hot) nominal steps at +3 sigma (1.32 and 1.27 over each seed's own
 band 7 current; not measured at ff_cold, where the drawn legs find no operating point in
-reasonable time). The osc bench reads the bands on the clean ring supply; its rings share one nr
-line, whose start the supply ramp kicks more with every ring, so its band frequencies read high.
-The model bench's band table (DC foot currents, within 0.1 to 0.4% of a lone free-running ring)
-gives 2.34 to 5.96 GHz at tt and 2.51 to 5.64 GHz at ss_hot, which still meet range_low and
-range_high.
+reasonable time). The osc bench reads the bands on the clean ring supply, with nr held at the
+bias's own operating point. On one shared nr line its 32 rings had read 5.5 to 9.1% fast at tt,
+because the supply ramp kicked nr more with every ring (doc/failures/osc-shared-nr-kick.md).
 
 No random jitter is given: the noise bench is not built, and the jitter of a noiseless run is not
 random jitter. The ring's own phase noise is estimated at -86.7 to -83.7 dBc/Hz at 1 MHz at ss_hot
@@ -92,9 +90,12 @@ make test     # every test of the measurements, the model, the logic and the ben
 
 `make loop` runs `signoff sim signoff/komring.toml loop --corner tt`, which calibrates band and
 DAC code on transistors, searches the lock voltage and runs the closed loop at wire = 1 and 2.
-`make osc` runs the oscillator bench, `make footnoise` the foot-noise bench, `make bringup` the
-loop on behavioural blocks with the transistor blocks swapped in one at a time, and `make signoff`
-the whole sign-off as CI runs it.
+`make osc` runs the oscillator bench, `make noise` the random-jitter estimate at ss_hot,
+`make footnoise` the foot-noise bench, `make bringup` the loop on behavioural blocks with the
+transistor blocks swapped in one at a time, and `make signoff` the whole sign-off as CI runs it.
+Outside CI, `make crossings` runs each block's shortest bench at the crossings of the
+specification's ranges (doc/crossings.md), and `make plots` draws the figures of doc/figures.md
+from their own runs.
 
 ## Tools
 
@@ -103,7 +104,7 @@ the whole sign-off as CI runs it.
   `signoff/pending`.
 - ngspice 45 with the OSDI BSIM-CMG model, and the ASAP7 kit under `$PDK_ROOT`.
 - Icarus Verilog 13 (`iverilog` in /usr/local/bin) and cocotb 2 from PyPI for the logic's benches.
-- Python 3 with numpy, scipy, pytest and cocotb (`requirements.txt`, installed by the make targets).
+- Python 3 with numpy, scipy, pytest, cocotb and matplotlib (`requirements.txt`, installed by the make targets).
 
 ## Layout
 
@@ -113,7 +114,7 @@ the whole sign-off as CI runs it.
 | benches/ | ngspice decks of the benches and block testbenches, and the behavioural models of the bring-up loop |
 | rtl/ | komring_ctrl and its submodules (SystemVerilog) |
 | tb/ | the logic's Icarus reset test and cocotb bench with the loop model as its plant |
-| komring/ | bench scripts (osc, loop, model, logic, mismatch), measurements, the loop model, netlist merge |
+| komring/ | bench scripts (osc, loop, model, noise, logic, mismatch, crossings), measurements, the loop model, netlist merge, plots and the margin table |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
 | tests/ | pytest tests; cases/ holds inputs written here, faults/ the planted faults |
-| doc/ | datasheet, design review, logic and model notes, noise notes, design-failure notes |
+| doc/ | datasheet, design review, logic, model, noise and crossing notes, figures, design-failure notes |
