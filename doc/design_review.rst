@@ -220,9 +220,10 @@ that now covers it. Figures are from the schematic unless a line says model or e
        supply over 8 ns, the model bench's band table from DC foot currents and a few held-foot
        ring runs.
      - Every bench prints cpu_min_total; .ci/run prints them all (komring/timing.py). CI run of
-       commit 9b3f0ed: 70 minutes wall; loop 43.5 to 49.8 CPU-minutes a run (closed loop 24.0
-       to 25.9), osc 6.3 to 8.6, model 7.0 to 8.0, logic 3.0. The loop bench is still over its
-       40 (signoff/pending).
+       commit 34f57b8, with the noise bench and three faults: 89.9 minutes wall (spec check 60,
+       faults 26); loop 47.8 to 51.9 CPU-minutes a run (closed loop 27.6 to 29.5), osc 7.4 to
+       9.8, model 7.5 to 8.8, noise 15.0 and 15.2, logic 2.6. The loop bench is still over its
+       40, and the whole CI sits at the 90-minute bound (signoff/pending).
    * - L9
      - At Kv/f of 1.1 to 1.4 /V the trimmed code lands at 2 to 4.
      - margin on bandwidth rows

@@ -31,12 +31,12 @@ lock.
 
 | row | unit | tt wire=1 | tt wire=2 | ss_hot wire=1 | ss_hot wire=2 | ff_cold wire=1 | ff_cold wire=2 |
 |---|---|---|---|---|---|---|---|
-| range_low | GHz | 2.529 | 2.528 | 2.611 | 2.61 | 2.789 | 2.788 |
-| range_high | GHz | 6.398 | 6.396 | 5.885 | 5.883 | 7.586 | 7.584 |
-| band_overlap | % | 8.85 | 8.85 | 7.409 | 7.409 | 9.523 | 9.523 |
+| range_low | GHz | 2.327 | 2.326 | 2.482 | 2.481 | 2.447 | 2.446 |
+| range_high | GHz | 5.951 | 5.949 | 5.617 | 5.615 | 6.814 | 6.812 |
+| band_overlap | % | 10.22 | 10.22 | 8.223 | 8.224 | 11.67 | 11.67 |
 | lock_typical | ps | 6.067 | 4.579 | - | - | - | - |
 | lock | ps | 6.067 | 4.579 | 5.487 | 6.709 | 10.39 | 9.131 |
-| static_phase_error | ps | 16.03 | 16.01 | 20.04 | 25.55 | 17.68 | 17.58 |
+| static_phase_error | ps | 16.03 | 16.01 | 20.03 | 25.55 | 17.68 | 17.58 |
 | reference_spur | dBc | -62.2 | -62.37 | -73.99 | -74.84 | -59 | -59.1 |
 | supply_jitter | ps | 0.4589 | 0.4535 | 0.1498 | 0.1431 | 0.6878 | 0.6877 |
 | power | mW | 2.027 | 2.032 | - | - | - | - |
@@ -46,38 +46,49 @@ lock.
 | bandwidth_high | MHz | 8.598 | 7.776 | 8.098 | 8.096 | 8.229 | 8.228 |
 | phase_margin | deg | 68.6 | 68.6 | 68.23 | 68.23 | 65.98 | 65.98 |
 | calibration_bench |  | 0 | 0 | 0 | 0 | 0 | 0 |
-| random_jitter |  | - | - | - | - | - | - |
+| random_jitter | ps | - | - | 1.237 | 1.297 | - | - |
 | logic_bench |  | - | - | - | - | - | - |
 | logic_reset |  | - | - | - | - | - | - |
 | supply_jitter_stretch | ps | 0.4589 | 0.4535 | 0.1498 | 0.1431 | 0.6878 | 0.6877 |
 
 Rows are judged by `signoff run signoff/komring.toml`; every figure above is on the schematic
-(ASAP7 models, estimated wire loads of 0.15 fF a local net times `wire`) except the last six
-model rows, which come from the loop model fitted to the schematic at that corner. power and
-lock_typical are judged at tt alone. logic_bench and logic_reset read 0 failures and 0 unknown
-outputs (17 cocotb cases against the tt fit kept as a test case; they are judged once, with no
-corner, so the table has no column for them). random_jitter and the flow rows are not built, and
-`signoff/pending` lists them with their reasons.
+(ASAP7 models, estimated wire loads of 0.15 fF a local net times `wire`) except five model rows
+(lock_time to calibration_bench), which come from the loop model fitted to the schematic at that
+corner, and random_jitter. random_jitter is an estimate from sensitivities and device noise
+(charge kicks, .noise at the cycle's bias points and the loop fitted at the corner), not the
+jitter of a simulated run (doc/noise.md). power and lock_typical are judged at tt alone and
+random_jitter at ss_hot alone. logic_bench and logic_reset read 0 failures and 0 unknown outputs
+(17 cocotb cases against the tt fit kept as a test case; they are judged once, with no corner, so
+the table has no column for them). The flow rows are not built, and `signoff/pending` lists them
+with every other open item and its reason. doc/datasheet.md gives each row's margin at wire 1 and
+wire 2.
 
-Every figure in the table comes from one run: `.ci/run` of commit 9b3f0ed on a clean clone with an
-empty HOME, which passed its tests (258 passed, 2 expected failures), ended SIGNOFF OPEN with only
-random_jitter and the three flow rows open, and caught both faults (fault-logic and
-fault-circuit-model). It took 70 minutes wall and 417 CPU-minutes on 8 cores: spec check 54
-minutes, faults 14. Per run, the loop bench took 43.5 to 49.8 CPU-minutes (closed loop 24.0 to
-25.9), osc 6.3 to 8.6, model 7.0 to 8.0 and logic 3.0.
+Every figure in the table comes from one run: `.ci/run` of commit 34f57b8 on a clean clone with an
+empty HOME, which passed its tests (355 passed, 2 expected failures), ended SIGNOFF OPEN with only
+the three flow rows open, and caught all three faults (fault-logic, fault-circuit-model and
+fault-circuit). It took 90 minutes wall (89.9) and 544 CPU-minutes on 8 cores: tests 3.7 minutes,
+spec check 60, faults 26. fault-circuit read band_overlap at -3.6 to -0.4% at all six settings. Per
+run, the loop bench took 47.8 to 51.9 CPU-minutes (closed loop 27.6 to 29.5), osc 7.4 to 9.8, model
+7.5 to 8.8, noise 15.0 and 15.2, and logic 2.6.
 
 Beside the rows, the same loop runs give: mean edge error over the read window -4.8 to +6.4 ps,
 drift -0.3 to +1.8 ps, residual frequency error at the start within 9.7 ppm, the 3-sigma phase
 offset of 30 mismatch seeds 11.5 to 19.8 ps, Iu R / vdd 5.0 to 6.1% sigma, and the band 7 to 8
 step 1.57 (tt) and 1.45 (ss_hot) nominal steps at +3 sigma (1.32 and 1.27 over each seed's own
-band 7 current; not measured at ff_cold, where the drawn legs find no operating point in
-reasonable time). The osc bench reads the bands on the clean ring supply, with nr held at the
-bias's own operating point. On one shared nr line its 32 rings had read 5.5 to 9.1% fast at tt,
-because the supply ramp kicked nr more with every ring (doc/failures/osc-shared-nr-kick.md).
+band 7 current; not measured at ff_cold, where the drawn legs solve only through a temperature
+sweep that the bench's CPU budget does not yet hold). The osc bench reads the bands on the clean
+ring supply, with nr held at the bias's own operating point. On one shared nr line its 32 rings had
+read 5.5 to 9.1% fast at tt, because the supply ramp kicked nr more with every ring
+(doc/failures/osc-shared-nr-kick.md).
 
-No random jitter is given: the noise bench is not built, and the jitter of a noiseless run is not
-random jitter. The ring's own phase noise is estimated at -86.7 to -83.7 dBc/Hz at 1 MHz at ss_hot
-from its impulse sensitivity and device noise (doc/noise-ring.md). The whole CI took 70 minutes wall on 8 cores in the run above.
+The noise bench puts the locked output at -103.8 dBc/Hz at 1 MHz and -107.8 dBc/Hz at 10 MHz at
+ss_hot, wire 1. The loop filter's resistor gives 41 to 45% of the jitter's variance, the foot legs
+28 to 31%, the ring's own devices 20 to 26% and the pump 3 to 4% (doc/noise.md,
+doc/phase-noise.png).
+
+At the crossings of the specification's ranges, run outside CI (doc/crossings.md), every block
+works, but the ring's range misses 3.0 to 5.0 GHz at ss_cold, ff_hot_low and ss_passive_low, and
+the nr bank's current is 9 to 13% low at the two slow crossings. These stand in signoff/pending.
 
 ## Getting started
 

@@ -121,6 +121,14 @@ estimates from sensitivities and device noise (charge kicks, .noise at the cycle
 the loop fitted at the corner), not the jitter of a simulated run; doc/noise.md gives the method and
 what it leaves out.
 
+Crossings (`make crossings`, each block's shortest bench at the crossings of the specification's
+ranges, schematic, wire 1, outside CI; doc/crossings.md): every block works at every crossing.
+The ring's range misses at three of them: band 15 at the top of the window reaches 4.63 GHz at
+ss_cold, and band 0 at the bottom starts at 3.53 GHz at ff_hot_low and 3.33 GHz at ss_passive_low
+(legs fed by the bench's ideal bias). One nr bank unit reads Iu R / vdd of 0.0365 at ss_cold and
+0.0350 at ss_passive_low against 0.04 within 5%, because the nr follower runs out of headroom.
+These stand in signoff/pending.
+
 Pump matching (benches/cp_mismatch.sp, 30 seeds, mismatch drawn, wire 1, mid window):
 
 | corner | 3 sigma up/down, code 3 | code 5 | code 7 | Iu R / vdd, 1 sigma |
@@ -150,12 +158,12 @@ wire 1 and 2 alike):
 
 | row | unit | tt wire=1 | tt wire=2 | ss_hot wire=1 | ss_hot wire=2 | ff_cold wire=1 | ff_cold wire=2 |
 |---|---|---|---|---|---|---|---|
-| range_low | GHz | 2.529 | 2.528 | 2.611 | 2.61 | 2.789 | 2.788 |
-| range_high | GHz | 6.398 | 6.396 | 5.885 | 5.883 | 7.586 | 7.584 |
-| band_overlap | % | 8.85 | 8.85 | 7.409 | 7.409 | 9.523 | 9.523 |
+| range_low | GHz | 2.327 | 2.326 | 2.482 | 2.481 | 2.447 | 2.446 |
+| range_high | GHz | 5.951 | 5.949 | 5.617 | 5.615 | 6.814 | 6.812 |
+| band_overlap | % | 10.22 | 10.22 | 8.223 | 8.224 | 11.67 | 11.67 |
 | lock_typical | ps | 6.067 | 4.579 | - | - | - | - |
 | lock | ps | 6.067 | 4.579 | 5.487 | 6.709 | 10.39 | 9.131 |
-| static_phase_error | ps | 16.03 | 16.01 | 20.04 | 25.55 | 17.68 | 17.58 |
+| static_phase_error | ps | 16.03 | 16.01 | 20.03 | 25.55 | 17.68 | 17.58 |
 | reference_spur | dBc | -62.2 | -62.37 | -73.99 | -74.84 | -59 | -59.1 |
 | supply_jitter | ps | 0.4589 | 0.4535 | 0.1498 | 0.1431 | 0.6878 | 0.6877 |
 | power | mW | 2.027 | 2.032 | - | - | - | - |
@@ -165,43 +173,76 @@ wire 1 and 2 alike):
 | bandwidth_high | MHz | 8.598 | 7.776 | 8.098 | 8.096 | 8.229 | 8.228 |
 | phase_margin | deg | 68.6 | 68.6 | 68.23 | 68.23 | 65.98 | 65.98 |
 | calibration_bench |  | 0 | 0 | 0 | 0 | 0 | 0 |
-| random_jitter |  | - | - | - | - | - | - |
+| random_jitter | ps | - | - | 1.237 | 1.297 | - | - |
 | logic_bench |  | - | - | - | - | - | - |
 | logic_reset |  | - | - | - | - | - | - |
 | supply_jitter_stretch | ps | 0.4589 | 0.4535 | 0.1498 | 0.1431 | 0.6878 | 0.6877 |
 
 Rows are judged by `signoff run signoff/komring.toml`; every figure above is on the schematic
-(ASAP7 models, estimated wire loads of 0.15 fF a local net times `wire`) except the last six
-model rows, which come from the loop model fitted to the schematic at that corner. power and
-lock_typical are judged at tt alone. logic_bench and logic_reset read 0 failures and 0 unknown
-outputs (17 cocotb cases against the tt fit kept as a test case; they are judged once, with no
-corner, so the table has no column for them). random_jitter and the flow rows are not built, and
-`signoff/pending` lists them with their reasons.
+(ASAP7 models, estimated wire loads of 0.15 fF a local net times `wire`) except five model rows
+(lock_time to calibration_bench), which come from the loop model fitted to the schematic at that
+corner, and random_jitter. random_jitter is an estimate from sensitivities and device noise
+(charge kicks, .noise at the cycle's bias points and the loop fitted at the corner), not the
+jitter of a simulated run (doc/noise.md). power and lock_typical are judged at tt alone and
+random_jitter at ss_hot alone. logic_bench and logic_reset read 0 failures and 0 unknown outputs
+(17 cocotb cases against the tt fit kept as a test case; they are judged once, with no corner, so
+the table has no column for them). The flow rows are not built, and `signoff/pending` lists them
+with every other open item and its reason. The margins follow below.
 
-Every figure in the table comes from one run: `.ci/run` of commit 9b3f0ed on a clean clone with an
-empty HOME, which passed its tests (258 passed, 2 expected failures), ended SIGNOFF OPEN with only
-random_jitter and the three flow rows open, and caught both faults (fault-logic and
-fault-circuit-model). It took 70 minutes wall and 417 CPU-minutes on 8 cores: spec check 54
-minutes, faults 14. Per run, the loop bench took 43.5 to 49.8 CPU-minutes (closed loop 24.0 to
-25.9), osc 6.3 to 8.6, model 7.0 to 8.0 and logic 3.0.
+Every figure in the table comes from one run: `.ci/run` of commit 34f57b8 on a clean clone with an
+empty HOME, which passed its tests (355 passed, 2 expected failures), ended SIGNOFF OPEN with only
+the three flow rows open, and caught all three faults (fault-logic, fault-circuit-model and
+fault-circuit). It took 90 minutes wall (89.9) and 544 CPU-minutes on 8 cores: tests 3.7 minutes,
+spec check 60, faults 26. fault-circuit read band_overlap at -3.6 to -0.4% at all six settings. Per
+run, the loop bench took 47.8 to 51.9 CPU-minutes (closed loop 27.6 to 29.5), osc 7.4 to 9.8, model
+7.5 to 8.8, noise 15.0 and 15.2, and logic 2.6.
 
 Beside the rows, the same loop runs give: mean edge error over the read window -4.8 to +6.4 ps,
 drift -0.3 to +1.8 ps, residual frequency error at the start within 9.7 ppm, the 3-sigma phase
 offset of 30 mismatch seeds 11.5 to 19.8 ps, Iu R / vdd 5.0 to 6.1% sigma, and the band 7 to 8
 step 1.57 (tt) and 1.45 (ss_hot) nominal steps at +3 sigma (1.32 and 1.27 over each seed's own
-band 7 current; not measured at ff_cold, where the drawn legs find no operating point in
-reasonable time). The osc bench reads the bands on the clean ring supply, with nr held at the
-bias's own operating point. On one shared nr line its 32 rings had read 5.5 to 9.1% fast at tt,
-because the supply ramp kicked nr more with every ring (doc/failures/osc-shared-nr-kick.md).
-
-No random jitter is given: the noise bench is not built, and the jitter of a noiseless run is not
-random jitter. The ring's own phase noise is estimated at -86.7 to -83.7 dBc/Hz at 1 MHz at ss_hot
-from its impulse sensitivity and device noise (doc/noise-ring.md). The whole CI took 70 minutes wall on 8 cores in the run above.
+band 7 current; not measured at ff_cold, where the drawn legs solve only through a temperature
+sweep that the bench's CPU budget does not yet hold). The osc bench reads the bands on the clean
+ring supply, with nr held at the bias's own operating point. On one shared nr line its 32 rings had
+read 5.5 to 9.1% fast at tt, because the supply ramp kicked nr more with every ring
+(doc/failures/osc-shared-nr-kick.md).
 
 ## Margins
 
 Each row's worst figure over the corners at wire 1 and at wire 2, and its margin to the limit (limit
-minus figure for a ceiling, figure minus limit for a floor, in the row's unit).
+minus figure for a ceiling, figure minus limit for a floor, in the row's unit). The logic's rows have no wire setting and stand in both columns, and
+random_jitter is the noise bench's estimate. No row's margin
+shrinks by more than half from wire 1 to wire 2. static_phase_error loses the most, from 20.0 to
+14.4 ps at ss_hot, where the lock run's mean edge error reads -4.8 ps against -3.1 ps and the
+3-sigma offset of the 30 seeds 19.8 ps against 16.5 ps.
 
 <!-- margins: generated by python3 -m komring.margins, do not edit by hand -->
+
+Run: `.ci/run` of commit 34f57b8 on a clean clone with an empty HOME, schematic (the model rows from the model fitted to it).
+
+| row | limit | worst, wire 1 | margin, wire 1 | worst, wire 2 | margin, wire 2 |
+|---|---|---|---|---|---|
+| range_low | at most 3 GHz | 2.482 | +0.5179 | 2.481 | +0.519 |
+| range_high | at least 5 GHz | 5.617 | +0.6175 | 5.615 | +0.6151 |
+| band_overlap | at least 3 % | 8.223 | +5.223 | 8.224 | +5.224 |
+| lock_typical | at most 100 ps | 6.067 | +93.93 | 4.579 | +95.42 |
+| lock | at most 100 ps | 10.39 | +89.61 | 9.131 | +90.87 |
+| static_phase_error | at most 40 ps | 20.03 | +19.97 | 25.55 | +14.45 |
+| reference_spur | at most -30 dBc | -59 | +29 | -59.1 | +29.1 |
+| supply_jitter | at most 6 ps | 0.6878 | +5.312 | 0.6877 | +5.312 |
+| supply_jitter_stretch (stretch) | at most 4 ps | 0.6878 | +3.312 | 0.6877 | +3.312 |
+| power | at most 12.5 mW | 2.027 | +10.47 | 2.032 | +10.47 |
+| model_match | at most 20 % | 4.024 | +15.98 | 4.373 | +15.63 |
+| lock_time | at most 5 us | 4.464 | +0.536 | 4.464 | +0.536 |
+| bandwidth_low | at least 6 MHz | 7.295 | +1.295 | 7.293 | +1.293 |
+| bandwidth_high | at most 14 MHz | 8.598 | +5.402 | 8.228 | +5.772 |
+| phase_margin | at least 50 deg | 65.98 | +15.98 | 65.98 | +15.98 |
+| calibration_bench | at most 0 | 0 | +0 | 0 | +0 |
+| random_jitter | at most 5 ps | 1.237 | +3.763 | 1.297 | +3.703 |
+| logic_bench | at most 0 | 0 | +0 | 0 | +0 |
+| logic_reset | at most 0 | 0 | +0 | 0 | +0 |
+| flow_slack_slow | at least 0 ns | not run | - | not run | - |
+| flow_slack_fast | at least 0 ns | not run | - | not run | - |
+| flow_violations | at most 0 | not run | - | not run | - |
+
 <!-- end of margins -->

@@ -68,7 +68,8 @@ Run: `signoff sim signoff/komring.toml noise --corner ss_hot --at wire=1,2 -j 2`
 commit that added the bench. At both wire settings the fit picked band 6 and code 8 at N = 16:
 Kv 2.66 GHz/V, pump current 21.3 uA, filter 9.6 kOhm, 21.6 pF and 0.745 pF (the corner's rscale
 and cscale of 1.2). The kicked rings ran at 3.963 GHz, 0.9% under the fit's 4.0 GHz at the same
-vctrl. The bench took 16.5 and 16.2 CPU-minutes, 9.8 and 9.6 of them in the kicks.
+vctrl. The bench took 16.5 and 16.2 CPU-minutes, 9.8 and 9.6 of them in the kicks. The CI run of
+commit 34f57b8 read the same 1.237 and 1.297 ps, in 15.2 and 15.0 CPU-minutes.
 
 | figure | wire 1 | wire 2 |
 |---|---|---|
