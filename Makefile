@@ -1,8 +1,10 @@
 PYTHON ?= python3
+# the kit's Python, which carries the klayout module
+PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER ?= tt
 WIRE ?= 1
 
-.PHONY: setup test loop osc noise bringup crossings footnoise signoff clean
+.PHONY: setup test loop osc noise flow layout-picture bringup crossings footnoise signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -19,6 +21,15 @@ osc: setup
 # random jitter at ss_hot, an estimate from sensitivities and device noise
 noise: setup
 	signoff sim signoff/komring.toml noise --corner ss_hot
+
+# komring_ctrl through the stock OpenROAD flow, slack at the slow and fast library corners
+flow: setup
+	signoff sim signoff/komring.toml flow
+
+# doc/logic-layout.png from the routed GDS of the flow run above (klayout's Python)
+FLOW_GDS ?= $(firstword $(wildcard build/signoff/komring.sim.flow/spec/flow/*/orfs/results/asap7/komring_ctrl/base/6_final.gds))
+layout-picture:
+	$(PYTHON_EXE) flow/picture.py $(FLOW_GDS) --pixels 640
 
 # the closed loop on behavioural blocks, then with each block swapped for its transistors
 bringup: setup

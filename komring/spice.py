@@ -28,12 +28,13 @@ class Corner:
     cscale: float
 
 
-# the signed-off corners, then the crossings that run outside CI
+# the signed-off corners, the two crossings of the range rows, then the crossings that run outside CI
 CORNERS = {corner.name: corner for corner in [
     Corner("tt", "tt", 0.70, 25, 1.0, 1.0),
     Corner("ss_hot", "ss", 0.665, 125, 1.2, 1.2),
     Corner("ff_cold", "ff", 0.735, -40, 0.8, 0.8),
     Corner("ss_cold", "ss", 0.665, -40, 1.2, 1.2),
+    Corner("ff_hot", "ff", 0.735, 125, 0.8, 0.8),
     Corner("ff_hot_low", "ff", 0.665, 125, 0.8, 0.8),
     Corner("ss_passive_low", "ss", 0.665, 125, 0.8, 0.8),
     Corner("ff_passive_high", "ff", 0.735, -40, 1.2, 1.2),

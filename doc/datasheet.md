@@ -57,7 +57,64 @@ node voltages within 1e-4 (tests/test_netlist.py checks the bias and the vco apa
 ss_hot). Joined, v(nr) behind the 4 MOhm filter is only as exact as the operating point's
 tolerance, about 0.3 mV, and that joined case (0.12 mV apart) stays in the tests as a listed miss.
 
-The logic's ports, registers and sequence are in doc/logic.md, the model's equations in
+## Ports
+
+The analog macro (circuits/komring.sp) has every block as transistors and is driven by
+komring_ctrl. Levels are CMOS at vdd.
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 0.7 V supply of the bias, pump, buffer and dividers, and ground |
+| vddr | supply | ring supply, decoupled by the ring's own rail capacitor |
+| ref | input | 250 MHz reference |
+| bias_en, byp | input | bias enable, and the bypass of the nr filter while it charges |
+| vco_en | input | ring enable |
+| pump_en | input | charge pump enable |
+| hold_lo, hold_mid, hold_hi | input | hold vctrl at 37, 50 or 63% of vdd |
+| b0 to b3 | input | band |
+| d0 to d3 | input | pump DAC code, Icp = (code + 1) Iu |
+| m0 to m3 | input | counter modulus M = 6 to 10, N = 2M |
+| rstb | input | divider reset, active low |
+| clkout | output | output clock into the 50 fF spine |
+| fb | output | divided clock to the detector and to komring_ctrl |
+| vctrl | output | control voltage, for test |
+
+komring_ctrl (rtl/komring_ctrl.sv) runs on ref with an active-low asynchronous reset.
+
+| port | direction | width | function |
+|---|---|---|---|
+| ref_clk | input | 1 | 250 MHz reference |
+| rst_n | input | 1 | asynchronous reset, active low |
+| fb | input | 1 | divided clock, counted in its own domain |
+| reg_addr, reg_wdata, reg_we | input | 4, 16, 1 | register write port on ref_clk |
+| reg_rdata | output | 16 | register read data, combinational from reg_addr |
+| bias_en, nr_bypass, vco_en, pump_en, div_rstb | output | 1 each | start-up controls of the macro (nr_bypass drives byp, div_rstb drives rstb) |
+| hold_lo, hold_mid, hold_hi | output | 1 each | vctrl holds of the trim and the search |
+| band, code, m | output | 4 each | band, pump DAC code and divider modulus |
+| status | output | 4 | clamp, cal_fail, loss_of_lock, lock (bits 3 to 0) |
+
+## Registers
+
+Windows are clamped to at least 8 cycles and settling to at least 2. A write of m restarts the
+calibration at the band search.
+
+| address | name | bits | reset | function |
+|---|---|---|---|---|
+| 0x0 | m | 3:0 | 8 | N = 2m, clamped to 6..10 |
+| 0x1 | control | 0 | 1 | relock enable |
+| 0x2 | band_override | 4, 3:0 | 0 | enable, band; the search is skipped |
+| 0x3 | code_override | 4, 3:0 | 0 | enable, code; the trim still counts for the reach check |
+| 0x4 | trim_target | 11:0 | 163 | target of (code + 1) dC |
+| 0x5 | search_window | 9:0 | 64 | cycles of each search count |
+| 0x6 | trim_window | 9:0 | 160 | cycles of each trim count |
+| 0x7 | hold_settle | 9:0 | 50 | cycles after a hold tap changes |
+| 0x8 | lock_cycles | 9:0 | 128 | cycles without a move before lock |
+| 0x9 | status | 15:0 | | phase (15:12), code, band, clamp, cal_fail, loss_of_lock (write 1 to bit 1 to clear), lock |
+| 0xA | count_lo | 11:0 | | last count at hold_lo |
+| 0xB | count_hi | 11:0 | | last count at hold_hi |
+| 0xC | acquire_cycles | 9:0 | 100 | wait after release before lock is qualified |
+
+The sequence and the trim's arithmetic are in doc/logic.md, the model's equations in
 doc/model.md.
 
 ## How the loop bench runs
