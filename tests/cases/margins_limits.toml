@@ -1,16 +1,16 @@
 [[spec]]
 name = "ceiling"
-figure = "bench.ceiling"
+figure = "loop.ceiling"
 max = 10
 unit = "ps"
 
 [[spec]]
 name = "floor"
-figure = "bench.floor"
+figure = "model.floor"
 min = 3
 unit = "%"
 
 [[spec]]
 name = "absent"
-figure = "bench.absent"
+figure = "noise.absent"
 max = 1

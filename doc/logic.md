@@ -147,3 +147,59 @@ that of the lock flag. In band_shift, 65 edges in the microsecond after the step
 100 ps with lock asserted, with a peak of 491 ps. Steps of up to 0.4% of every band, and a 2% shift
 spread over 1 us, stayed below 100 ps in the band shift runs at tt and ff_cold (failure note on
 the band shift transient).
+
+## Layout
+
+komring_ctrl is the only part of komring that is placed and routed. flow/run takes rtl/ through the
+kit's stock OpenROAD flow ($FLOW_HOME) with flow/config.mk and flow/constraint.sdc, and the flow
+bench (`python3 -m komring.flow`, `make flow`) reads slack and route violations from the flow's own
+reports.
+
+- Synthesis maps to the slow (WC) library with the slang front end. Placement, clock tree, repair
+  and the final report use both the slow and the fast NLDM libraries as corners slow and fast.
+- The constraints are in ps and fF. ref_clk is 250 MHz. fb is constrained at 800 MHz, above the
+  712 MHz of the fastest ring the search can reach (band 15 at the top of the window at the fast
+  hot crossing, 8.54 GHz, over N = 12).
+- The Gray count's crossing from fb to ref is bounded to one fb period with clock latency ignored,
+  and its hold check is cut. Nothing but the reset goes from ref to fb, and fb is stopped while the
+  reset is released, so that direction is a false path.
+- Both corners carry a 5% derate (late 1.05, early 0.95) and 20 ps of clock uncertainty. The flow
+  repairs with 20 ps of setup and hold margin.
+- flow/corners.tcl runs after the stock final report and writes the worst setup and hold slack of
+  each corner, read on the routed block with its extracted parasitics, to 6_corner_slack.rpt.
+- Route violations are the detailed router's count after its last iteration (5_2_route.json).
+
+Yosys merges gray_fb[11] with binary_fb[11], because the Gray code's top bit equals the binary
+one. The merged bit is still a flop output, so the crossing stays glitch-free. The other eleven Gray
+bits stay flops of their own.
+
+The kit's fast SIMPLE library (asap7sc7p5t_SIMPLE_RVT_FF) names some XOR, XNOR and half-adder arcs
+differently from the slow one, and OpenSTA warns of the mismatch (STA-1111) when the two corners
+are linked. We read the fast corner's hold paths through the first six XOR cells of the routed
+block (`make run` of the stock flow with a short script). Each is timed, and the first XOR2 adds
+23 ps at the fast corner, so the arcs are linked despite the warning.
+
+| figure | slow | fast |
+|---|---|---|
+| worst setup slack | 0.464 ns | 0.877 ns |
+| worst hold slack | 0.065 ns | 0.019 ns |
+| worst setup path | fb counter increment, 12 bits | fb counter increment, 12 bits |
+
+| figure | value |
+|---|---|
+| cell area | 380 um2 (44% of the core) |
+| cells, without fill | 3368 |
+| flops | 317 |
+| route violations | 0 |
+
+Run: `signoff sim signoff/komring.toml flow` at the commit that added the flow, one thread, 26.2
+CPU-minutes, of which detailed routing took about 20. The routed block is drawn in
+doc/logic-layout.png by flow/picture.py (`make layout-picture`), which shows M2 to M7 and leaves
+out the cells' own layers.
+
+![routed komring_ctrl](logic-layout.png)
+
+tests/faults/layout_crossing_bound_in_ns.patch writes the crossing's bound as 1.25, the fb period
+in ns, where the constraints are in ps. The flow then ends at -0.149 ns of setup slack at the slow
+corner and -0.064 ns at the fast one (the same run outside signoff, 27.7 CPU-minutes), so
+flow_slack_slow fails.
