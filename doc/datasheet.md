@@ -211,6 +211,38 @@ wire 1 and 2 alike):
 | ff_cold | 69.0 ns | 40.7 ns | 0.31 nA |
 | ff_hot_low (crossing) | 69.0 ns | 41.7 ns | 3.00 nA |
 
+## Control logic layout
+
+komring_ctrl goes through the kit's stock OpenROAD flow by flow/run (doc/logic.md, "Layout").
+It is the only part of komring that is placed and routed. The analog blocks stay schematics with
+estimated wire loads.
+
+| figure | value |
+|---|---|
+| cell area | 380 um2, 44% of the core |
+| cells without fill, of which flops | 3368, 317 |
+| clocks | ref_clk 250 MHz, fb_clk 800 MHz |
+| worst setup and hold slack, slow library, 5% derate | 0.464 ns, 0.065 ns |
+| worst setup and hold slack, fast library, 5% derate | 0.877 ns, 0.019 ns |
+| detailed-route violations | 0 |
+
+Run: `signoff sim signoff/komring.toml flow` (routed layout of the logic, 26.2 CPU-minutes). The
+worst setup path at both corners is the 12-bit increment of the fb counter at 800 MHz, and the
+worst hold path a flop that feeds back to itself (seq.stepped).
+
+![routed komring_ctrl, M2 to M7](logic-layout.png)
+
+## Plots
+
+Each plot is drawn by komring/plots.py from its own transistor runs on the schematic at wire 1
+(doc/figures.md gives the runs).
+
+![tuning curves at tt, ss_hot and ff_cold](tuning-curves.png)
+
+![lock transient at tt](lock-transient.png)
+
+![phase noise by source at ss_hot, an estimate from sensitivities and device noise](phase-noise.png)
+
 ## Results
 
 | row | unit | tt wire=1 | tt wire=2 | ss_hot wire=1 | ss_hot wire=2 | ff_cold wire=1 | ff_cold wire=2 |

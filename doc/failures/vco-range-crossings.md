@@ -21,3 +21,20 @@ The leg currents follow Iu, which is vdd over a resistor, so they rise by 25% wh
 ## Fix
 
 None yet, since the circuits were not changed in these runs. The band set as a whole must move by about 8% up at ss_cold and 15% down at ff_hot_low, while each corner's own span (2.2 to 2.8 times) is already wide enough. Two ways are open: a bias unit that falls with temperature, so that it cancels the ring's own rise, or a fifth band bit with a lighter base leg. The cases stay listed in the pending file until one of them is drawn and the osc bench has been run at these crossings.
+
+## The osc bench with the bias as drawn
+
+The locked limits now hold the range rows at two of these crossings, ss_cold and ff_hot (ff models,
+0.735 V, 125 C, passives x0.8), so the osc bench runs there in every signoff run. We also ran it at
+ss_passive_low outside signoff. All three runs are on the schematic at wire 1 with nr held at the
+bias's own operating point.
+
+| corner | run | band 0 at 0.20 V | band 15 at vdd - 0.20 V | least overlap | CPU minutes |
+|---|---|---|---|---|---|
+| ss_cold | `signoff sim signoff/komring.toml osc --corner ss_cold` | 1.572 GHz | 4.360 GHz | 11.12% | 7.5 |
+| ff_hot | `signoff sim signoff/komring.toml osc --corner ff_hot` | 3.852 GHz | 8.540 GHz | 8.58% | 7.8 |
+| ss_passive_low | `python3 -m komring.bench osc --corner ss_passive_low` | 3.077 GHz | 6.918 GHz | 8.88% | 8.4 |
+
+With the bias as drawn, band 15 at ss_cold stops 13% under 5.0 GHz, and band 0 starts 28% over
+3.0 GHz at ff_hot and 2.6% over at ss_passive_low. At wire 2 the ff_hot figures moved by under
+0.05%, and the ss_cold overlap read 11.12% again. The overlap holds at all three.
