@@ -68,7 +68,7 @@ Every block works at every crossing. The misses, in bold, are the oscillator's r
 
 - The oscillator's range misses 3.0 to 5.0 GHz at three crossings: band 15 at the top of the window reaches only 4.63 GHz at ss_cold, and band 0 at the bottom starts at 3.53 GHz at ff_hot_low and 3.33 GHz at ss_passive_low. The leg currents follow vdd over a resistor, and at the same Iu the ring runs faster hot than cold. The signed-off corners pair these so that they cancel, and the crossings pair them so that they add. The failure note on the range at three crossings has the figures. The circuits were not changed, so the three cases stand as listed misses. These figures come from the oscillator benches' own bias (3.5 uA x (vdd/0.7)/rscale a unit, that is 0.04 exactly). The osc bench, with the bias as drawn, was not run at the crossings.
 - ff_passive_high reaches 5.0 GHz with 1% to spare, so it is close to the same miss.
-- The nr bank's unit reads 8.7% under 0.04 at ss_cold and 12.6% under at ss_passive_low, while both pump banks stay within 4%. The follower that copies the servo into the nr branch has only 31 to 39 mV across it there and runs in triode (failure note on the ring-leg unit current at the slow crossings). The block table holds Iu R / vdd to 5%, and the ring legs mirror that current, so we count these as misses. The same bench gives 0.0389 at ss_hot and 0.0395 at ff_cold. This also means that the oscillator benches give the ring 9 to 13% more current than the bias as drawn at these two crossings, which makes the ss_cold range miss larger and may undo the one at ss_passive_low.
+- The nr bank's unit reads 8.7% under 0.04 at ss_cold and 12.6% under at ss_passive_low, while both pump banks stay within 4%. The follower that copies the servo into the nr branch has only 31 to 39 mV across it there and runs in triode (failure note on the ring-leg unit current at the slow crossings). The block table holds Iu R / vdd to 5%, and the ring legs mirror that current, so we count these as misses. The same bench gives 0.0389 at ss_hot and 0.0395 at ff_cold. This also means that the oscillator benches give the ring 9 to 13% more current than the bias as drawn at these two crossings, which makes the ss_cold range miss larger and may undo the one at ss_passive_low. The nr diode and feed (Nrp, Nrf) now have 44 fins, and the same bench puts the nr unit at 0.0386 at ss_cold and 0.0391 at ss_passive_low (`python3 -m komring.crossings --blocks bias`, run on a copy with that change before it went in; the failure note on the ring-leg unit current gives all five corners).
 - benches/net_charge.sp found no operating point by source stepping alone at ss_cold and ff_passive_high ("timestep too small" at the initial point, node xbias.enb). As in the loop bench's own fallback, the run was made again with gmin stepping (source_stepping=0), which solved at both corners. The filter's figures come from that second run (failure note on the net charge operating point).
 - With a fixed 1 ps step, benches/cp_pulse.sp did not finish within 8.6 CPU-minutes on the reworked pump. The failure note on the pulse testbench gives the cause and the shorter deck.
 

@@ -182,9 +182,10 @@ Crossings (`make crossings`, each block's shortest bench at the crossings of the
 ranges, schematic, wire 1, outside CI; doc/crossings.md): every block works at every crossing.
 The ring's range misses at three of them: band 15 at the top of the window reaches 4.63 GHz at
 ss_cold, and band 0 at the bottom starts at 3.53 GHz at ff_hot_low and 3.33 GHz at ss_passive_low
-(legs fed by the bench's ideal bias). One nr bank unit reads Iu R / vdd of 0.0365 at ss_cold and
-0.0350 at ss_passive_low against 0.04 within 5%, because the nr follower runs out of headroom.
-These stand in signoff/pending.
+(legs fed by the bench's ideal bias). One nr bank unit read Iu R / vdd of 0.0365 at ss_cold and
+0.0350 at ss_passive_low against 0.04 within 5%, because the nr follower ran out of headroom. With
+the nr diode and feed at 44 fins it reads 0.0386 and 0.0391 there. The range misses stand in
+signoff/pending.
 
 Pump matching (benches/cp_mismatch.sp, 30 seeds, mismatch drawn, wire 1, mid window):
 

@@ -19,7 +19,13 @@ The nr branch copies the servo's output device with a follower of its own (Nrout
 
 ## Fix
 
-None yet, since the circuits were not changed in these runs. The follower needs some 50 mV more drain voltage at 0.665 V, for example from a pmos diode of lower threshold or more fins (Nrp and Nrf). Until then the cases are listed in the pending file. Note that the oscillator benches feed the legs from an ideal source of one Iu a unit, so at these two crossings they give the ring 9 to 13% more current than the bias as drawn.
+Nrp and Nrf are pmos_lvt with 44 fins, the third of the attempts below. The follower keeps 57 mV at
+ss_cold and 79 mV at ss_passive_low, and the nr unit reads 0.0386 to 0.0413 at the five corners
+run. The unit rises 4.5% at tt, so every band moves up by about 3.5%. Before the change went in,
+the loop bench at tt and ff_cold, the osc bench and the model bench at ff_cold (each at wire 1) were
+run on it, and every row they judge was met (lock 6.57 and 9.79 ps, static phase error 16.6 and
+17.8 ps, band 0 at 2.514 GHz and band 15 at 6.967 GHz at ff_cold, bandwidth 7.85 to 9.31 MHz at
+ff_cold).
 
 ## Attempts
 
