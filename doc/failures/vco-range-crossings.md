@@ -38,3 +38,8 @@ bias's own operating point.
 With the bias as drawn, band 15 at ss_cold stops 13% under 5.0 GHz, and band 0 starts 28% over
 3.0 GHz at ff_hot and 2.6% over at ss_passive_low. At wire 2 the ff_hot figures moved by under
 0.05%, and the ss_cold overlap read 11.12% again. The overlap holds at all three.
+
+The nr diode and feed then went to 44 fins (failure note on the ring-leg unit current at the slow
+crossings), which gives the legs 12% more current at ss_passive_low. The same run there now reads
+band 0 at 3.279 GHz, band 15 at 7.324 GHz and an overlap of 7.79% (8.3 CPU-minutes), so that miss
+grew to 9.3%.
