@@ -18,6 +18,7 @@ process. A 250 MHz reference and N = 12 to 20 give 3.0 to 5.0 GHz in 500 MHz ste
    │              └────────┘      │vpreset│◄─ holds      │ TSPC/2 │   │ /6..10   │
    │                              └───────┘              └────────┘   └────┬─────┘
    └───────────────────────────────────────────────────────── fb ──────────┘ ◄─ m[3:0]
+```
 
 The ring is current-fed. Its five inverters share a virtual ground that the foot feeds, and a
 rail capacitor across the ring holds the ring's own supply, so ripple on vddr lands across the
@@ -25,70 +26,86 @@ foot's output resistance rather than across the inverters. The foot is a base le
 band legs of repeated units mirrored from the bias, plus a source-degenerated tuning leg on
 vctrl. komring_ctrl (rtl/) starts the bias and the ring, searches the band, trims the pump DAC
 against the measured oscillator gain, checks that the band reaches the target and watches for
-lock.
+lock. It is the only part that is placed and routed, by the kit's stock OpenROAD flow.
 
 ## Results
 
-| row | unit | tt wire=1 | tt wire=2 | ss_hot wire=1 | ss_hot wire=2 | ff_cold wire=1 | ff_cold wire=2 |
-|---|---|---|---|---|---|---|---|
-| range_low | GHz | 2.327 | 2.326 | 2.482 | 2.481 | 2.447 | 2.446 |
-| range_high | GHz | 5.951 | 5.949 | 5.617 | 5.615 | 6.814 | 6.812 |
-| band_overlap | % | 10.22 | 10.22 | 8.223 | 8.224 | 11.67 | 11.67 |
-| lock_typical | ps | 6.067 | 4.579 | - | - | - | - |
-| lock | ps | 6.067 | 4.579 | 5.487 | 6.709 | 10.39 | 9.131 |
-| static_phase_error | ps | 16.03 | 16.01 | 20.03 | 25.55 | 17.68 | 17.58 |
-| reference_spur | dBc | -62.2 | -62.37 | -73.99 | -74.84 | -59 | -59.1 |
-| supply_jitter | ps | 0.4589 | 0.4535 | 0.1498 | 0.1431 | 0.6878 | 0.6877 |
-| power | mW | 2.027 | 2.032 | - | - | - | - |
-| model_match | % | 2.825 | 3.185 | 4.024 | 3.901 | 3.92 | 4.373 |
-| lock_time | us | 4.192 | 4.192 | 4.464 | 4.464 | 4.464 | 4.464 |
-| bandwidth_low | MHz | 7.295 | 7.293 | 7.314 | 7.315 | 7.921 | 7.922 |
-| bandwidth_high | MHz | 8.598 | 7.776 | 8.098 | 8.096 | 8.229 | 8.228 |
-| phase_margin | deg | 68.6 | 68.6 | 68.23 | 68.23 | 65.98 | 65.98 |
-| calibration_bench |  | 0 | 0 | 0 | 0 | 0 | 0 |
-| random_jitter | ps | - | - | 1.237 | 1.297 | - | - |
-| logic_bench |  | - | - | - | - | - | - |
-| logic_reset |  | - | - | - | - | - | - |
-| supply_jitter_stretch | ps | 0.4589 | 0.4535 | 0.1498 | 0.1431 | 0.6878 | 0.6877 |
+<!-- results table: python3 -m komring.table build/signoff/komring/spec/values.csv -->
+| row | unit | tt wire=1 | tt wire=2 | ss_hot wire=1 | ss_hot wire=2 | ff_cold wire=1 | ff_cold wire=2 | ss_cold wire=1 | ss_cold wire=2 | ff_hot wire=1 | ff_hot wire=2 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| range_low | GHz | 2.397 | 2.396 | 2.57 | 2.569 | 2.514 | 2.513 | - | - | - | - |
+| range_high | GHz | 6.107 | 6.104 | 5.801 | 5.798 | 6.967 | 6.965 | - | - | - | - |
+| band_overlap | % | 9.713 | 9.713 | 7.655 | 7.655 | 11.2 | 11.2 | - | - | - | - |
+| lock_typical | ps | 6.566 | 5.163 | - | - | - | - | - | - | - | - |
+| lock | ps | 6.566 | 5.163 | 4.888 | 8.906 | 9.786 | 8.514 | - | - | - | - |
+| static_phase_error | ps | 16.6 | 16.37 | 19.4 | 29.03 | 17.79 | 17.21 | - | - | - | - |
+| reference_spur | dBc | -62.44 | -62.55 | -73.93 | -75.28 | -58.87 | -59.02 | - | - | - | - |
+| supply_jitter | ps | 0.4416 | 0.436 | 0.1475 | 0.1455 | 0.7038 | 0.6991 | - | - | - | - |
+| power | mW | 2.035 | 2.04 | - | - | - | - | - | - | - | - |
+| model_match | % | 2.803 | 2.771 | 3.954 | 4.14 | 4.347 | 3.959 | - | - | - | - |
+| lock_time | us | 4.464 | 4.464 | 4.464 | 4.464 | 4.464 | 4.464 | - | - | - | - |
+| bandwidth_low | MHz | 7.397 | 7.419 | 7.31 | 7.308 | 7.852 | 7.853 | - | - | - | - |
+| bandwidth_high | MHz | 8.76 | 8.406 | 8.12 | 7.994 | 9.315 | 8.111 | - | - | - | - |
+| phase_margin | deg | 68.63 | 68.64 | 68.22 | 68.29 | 65.9 | 65.9 | - | - | - | - |
+| calibration_bench |  | 0 | 0 | 0 | 0 | 0 | 0 | - | - | - | - |
+| random_jitter | ps | - | - | 1.229 | 1.295 | - | - | - | - | - | - |
+| range_low_3sigma |  | - | - | - | - | - | - | - | - | - | - |
+| range_high_3sigma |  | - | - | - | - | - | - | - | - | - | - |
+| band_overlap_crossing | % | - | - | - | - | - | - | 10.45 | 10.45 | 8.114 | 8.114 |
+| supply_jitter_stretch | ps | 0.4416 | 0.436 | 0.1475 | 0.1455 | 0.7038 | 0.6991 | - | - | - | - |
 
-Rows are judged by `signoff run signoff/komring.toml`; every figure above is on the schematic
-(ASAP7 models, estimated wire loads of 0.15 fF a local net times `wire`) except five model rows
-(lock_time to calibration_bench), which come from the loop model fitted to the schematic at that
-corner, and random_jitter. random_jitter is an estimate from sensitivities and device noise
-(charge kicks, .noise at the cycle's bias points and the loop fitted at the corner), not the
-jitter of a simulated run (doc/noise.md). power and lock_typical are judged at tt alone and
-random_jitter at ss_hot alone. logic_bench and logic_reset read 0 failures and 0 unknown outputs
-(17 cocotb cases against the tt fit kept as a test case; they are judged once, with no corner, so
-the table has no column for them). The flow rows are not built, and `signoff/pending` lists them
-with every other open item and its reason. doc/datasheet.md gives each row's margin at wire 1 and
-wire 2.
+| row | unit | run | value |
+|---|---|---|---|
+| flow_slack_fast | ns | tt | 0.0185 |
+| flow_slack_slow | ns | tt | 0.0654 |
+| flow_violations |  | tt | 0 |
+| logic_bench |  | tt | 0 |
+| logic_reset |  | tt | 0 |
 
-Every figure in the table comes from one run: `.ci/run` of commit 34f57b8 on a clean clone with an
-empty HOME, which passed its tests (355 passed, 2 expected failures), ended SIGNOFF OPEN with only
-the three flow rows open, and caught all three faults (fault-logic, fault-circuit-model and
-fault-circuit). It took 90 minutes wall (89.9) and 544 CPU-minutes on 8 cores: tests 3.7 minutes,
-spec check 60, faults 26. fault-circuit read band_overlap at -3.6 to -0.4% at all six settings. Per
-run, the loop bench took 47.8 to 51.9 CPU-minutes (closed loop 27.6 to 29.5), osc 7.4 to 9.8, model
-7.5 to 8.8, noise 15.0 and 15.2, and logic 2.6.
+Rows are judged by `signoff run signoff/komring.toml`. Every figure above is on the schematic
+(ASAP7 models, estimated wire loads of 0.15 fF a local net times `wire`), except these:
 
-Beside the rows, the same loop runs give: mean edge error over the read window -4.8 to +6.4 ps,
-drift -0.3 to +1.8 ps, residual frequency error at the start within 9.7 ppm, the 3-sigma phase
-offset of 30 mismatch seeds 11.5 to 19.8 ps, Iu R / vdd 5.0 to 6.1% sigma, and the band 7 to 8
-step 1.57 (tt) and 1.45 (ss_hot) nominal steps at +3 sigma (1.32 and 1.27 over each seed's own
-band 7 current; not measured at ff_cold, where the drawn legs solve only through a temperature
-sweep that the bench's CPU budget does not yet hold). The osc bench reads the bands on the clean
-ring supply, with nr held at the bias's own operating point. On one shared nr line its 32 rings had
-read 5.5 to 9.1% fast at tt, because the supply ramp kicked nr more with every ring
-(doc/failures/osc-shared-nr-kick.md).
+- lock_time to calibration_bench come from the loop model fitted to the schematic at that corner.
+- random_jitter is an estimate from sensitivities and device noise (charge kicks, .noise at the
+  cycle's bias points and the loop fitted at the corner), not the jitter of a simulated run
+  (doc/noise.md).
+- logic_bench and logic_reset are the logic's RTL in Icarus, around the model fitted at tt and kept
+  as a test case (17 cocotb cases and the reset test).
+- The flow rows come from the routed layout of komring_ctrl, the only part that is placed and
+  routed, at the slow and fast library corners with a 5% derate (doc/logic.md, "Layout").
 
-The noise bench puts the locked output at -103.8 dBc/Hz at 1 MHz and -107.8 dBc/Hz at 10 MHz at
-ss_hot, wire 1. The loop filter's resistor gives 41 to 45% of the jitter's variance, the foot legs
-28 to 31%, the ring's own devices 20 to 26% and the pump 3 to 4% (doc/noise.md,
-doc/phase-noise.png).
+power and lock_typical are judged at tt alone and random_jitter at ss_hot alone. ss_cold and ff_hot
+are the crossings of the specification's ranges, where the range rows alone are judged.
+range_low_3sigma and range_high_3sigma print no figure yet, because the osc bench does not yet draw
+the bias and legs' 30 seeds. Before any mismatch, band 0 starts at 3.96 GHz at ff_hot and band 15
+stops at 4.52 GHz at ss_cold (the run named below), so both rows stand in `signoff/pending` with every other open item and
+its reason. doc/datasheet.md gives each row's margin at wire 1 and wire 2.
 
-At the crossings of the specification's ranges, run outside CI (doc/crossings.md), every block
-works, but the ring's range misses 3.0 to 5.0 GHz at ss_cold, ff_hot_low and ss_passive_low, and
-the nr bank's current is 9 to 13% low at the two slow crossings. These stand in signoff/pending.
+Every figure in the table comes from one run: `.ci/run` of commit b3751a5 on a clean clone with an
+empty HOME. It passed its tests (362 passed, 2 expected failures) and ended SIGNOFF OPEN with only
+range_low_3sigma and range_high_3sigma open. All four faults were caught:
+
+- fault-logic failed one cocotb case;
+- fault-circuit-model read bandwidth_high at 15.2 to 21.2 MHz;
+- fault-circuit read band_overlap_crossing at -3.0 and -3.6%;
+- fault-layout read -0.149 ns of slack at the slow corner.
+
+The run took 100.8 minutes wall on 8 cores: tests 4.0, spec check 69.1 and faults 27.5. Its benches
+took 611 CPU-minutes, 20.9 closed-loop runs of 29.3 CPU-minutes each. Per run, the loop bench took
+47.7 to 51.7 CPU-minutes, osc 7.5 to 10.2, model 8.2 to 9.0, noise 13.4 and 13.5, the flow 26.3
+(11.4 minutes wall on four threads) and logic 2.7. The 90-minute and 18-run bounds are missed, and
+`signoff/pending` says where the time goes.
+
+Beside the rows, the same loop runs give a mean edge error over the read window of -7.0 to +5.7 ps,
+a drift of -0.2 to +1.8 ps, a residual frequency error at the start within 10.6 ppm, and a 3-sigma
+phase offset of the 30 mismatch seeds of 10.2 to 25.8 ps. The band 7 to 8 step reads 1.72 (tt) and
+1.56 (ss_hot) nominal steps at +3 sigma, or 1.32 and 1.27 over each seed's own band 7 current. The
+noise bench puts the locked output at -103.9 dBc/Hz at 1 MHz and -107.9 dBc/Hz at 10 MHz at ss_hot,
+wire 1 (doc/noise.md, doc/phase-noise.png).
+
+At the crossings run outside CI (doc/crossings.md), every block works. The ring's range misses 3.0
+to 5.0 GHz at ff_hot_low and ss_passive_low as well as at the two crossings in the limits, and these
+stand in `signoff/pending`.
 
 ## Getting started
 
@@ -102,8 +119,9 @@ make test     # every test of the measurements, the model, the logic and the ben
 `make loop` runs `signoff sim signoff/komring.toml loop --corner tt`, which calibrates band and
 DAC code on transistors, searches the lock voltage and runs the closed loop at wire = 1 and 2.
 `make osc` runs the oscillator bench, `make noise` the random-jitter estimate at ss_hot,
-`make footnoise` the foot-noise bench, `make bringup` the loop on behavioural blocks with the
-transistor blocks swapped in one at a time, and `make signoff` the whole sign-off as CI runs it.
+`make flow` komring_ctrl through the stock OpenROAD flow, `make footnoise` the foot-noise bench,
+`make bringup` the loop on behavioural blocks with the transistor blocks swapped in one at a time,
+and `make signoff` the whole sign-off as CI runs it.
 Outside CI, `make crossings` runs each block's shortest bench at the crossings of the
 specification's ranges (doc/crossings.md), and `make plots` draws the figures of doc/figures.md
 from their own runs.
@@ -114,6 +132,9 @@ from their own runs.
   `SIGNOFF PASS` on its last line is signed off; `SIGNOFF OPEN` means every miss is listed in
   `signoff/pending`.
 - ngspice 45 with the OSDI BSIM-CMG model, and the ASAP7 kit under `$PDK_ROOT`.
+- OpenROAD, Yosys (with read_slang) and KLayout, and the kit's stock OpenROAD flow under
+  `$FLOW_HOME` (default /opt/orfs/flow) for the logic's layout. `make layout-picture` draws the
+  routed block with the KLayout module of the kit's Python (`$PYTHON_EXE`).
 - Icarus Verilog 13 (`iverilog` in /usr/local/bin) and cocotb 2 from PyPI for the logic's benches.
 - Python 3 with numpy, scipy, pytest, cocotb and matplotlib (`requirements.txt`, installed by the make targets).
 
@@ -124,8 +145,9 @@ from their own runs.
 | circuits/ | one block a file, hand-written SPICE; `komring.sp` is the top level |
 | benches/ | ngspice decks of the benches and block testbenches, and the behavioural models of the bring-up loop |
 | rtl/ | komring_ctrl and its submodules (SystemVerilog) |
+| flow/ | the logic's OpenROAD flow: configuration, constraints, the per-corner slack report and the layout picture |
 | tb/ | the logic's Icarus reset test and cocotb bench with the loop model as its plant |
-| komring/ | bench scripts (osc, loop, model, noise, logic, mismatch, crossings), measurements, the loop model, netlist merge, plots and the margin table |
+| komring/ | bench scripts (osc, loop, model, noise, logic, flow, mismatch, crossings), measurements, the loop model, netlist merge, plots and the margin table |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
 | tests/ | pytest tests; cases/ holds inputs written here, faults/ the planted faults |
 | doc/ | datasheet, design review, logic, model, noise and crossing notes, figures, design-failure notes |

@@ -169,10 +169,10 @@ bias share is almost all the filter resistor. benches/bias_start.sp puts one leg
 of its settled current 139 ns (tt), 218 ns (ss_cold) and 223 ns (ss_hot) after en, with the
 bypass closed until 320 ns after en.
 
-Random jitter (the noise bench, `signoff sim signoff/komring.toml noise --corner ss_hot --at wire=1,2`,
-schematic): 1.24 ps at wire 1 and 1.30 ps at wire 2, rms from 10 kHz to 100 MHz at 4.0 GHz, against
-5 ps. The locked output sits at -103.8 dBc/Hz at 1 MHz and -107.8 dBc/Hz at 10 MHz (wire 1), and the
-free-running oscillator at -88.5 dBc/Hz at 1 MHz. The loop filter's resistor gives 41 to 45% of the
+Random jitter (the noise bench in the CI run of commit b3751a5, ss_hot, schematic): 1.23 ps at
+wire 1 and 1.30 ps at wire 2, rms from 10 kHz to 100 MHz at 4.0 GHz, against 5 ps. The locked
+output sits at -103.9 dBc/Hz at 1 MHz and -107.9 dBc/Hz at 10 MHz (wire 1), and the free-running
+oscillator at -88.5 dBc/Hz at 1 MHz. The shares below come from the first runs of the bench. The loop filter's resistor gives 41 to 45% of the
 variance, the foot legs 28 to 31%, the ring's own devices 20 to 26% and the pump 3 to 4%. These are
 estimates from sensitivities and device noise (charge kicks, .noise at the cycle's bias points and
 the loop fitted at the corner), not the jitter of a simulated run; doc/noise.md gives the method and
@@ -195,12 +195,14 @@ Pump matching (benches/cp_mismatch.sp, 30 seeds, mismatch drawn, wire 1, mid win
 | ss_hot | 16.1% | 12.7% | 14.2% | 4.7% |
 | ff_cold | 20.9% | 15.0% | 16.2% | 5.2% |
 
-Band legs (loop bench's 30 seeds, code 7, vctrl at mid in the stand-alone runs of
-`python3 -m komring.mismatch`): the band 7 to 8 step reads 1.57 nominal steps at +3 sigma at tt
-and 1.45 at ss_hot, against 1.5. Taken over each seed's own band 7 current it reads 1.32 and
-1.27. The bias's spread (13.7% sigma on every leg at tt) scales all bands alike, which the raw
-figure counts and the trim does not mind. At ff_cold the drawn legs find no operating point, so
-the step is not measured there.
+Band legs (loop bench's 30 seeds, code 7, vctrl at mid, in the CI run of commit b3751a5): the band
+7 to 8 step reads 1.72 nominal steps at +3 sigma at tt and 1.56 at ss_hot, against 1.5. Taken over
+each seed's own band 7 current it reads 1.32 and 1.27. The bias's spread scales all bands alike,
+which the raw figure counts and the trim does not mind. The raw figure read 1.57 and 1.45 before
+the nr diode and feed went from 24 to 44 fins. At the same current the larger devices sit deeper
+in weak inversion, so the same 15 mV offset moves more current, while the scaled figure did not
+move. At ff_cold the drawn legs find no operating point inside the bench, so the step is not
+measured there.
 
 vpreset (benches/vpreset_settle.sp and benches/vpreset_leak.sp, run on the first loop's blocks,
 wire 1 and 2 alike):
@@ -246,93 +248,150 @@ Each plot is drawn by komring/plots.py from its own transistor runs on the schem
 
 ## Results
 
-| row | unit | tt wire=1 | tt wire=2 | ss_hot wire=1 | ss_hot wire=2 | ff_cold wire=1 | ff_cold wire=2 |
-|---|---|---|---|---|---|---|---|
-| range_low | GHz | 2.327 | 2.326 | 2.482 | 2.481 | 2.447 | 2.446 |
-| range_high | GHz | 5.951 | 5.949 | 5.617 | 5.615 | 6.814 | 6.812 |
-| band_overlap | % | 10.22 | 10.22 | 8.223 | 8.224 | 11.67 | 11.67 |
-| lock_typical | ps | 6.067 | 4.579 | - | - | - | - |
-| lock | ps | 6.067 | 4.579 | 5.487 | 6.709 | 10.39 | 9.131 |
-| static_phase_error | ps | 16.03 | 16.01 | 20.03 | 25.55 | 17.68 | 17.58 |
-| reference_spur | dBc | -62.2 | -62.37 | -73.99 | -74.84 | -59 | -59.1 |
-| supply_jitter | ps | 0.4589 | 0.4535 | 0.1498 | 0.1431 | 0.6878 | 0.6877 |
-| power | mW | 2.027 | 2.032 | - | - | - | - |
-| model_match | % | 2.825 | 3.185 | 4.024 | 3.901 | 3.92 | 4.373 |
-| lock_time | us | 4.192 | 4.192 | 4.464 | 4.464 | 4.464 | 4.464 |
-| bandwidth_low | MHz | 7.295 | 7.293 | 7.314 | 7.315 | 7.921 | 7.922 |
-| bandwidth_high | MHz | 8.598 | 7.776 | 8.098 | 8.096 | 8.229 | 8.228 |
-| phase_margin | deg | 68.6 | 68.6 | 68.23 | 68.23 | 65.98 | 65.98 |
-| calibration_bench |  | 0 | 0 | 0 | 0 | 0 | 0 |
-| random_jitter | ps | - | - | 1.237 | 1.297 | - | - |
-| logic_bench |  | - | - | - | - | - | - |
-| logic_reset |  | - | - | - | - | - | - |
-| supply_jitter_stretch | ps | 0.4589 | 0.4535 | 0.1498 | 0.1431 | 0.6878 | 0.6877 |
+<!-- results table: python3 -m komring.table build/signoff/komring/spec/values.csv -->
+| row | unit | tt wire=1 | tt wire=2 | ss_hot wire=1 | ss_hot wire=2 | ff_cold wire=1 | ff_cold wire=2 | ss_cold wire=1 | ss_cold wire=2 | ff_hot wire=1 | ff_hot wire=2 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| range_low | GHz | 2.397 | 2.396 | 2.57 | 2.569 | 2.514 | 2.513 | - | - | - | - |
+| range_high | GHz | 6.107 | 6.104 | 5.801 | 5.798 | 6.967 | 6.965 | - | - | - | - |
+| band_overlap | % | 9.713 | 9.713 | 7.655 | 7.655 | 11.2 | 11.2 | - | - | - | - |
+| lock_typical | ps | 6.566 | 5.163 | - | - | - | - | - | - | - | - |
+| lock | ps | 6.566 | 5.163 | 4.888 | 8.906 | 9.786 | 8.514 | - | - | - | - |
+| static_phase_error | ps | 16.6 | 16.37 | 19.4 | 29.03 | 17.79 | 17.21 | - | - | - | - |
+| reference_spur | dBc | -62.44 | -62.55 | -73.93 | -75.28 | -58.87 | -59.02 | - | - | - | - |
+| supply_jitter | ps | 0.4416 | 0.436 | 0.1475 | 0.1455 | 0.7038 | 0.6991 | - | - | - | - |
+| power | mW | 2.035 | 2.04 | - | - | - | - | - | - | - | - |
+| model_match | % | 2.803 | 2.771 | 3.954 | 4.14 | 4.347 | 3.959 | - | - | - | - |
+| lock_time | us | 4.464 | 4.464 | 4.464 | 4.464 | 4.464 | 4.464 | - | - | - | - |
+| bandwidth_low | MHz | 7.397 | 7.419 | 7.31 | 7.308 | 7.852 | 7.853 | - | - | - | - |
+| bandwidth_high | MHz | 8.76 | 8.406 | 8.12 | 7.994 | 9.315 | 8.111 | - | - | - | - |
+| phase_margin | deg | 68.63 | 68.64 | 68.22 | 68.29 | 65.9 | 65.9 | - | - | - | - |
+| calibration_bench |  | 0 | 0 | 0 | 0 | 0 | 0 | - | - | - | - |
+| random_jitter | ps | - | - | 1.229 | 1.295 | - | - | - | - | - | - |
+| range_low_3sigma |  | - | - | - | - | - | - | - | - | - | - |
+| range_high_3sigma |  | - | - | - | - | - | - | - | - | - | - |
+| band_overlap_crossing | % | - | - | - | - | - | - | 10.45 | 10.45 | 8.114 | 8.114 |
+| supply_jitter_stretch | ps | 0.4416 | 0.436 | 0.1475 | 0.1455 | 0.7038 | 0.6991 | - | - | - | - |
 
-Rows are judged by `signoff run signoff/komring.toml`; every figure above is on the schematic
-(ASAP7 models, estimated wire loads of 0.15 fF a local net times `wire`) except five model rows
-(lock_time to calibration_bench), which come from the loop model fitted to the schematic at that
-corner, and random_jitter. random_jitter is an estimate from sensitivities and device noise
-(charge kicks, .noise at the cycle's bias points and the loop fitted at the corner), not the
-jitter of a simulated run (doc/noise.md). power and lock_typical are judged at tt alone and
-random_jitter at ss_hot alone. logic_bench and logic_reset read 0 failures and 0 unknown outputs
-(17 cocotb cases against the tt fit kept as a test case; they are judged once, with no corner, so
-the table has no column for them). The flow rows are not built, and `signoff/pending` lists them
-with every other open item and its reason. The margins follow below.
+| row | unit | run | value |
+|---|---|---|---|
+| flow_slack_fast | ns | tt | 0.0185 |
+| flow_slack_slow | ns | tt | 0.0654 |
+| flow_violations |  | tt | 0 |
+| logic_bench |  | tt | 0 |
+| logic_reset |  | tt | 0 |
 
-Every figure in the table comes from one run: `.ci/run` of commit 34f57b8 on a clean clone with an
-empty HOME, which passed its tests (355 passed, 2 expected failures), ended SIGNOFF OPEN with only
-the three flow rows open, and caught all three faults (fault-logic, fault-circuit-model and
-fault-circuit). It took 90 minutes wall (89.9) and 544 CPU-minutes on 8 cores: tests 3.7 minutes,
-spec check 60, faults 26. fault-circuit read band_overlap at -3.6 to -0.4% at all six settings. Per
-run, the loop bench took 47.8 to 51.9 CPU-minutes (closed loop 27.6 to 29.5), osc 7.4 to 9.8, model
-7.5 to 8.8, noise 15.0 and 15.2, and logic 2.6.
+Rows are judged by `signoff run signoff/komring.toml`. Every figure above is on the schematic
+(ASAP7 models, estimated wire loads of 0.15 fF a local net times `wire`), except these:
 
-Beside the rows, the same loop runs give: mean edge error over the read window -4.8 to +6.4 ps,
-drift -0.3 to +1.8 ps, residual frequency error at the start within 9.7 ppm, the 3-sigma phase
-offset of 30 mismatch seeds 11.5 to 19.8 ps, Iu R / vdd 5.0 to 6.1% sigma, and the band 7 to 8
-step 1.57 (tt) and 1.45 (ss_hot) nominal steps at +3 sigma (1.32 and 1.27 over each seed's own
-band 7 current; not measured at ff_cold, where the drawn legs solve only through a temperature
-sweep that the bench's CPU budget does not yet hold). The osc bench reads the bands on the clean
-ring supply, with nr held at the bias's own operating point. On one shared nr line its 32 rings had
-read 5.5 to 9.1% fast at tt, because the supply ramp kicked nr more with every ring
-(doc/failures/osc-shared-nr-kick.md).
+- lock_time to calibration_bench come from the loop model fitted to the schematic at that corner.
+- random_jitter is an estimate from sensitivities and device noise (charge kicks, .noise at the
+  cycle's bias points and the loop fitted at the corner), not the jitter of a simulated run
+  (doc/noise.md).
+- logic_bench and logic_reset are the logic's RTL in Icarus, around the model fitted at tt and kept
+  as a test case (17 cocotb cases and the reset test).
+- The flow rows come from the routed layout of komring_ctrl, the only part that is placed and
+  routed, at the slow and fast library corners with a 5% derate (doc/logic.md, "Layout").
+
+power and lock_typical are judged at tt alone and random_jitter at ss_hot alone. ss_cold and ff_hot
+are the crossings of the specification's ranges, where the range rows alone are judged.
+range_low_3sigma and range_high_3sigma print no figure yet, because the osc bench does not yet draw
+the bias and legs' 30 seeds. Before any mismatch, band 0 starts at 3.96 GHz at ff_hot and band 15
+stops at 4.52 GHz at ss_cold (the run named below), so both rows stand in `signoff/pending` with every other open item and
+its reason. doc/datasheet.md gives each row's margin at wire 1 and wire 2.
+
+Every figure in the table comes from one run: `.ci/run` of commit b3751a5 on a clean clone with an
+empty HOME. It passed its tests (362 passed, 2 expected failures) and ended SIGNOFF OPEN with only
+range_low_3sigma and range_high_3sigma open. All four faults were caught:
+
+- fault-logic failed one cocotb case;
+- fault-circuit-model read bandwidth_high at 15.2 to 21.2 MHz;
+- fault-circuit read band_overlap_crossing at -3.0 and -3.6%;
+- fault-layout read -0.149 ns of slack at the slow corner.
+
+The run took 100.8 minutes wall on 8 cores: tests 4.0, spec check 69.1 and faults 27.5. Its benches
+took 611 CPU-minutes, 20.9 closed-loop runs of 29.3 CPU-minutes each. Per run, the loop bench took
+47.7 to 51.7 CPU-minutes, osc 7.5 to 10.2, model 8.2 to 9.0, noise 13.4 and 13.5, the flow 26.3
+(11.4 minutes wall on four threads) and logic 2.7. The 90-minute and 18-run bounds are missed, and
+`signoff/pending` says where the time goes.
+
+Beside the rows, the same loop runs give a mean edge error over the read window of -7.0 to +5.7 ps,
+a drift of -0.2 to +1.8 ps, a residual frequency error at the start within 10.6 ppm, and a 3-sigma
+phase offset of the 30 mismatch seeds of 10.2 to 25.8 ps. The band 7 to 8 step reads 1.72 (tt) and
+1.56 (ss_hot) nominal steps at +3 sigma, or 1.32 and 1.27 over each seed's own band 7 current. The
+noise bench puts the locked output at -103.9 dBc/Hz at 1 MHz and -107.9 dBc/Hz at 10 MHz at ss_hot,
+wire 1 (doc/noise.md, doc/phase-noise.png).
+
+At the crossings run outside CI (doc/crossings.md), every block works. The ring's range misses 3.0
+to 5.0 GHz at ff_hot_low and ss_passive_low as well as at the two crossings in the limits, and these
+stand in `signoff/pending`.
 
 ## Margins
 
 Each row's worst figure over the corners at wire 1 and at wire 2, and its margin to the limit (limit
-minus figure for a ceiling, figure minus limit for a floor, in the row's unit). The logic's rows have no wire setting and stand in both columns, and
-random_jitter is the noise bench's estimate. No row's margin
-shrinks by more than half from wire 1 to wire 2. static_phase_error loses the most, from 20.0 to
-14.4 ps at ss_hot, where the lock run's mean edge error reads -4.8 ps against -3.1 ps and the
-3-sigma offset of the 30 seeds 19.8 ps against 16.5 ps.
+minus figure for a ceiling, figure minus limit for a floor, in the row's unit). The rows with no
+wire setting (logic and flow) stand in both columns. No row's margin shrinks by more than half from
+wire 1 to wire 2. static_phase_error loses the most, from 20.6 to 11.0 ps at ss_hot. At wire 2 the
+band search there picked band 6 and code 8 where wire 1 picked band 5 and code 7, and the lock
+run's mean edge error reads -7.0 ps against -2.5 ps and the 3-sigma offset of the 30 seeds 25.8 ps
+against 13.5 ps.
 
 <!-- margins: generated by python3 -m komring.margins, do not edit by hand -->
 
-Run: `.ci/run` of commit 34f57b8 on a clean clone with an empty HOME, schematic (the model rows from the model fitted to it).
+Run: `.ci/run` of commit b3751a5 on a clean clone with an empty HOME; schematic, except the model rows (model fitted to the schematic), random_jitter (estimate), the logic rows (RTL) and the flow rows (routed logic).
 
-| row | limit | worst, wire 1 | margin, wire 1 | worst, wire 2 | margin, wire 2 |
-|---|---|---|---|---|---|
-| range_low | at most 3 GHz | 2.482 | +0.5179 | 2.481 | +0.519 |
-| range_high | at least 5 GHz | 5.617 | +0.6175 | 5.615 | +0.6151 |
-| band_overlap | at least 3 % | 8.223 | +5.223 | 8.224 | +5.224 |
-| lock_typical | at most 100 ps | 6.067 | +93.93 | 4.579 | +95.42 |
-| lock | at most 100 ps | 10.39 | +89.61 | 9.131 | +90.87 |
-| static_phase_error | at most 40 ps | 20.03 | +19.97 | 25.55 | +14.45 |
-| reference_spur | at most -30 dBc | -59 | +29 | -59.1 | +29.1 |
-| supply_jitter | at most 6 ps | 0.6878 | +5.312 | 0.6877 | +5.312 |
-| supply_jitter_stretch (stretch) | at most 4 ps | 0.6878 | +3.312 | 0.6877 | +3.312 |
-| power | at most 12.5 mW | 2.027 | +10.47 | 2.032 | +10.47 |
-| model_match | at most 20 % | 4.024 | +15.98 | 4.373 | +15.63 |
-| lock_time | at most 5 us | 4.464 | +0.536 | 4.464 | +0.536 |
-| bandwidth_low | at least 6 MHz | 7.295 | +1.295 | 7.293 | +1.293 |
-| bandwidth_high | at most 14 MHz | 8.598 | +5.402 | 8.228 | +5.772 |
-| phase_margin | at least 50 deg | 65.98 | +15.98 | 65.98 | +15.98 |
-| calibration_bench | at most 0 | 0 | +0 | 0 | +0 |
-| random_jitter | at most 5 ps | 1.237 | +3.763 | 1.297 | +3.703 |
-| logic_bench | at most 0 | 0 | +0 | 0 | +0 |
-| logic_reset | at most 0 | 0 | +0 | 0 | +0 |
-| flow_slack_slow | at least 0 ns | not run | - | not run | - |
-| flow_slack_fast | at least 0 ns | not run | - | not run | - |
-| flow_violations | at most 0 | not run | - | not run | - |
+| row | from | limit | worst, wire 1 | margin, wire 1 | worst, wire 2 | margin, wire 2 |
+|---|---|---|---|---|---|---|
+| range_low | schematic | at most 3 GHz | 2.57 | +0.4297 | 2.569 | +0.4307 |
+| range_high | schematic | at least 5 GHz | 5.801 | +0.8007 | 5.798 | +0.7982 |
+| band_overlap | schematic | at least 3 % | 7.655 | +4.655 | 7.655 | +4.655 |
+| range_low_3sigma | schematic | at most 3 GHz | not run | - | not run | - |
+| range_high_3sigma | schematic | at least 5 GHz | not run | - | not run | - |
+| band_overlap_crossing | schematic | at least 3 % | 8.114 | +5.114 | 8.114 | +5.114 |
+| lock_typical | schematic | at most 100 ps | 6.566 | +93.43 | 5.163 | +94.84 |
+| lock | schematic | at most 100 ps | 9.786 | +90.21 | 8.906 | +91.09 |
+| static_phase_error | schematic | at most 40 ps | 19.4 | +20.6 | 29.03 | +10.97 |
+| reference_spur | schematic | at most -30 dBc | -58.87 | +28.87 | -59.02 | +29.02 |
+| supply_jitter | schematic | at most 6 ps | 0.7038 | +5.296 | 0.6991 | +5.301 |
+| supply_jitter_stretch (stretch) | schematic | at most 4 ps | 0.7038 | +3.296 | 0.6991 | +3.301 |
+| power | schematic | at most 12.5 mW | 2.035 | +10.47 | 2.04 | +10.46 |
+| model_match | schematic | at most 20 % | 4.347 | +15.65 | 4.14 | +15.86 |
+| lock_time | model fitted to the schematic | at most 5 us | 4.464 | +0.536 | 4.464 | +0.536 |
+| bandwidth_low | model fitted to the schematic | at least 6 MHz | 7.31 | +1.31 | 7.308 | +1.308 |
+| bandwidth_high | model fitted to the schematic | at most 14 MHz | 9.315 | +4.685 | 8.406 | +5.594 |
+| phase_margin | model fitted to the schematic | at least 50 deg | 65.9 | +15.9 | 65.9 | +15.9 |
+| calibration_bench | model fitted to the schematic | at most 0 | 0 | +0 | 0 | +0 |
+| random_jitter | estimate | at most 5 ps | 1.229 | +3.771 | 1.295 | +3.705 |
+| logic_bench | RTL | at most 0 | 0 | +0 | 0 | +0 |
+| logic_reset | RTL | at most 0 | 0 | +0 | 0 | +0 |
+| flow_slack_slow | routed logic | at least 0 ns | 0.0654 | +0.0654 | 0.0654 | +0.0654 |
+| flow_slack_fast | routed logic | at least 0 ns | 0.0185 | +0.0185 | 0.0185 | +0.0185 |
+| flow_violations | routed logic | at most 0 | 0 | +0 | 0 | +0 |
 
 <!-- end of margins -->
+
+## Open items
+
+Every check that is not met, or not built, stands in signoff/pending with its reason and best
+figure, and CI prints that list. In short:
+
+| item | figure now | limit | attempts recorded |
+|---|---|---|---|
+| range_low_3sigma | not printed; band 0 starts at 3.958 GHz at ff_hot before mismatch | at most 3.0 GHz | 3, best 2.980 GHz at ff_hot with a lighter base that ss_cold cannot start |
+| range_high_3sigma | not printed; band 15 reaches 4.515 GHz at ss_cold before mismatch | at least 5.0 GHz | 3, best 5.104 GHz at ss_cold with 1120 units at band 15 |
+| crossing-vco-ff_hot_low | band 0 from 3.53 GHz (crossing bench) | at most 3.0 GHz | none on the corner itself |
+| crossing-vco-ss_passive_low | band 0 from 3.279 GHz (osc bench) | at most 3.0 GHz | none on the corner itself |
+| kv-floor | 0.674 /V at ss_hot | at least 0.7 /V | 3, best 0.740 /V, each raising the trim error |
+| trim-resolution | 15.6, 16.2 and 11.8% | 12% | 8 |
+| band-step-raw | 1.72 nominal steps at tt | 1.5 | 4, best 1.42 |
+| mismatch-legs-ff-cold | legs solve only through a temperature sweep | inside the loop bench's CPU | 7 |
+| netlist-merge-nr | 0.12 mV apart | Newton's tolerance | 3 |
+| logic-band-shift | 491 ps peak under lock after a 2% step | 100 ps | 1 |
+| loop-cpu | 47.7 to 51.7 CPU-minutes | 40 | 6 |
+| noise-cpu | 13.5 and 13.4 CPU-minutes | 10 | 3, best 12.82 |
+| ci-time | 100.8 minutes wall, 20.9 closed-loop runs | 90 minutes, 18 runs | 2 changes in the run above |
+
+The four range items share one cause. The signed-off corners pair high resistors with heat and
+low ones with cold, which cancel in the ring's frequency, while the crossings pair them so that
+they add, and a fixed code then moves the ring by a factor of about 2.4 between ss_cold and ff_hot. Leg
+weights alone cannot cover both ends (failure note on the band set over the crossings), so the
+bias unit must fall with temperature or the ring's start must stop depending on band 0's current.

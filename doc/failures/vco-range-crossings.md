@@ -43,3 +43,7 @@ The nr diode and feed then went to 44 fins (failure note on the ring-leg unit cu
 crossings), which gives the legs 12% more current at ss_passive_low. The same run there now reads
 band 0 at 3.279 GHz, band 15 at 7.324 GHz and an overlap of 7.79% (8.3 CPU-minutes), so that miss
 grew to 9.3%.
+
+In the CI run of commit b3751a5, with the 44-fin diode and feed, the osc bench read band 0 at
+1.630 GHz and band 15 at 4.515 GHz at ss_cold, and 3.958 and 8.748 GHz at ff_hot (wire 1), with
+overlaps of 10.45 and 8.11%.
