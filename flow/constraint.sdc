@@ -3,7 +3,7 @@ current_design komring_ctrl
 
 # CLOCKS
 # fb runs at fout / N. The fastest ring the band search can reach is band 15 at the top of the
-# control window at the fast hot crossing (8.54 GHz), so fb stays under 8.54 GHz / 12 = 712 MHz.
+# control window at the fast hot crossing (8.75 GHz), so fb stays under 8.75 GHz / 12 = 729 MHz.
 # 800 MHz is constrained.
 set ref_period 4000
 set fb_period 1250

@@ -158,8 +158,8 @@ reports.
 - Synthesis maps to the slow (WC) library with the slang front end. Placement, clock tree, repair
   and the final report use both the slow and the fast NLDM libraries as corners slow and fast.
 - The constraints are in ps and fF. ref_clk is 250 MHz. fb is constrained at 800 MHz, above the
-  712 MHz of the fastest ring the search can reach (band 15 at the top of the window at the fast
-  hot crossing, 8.54 GHz, over N = 12).
+  729 MHz of the fastest ring the search can reach (band 15 at the top of the window at the fast
+  hot crossing, 8.75 GHz in the osc bench, over N = 12).
 - The Gray count's crossing from fb to ref is bounded to one fb period with clock latency ignored,
   and its hold check is cut. Nothing but the reset goes from ref to fb, and fb is stopped while the
   reset is released, so that direction is a false path.
