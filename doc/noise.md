@@ -111,6 +111,13 @@ kicks into ring3 and 8 into the foot, whose sensitivity is flat, each up to one 
 fixed pseudo-random amount, and samples the devices at 64 phases, not 32. The two settings then agree
 within 1.6 dB on the ring. We take that spread as the resolution of the ring's figure.
 
+That resolution is too fine. In runs with the kicks 3.5 ns apart (failure note on the noise bench's
+CPU time), the ring3 kicks land at other phases, and the ISF's two steep steps, each within about a
+tenth of a cycle, each fell in a gap between kicks in one of the runs. The ring's figure then moved
+by 3.4 dB (-95.9 and -92.5 dBc/Hz at 1 MHz), and the jitter from 1.24 to 1.37 ps. The 64 ring3
+kicks of both runs pooled give 1.29 ps, so kick placement alone spreads the estimate by about
+0.07 ps. Every figure stays under the 5 ps limit.
+
 ## What the estimate leaves out
 
 - The dividers, the output buffer and the supply's own noise are not estimated. The fb edge in the
