@@ -378,8 +378,8 @@ figure, and CI prints that list. In short:
 |---|---|---|---|
 | range_low_3sigma | not printed; band 0 starts at 3.958 GHz at ff_hot before mismatch | at most 3.0 GHz | 3, best 2.980 GHz at ff_hot with a lighter base that ss_cold cannot start |
 | range_high_3sigma | not printed; band 15 reaches 4.515 GHz at ss_cold before mismatch | at least 5.0 GHz | 3, best 5.104 GHz at ss_cold with 1120 units at band 15 |
-| crossing-vco-ff_hot_low | band 0 from 3.53 GHz (crossing bench) | at most 3.0 GHz | none on the corner itself |
-| crossing-vco-ss_passive_low | band 0 from 3.279 GHz (osc bench) | at most 3.0 GHz | none on the corner itself |
+| crossing-vco-ff_hot_low | band 0 from 3.633 GHz (osc bench) | at most 3.0 GHz | 3, best 2.822 GHz with a lighter base that ss_cold cannot start |
+| crossing-vco-ss_passive_low | band 0 from 3.279 GHz (osc bench) | at most 3.0 GHz | 3, best 2.521 GHz with the same lighter base |
 | kv-floor | 0.674 /V at ss_hot | at least 0.7 /V | 3, best 0.740 /V, each raising the trim error |
 | trim-resolution | 15.6, 16.2 and 11.8% | 12% | 8 |
 | band-step-raw | 1.72 nominal steps at tt | 1.5 | 4, best 1.42 |

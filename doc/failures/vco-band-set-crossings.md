@@ -67,3 +67,16 @@ The ss_cold run failed as in attempt 1 ("ring b0lo gave 8 edges"), because band 
 - Band 0 at ss_cold then carries about 205 units (the base plus 32 from the tuning leg), starts about 4 ns after en and gives the bench 8 edges. With about 252 units it gave 11.
 
 The two ends of band 0 therefore cannot both be met by leg weights alone on the bench as it is. The tuning leg carries 38 units more at 0.20 V at ff_hot than at ss_cold, and Iu is 1.9 times larger at ff_hot than at ss_cold. The start at ss_cold must become independent of band 0's current before a base of 174 units or fewer can pass the osc bench there, for instance by not lifting the foot through the rail capacitor during the supply ramp. A bias unit that falls with temperature (the other fix named in the failure note) would narrow the 1.9 times spread instead. A fifth band bit is not needed for overlap, because four bits of 60 to 63 units cover the crossings with more than 5% overlap. Note that tests/faults/circuit_vco_band_bits_crossed.patch is written against the drawn legs and would have to be redone for any of these sets.
+
+## The same three sets at the hot crossings with low passives
+
+ff_hot_low (ff, 0.665 V, 125 C, passives -20%) and ss_passive_low (ss, 0.665 V, 125 C, passives -20%) are not signoff corners, but the crossing runs found band 0 too fast at both. We applied each attempt's circuits/vco.sp to a clone of commit fcda477, which has the nr diode and feed at 44 fins, and ran `python3 -m komring.bench osc --corner C --wire 1` once at each corner (schematic, wire 1, nr held). The drawn set at ff_hot_low was run the same way on an unchanged clone. The drawn set's figure at ss_passive_low is the one already in the pending list.
+
+| set | ff_hot_low fmin_ghz | fmax_ghz | overlap_pct | ss_passive_low fmin_ghz | fmax_ghz | overlap_pct |
+|---|---|---|---|---|---|---|
+| drawn | 3.633 | 7.907 | 7.16 | 3.279 | not rerun | not rerun |
+| attempt 1 | 2.822 | 7.904 | 6.77 | 2.521 | 7.321 | 7.39 |
+| attempt 2 | 3.203 | 8.985 | 4.74 | 2.866 | 8.327 | 5.21 |
+| attempt 3 | 2.845 | 8.984 | 4.60 | 2.531 | 8.326 | 5.07 |
+
+Every run passed the bench and took 6.7 to 7.7 CPU-minutes. Attempts 1 and 3 bring band 0 under 3.0 GHz at both corners, and attempt 2 does so at ss_passive_low only. With the 175-unit base of attempts 1 and 3, band 0 at ss_cold starts too late for the osc bench, as shown above, so neither set was adopted. The two crossings are therefore within reach of the leg weights once the start at ss_cold no longer depends on band 0's current. No mismatch was drawn in these runs.
