@@ -134,7 +134,9 @@ class Plant:
 
     @property
     def t(self):
-        return self.k * self.period
+        # the model's own arithmetic, so that a record and the edge error of the same reference
+        # edge carry exactly the same time
+        return self.k / self.loop.fit.f_ref
 
     def _sim_ps(self, plant_time):
         return self.origin_ps + plant_time * 1e12

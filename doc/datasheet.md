@@ -385,7 +385,7 @@ figure, and CI prints that list. In short:
 | band-step-raw | 1.72 nominal steps at tt | 1.5 | 4, best 1.42 |
 | mismatch-legs-ff-cold | legs solve only through a temperature sweep | inside the loop bench's CPU | 7 |
 | netlist-merge-nr | 0.12 mV apart | Newton's tolerance | 3 |
-| logic-band-shift | 491 ps peak under lock after a 2% step | 100 ps | 1 |
+| logic-band-shift | 491 ps peak under lock after a 2% step | 100 ps | 3, best 0 edges on the model plant with a phase window not yet drawn |
 | loop-cpu | 47.7 to 51.7 CPU-minutes | 40 | 6 |
 | noise-cpu | 13.5 and 13.4 CPU-minutes | 10 | 3, best 12.82 |
 | ci-time | 100.8 minutes wall, 20.9 closed-loop runs | 90 minutes, 18 runs | 2 changes in the run above |
