@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
+from scipy.interpolate import PchipInterpolator, RectBivariateSpline, RegularGridInterpolator
 from scipy.optimize import brentq, minimize_scalar
 
 from . import measure
@@ -99,10 +99,11 @@ def leg_grid(vdd):
     return vctrl, foot
 
 
-def leg_currents(setting, clock):
-    """Leg current of every band against vctrl and the foot voltage, with no voltage across the ring."""
+def leg_currents(setting, clock, bands=range(BANDS), grid=None, name="model_legs"):
+    """Leg current of each band named against vctrl and the foot voltage, with no voltage across the ring."""
     vdd = setting.corner.vdd
-    vctrl, foot = leg_grid(vdd)
+    bands = list(bands)
+    vctrl, foot = leg_grid(vdd) if grid is None else grid
     lines = [deck_head(setting, "komring model: foot legs"),
              f".include {vco_with_foot(setting)}",
              "Vdd vdd 0 {vdd}",
@@ -111,15 +112,16 @@ def leg_currents(setting, clock):
              f"Vfoot fsrc 0 {foot[0]}",
              f"Vctl ctl 0 {vctrl[0]}"]
     # The ring's own supply sits at the foot level too, so its leakage does not mix with the legs'.
-    for band in range(BANDS):
+    for band in bands:
         lines += [f"Vm{band} fsrc foot{band} 0",
                   f"xvco{band} fsrc 0 0 nr ctl {band_levels(band)} tap{band} foot{band} vco_foot"]
-    step = STEP_MV / 1000
-    sweep = f"dc Vctl {vctrl[0]} {vctrl[-1] + step / 2:.4f} {step} Vfoot {foot[0]} {foot[-1] + step / 2:.4f} {step}"
+    vctrl_step, foot_step = sweep_step(vctrl), sweep_step(foot)
+    sweep = (f"dc Vctl {vctrl[0]} {vctrl[-1] + vctrl_step / 2:.4f} {vctrl_step:.6g} "
+             f"Vfoot {foot[0]} {foot[-1] + foot_step / 2:.4f} {foot_step:.6g}")
     lines += control(["op", "let nr_level = v(nr)", "print nr_level", sweep,
-                      wrdata("legs.dat", [f"i(vm{band})" for band in range(BANDS)]).rstrip()])
-    folder = setting.folder / "model_legs"
-    output = clock.run("model_legs", "\n".join(lines), folder)
+                      wrdata("legs.dat", [f"i(vm{band})" for band in bands]).rstrip()])
+    folder = setting.folder / name
+    output = clock.run(name, "\n".join(lines), folder)
     level_ = re.search(r"(?m)^\s*nr_level\s*=\s*([-+0-9.eE]+)", output)
     if not level_:
         raise SimulationError("the leg run printed no nr level")
@@ -128,10 +130,18 @@ def leg_currents(setting, clock):
     if table["v-sweep"].size != count:
         raise SimulationError(f"the leg sweep gave {table['v-sweep'].size} points, {count} expected")
     # the foot source takes the legs' current, which enters its positive node
-    currents = np.array([table[f"i(vm{band})"].reshape(foot.size, vctrl.size) for band in range(BANDS)])
+    currents = np.array([table[f"i(vm{band})"].reshape(foot.size, vctrl.size) for band in bands])
     if np.any(currents <= 0):
         raise SimulationError("a band leg carries no current")
     return vctrl, foot, currents, float(level_.group(1))
+
+
+def sweep_step(values):
+    """The even step of a dc sweep's grid."""
+    steps = np.diff(values)
+    if values.size < 2 or np.ptp(steps) > 1e-9:
+        raise ValueError("a dc sweep needs an evenly spaced grid of two or more points")
+    return float(steps.mean())
 
 
 # RING (TRANSIENT)
@@ -210,10 +220,16 @@ def edge_frequency(table, index, vdd, start, stop):
 def ring_runs(setting, clock, nr_level):
     """The ring's frequency and current against its foot voltage, and the free-running rings."""
     vdd = setting.corner.vdd
-    levels = foot_levels(vdd)
-    folder = setting.folder / "model_ring"
-    clock.run("model_ring", ring_deck(setting, "komring model: ring against foot voltage",
-                                      [Forced(level_) for level_ in levels], RING_STOP, nr_level), folder)
+    forced = held_rings(setting, clock, foot_levels(vdd), nr_level)
+    return forced, free_rings(setting, clock, free_points(vdd), nr_level)
+
+
+def held_rings(setting, clock, levels, nr_level, name="model_ring"):
+    """(foot level, frequency, current) of the ring alone with its foot held at each level that oscillates."""
+    vdd = setting.corner.vdd
+    folder = setting.folder / name
+    clock.run(name, ring_deck(setting, "komring model: ring against foot voltage",
+                              [Forced(level_) for level_ in levels], RING_STOP, nr_level), folder)
     table = read_table(folder / "ring.dat")
     forced = []
     for index, level_ in enumerate(levels):
@@ -225,10 +241,15 @@ def ring_runs(setting, clock, nr_level):
         forced.append((float(level_), frequency, current))
     if len(forced) < 4:
         raise SimulationError(f"only {len(forced)} of {len(levels)} held-foot rings oscillate")
+    return forced
 
-    entries = [Free(*point) for point in free_points(vdd)]
-    folder = setting.folder / "model_free"
-    clock.run("model_free", ring_deck(setting, "komring model: free-running rings", entries, FREE_STOP, nr_level), folder)
+
+def free_rings(setting, clock, points, nr_level, name="model_free"):
+    """((band, vctrl, supply), frequency) of whole rings running free, nr held at nr_level."""
+    vdd = setting.corner.vdd
+    entries = [Free(*point) for point in points]
+    folder = setting.folder / name
+    clock.run(name, ring_deck(setting, "komring model: free-running rings", entries, FREE_STOP, nr_level), folder)
     table = read_table(folder / "ring.dat")
     free = []
     for index, entry in enumerate(entries):
@@ -236,7 +257,7 @@ def ring_runs(setting, clock, nr_level):
         if frequency is None:
             raise SimulationError(f"free ring {index} (band {entry.band}) does not oscillate")
         free.append(((entry.band, entry.vctrl, entry.supply), frequency))
-    return forced, free
+    return free
 
 
 def window_mean(time, values, start, stop):
@@ -248,12 +269,14 @@ def window_mean(time, values, start, stop):
 
 # BAND TABLE
 
-def band_table(legs, forced, vdd):
+def band_table(legs, forced, vdd, method="linear"):
     """Frequency of every band on the leg grid, where the ring's current meets the legs' current.
 
     The ring with its foot held draws a current and runs at a frequency that depend on the foot
     voltage alone. A band's operating point is the foot voltage at which the legs sink exactly that
-    current.
+    current. operating(band, vctrl, scale) gives it with the band's legs scaled, as a drawn part's
+    would be. The legs are read between grid points along straight lines (method "linear") or on a
+    bicubic spline ("spline"), whose slope is smooth across the grid lines.
     """
     vctrl, foot, currents = legs[:3]
     levels = np.array([entry[0] for entry in forced])
@@ -261,11 +284,11 @@ def band_table(legs, forced, vdd):
         raise SimulationError("the ring's current does not fall as its foot rises")
     frequency_of = log_curve(levels, [entry[1] for entry in forced])
     ring_current = log_curve(levels, [entry[2] for entry in forced])
-    legs_at = [RegularGridInterpolator((foot, vctrl), currents[band], bounds_error=True) for band in range(BANDS)]
+    legs_at = [leg_surface(foot, vctrl, band_currents, method) for band_currents in currents]
 
-    def operating(band, control_):
+    def operating(band, control_, scale=1.0):
         def gap(level_):
-            return float(ring_current(level_)) - float(legs_at[band]((level_, control_)))
+            return float(ring_current(level_)) - scale * float(legs_at[band]((level_, control_)))
         low, high = max(foot[0], levels[0] - 0.05), min(foot[-1], levels[-1] + 0.05)
         if gap(low) * gap(high) > 0:
             raise SimulationError(f"band {band} at {control_:.3f} V has no foot level between {low:.3f} and "
@@ -273,8 +296,25 @@ def band_table(legs, forced, vdd):
         level_ = brentq(gap, low, high, xtol=1e-7)
         return float(frequency_of(level_)), level_
 
-    table = np.array([[operating(band, control_)[0] for control_ in vctrl] for band in range(BANDS)])
+    table = np.array([[operating(band, control_)[0] for control_ in vctrl] for band in range(len(currents))])
     return table, operating
+
+
+def leg_surface(foot, vctrl, currents, method="linear"):
+    """Leg current at (foot level, vctrl) inside the grid."""
+    if method == "linear":
+        return RegularGridInterpolator((foot, vctrl), currents, bounds_error=True)
+    if method != "spline":
+        raise ValueError(f"no leg interpolation called {method}")
+    spline = RectBivariateSpline(foot, vctrl, currents)
+
+    def surface(point):
+        level_, control_ = point
+        if not (foot[0] <= level_ <= foot[-1] and vctrl[0] <= control_ <= vctrl[-1]):
+            raise ValueError(f"foot {level_:.4f} V, vctrl {control_:.4f} V lies outside the leg grid")
+        return float(spline.ev(level_, control_))
+
+    return surface
 
 
 def log_curve(levels, values):
