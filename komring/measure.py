@@ -218,3 +218,71 @@ def mean_power(time, current, voltage, start, stop):
     window_power = np.concatenate([[_at(time, power, start)], power[inside], [_at(time, power, stop)]])
     energy = np.sum(0.5 * (window_power[1:] + window_power[:-1]) * np.diff(window_time))
     return float(energy / (stop - start))
+
+
+# SPREAD OVER SEEDS
+
+def sigma_end(values, sigmas):
+    """Sample mean plus sigmas sample standard deviations; sigmas is signed."""
+    array = _series("values", values, 3)
+    return float(array.mean() + _number("sigmas", sigmas) * array.std(ddof=1))
+
+
+def spread_pct(values):
+    """Sample standard deviation over the magnitude of the mean, in percent."""
+    array = _series("values", values, 3)
+    if array.mean() == 0:
+        raise ValueError("values have a zero mean")
+    return float(100 * array.std(ddof=1) / abs(array.mean()))
+
+
+def range_ends(bottoms, tops, sigmas=3):
+    """The lowest band's bottom at mean plus sigmas and the highest band's top at mean minus sigmas,
+    the range that a part that far out still covers."""
+    return sigma_end(bottoms, sigmas), sigma_end(tops, -sigmas)
+
+
+# BAND SET
+
+def band_set(bottoms, tops):
+    """Range ends, least overlap of neighbouring bands as a fraction of the lower band's top, and
+    least span of an inner band in steps between band centres."""
+    bottoms = _series("bottoms", bottoms, 3)
+    tops = _series("tops", tops, 3)
+    _same_length(bottoms=bottoms, tops=tops)
+    if np.any(tops <= bottoms):
+        raise ValueError("a band's top is not above its bottom")
+    centre = 0.5 * (bottoms + tops)
+    return {"fmin": float(bottoms[0]), "fmax": float(tops[-1]),
+            "overlap": float(np.min((tops[:-1] - bottoms[1:]) / tops[:-1])),
+            "span_steps_min": float(np.min((tops - bottoms)[1:-1] / np.diff(centre)[:-1]))}
+
+
+def nearest_band(bottoms, tops, target):
+    """The band whose centre lies nearest the target, the lower one on a tie."""
+    bottoms = _series("bottoms", bottoms)
+    tops = _series("tops", tops)
+    _same_length(bottoms=bottoms, tops=tops)
+    return int(np.argmin(np.abs(0.5 * (bottoms + tops) - _number("target", target))))
+
+
+def control_for(frequency, target, low, high):
+    """The control voltage between low and high at which a rising frequency(v) meets the target, and
+    whether it does; out of reach, the end that the target lies beyond."""
+    target, low, high = _number("target", target), _number("low", low), _number("high", high)
+    if not low < high:
+        raise ValueError("low must lie below high")
+    bottom, top = _number("frequency at low", frequency(low)), _number("frequency at high", frequency(high))
+    if not bottom < top:
+        raise ValueError("the frequency does not rise from low to high")
+    if target < bottom:
+        return low, False
+    if target > top:
+        return high, False
+    while high - low > 1e-7:
+        middle = 0.5 * (low + high)
+        if frequency(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high), True

@@ -289,3 +289,106 @@ def test_power_of_a_ramp_times_a_ramp():
 def test_power_rejects_garbled_input(time, current, voltage, start, stop):
     with pytest.raises(ValueError):
         measure.mean_power(time, current, voltage, start, stop)
+
+
+# SPREAD OVER SEEDS
+
+def test_sigma_end_adds_signed_sigmas():
+    values = [1.0, 2.0, 3.0]  # mean 2, sample sigma 1
+    assert measure.sigma_end(values, 3) == pytest.approx(5.0)
+    assert measure.sigma_end(values, -3) == pytest.approx(-1.0)
+    assert measure.sigma_end(values[::-1], 3) == pytest.approx(5.0)
+
+
+def test_range_ends_narrow_the_range_from_both_sides():
+    bottoms = [2.9e9, 3.0e9, 3.1e9]
+    tops = [5.2e9, 5.4e9, 5.6e9]
+    fmin, fmax = measure.range_ends(bottoms, tops)
+    assert fmin == pytest.approx(3.3e9)
+    assert fmax == pytest.approx(4.8e9)
+    assert measure.range_ends(bottoms[::-1], tops[::-1]) == pytest.approx((fmin, fmax))
+
+
+def test_spread_pct_is_sigma_over_mean():
+    assert measure.spread_pct([9.0, 10.0, 11.0]) == pytest.approx(10.0)
+    assert measure.spread_pct([-9.0, -10.0, -11.0]) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("values", [None, [], [1.0, 2.0], [1.0, math.nan, 2.0], "abc", [[1.0, 2.0, 3.0]]])
+def test_spread_refuses_too_few_or_garbled_values(values):
+    with pytest.raises(ValueError):
+        measure.sigma_end(values, 3)
+    with pytest.raises(ValueError):
+        measure.spread_pct(values)
+
+
+def test_spread_refuses_a_zero_mean():
+    with pytest.raises(ValueError):
+        measure.spread_pct([-1.0, 0.0, 1.0])
+
+
+# BAND SET
+
+def test_band_set_reads_ends_overlap_and_span():
+    bottoms = np.array([3.0, 3.5, 4.0, 4.5]) * 1e9
+    tops = bottoms * 1.2
+    found = measure.band_set(bottoms, tops)
+    assert found["fmin"] == 3.0e9 and found["fmax"] == pytest.approx(5.4e9)
+    assert found["overlap"] == pytest.approx((3.6 - 3.5) / 3.6)
+    # band 1 spans 0.7 GHz over a 0.55 GHz step, band 2 spans 0.8 over 0.55
+    assert found["span_steps_min"] == pytest.approx(0.7 / 0.55)
+
+
+def test_band_set_picks_the_least_overlap_wherever_it_lies():
+    bottoms = np.array([3.0, 3.5, 4.0, 4.5]) * 1e9
+    tops = bottoms * 1.2
+    for gap, pair in ((3.55e9, 0), (4.27e9, 1)):
+        shifted_bottoms = bottoms.copy()
+        shifted_bottoms[pair + 1] = gap
+        found = measure.band_set(shifted_bottoms, tops)
+        assert found["overlap"] == pytest.approx((tops[pair] - gap) / tops[pair])
+
+
+def test_band_set_goes_negative_when_bands_cross():
+    bottoms = np.array([3.0, 4.0, 3.6, 4.5]) * 1e9
+    assert measure.band_set(bottoms, bottoms * 1.1)["overlap"] < 0
+
+
+def test_band_set_refuses_garbled_bands():
+    with pytest.raises(ValueError):
+        measure.band_set([3e9, 4e9, 5e9], [4e9, 5e9])
+    with pytest.raises(ValueError):
+        measure.band_set([3e9, 4e9, 5e9], [4e9, 3.9e9, 6e9])
+    with pytest.raises(ValueError):
+        measure.band_set(None, [4e9, 5e9, 6e9])
+
+
+def test_nearest_band_in_either_order():
+    bottoms = np.array([3.0, 3.6, 4.1])
+    tops = np.array([3.8, 4.3, 4.9])
+    assert measure.nearest_band(bottoms, tops, 4.0) == 1
+    assert measure.nearest_band(bottoms[::-1], tops[::-1], 4.0) == 1
+    assert measure.nearest_band(bottoms, tops, 4.45) == 2
+    assert measure.nearest_band(bottoms[::-1], tops[::-1], 4.45) == 0
+    with pytest.raises(ValueError):
+        measure.nearest_band(bottoms, tops[:2], 4.0)
+
+
+def test_control_for_meets_the_target_or_names_the_end():
+    def line(vctrl):
+        return 3e9 + 4e9 * vctrl
+    vctrl, reached = measure.control_for(line, 4e9, 0.1, 0.6)
+    assert reached and vctrl == pytest.approx(0.25, abs=1e-6)
+    assert measure.control_for(line, 2e9, 0.1, 0.6) == (0.1, False)
+    assert measure.control_for(line, 6e9, 0.1, 0.6) == (0.6, False)
+
+
+def test_control_for_refuses_a_falling_curve_or_garbled_ends():
+    with pytest.raises(ValueError):
+        measure.control_for(lambda vctrl: 5e9 - 4e9 * vctrl, 4e9, 0.1, 0.6)
+    with pytest.raises(ValueError):
+        measure.control_for(lambda vctrl: 3e9 + 4e9 * vctrl, 4e9, 0.6, 0.1)
+    with pytest.raises(ValueError):
+        measure.control_for(lambda vctrl: math.nan, 4e9, 0.1, 0.6)
+    with pytest.raises(ValueError):
+        measure.control_for(lambda vctrl: 3e9 + 4e9 * vctrl, None, 0.1, 0.6)
