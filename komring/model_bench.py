@@ -224,16 +224,16 @@ def ring_runs(setting, clock, nr_level):
     return forced, free_rings(setting, clock, free_points(vdd), nr_level)
 
 
-def held_rings(setting, clock, levels, nr_level, name="model_ring"):
+def held_rings(setting, clock, levels, nr_level, name="model_ring", stop=RING_STOP):
     """(foot level, frequency, current) of the ring alone with its foot held at each level that oscillates."""
     vdd = setting.corner.vdd
     folder = setting.folder / name
     clock.run(name, ring_deck(setting, "komring model: ring against foot voltage",
-                              [Forced(level_) for level_ in levels], RING_STOP, nr_level), folder)
+                              [Forced(level_) for level_ in levels], stop, nr_level), folder)
     table = read_table(folder / "ring.dat")
     forced = []
     for index, level_ in enumerate(levels):
-        frequency, span = edge_frequency(table, index, vdd, RING_START, RING_STOP)
+        frequency, span = edge_frequency(table, index, vdd, RING_START, stop)
         if frequency is None:
             continue
         # the source takes the ring's current, which enters its positive node
