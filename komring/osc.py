@@ -23,9 +23,6 @@ WARMUP = (("cold", -40.0), ("hot", 125.0))
 # Every other level of a 14 mV grid moved the band figures by 0.2% at most (tt, ss_cold).
 TABLE_LEVELS = np.linspace(0.48, 0.78, 11)
 TABLE_STOP = 9.5e-9
-# Warm-up rings, around the level at which the corner's ring gives the target. At tt the held ring
-# at that level runs at half the target at -40 C, and the target then needs 30 mV less.
-WARMUP_LEVELS = np.linspace(-0.08, 0.08, 9)
 
 
 def missing_edges(table, name, vdd):
@@ -170,25 +167,16 @@ def at_temperature(setting, temp, label):
                                corner=dataclasses.replace(setting.corner, temp=temp))
 
 
-def target_level(forced):
-    """Foot level at which the held ring runs at the target, by its log-frequency curve."""
-    levels = np.array([entry[0] for entry in forced])
-    logs = np.log([entry[1] for entry in forced])
-    if np.any(np.diff(logs) >= 0):
-        raise SimulationError("the held ring does not slow as its foot rises")
-    return float(np.interp(np.log(F_TARGET), logs[::-1], levels[::-1]))
-
-
-def warmup(setting, clock, band, forced, operating):
+def warmup(setting, clock, band, operating):
     """vctrl at which the band gives the target at each warm-up temperature, over the leg grid.
 
-    At another temperature the target needs another foot level, but only tens of millivolts away, so
-    the rings are held around the corner's own level for the target, and the slowest are left out.
-    At the corner's own temperature the band table serves.
+    The rings are held at the band table's levels, because the target's foot level moves by about
+    80 mV from 125 to -40 C at ss (0.430 to 0.351 V). At the corner's own temperature the band
+    table serves.
     """
     vdd = setting.corner.vdd
     grid = model.leg_grid(vdd)
-    levels = np.round(target_level(forced) + WARMUP_LEVELS, 4)
+    levels = np.round(TABLE_LEVELS * vdd, 4)
     figures = {}
     for label, temp in WARMUP:
         if temp == setting.corner.temp:
@@ -238,6 +226,6 @@ def osc(setting, clock):
     table = run_grid(setting, clock, "osc_edges", corners, EDGES_STOP, STEPS[0], nr_held=True)
     figures["missing_edges"] = sum(missing_edges(table, point.name, vdd) for point in corners)
 
-    figures |= warmup(setting, clock, chosen, forced, operating)
+    figures |= warmup(setting, clock, chosen, operating)
     figures |= seed_ends(setting, clock, legs, operating)
     return figures

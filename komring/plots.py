@@ -14,7 +14,6 @@ from PIL import Image, PngImagePlugin
 
 from . import loop, measure
 from .bench import STEPS, T_REF, Point, grid_frequencies, read_table, report, window
-from .osc import CLEAN, SPAN
 from .spice import CORNERS, ROOT, Setting, SimulationError
 
 WIRE = 1
@@ -26,6 +25,9 @@ DPI = 100
 TUNING_CORNERS = ["tt", "ss_hot", "ff_cold"]
 TUNING_POINTS = 5  # across the control window; the curves are close to straight
 TUNING_COLUMNS = ["corner", "band", "vctrl_v", "freq_ghz"]
+# Each ring is read on the ring supply without ripple, 8 ns of edges after a 4 ns start.
+SPAN = 8e-9
+CLEAN = "vddr_dc"
 
 
 def tuning_runs(folder, clock):

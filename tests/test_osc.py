@@ -113,10 +113,3 @@ def test_at_temperature_changes_the_temperature_alone(tmp_path):
     with pytest.raises(SimulationError):
         osc.at_temperature(setting, 125.0, "hot")
 
-
-def test_target_level_reads_the_ring_curve():
-    levels = np.linspace(0.48, 0.58, 6)
-    forced = [(level, ring_frequency(level), ring_current(level)) for level in levels]
-    assert osc.target_level(forced) == pytest.approx(0.45 + 0.05 * np.log(20 / 4), abs=1e-9)
-    with pytest.raises(SimulationError):
-        osc.target_level(forced[::-1])
