@@ -154,6 +154,35 @@ The deck of steps 4 to 6 is benches/loop.sp; Python sets only its .param lines. 
 comes from a 1 kOhm source with 20 ps edges, and the reference from 100 Ohm. The nr filter
 starts at the level the bias settles to with its bypass open, and the bypass stays open.
 
+## How the oscillator bench runs
+
+The oscillator bench (`python3 -m komring.bench osc`) reads the bands from a table, as the model
+bench does, so that no band figure depends on how far a ring has settled after its start.
+
+1. Legs. A DC sweep gives every band's leg current against vctrl and the foot voltage, with the
+   bias at its own operating point and no voltage across the ring.
+2. Ring. The ring alone, its foot held by a source at 11 levels from 0.48 to 0.78 of vdd, gives
+   frequency and current against the foot level. A band's operating point is where the ring's
+   current meets its legs' current, and fmin, fmax, overlap, the gains and the lock band are read
+   off that table.
+3. Check. One whole ring runs free at the lock band and mid window, and table_check_error_pct is
+   the table's error there. Two more at vddr +-10 mV give supply_sensitivity. Two rings with
+   div2 on the rippled supply give missing_edges, as before.
+4. Range at 3 sigma. benches/osc_ends_mismatch.sp holds one bias and one vco as written with
+   mismatch on. At 30 fixed seeds it reads band 0's legs at 0.20 V and band 15's at vdd - 0.20 V,
+   each at its nominal foot level, and each seed's frequency is where the nominal ring curve
+   meets those legs scaled by the seed's current. fmin_3sigma_ghz is the mean plus 3 sigma of band
+   0's bottom and fmax_3sigma_ghz the mean minus 3 sigma of band 15's top. The ring's own
+   mismatch is not drawn.
+5. Warm-up. With the corner's process, supply and passives, the lock band's legs and the held
+   ring are run again at -40 C and at 125 C, and warmup_vctrl_cold_v and warmup_vctrl_hot_v are
+   the vctrl at which that band gives 4.0 GHz. Where 4.0 GHz lies beyond the grid, the window's
+   end is printed and the band's range goes to stderr.
+
+At ff_hot the table reads 0.9% above the free check ring and at ss_hot 0.55%, against 0.1% at tt
+and ss_cold. At ff_hot the free ring drew the same current with its foot 0.66 mV higher. The cause
+was not established.
+
 ## Block figures
 
 Foot current noise (benches/foot_noise.sp, `make footnoise`, schematic, wire 1, band 8, vctrl at
