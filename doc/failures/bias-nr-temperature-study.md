@@ -170,3 +170,45 @@ The ring and leg tables took 11.0 CPU-minutes, the DC runs of every candidate ab
 - The band set was not re-weighted for the new unit current, which falls to 0.027 to 0.031 at the
   hot corners and rises to 0.047 at ss_cold.
 - Wire 2 and the schematic without merged repeats for the nominal figures.
+
+## The tuning leg fed from nr (second step of the study)
+
+On the same copy we redrew the tuning leg as a degenerated pair whose two tails are counts of
+ring-leg units on nr (160 units a tail, Rt 240 Ohm x rscale between the two sources), with the
+reference side's gate at vddr/2 and its drain on vddr. At vctrl = vddr/2 the leg carries exactly
+one tail, so its mid-window current follows the nr unit like the other legs. The lumped devices
+use the compact form, one instance with an offset of 15 mV over the square root of its unit count.
+Two mixes with a plain degenerated device beside the pair were also drawn. Figures come from the
+held-foot ring tables and DC leg sweeps at seven vctrl levels, nominal devices, wire 1.
+"Headroom used" is the share of the way from mid to the window's end that a band needs to hold, at
+one end of -40 to 125 C, the frequency it had at mid at the other end. It must stay below 1.
+
+| tuning leg | band 0 ratio, 125 C / -40 C | band 15 ratio | worst headroom used, band 0 / lock band / band 15 | lock band Kv/f at tt and at ss_hot |
+|---|---|---|---|---|
+| as drawn | 1.18 to 1.26 | 0.95 to 0.98 | 1.05 to 1.31 / at most 0.95 / at most 0.92 | 0.72 / 0.67 |
+| pair | 1.00 to 1.015 | 0.89 to 0.91 | at most 0.08 / at most 0.74 / 1.23 to 1.78 | 0.96 / 0.76 |
+| pair and a 700-fin device | 1.11 to 1.17 | 0.93 to 0.95 | at most 0.72 / at most 0.45 / up to 1.19 | 0.92 / 0.73 |
+| pair and a 1008-fin device | 1.16 to 1.23 | 0.94 to 0.97 | up to 1.03 / at most 0.71 / at most 0.95 | 0.87 / 0.75 |
+| pair, nr falling 27% instead of 35% (trial on the tables) | 1.09 to 1.10 | 0.96 to 0.98 | 0.41 to 0.61 everywhere | 0.96 / 0.79 |
+
+The ring speeds up hot far more at band 0's current than at band 15's, so band 0 wants its current
+to fall to about 0.65 of its cold value and band 15 to about 0.77. The nr feed above falls to 0.60
+to 0.72, a fall chosen while band 15 still carried the drawn tuning leg, whose current rises hot.
+With the pair, a tuning leg alone only moves the drift between band 0 and band 15. The pair with an
+nr unit that falls 27% from -40 to 125 C at tt meets the headroom everywhere on the tables, but
+that change belongs in the bias and was not drawn.
+
+The pair brings three problems that any adoption must solve:
+
+- vref follows the ring supply, so the supply sensitivity goes from +0.048 to -0.235. The 10 mV of
+  50 MHz ripple then modulates the frequency by about 0.34%. A filter on vref left it unsettled in
+  the benches' read windows (a free ring 7% off), so vref needs a quiet mid-rail source of its own,
+  which is a new vco port.
+- The pair's slope falls about 30% from cold to hot, and Kv/f at the lock band reaches 1.55 /V at
+  -40 C, where the trim's code nears its floor.
+- The tails draw about 0.6 mA more from the ring supply at tt, and two benches (the tuning-slope
+  deck and the model bench's leg sweep, which ties vddr to the foot) must change first.
+
+Not run on the tuning-leg copies: the osc, loop, model and noise benches, mismatch seeds, and the
+start from bias enable. Band 0 at ff_passive_high and 125 C lies outside the held rings' range and
+was not read.
