@@ -64,14 +64,14 @@ def leg_current(band, control, level):
     return 200e-6 + 20e-6 * band + 300e-6 * control - 50e-6 * level
 
 
-def ring_case():
+def ring_case(frequency=ring_frequency):
     """Legs that sink a little more as the foot rises, and a ring whose current and frequency fall
     exponentially with it."""
     vctrl, foot = bench.leg_grid(VDD)
     currents = np.array([[[leg_current(band, control, level) for control in vctrl] for level in foot]
                          for band in range(16)])
     levels = np.linspace(0.42, 0.56, 8)
-    forced = [(level, ring_frequency(level), ring_current(level)) for level in levels]
+    forced = [(level, frequency(level), ring_current(level)) for level in levels]
     return (vctrl, foot, currents), forced
 
 

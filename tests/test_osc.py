@@ -5,31 +5,18 @@ from scipy.optimize import brentq
 from komring import mismatch, osc
 from komring import model_bench as model
 from komring.spice import Setting, SimulationError
+from test_model_bench import leg_current, ring_case, ring_current
 
 VDD = 0.7
-
-
-def ring_current(level):
-    return 4e-3 * np.exp(-(level - 0.45) / 0.035)
 
 
 def ring_frequency(level):
     return 20e9 * np.exp(-(level - 0.45) / 0.05)
 
 
-def leg_current(band, control, level):
-    return 200e-6 + 20e-6 * band + 300e-6 * control - 50e-6 * level
-
-
 def table_case():
-    """Legs that sink a little more as the foot rises, and a ring whose current and frequency fall
-    exponentially with it."""
-    vctrl, foot = model.leg_grid(VDD)
-    currents = np.array([[[leg_current(band, control, level) for control in vctrl] for level in foot]
-                         for band in range(16)])
-    levels = np.linspace(0.42, 0.56, 8)
-    forced = [(level, ring_frequency(level), ring_current(level)) for level in levels]
-    return model.band_table((vctrl, foot, currents), forced, VDD, method="spline")[1]
+    legs, forced = ring_case(ring_frequency)
+    return model.band_table(legs, forced, VDD, method="spline")[1]
 
 
 def expected_frequency(band, control, scale=1.0):
