@@ -280,9 +280,9 @@ Each plot is drawn by komring/plots.py from its own transistor runs on the schem
 <!-- results table: python3 -m komring.table build/signoff/komring/spec/values.csv -->
 | row | unit | tt wire=1 | tt wire=2 | ss_hot wire=1 | ss_hot wire=2 | ff_cold wire=1 | ff_cold wire=2 | ss_cold wire=1 | ss_cold wire=2 | ff_hot wire=1 | ff_hot wire=2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| range_low | GHz | 2.397 | 2.396 | 2.57 | 2.569 | 2.514 | 2.513 | - | - | - | - |
-| range_high | GHz | 6.107 | 6.104 | 5.801 | 5.798 | 6.967 | 6.965 | - | - | - | - |
-| band_overlap | % | 9.713 | 9.713 | 7.655 | 7.655 | 11.2 | 11.2 | - | - | - | - |
+| range_low | GHz | 2.403 | 2.402 | 2.595 | 2.594 | 2.52 | 2.519 | - | - | - | - |
+| range_high | GHz | 6.114 | 6.112 | 5.82 | 5.818 | 6.972 | 6.969 | - | - | - | - |
+| band_overlap | % | 9.702 | 9.704 | 7.611 | 7.613 | 11.19 | 11.18 | - | - | - | - |
 | lock_typical | ps | 6.566 | 5.163 | - | - | - | - | - | - | - | - |
 | lock | ps | 6.566 | 5.163 | 4.888 | 8.906 | 9.786 | 8.514 | - | - | - | - |
 | static_phase_error | ps | 16.6 | 16.37 | 19.4 | 29.03 | 17.79 | 17.21 | - | - | - | - |
@@ -296,9 +296,9 @@ Each plot is drawn by komring/plots.py from its own transistor runs on the schem
 | phase_margin | deg | 68.63 | 68.64 | 68.22 | 68.29 | 65.9 | 65.9 | - | - | - | - |
 | calibration_bench |  | 0 | 0 | 0 | 0 | 0 | 0 | - | - | - | - |
 | random_jitter | ps | - | - | 1.229 | 1.295 | - | - | - | - | - | - |
-| range_low_3sigma |  | - | - | - | - | - | - | - | - | - | - |
-| range_high_3sigma |  | - | - | - | - | - | - | - | - | - | - |
-| band_overlap_crossing | % | - | - | - | - | - | - | 10.45 | 10.45 | 8.114 | 8.114 |
+| range_low_3sigma | GHz | 3.489 | 3.488 | 3.371 | 3.37 | 4.01 | 4.009 | 2.605 | 2.604 | 5.17 | 5.168 |
+| range_high_3sigma | GHz | 3.65 | 3.648 | 4.126 | 4.125 | 3.54 | 3.539 | 2.117 | 2.117 | 6.394 | 6.392 |
+| band_overlap_crossing | % | - | - | - | - | - | - | 10.45 | 10.45 | 8.076 | 8.075 |
 | supply_jitter_stretch | ps | 0.4416 | 0.436 | 0.1475 | 0.1455 | 0.7038 | 0.6991 | - | - | - | - |
 
 | row | unit | run | value |
@@ -323,25 +323,27 @@ Rows are judged by `signoff run signoff/komring.toml`. Every figure above is on 
 
 power and lock_typical are judged at tt alone and random_jitter at ss_hot alone. ss_cold and ff_hot
 are the crossings of the specification's ranges, where the range rows alone are judged.
-range_low_3sigma and range_high_3sigma print no figure yet, because the osc bench does not yet draw
-the bias and legs' 30 seeds. Before any mismatch, band 0 starts at 3.96 GHz at ff_hot and band 15
-stops at 4.52 GHz at ss_cold (the run named below), so both rows stand in `signoff/pending` with every other open item and
-its reason. doc/datasheet.md gives each row's margin at wire 1 and wire 2.
+range_low_3sigma and range_high_3sigma are missed at every corner. The osc bench draws 30 fixed
+seeds of the bias's and legs' mismatch at DC, and their spread is a common scale of 9 to 20% at
+1 sigma, which comes from the single diode and feed of the bias's nr branch. Before any mismatch,
+band 0 starts at 4.00 GHz at ff_hot and band 15 stops at 4.52 GHz at ss_cold. Both rows stand in
+`signoff/pending` with every other open item and its reason. doc/datasheet.md gives each row's margin at wire 1 and wire 2.
 
-Every figure in the table comes from one run: `.ci/run` of commit b3751a5 on a clean clone with an
-empty HOME. It passed its tests (362 passed, 2 expected failures) and ended SIGNOFF OPEN with only
+Every figure in the table comes from one run: `.ci/run` of commit 27afcf9 on a clean clone with an
+empty HOME. It passed its tests (393 passed, 2 expected failures) and ended SIGNOFF OPEN with only
 range_low_3sigma and range_high_3sigma open. All four faults were caught:
 
 - fault-logic failed one cocotb case;
 - fault-circuit-model read bandwidth_high at 15.2 to 21.2 MHz;
-- fault-circuit read band_overlap_crossing at -3.0 and -3.6%;
+- fault-circuit read band_overlap_crossing at -3.6 and -2.9%;
 - fault-layout read -0.149 ns of slack at the slow corner.
 
-The run took 100.8 minutes wall on 8 cores: tests 4.0, spec check 69.1 and faults 27.5. Its benches
-took 611 CPU-minutes, 20.9 closed-loop runs of 29.3 CPU-minutes each. Per run, the loop bench took
-47.7 to 51.7 CPU-minutes, osc 7.5 to 10.2, model 8.2 to 9.0, noise 13.4 and 13.5, the flow 26.3
-(11.4 minutes wall on four threads) and logic 2.7. The 90-minute and 18-run bounds are missed, and
-`signoff/pending` says where the time goes.
+The run took 99.3 minutes wall on 8 cores: tests 2.9, spec check 76.0 and faults 20.3. For its first
+45 minutes three loop bench runs on a copy of the project shared the host, so its wall time reads
+long. The landing CI of commit fcda477, with the same loop, took 89.7 minutes. Its benches took 559 CPU-minutes, 21.6 closed-loop runs of 25.9 CPU-minutes each. Per run, the
+loop bench took 43.0 to 46.2 CPU-minutes, osc 6.5 to 12.1, model 6.5 to 8.7, noise 12.4 and 12.0,
+the flow 24.5 (10.1 minutes wall on four threads) and logic 2.4. The 90-minute bound is missed in
+this run and the 18-run bound in both, and `signoff/pending` says where the time goes.
 
 Beside the rows, the same loop runs give a mean edge error over the read window of -7.0 to +5.7 ps,
 a drift of -0.2 to +1.8 ps, a residual frequency error at the start within 10.6 ppm, and a 3-sigma
@@ -366,16 +368,16 @@ against 13.5 ps.
 
 <!-- margins: generated by python3 -m komring.margins, do not edit by hand -->
 
-Run: `.ci/run` of commit b3751a5 on a clean clone with an empty HOME; schematic, except the model rows (model fitted to the schematic), random_jitter (estimate), the logic rows (RTL) and the flow rows (routed logic).
+Run: `.ci/run` of commit 27afcf9 on a clean clone with an empty HOME; schematic, except the model rows (model fitted to the schematic), random_jitter (estimate), the logic rows (RTL) and the flow rows (routed logic). The 3-sigma rows draw the bias's and legs' mismatch on the schematic, not the ring's own.
 
 | row | from | limit | worst, wire 1 | margin, wire 1 | worst, wire 2 | margin, wire 2 |
 |---|---|---|---|---|---|---|
-| range_low | schematic | at most 3 GHz | 2.57 | +0.4297 | 2.569 | +0.4307 |
-| range_high | schematic | at least 5 GHz | 5.801 | +0.8007 | 5.798 | +0.7982 |
-| band_overlap | schematic | at least 3 % | 7.655 | +4.655 | 7.655 | +4.655 |
-| range_low_3sigma | schematic | at most 3 GHz | not run | - | not run | - |
-| range_high_3sigma | schematic | at least 5 GHz | not run | - | not run | - |
-| band_overlap_crossing | schematic | at least 3 % | 8.114 | +5.114 | 8.114 | +5.114 |
+| range_low | schematic | at most 3 GHz | 2.595 | +0.4046 | 2.594 | +0.4055 |
+| range_high | schematic | at least 5 GHz | 5.82 | +0.8202 | 5.818 | +0.8184 |
+| band_overlap | schematic | at least 3 % | 7.611 | +4.611 | 7.613 | +4.613 |
+| range_low_3sigma | schematic | at most 3 GHz | 5.17 | -2.17 | 5.168 | -2.168 |
+| range_high_3sigma | schematic | at least 5 GHz | 2.117 | -2.883 | 2.117 | -2.883 |
+| band_overlap_crossing | schematic | at least 3 % | 8.076 | +5.076 | 8.075 | +5.075 |
 | lock_typical | schematic | at most 100 ps | 6.566 | +93.43 | 5.163 | +94.84 |
 | lock | schematic | at most 100 ps | 9.786 | +90.21 | 8.906 | +91.09 |
 | static_phase_error | schematic | at most 40 ps | 19.4 | +20.6 | 29.03 | +10.97 |
@@ -405,22 +407,26 @@ figure, and CI prints that list. In short:
 
 | item | figure now | limit | attempts recorded |
 |---|---|---|---|
-| range_low_3sigma | not printed; band 0 starts at 3.958 GHz at ff_hot before mismatch | at most 3.0 GHz | 3, best 2.980 GHz at ff_hot with a lighter base that ss_cold cannot start |
-| range_high_3sigma | not printed; band 15 reaches 4.515 GHz at ss_cold before mismatch | at least 5.0 GHz | 3, best 5.104 GHz at ss_cold with 1120 units at band 15 |
-| crossing-vco-ff_hot_low | band 0 from 3.633 GHz (osc bench) | at most 3.0 GHz | 3, best 2.822 GHz with a lighter base that ss_cold cannot start |
-| crossing-vco-ss_passive_low | band 0 from 3.279 GHz (osc bench) | at most 3.0 GHz | 3, best 2.521 GHz with the same lighter base |
+| range_low_3sigma | 2.60 to 5.17 GHz, worst at ff_hot (1 sigma 9.7 to 20.4%) | at most 3.0 GHz | 3 at the leg weights, best 2.980 GHz at ff_hot before mismatch; a bias study on a copy cuts the spread to 5.3% at tt |
+| range_high_3sigma | 2.12 to 6.39 GHz, worst at ss_cold | at least 5.0 GHz | 3 at the leg weights, best 5.104 GHz at ss_cold before mismatch |
+| warmup-drift | the lock band leaves the window at one end of -40 to 125 C at every corner | 0.20 V to vdd - 0.20 V | 4 on copies, best 0.41 to 0.61 of the headroom on held-ring tables |
+| crossing-vco-ff_hot_low | band 0 from 3.633 GHz (osc bench) | at most 3.0 GHz | 3, best 2.822 GHz with a lighter base, not adopted until the bias is redrawn |
+| crossing-vco-ss_passive_low | band 0 from 3.279 GHz (osc bench) | at most 3.0 GHz | 3, best 2.521 GHz with the same lighter base, not adopted |
 | kv-floor | 0.674 /V at ss_hot | at least 0.7 /V | 3, best 0.740 /V, each raising the trim error |
 | trim-resolution | 15.6, 16.2 and 11.8% | 12% | 8 |
 | band-step-raw | 1.72 nominal steps at tt | 1.5 | 4, best 1.42 |
 | mismatch-legs-ff-cold | legs solve only through a temperature sweep | inside the loop bench's CPU | 7 |
 | netlist-merge-nr | 0.12 mV apart | Newton's tolerance | 3 |
 | logic-band-shift | 491 ps peak under lock after a 2% step | 100 ps | 3, best 0 edges on the model plant with a phase window not yet drawn |
-| loop-cpu | 47.7 to 51.7 CPU-minutes | 40 | 6 |
-| noise-cpu | 13.5 and 13.4 CPU-minutes | 10 | 3, best 12.82 |
-| ci-time | 100.8 minutes wall, 20.9 closed-loop runs | 90 minutes, 18 runs | 2 changes in the run above |
+| loop-cpu | 43.0 to 46.2 CPU-minutes | 40 | 6 |
+| noise-cpu | 12.4 and 12.0 CPU-minutes | 10 | 3, best 12.82 |
+| ci-time | 99.3 minutes wall on a shared host (89.7 at the landing of commit fcda477), 21.6 closed-loop runs | 90 minutes, 18 runs | 3 |
 
-The four range items share one cause. The signed-off corners pair high resistors with heat and
+The range items and the warm-up share one cause. The signed-off corners pair high resistors with heat and
 low ones with cold, which cancel in the ring's frequency, while the crossings pair them so that
 they add, and a fixed code then moves the ring by a factor of about 2.4 between ss_cold and ff_hot. Leg
 weights alone cannot cover both ends (failure note on the band set over the crossings), so the
-bias unit must fall with temperature or the ring's start must stop depending on band 0's current.
+bias unit must fall with temperature. Two studies on copies (failure note on the nr feed that falls
+with temperature) show that a feed of repeated units holds the legs' spread near 5% at 1 sigma, and
+that the tuning leg must be fed from nr as well before both band 0 and band 15 hold over
+temperature.
