@@ -76,7 +76,8 @@ Rows are judged by `signoff run signoff/komring.toml`. Every figure above is on 
 
 power and lock_typical are judged at tt alone and random_jitter at ss_hot alone. ss_cold and ff_hot
 are the crossings of the specification's ranges, where the range rows alone are judged.
-range_low_3sigma and range_high_3sigma are missed at every corner. The osc bench draws 30 fixed
+range_low_3sigma is missed at four of the five corners (it holds at ss_cold) and
+range_high_3sigma at four (it holds at ff_hot). The osc bench draws 30 fixed
 seeds of the bias's and legs' mismatch at DC, and their spread is a common scale of 9 to 20% at
 1 sigma, which comes from the single diode and feed of the bias's nr branch. Before any mismatch,
 band 0 starts at 4.00 GHz at ff_hot and band 15 stops at 4.52 GHz at ss_cold. Both rows stand in
