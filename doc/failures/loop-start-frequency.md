@@ -151,3 +151,30 @@ The next step is to measure the search over the closed loop's own first ripple p
 first_fb, about 8.6 to 8.8 ns), so that the search and the pump-off run read the same window.
 That change needs the first divided edge before the search, or a search window from a fixed 9 ns,
 and one more round of bench runs, which did not fit in this session.
+
+## Round 3: the search over the closed loop's first ripple period
+
+On the same copy the lock search now reads the ring from 8.7 ns, near the first divided edge of
+the closed loop (8.6 to 8.8 ns), over one ripple period, in place of 4 to 24 ns. Nothing else
+changed. The loop bench ran at the same three settings (`python3 -m komring.bench loop`, schematic,
+one thread each, nothing else on the host).
+
+| figure | ss_hot, wire 2 | tt, wire 1 | ff_cold, wire 1 |
+|---|---|---|---|
+| start_freq_error (ppm), round 2 | -102.3 | -90.6 | -24.0 |
+| start_freq_error (ppm), round 3 | 4.5 | -35.3 | -15.9 |
+| settling_cycles | 12 | 11 | 10 |
+| mean_edge_error (ps) | -2.13 | 4.79 | 6.00 |
+| lock_error (ps) | 2.92 | 7.42 | 10.22 |
+| static_phase_error (ps) | 24.10 | 17.33 | 18.01 |
+| residual_freq_error (ppm) | -0.06 | -0.33 | -0.45 |
+| CPU-minutes | 37.5 | 39.5 | 42.4 |
+
+Reading the search in the closed loop's own window brings ss_hot and ff_cold within 20 ppm, but
+tt still reads -35 ppm, and ss_hot and tt now settle in 12 and 11 cycles against 10. The
+remaining tt error is not explained yet. The search and the pump-off run read the same ripple
+period but not the same edges (the search counts the output over the window, the pump-off run five
+divided periods from the first divided edge), and the ring is still slowing at 9 ns. The next step
+is to read both runs on the same edges, or to hold the ring's enable long enough before the
+dividers' release that it has settled. Not run: wire 1 at ss_hot, wire 2 at tt and ff_cold, and
+signoff itself.
