@@ -20,7 +20,7 @@ We changed three things on the copy:
   vco_en (oscillator_deck option loop_enable). The band search, the trim and the osc bench are
   unchanged.
 
-The third change was not in the brief. We added it after the first round showed that holding nr
+We added the third change after the first round showed that holding nr
 did not remove the ss_hot start error (below). The ring kicks en through the first stage's wide
 gate (Nn1e, 3280 fins), and behind 1 kOhm that kick moves the ring by about 300 ppm at ss_hot,
 wire 2. The search drove en through 100 Ohm, so it measured a slower ring than the loop runs.
