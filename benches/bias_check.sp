@@ -41,32 +41,12 @@ Cnr nr 0 20f
 set num_threads=1
 
 * ON
-* A bank column is four devices in series at Iu/2, so the sum over the columns' top devices is the
-* bank current itself, apart from gate leakage. Each bank row has 32 fins in all (16 pb columns of two
-* fins, 32 nb columns of one) and the nr bank 80, and a netlist with merged repeats holds each as one
-* column.
+* Each bank is drawn as one column of four devices with the columns' summed fins, so its top device
+* carries the whole bank current, apart from gate leakage.
 op
-let pb_columns = 32 / @n.xbias.npb_0d[nfin]
-let pb_bank = 0
-let index = 0
-while index lt pb_columns
-  let pb_bank = pb_bank - @n.xbias.npb_{$&index}d[ids]
-  let index = index + 1
-end
-let nb_columns = 32 / @n.xbias.nnb_0d[nfin]
-let nb_bank = 0
-let index = 0
-while index lt nb_columns
-  let nb_bank = nb_bank + @n.xbias.nnb_{$&index}d[ids]
-  let index = index + 1
-end
-let nr_units = 80 / @n.xbias.nnr0a[nfin]
-let nr_bank = 0
-let index = 0
-while index lt nr_units
-  let nr_bank = nr_bank + @n.xbias.nnr{$&index}a[ids]
-  let index = index + 1
-end
+let pb_bank = -@n.xbias.npb_d[ids]
+let nb_bank = @n.xbias.nnb_d[ids]
+let nr_bank = @n.xbias.nnr_a[ids]
 let iu_r_over_vdd = nb_bank / 16 * @rfilter[resistance] / v(vdd)
 let iu_r_over_vdd_pb = pb_bank / 8 * @rfilter[resistance] / v(vdd)
 let pb_bank_ua = pb_bank * 1e6
@@ -81,7 +61,7 @@ print iu_r_over_vdd iu_r_over_vdd_pb pb_bank_ua nb_bank_ua nr_bank_ua pb_load_ua
 
 * OFF, THEN START-UP
 * The step is held at 5 ps: with 100 ps steps the en edges stall the kit models at some corners.
-save all @n.xbias.nfn_0d[ids]
+save all @n.xbias.nfn_d[ids]
 tran 5p 180n 0 5p
 meas tran i_off avg i(vdd) from=95n to=104n
 meas tran nb_off max v(nb) from=95n to=104n
@@ -91,7 +71,7 @@ let off_supply_na = -i_off * 1e9
 let nb_off_mv = nb_off * 1e3
 let pb_off_mv = (v(vdd)[0] - pb_off) * 1e3
 let nr_off_mv = nr_off * 1e3
-let inb = -@n.xbias.nfn_0d[ids]
+let inb = -@n.xbias.nfn_d[ids]
 let settled = inb[0]
 let late = (time gt 105n) * (abs(inb - settled) gt 0.01 * settled)
 let startup_ns = (vecmax(time * late) - 105n) * 1e9

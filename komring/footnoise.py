@@ -20,7 +20,7 @@ FOOT = {"ss_hot": 0.36, "tt": 0.40}
 GROUPS = [
     ("legs", r"xvco\..*"),
     ("filter", r"xbias\.(rnr|nbyp|nnr_off\w*)"),
-    ("bank", r"xbias\.nnr\d+[ab]"),
+    ("bank", r"xbias\.nnr_[ab]"),
     ("core", r"xbias\..*"),
 ]
 BIAS = ("core", "filter", "bank")

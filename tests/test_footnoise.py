@@ -41,9 +41,9 @@ def test_worst_from_3mhz_up_in_both_orders(order):
 
 def test_pass_needs_both_limits():
     vectors = case()
-    vectors["onoise_n.xbias.nota_ref0"] = np.array([1e-12, 1e-12, 1.5e-12])
+    vectors["onoise_n.xbias.nota_ref"] = np.array([1e-12, 1e-12, 1.5e-12])
     vectors["onoise_r.xbias.rnr"] = np.array([1e-12, 1e-12, 1e-12])
-    vectors["onoise_spectrum"] = np.sqrt(25e-24 + vectors["onoise_n.xbias.nota_ref0"] ** 2
+    vectors["onoise_spectrum"] = np.sqrt(25e-24 + vectors["onoise_n.xbias.nota_ref"] ** 2
                                          + vectors["onoise_r.xbias.rnr"] ** 2 + np.array([0, 0.25e-24, 0]))
     assert footnoise.figures(vectors)["bias_share_pass"] == 1
 
