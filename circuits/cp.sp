@@ -3,106 +3,30 @@
 * UP SOURCES
 * Each source is a group of columns of four slvt devices in series, the shape of a pb bank column
 * at Iu/2, which the series stack keeps out of weak inversion. The columns of a group share their
-* internal nodes, so a nominal run can merge them.
-Nub_0a ub_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ base, two pb columns
-Nub_0b ub_2 pb ub_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ base, two pb columns
-Nub_0c ub_3 pb ub_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ base, two pb columns
-Nub_0d us pb ub_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ base, two pb columns
-Nub_1a ub_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ base, two pb columns
-Nub_1b ub_2 pb ub_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ base, two pb columns
-Nub_1c ub_3 pb ub_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ base, two pb columns
-Nub_1d us pb ub_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ base, two pb columns
-Nu0_0a u0_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
-Nu0_0b u0_2 pb u0_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
-Nu0_0c u0_3 pb u0_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
-Nu0_0d us0 pb u0_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
-Nu0_1a u0_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
-Nu0_1b u0_2 pb u0_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
-Nu0_1c u0_3 pb u0_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
-Nu0_1d us0 pb u0_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
+* internal nodes, so each row of a group is one device of the columns' summed fins.
+Nub_a ub_1 pb vdd vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)/sqrt(2)} $ base, 2 pb columns of 2 fins, offset 15 mV / sqrt 2
+Nub_b ub_2 pb ub_1 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)/sqrt(2)} $ base, 2 pb columns of 2 fins, offset 15 mV / sqrt 2
+Nub_c ub_3 pb ub_2 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)/sqrt(2)} $ base, 2 pb columns of 2 fins, offset 15 mV / sqrt 2
+Nub_d us pb ub_3 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)/sqrt(2)} $ base, 2 pb columns of 2 fins, offset 15 mV / sqrt 2
+Nu0_a u0_1 pb vdd vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)/sqrt(2)} $ weight 1, 2 pb columns of 2 fins, offset 15 mV / sqrt 2
+Nu0_b u0_2 pb u0_1 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)/sqrt(2)} $ weight 1, 2 pb columns of 2 fins, offset 15 mV / sqrt 2
+Nu0_c u0_3 pb u0_2 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)/sqrt(2)} $ weight 1, 2 pb columns of 2 fins, offset 15 mV / sqrt 2
+Nu0_d us0 pb u0_3 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)/sqrt(2)} $ weight 1, 2 pb columns of 2 fins, offset 15 mV / sqrt 2
 Nu0_sw us d0b us0 vdd pmos_rvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ 3 fins keep the drop to a few mV, rvt for leakage
-Nu1_0a u1_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
-Nu1_0b u1_2 pb u1_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
-Nu1_0c u1_3 pb u1_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
-Nu1_0d us1 pb u1_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
-Nu1_1a u1_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
-Nu1_1b u1_2 pb u1_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
-Nu1_1c u1_3 pb u1_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
-Nu1_1d us1 pb u1_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
-Nu1_2a u1_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
-Nu1_2b u1_2 pb u1_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
-Nu1_2c u1_3 pb u1_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
-Nu1_2d us1 pb u1_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
-Nu1_3a u1_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
-Nu1_3b u1_2 pb u1_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
-Nu1_3c u1_3 pb u1_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
-Nu1_3d us1 pb u1_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nu1_a u1_1 pb vdd vdd pmos_slvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)/sqrt(4)} $ weight 2, 4 pb columns of 2 fins, offset 15 mV / sqrt 4
+Nu1_b u1_2 pb u1_1 vdd pmos_slvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)/sqrt(4)} $ weight 2, 4 pb columns of 2 fins, offset 15 mV / sqrt 4
+Nu1_c u1_3 pb u1_2 vdd pmos_slvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)/sqrt(4)} $ weight 2, 4 pb columns of 2 fins, offset 15 mV / sqrt 4
+Nu1_d us1 pb u1_3 vdd pmos_slvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)/sqrt(4)} $ weight 2, 4 pb columns of 2 fins, offset 15 mV / sqrt 4
 Nu1_sw us d1b us1 vdd pmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,15m,1)} $ 6 fins keep the drop to a few mV, rvt for leakage
-Nu2_0a u2_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nu2_0b u2_2 pb u2_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nu2_0c u2_3 pb u2_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nu2_0d us2 pb u2_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nu2_1a u2_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nu2_1b u2_2 pb u2_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nu2_1c u2_3 pb u2_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nu2_1d us2 pb u2_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nu2_2a u2_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nu2_2b u2_2 pb u2_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nu2_2c u2_3 pb u2_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nu2_2d us2 pb u2_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nu2_3a u2_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nu2_3b u2_2 pb u2_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nu2_3c u2_3 pb u2_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nu2_3d us2 pb u2_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nu2_4a u2_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nu2_4b u2_2 pb u2_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nu2_4c u2_3 pb u2_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nu2_4d us2 pb u2_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nu2_5a u2_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nu2_5b u2_2 pb u2_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nu2_5c u2_3 pb u2_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nu2_5d us2 pb u2_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nu2_6a u2_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nu2_6b u2_2 pb u2_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nu2_6c u2_3 pb u2_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nu2_6d us2 pb u2_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nu2_7a u2_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nu2_7b u2_2 pb u2_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nu2_7c u2_3 pb u2_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nu2_7d us2 pb u2_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nu2_a u2_1 pb vdd vdd pmos_slvt l=20n nfin=16 delvtrand={mismatch*agauss(0,15m,1)/sqrt(8)} $ weight 4, 8 pb columns of 2 fins, offset 15 mV / sqrt 8
+Nu2_b u2_2 pb u2_1 vdd pmos_slvt l=20n nfin=16 delvtrand={mismatch*agauss(0,15m,1)/sqrt(8)} $ weight 4, 8 pb columns of 2 fins, offset 15 mV / sqrt 8
+Nu2_c u2_3 pb u2_2 vdd pmos_slvt l=20n nfin=16 delvtrand={mismatch*agauss(0,15m,1)/sqrt(8)} $ weight 4, 8 pb columns of 2 fins, offset 15 mV / sqrt 8
+Nu2_d us2 pb u2_3 vdd pmos_slvt l=20n nfin=16 delvtrand={mismatch*agauss(0,15m,1)/sqrt(8)} $ weight 4, 8 pb columns of 2 fins, offset 15 mV / sqrt 8
 Nu2_sw us d2b us2 vdd pmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,15m,1)} $ 12 fins keep the drop to a few mV, rvt for leakage
-Nu3_0a u3_1 pb vdd vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nu3_0b u3_2 pb u3_1 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nu3_0c u3_3 pb u3_2 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nu3_0d us3 pb u3_3 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nu3_1a u3_1 pb vdd vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nu3_1b u3_2 pb u3_1 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nu3_1c u3_3 pb u3_2 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nu3_1d us3 pb u3_3 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nu3_2a u3_1 pb vdd vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nu3_2b u3_2 pb u3_1 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nu3_2c u3_3 pb u3_2 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nu3_2d us3 pb u3_3 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nu3_3a u3_1 pb vdd vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nu3_3b u3_2 pb u3_1 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nu3_3c u3_3 pb u3_2 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nu3_3d us3 pb u3_3 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nu3_4a u3_1 pb vdd vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nu3_4b u3_2 pb u3_1 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nu3_4c u3_3 pb u3_2 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nu3_4d us3 pb u3_3 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nu3_5a u3_1 pb vdd vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nu3_5b u3_2 pb u3_1 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nu3_5c u3_3 pb u3_2 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nu3_5d us3 pb u3_3 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nu3_6a u3_1 pb vdd vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nu3_6b u3_2 pb u3_1 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nu3_6c u3_3 pb u3_2 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nu3_6d us3 pb u3_3 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nu3_7a u3_1 pb vdd vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nu3_7b u3_2 pb u3_1 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nu3_7c u3_3 pb u3_2 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nu3_7d us3 pb u3_3 vdd pmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nu3_a u3_1 pb vdd vdd pmos_slvt l=20n nfin=32 delvtrand={mismatch*agauss(0,15m,1)/sqrt(8)} $ weight 8, 8 pb columns of 4 fins, offset 15 mV / sqrt 8
+Nu3_b u3_2 pb u3_1 vdd pmos_slvt l=20n nfin=32 delvtrand={mismatch*agauss(0,15m,1)/sqrt(8)} $ weight 8, 8 pb columns of 4 fins, offset 15 mV / sqrt 8
+Nu3_c u3_3 pb u3_2 vdd pmos_slvt l=20n nfin=32 delvtrand={mismatch*agauss(0,15m,1)/sqrt(8)} $ weight 8, 8 pb columns of 4 fins, offset 15 mV / sqrt 8
+Nu3_d us3 pb u3_3 vdd pmos_slvt l=20n nfin=32 delvtrand={mismatch*agauss(0,15m,1)/sqrt(8)} $ weight 8, 8 pb columns of 4 fins, offset 15 mV / sqrt 8
 Nu3_sw us d3b us3 vdd pmos_rvt l=20n nfin=24 delvtrand={mismatch*agauss(0,15m,1)} $ 24 fins keep the drop to a few mV, rvt for leakage
 
 * CODE INVERTERS
@@ -117,142 +41,36 @@ Ninv3 d3b d3 vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} 
 Rinv3 vdd d3b {10meg*rscale}
 
 * DOWN SINKS
-Ndb_0a db_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base, two nb columns
-Ndb_0b db_2 nb db_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base, two nb columns
-Ndb_0c db_3 nb db_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base, two nb columns
-Ndb_0d ds nb db_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base, two nb columns
-Ndb_1a db_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base, two nb columns
-Ndb_1b db_2 nb db_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base, two nb columns
-Ndb_1c db_3 nb db_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base, two nb columns
-Ndb_1d ds nb db_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ base, two nb columns
-Nd0_0a d0_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
-Nd0_0b d0_2 nb d0_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
-Nd0_0c d0_3 nb d0_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
-Nd0_0d ds0 nb d0_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
-Nd0_1a d0_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
-Nd0_1b d0_2 nb d0_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
-Nd0_1c d0_3 nb d0_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
-Nd0_1d ds0 nb d0_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 1, 2 columns
+Ndb_a db_1 nb vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)/sqrt(2)} $ base, 2 nb columns of 1 fin, offset 15 mV / sqrt 2
+Ndb_b db_2 nb db_1 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)/sqrt(2)} $ base, 2 nb columns of 1 fin, offset 15 mV / sqrt 2
+Ndb_c db_3 nb db_2 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)/sqrt(2)} $ base, 2 nb columns of 1 fin, offset 15 mV / sqrt 2
+Ndb_d ds nb db_3 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)/sqrt(2)} $ base, 2 nb columns of 1 fin, offset 15 mV / sqrt 2
+Nd0_a d0_1 nb vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)/sqrt(2)} $ weight 1, 2 nb columns of 1 fin, offset 15 mV / sqrt 2
+Nd0_b d0_2 nb d0_1 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)/sqrt(2)} $ weight 1, 2 nb columns of 1 fin, offset 15 mV / sqrt 2
+Nd0_c d0_3 nb d0_2 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)/sqrt(2)} $ weight 1, 2 nb columns of 1 fin, offset 15 mV / sqrt 2
+Nd0_d ds0 nb d0_3 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)/sqrt(2)} $ weight 1, 2 nb columns of 1 fin, offset 15 mV / sqrt 2
 Nd0_sw ds d0 ds0 vss nmos_rvt l=20n nfin=3 delvtrand={mismatch*agauss(0,15m,1)} $ 3 fins keep the drop to a few mV, rvt for leakage
-Nd1_0a d1_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
-Nd1_0b d1_2 nb d1_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
-Nd1_0c d1_3 nb d1_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
-Nd1_0d ds1 nb d1_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
-Nd1_1a d1_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
-Nd1_1b d1_2 nb d1_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
-Nd1_1c d1_3 nb d1_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
-Nd1_1d ds1 nb d1_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
-Nd1_2a d1_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
-Nd1_2b d1_2 nb d1_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
-Nd1_2c d1_3 nb d1_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
-Nd1_2d ds1 nb d1_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
-Nd1_3a d1_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
-Nd1_3b d1_2 nb d1_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
-Nd1_3c d1_3 nb d1_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
-Nd1_3d ds1 nb d1_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 2, 4 columns
+Nd1_a d1_1 nb vss vss nmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)/sqrt(4)} $ weight 2, 4 nb columns of 1 fin, offset 15 mV / sqrt 4
+Nd1_b d1_2 nb d1_1 vss nmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)/sqrt(4)} $ weight 2, 4 nb columns of 1 fin, offset 15 mV / sqrt 4
+Nd1_c d1_3 nb d1_2 vss nmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)/sqrt(4)} $ weight 2, 4 nb columns of 1 fin, offset 15 mV / sqrt 4
+Nd1_d ds1 nb d1_3 vss nmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)/sqrt(4)} $ weight 2, 4 nb columns of 1 fin, offset 15 mV / sqrt 4
 Nd1_sw ds d1 ds1 vss nmos_rvt l=20n nfin=6 delvtrand={mismatch*agauss(0,15m,1)} $ 6 fins keep the drop to a few mV, rvt for leakage
-Nd2_0a d2_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nd2_0b d2_2 nb d2_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nd2_0c d2_3 nb d2_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nd2_0d ds2 nb d2_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nd2_1a d2_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nd2_1b d2_2 nb d2_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nd2_1c d2_3 nb d2_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nd2_1d ds2 nb d2_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nd2_2a d2_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nd2_2b d2_2 nb d2_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nd2_2c d2_3 nb d2_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nd2_2d ds2 nb d2_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nd2_3a d2_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nd2_3b d2_2 nb d2_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nd2_3c d2_3 nb d2_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nd2_3d ds2 nb d2_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nd2_4a d2_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nd2_4b d2_2 nb d2_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nd2_4c d2_3 nb d2_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nd2_4d ds2 nb d2_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nd2_5a d2_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nd2_5b d2_2 nb d2_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nd2_5c d2_3 nb d2_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nd2_5d ds2 nb d2_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nd2_6a d2_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nd2_6b d2_2 nb d2_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nd2_6c d2_3 nb d2_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nd2_6d ds2 nb d2_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nd2_7a d2_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nd2_7b d2_2 nb d2_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nd2_7c d2_3 nb d2_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
-Nd2_7d ds2 nb d2_3 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ weight 4, 8 columns
+Nd2_a d2_1 nb vss vss nmos_slvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)/sqrt(8)} $ weight 4, 8 nb columns of 1 fin, offset 15 mV / sqrt 8
+Nd2_b d2_2 nb d2_1 vss nmos_slvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)/sqrt(8)} $ weight 4, 8 nb columns of 1 fin, offset 15 mV / sqrt 8
+Nd2_c d2_3 nb d2_2 vss nmos_slvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)/sqrt(8)} $ weight 4, 8 nb columns of 1 fin, offset 15 mV / sqrt 8
+Nd2_d ds2 nb d2_3 vss nmos_slvt l=20n nfin=8 delvtrand={mismatch*agauss(0,15m,1)/sqrt(8)} $ weight 4, 8 nb columns of 1 fin, offset 15 mV / sqrt 8
 Nd2_sw ds d2 ds2 vss nmos_rvt l=20n nfin=12 delvtrand={mismatch*agauss(0,15m,1)} $ 12 fins keep the drop to a few mV, rvt for leakage
-Nd3_0a d3_1 nb vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nd3_0b d3_2 nb d3_1 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nd3_0c d3_3 nb d3_2 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nd3_0d ds3 nb d3_3 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nd3_1a d3_1 nb vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nd3_1b d3_2 nb d3_1 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nd3_1c d3_3 nb d3_2 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nd3_1d ds3 nb d3_3 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nd3_2a d3_1 nb vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nd3_2b d3_2 nb d3_1 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nd3_2c d3_3 nb d3_2 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nd3_2d ds3 nb d3_3 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nd3_3a d3_1 nb vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nd3_3b d3_2 nb d3_1 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nd3_3c d3_3 nb d3_2 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nd3_3d ds3 nb d3_3 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nd3_4a d3_1 nb vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nd3_4b d3_2 nb d3_1 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nd3_4c d3_3 nb d3_2 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nd3_4d ds3 nb d3_3 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nd3_5a d3_1 nb vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nd3_5b d3_2 nb d3_1 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nd3_5c d3_3 nb d3_2 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nd3_5d ds3 nb d3_3 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nd3_6a d3_1 nb vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nd3_6b d3_2 nb d3_1 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nd3_6c d3_3 nb d3_2 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nd3_6d ds3 nb d3_3 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nd3_7a d3_1 nb vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nd3_7b d3_2 nb d3_1 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nd3_7c d3_3 nb d3_2 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
-Nd3_7d ds3 nb d3_3 vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ weight 8, 8 columns
+Nd3_a d3_1 nb vss vss nmos_slvt l=20n nfin=16 delvtrand={mismatch*agauss(0,15m,1)/sqrt(8)} $ weight 8, 8 nb columns of 2 fins, offset 15 mV / sqrt 8
+Nd3_b d3_2 nb d3_1 vss nmos_slvt l=20n nfin=16 delvtrand={mismatch*agauss(0,15m,1)/sqrt(8)} $ weight 8, 8 nb columns of 2 fins, offset 15 mV / sqrt 8
+Nd3_c d3_3 nb d3_2 vss nmos_slvt l=20n nfin=16 delvtrand={mismatch*agauss(0,15m,1)/sqrt(8)} $ weight 8, 8 nb columns of 2 fins, offset 15 mV / sqrt 8
+Nd3_d ds3 nb d3_3 vss nmos_slvt l=20n nfin=16 delvtrand={mismatch*agauss(0,15m,1)/sqrt(8)} $ weight 8, 8 nb columns of 2 fins, offset 15 mV / sqrt 8
 Nd3_sw ds d3 ds3 vss nmos_rvt l=20n nfin=24 delvtrand={mismatch*agauss(0,15m,1)} $ 24 fins keep the drop to a few mV, rvt for leakage
 
 * CASCODES
 * The sources sit near the edge of saturation, where a cascode's offset moves their drain and so
-* their current. Each cascode is 16 repeated devices to average its offset.
-Nuc0 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
-Nuc1 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
-Nuc2 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
-Nuc3 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
-Nuc4 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
-Nuc5 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
-Nuc6 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
-Nuc7 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
-Nuc8 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
-Nuc9 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
-Nuc10 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
-Nuc11 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
-Nuc12 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
-Nuc13 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
-Nuc14 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
-Nuc15 ua vcp us vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ 64 fins in all stay in weak inversion up to code 15, rvt for leakage
-Ndc0 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
-Ndc1 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
-Ndc2 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
-Ndc3 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
-Ndc4 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
-Ndc5 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
-Ndc6 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
-Ndc7 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
-Ndc8 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
-Ndc9 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
-Ndc10 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
-Ndc11 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
-Ndc12 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
-Ndc13 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
-Ndc14 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
-Ndc15 da vcn ds vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ as uc
+* their current. Each cascode is 16 repeated units, which average its offset.
+Nuc ua vcp us vdd pmos_rvt l=20n nfin=64 delvtrand={mismatch*agauss(0,15m,1)/sqrt(16)} $ 16 units of 4 fins, offset 15 mV / sqrt 16, in weak inversion up to code 15, rvt for leakage
+Ndc da vcn ds vss nmos_rvt l=20n nfin=64 delvtrand={mismatch*agauss(0,15m,1)/sqrt(16)} $ 16 units of 4 fins, offset 15 mV / sqrt 16, as uc
 
 * STEERING
 Nup_out vctrl upb ua vdd pmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,15m,1)} $ low drop at the top of the window, and reverse biased when off
@@ -265,10 +83,7 @@ Ndn_dump dump dnb da vss nmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,15m
 * cascode fin current of code 7, and a replica current error moves the drop by a few mV only.
 Rup_top vdd cbm {11.5k*rscale}
 Rup_bot cbm vss {51k*rscale}
-Ncb_diode0 vcp vcp cbm vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ cascode fin current at code 7
-Ncb_diode1 vcp vcp cbm vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ cascode fin current at code 7
-Ncb_diode2 vcp vcp cbm vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ cascode fin current at code 7
-Ncb_diode3 vcp vcp cbm vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ cascode fin current at code 7
+Ncb_diode vcp vcp cbm vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)/sqrt(4)} $ 4 units of 1 fin, offset 15 mV / sqrt 4, cascode fin current at code 7
 Ncb_sink_a vcp_1 nb vss vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ one nb column, Iu/2
 Ncb_sink_b vcp_2 nb vcp_1 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ one nb column, Iu/2
 Ncb_sink_c vcp_3 nb vcp_2 vss nmos_slvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ one nb column, Iu/2
@@ -277,14 +92,8 @@ Ncb_unit_a cbu_1 pb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,
 Ncb_unit_b cbu_2 pb cbu_1 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ one pb column, Iu/2
 Ncb_unit_c cbu_3 pb cbu_2 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ one pb column, Iu/2
 Ncb_unit_d cbu pb cbu_3 vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ one pb column, drain held like an up source
-Ncb_casc0 vcn vcp cbu vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ as cb_diode, and off with vcp
-Ncb_casc1 vcn vcp cbu vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ as cb_diode, and off with vcp
-Ncb_casc2 vcn vcp cbu vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ as cb_diode, and off with vcp
-Ncb_casc3 vcn vcp cbu vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ as cb_diode, and off with vcp
-Ncb_ndiode0 vcn vcn cbn vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ as cb_diode
-Ncb_ndiode1 vcn vcn cbn vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ as cb_diode
-Ncb_ndiode2 vcn vcn cbn vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ as cb_diode
-Ncb_ndiode3 vcn vcn cbn vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ as cb_diode
+Ncb_casc vcn vcp cbu vdd pmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)/sqrt(4)} $ 4 units of 1 fin, offset 15 mV / sqrt 4, as cb_diode, and off with vcp
+Ncb_ndiode vcn vcn cbn vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)/sqrt(4)} $ 4 units of 1 fin, offset 15 mV / sqrt 4, as cb_diode
 Rdown_top vdd cbn {51.5k*rscale}
 Rdown_bot cbn vss {11k*rscale}
 Rkill vcn vss {4meg*rscale} $ drains vcn once cb_casc is off
