@@ -34,7 +34,7 @@ Nota_off og enb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1
 Nota_park od en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ stops the load mirroring pair leakage into ota_off
 
 * OUTPUT DEVICE AND RB
-Nout pb og x vss nmos_slvt l=20n nfin=32 delvtrand={mismatch*agauss(0,15m,1)} $ follower inside the servo loop, Iu per 4 fins keeps og within reach of the amplifier
+Nout pb og x vss nmos_slvt l=20n nfin=32 delvtrand={mismatch*agauss(0,15m,1)/sqrt(8)} $ follower inside the servo loop, 8 units of 4 fins at Iu each (offset 15 mV / sqrt 8), which keeps og within reach of the amplifier
 Rb x vss {10k*rscale} $ carries 8 Iu, so Iu R / vdd = 0.4 / 10
 
 * PB BANK
@@ -65,8 +65,8 @@ Nnb_off nb enb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)
 * the bypass and set the bank's 1/gm, which together make the start.
 Nrout pr og xr vss nmos_slvt l=20n nfin=160 delvtrand={mismatch*agauss(0,15m,1)/sqrt(40)} $ 40 units of 4 fins, offset 15 mV / sqrt 40, Iu each as in the output device
 Rbr xr vss {80k/40*rscale} $ 40 Iu with xr at the tap voltage
-Nrp pr pr vdd vdd pmos_lvt l=20n nfin=44 delvtrand={mismatch*agauss(0,15m,1)} $ diode, 44 fins lift pr 36 to 59 mV for the follower at 0.665 V and keep ss_hot under 0.042
-Nrf nrd pr vdd vdd pmos_lvt l=20n nfin=44 delvtrand={mismatch*agauss(0,15m,1)} $ feed, copy of the diode
+Nrp pr pr vdd vdd pmos_lvt l=20n nfin=44 delvtrand={mismatch*agauss(0,15m,1)/sqrt(44)} $ diode, 44 units of 1 fin (offset 15 mV / sqrt 44), which lift pr 36 to 59 mV for the follower at 0.665 V and keep ss_hot under 0.042
+Nrf nrd pr vdd vdd pmos_lvt l=20n nfin=44 delvtrand={mismatch*agauss(0,15m,1)/sqrt(44)} $ feed, copy of the diode, 44 units of 1 fin (offset 15 mV / sqrt 44)
 Npr_off pr en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ holds pr at vdd when off
 
 * NR BANK
