@@ -1,5 +1,8 @@
+import re
 import subprocess
+from pathlib import Path
 
+import numpy as np
 import pytest
 
 from komring.netlist import merged
@@ -55,10 +58,6 @@ def test_a_transistor_without_fins_is_refused():
         merged(".subckt x a b\nN1 a b 0 0 nmos_lvt l=20n\n.ends x\n")
 
 
-# Listed miss: joined, v(nr) behind the nr filter's 4 MOhm resistor reads 0.12 mV apart at tt (0.3154819 V
-# merged against 0.3156038 V as written) while nb and pb agree within 1 uV. Apart, the two tests below
-# agree within 1e-4; the gap is within Newton's tolerance at nr. It stands in signoff/pending.
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="merging moves v(nr) by about 0.12 mV behind the nr filter")
 @pytest.mark.parametrize("corner", ["tt", "ss_hot"])
 def test_merged_bias_and_ring_have_the_same_operating_point(tmp_path, corner):
     (tmp_path / ".spiceinit").write_text(f"osdi {OSDI}\n")
@@ -100,9 +99,7 @@ def operating_point(folder, cells, body, names):
     return readings
 
 
-# The ring and the bias are checked apart, with nr held by a source for the ring. Joined, nr sits
-# behind the 4 MOhm filter resistor, where Newton's relative tolerance of 1e-3 leaves the netlist as
-# written up to 0.3 mV off its own solution, and the merged netlist meets the leakage balance.
+# The ring and the bias apart, with nr held by a source for the ring
 @pytest.mark.parametrize("corner", ["tt", "ss_hot"])
 def test_merged_ring_draws_the_same_currents(tmp_path, corner):
     (tmp_path / "header.spice").write_text(header_text(CORNERS[corner], 1))
@@ -124,3 +121,64 @@ def test_merged_bias_has_the_same_operating_point(tmp_path, corner):
         ["v(nb)", "v(pb)", "v(nr)", "i(vdd)"])
     for plain_value, merged_value in zip(plain, merged_values):
         assert merged_value == pytest.approx(plain_value, rel=1e-4, abs=1e-12)
+
+
+# COMPACT LEGS AGAINST THEIR UNITS
+
+VCO = Path(__file__).resolve().parent.parent / "circuits/vco.sp"
+LEG_UNITS = 40
+FOOT_LEVEL, NR_LEVEL = 0.40, 0.3156  # running levels at tt
+SEEDS = range(1, 31)
+
+
+def compact_leg():
+    """Band leg 0 of vco.sp as drawn, one stack of all its units."""
+    lines = [line for line in VCO.read_text().splitlines()
+             if re.match(r"(Nleg0_[ab]|Cw_leg0m?)\s", line)]
+    assert len(lines) == 4
+    return lines
+
+
+def leg_per_unit(units=LEG_UNITS):
+    """The same leg with each ring-leg unit written out, each with its own middle net and wire load."""
+    lines = []
+    for unit in range(units):
+        lines += [f"Nleg0u{unit}a leg0 nr leg0m{unit} vss nmos_lvt l=20n nfin=2 delvtrand={{mismatch*agauss(0,15m,1)}}",
+                  f"Nleg0u{unit}b leg0m{unit} nr vss vss nmos_lvt l=20n nfin=2 delvtrand={{mismatch*agauss(0,15m,1)}}",
+                  f"Cw_leg0m{unit} leg0m{unit} vss {{0.15f*wire}}"]
+    return lines + ["Cw_leg0 leg0 vss {0.15f*wire}"]
+
+
+def leg_current(folder, body, seed, mismatch):
+    """The leg's current in A with its drain at the foot level and its gates at nr, one seed."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"osdi {OSDI}\n")
+    (folder / "header.spice").write_text(header_text(CORNERS["tt"], 1, seed))
+    (folder / "deck.sp").write_text(
+        "* band leg 0\n.include header.spice\n"
+        f".param mismatch={mismatch}\n.subckt leg leg0 nr vss\n" + "\n".join(body) + "\n.ends leg\n"
+        f"Vfoot foot 0 {FOOT_LEVEL}\nVnr nr 0 {NR_LEVEL}\nxleg foot nr 0 leg\n"
+        ".control\nset num_threads=1\noption numdgt=12\nop\nlet leg_current = -i(vfoot)\nprint leg_current\n.endc\n.end\n")
+    output = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True).stdout
+    found = re.search(r"^leg_current\s*=\s*(\S+)", output, re.M)
+    if not found:
+        raise RuntimeError(output[-2000:])
+    return float(found.group(1))
+
+
+# Measured at tt: 138.282 uA nominal, 4.38 uA at 1 sigma over the 30 seeds drawn as one stack and
+# 4.06 uA drawn per unit. The nominal currents differ by 5.2 ppm, which is the kit model's own: one
+# device of 80 fins carries 4.7 ppm less than 40 devices of 2 fins between the same nets, so the bound
+# is 1e-5.
+def test_compact_leg_matches_its_units_nominally_and_in_spread(tmp_path):
+    compact, units = compact_leg(), leg_per_unit()
+    nominal = [leg_current(tmp_path / name / "nominal", body, 1, 0)
+               for name, body in (("compact", compact), ("units", units))]
+    assert nominal[0] > 1e-6
+    assert nominal[0] == pytest.approx(nominal[1], rel=1e-5)
+    spreads = []
+    for name, body in (("compact", compact), ("units", units)):
+        draws = np.array([leg_current(tmp_path / name / f"seed{seed}", body, seed, 1) for seed in SEEDS])
+        assert len(set(draws)) == len(SEEDS)
+        spreads.append(np.std(draws, ddof=1))
+    assert spreads[0] == pytest.approx(spreads[1], rel=0.25)
