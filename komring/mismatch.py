@@ -462,9 +462,8 @@ def mismatch(setting, clock, code, vctrl, seeds=SEEDS, legs=True, order=None):
     Draws come from each run's own seed option, on the netlist as written. The pump deck and the legs
     deck each draw their own bias for a seed. The pump seeds try their operating point attempts in
     order (by default the corner's pump_order), with the nominal circuit's operating point as the
-    .nodeset; the legs' seeds solve faster by source stepping, because the nominal netlist has merged
-    away most of their stack middles. With legs False the band legs are left out, and the result
-    holds no band step.
+    .nodeset. The legs' seeds have no .nodeset and start with source stepping. With legs False the
+    band legs are left out, and the result holds no band step.
     """
     if seeds < 2:
         raise ValueError("at least two seeds are needed for a sigma")
