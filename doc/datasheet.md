@@ -38,24 +38,26 @@ time digitizer using a phase-locked loop" (Nagoya University, 2015), section 2.2
 
 ## Blocks
 
-| block | ports | transistors as written (merged) | notes |
+| block | ports | transistors | notes |
 |---|---|---|---|
-| bias | vdd vss en byp nb pb nr | 471 (40) | beta multiplier, servo, Iu path of four-device columns, nr branch at 40 Iu with its filter and bypass switch |
+| bias | vdd vss en byp nb pb nr | 40 | beta multiplier, servo, Iu path of four-device columns, nr branch at 40 Iu with its filter and bypass switch |
 | pfd | vdd vss ref fb up upb dn dnb | 44 | two reset flip-flops and a NAND, delayed reset for about 40 ps of overlap |
-| cp | vdd vss en up upb dn dnb d0 d1 d2 d3 nb pb vctrl | 267 (76) | every current source a group of four-device slvt columns at Iu/2 |
+| cp | vdd vss en up upb dn dnb d0 d1 d2 d3 nb pb vctrl | 76 | every current source a group of four-device slvt columns at Iu/2 |
 | lpf | vctrl vc1 vss | 0 | R 8k x rscale, C1 18p x cscale, C2 = C1/29 |
 | vpreset | vdd vss hold_lo hold_mid hold_hi vctrl vc1 | 16 | ladder taps at 37, 50 and 63% of vdd |
-| vco | vddr vss en nr vctrl b0 b1 b2 b3 tap | 1777 (27) | five-stage ring, base leg of 280 units, band legs of 40, 80, 160 and 320 units |
+| vco | vddr vss en nr vctrl b0 b1 b2 b3 tap | 27 | five-stage ring, base leg of 280 units, band legs of 40, 80, 160 and 320 units |
 | vcobuf | vdd vss tap clkout divclk | 12 | AC-coupled self-biased first stage |
 | div2 | vdd vss clk rstb q | 14 | TSPC |
 | divn | vdd vss clk rstb m0 m1 m2 m3 fb | 72 | divide by M = 6 to 10, output retimed |
 
-Repeated transistors are merged for nominal runs (komring/netlist.py): devices of one model and
-size on the same nets become one device with their fins summed, and identical stacks become one
-stack. Runs that draw mismatch use the netlist as written. The merged netlist gives the same currents and
-node voltages within 1e-4 (tests/test_netlist.py checks the bias and the vco apart at tt and
-ss_hot). Joined, v(nr) behind the 4 MOhm filter is only as exact as the operating point's
-tolerance, about 0.3 mV, and that joined case (0.12 mV apart) stays in the tests as a listed miss.
+A group of identical repeated units is drawn as one device with the units' fins summed, and its
+offset is 15 mV over the root of the unit count, as the comment beside it states. A leg or bank of
+two-device stacks is one stack, with the units' wire loads summed on its one middle net. Nominal
+runs still pass the netlist through komring/netlist.py, which merges devices of one model and size
+on the same nets and identical stacks, and now finds nothing left to merge in any block. tests/test_netlist.py
+checks that band leg 0 drawn as one stack draws the current of its 40 units written out within
+1e-5 at tt, and that its spread over 30 seeds is within 25% of theirs (4.38 against 4.06 uA at
+1 sigma). The kit model itself puts one device of 80 fins 4.7 ppm under 40 devices of 2 fins.
 
 ## Ports
 
