@@ -19,7 +19,7 @@ FOOT = {"ss_hot": 0.36, "tt": 0.40}
 # first match wins, and every noisy device must land in one
 GROUPS = [
     ("legs", r"xvco\..*"),
-    ("filter", r"xbias\.(rnr|nbyp|nnr_off\w*)"),
+    ("filter", r"xbias\.(rnr|nbyp|nnrd_off)\w*"),
     ("bank", r"xbias\.nnr_[ab]"),
     ("core", r"xbias\..*"),
 ]

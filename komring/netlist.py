@@ -3,7 +3,8 @@
 Devices of the same model, length and parameters whose terminals are the same nets are one device
 with their fins summed, and so are identical two-device stacks between the same nets. BSIM-CMG
 scales current and charge with NFIN, so at mismatch = 0 the merged netlist is the same circuit
-with fewer evaluations. Runs that draw mismatch must use the netlist as written.
+with fewer evaluations, within about 5 ppm of current (one 80-fin device carries 4.7 ppm less than
+40 devices of 2 fins on the same nets). Runs that draw mismatch must use the netlist as written.
 """
 
 import re

@@ -31,7 +31,7 @@ What broke on the way:
 - lpf, bias and vpreset on transistors: the run was stopped by a 15-minute time limit of the
   shell before the closed loop finished, so it gave no figure. The CPU cost of the bias (92
   transistors then) showed that the loop as drawn would take about 50 minutes, which led to
-  the merge of repeated transistors (komring/netlist.py, exact at zero mismatch).
+  the merge of repeated transistors (komring/netlist.py, within about 5 ppm of current at zero mismatch).
 - The intermediate steps from cp to vco were not run one by one. The next run had every block
   on transistors.
 

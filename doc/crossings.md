@@ -12,7 +12,7 @@ The corners that signoff runs move process, supply, temperature and the passives
 
 ## Benches and limits
 
-Every figure below is from the schematic at wire 1, with repeated transistors merged, which is exact at zero mismatch. The limits are those of the block table in "komring architecture" (Blocks and ports) and the specification's range row. Where the block table gives a limit at ss_hot alone (the leakage of the pump and the preset), we hold every crossing to it.
+Every figure below is from the schematic at wire 1, with repeated transistors merged, which is exact at zero mismatch to about 5 ppm of current. The limits are those of the block table in "komring architecture" (Blocks and ports) and the specification's range row. Where the block table gives a limit at ss_hot alone (the leakage of the pump and the preset), we hold every crossing to it.
 
 | block | bench | judged | limit |
 |---|---|---|---|

@@ -21,7 +21,7 @@ rail capacitor are eight times the size of the first ring, and the band table is
 - One ring gets 40 kicks of 0.5 fC into ring3, 5 ns (about 20 cycles) apart, alternately into and out of
   the node, so the twins stay within a few ps of each other. The time step is 1.23 ps (200 steps a
   cycle).
-- `python3 -m komring.ring_noise --corner ss_hot` merges repeated devices (exact at zero mismatch), runs
+- `python3 -m komring.ring_noise --corner ss_hot` merges repeated devices (the same circuit at zero mismatch, to about 5 ppm of current), runs
   the deck and reads each kick's phase shift from the edge offset between the twins, averaged over three
   edges before the kick and again 4 ns after it. The slow recovery of the rail capacitor is then counted
   with its kick.
