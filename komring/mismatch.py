@@ -64,10 +64,14 @@ def check_instances(name, deck_text, netlist_text):
                                   f"{' '.join(ports[block])}")
 
 
-def deck(setting, name, netlist, seed=None, nodeset=None, **params):
+def deck(setting, name, netlist, seed=None, nodeset=None, free=False, **params):
     """A deck of benches/ with the corner's files, the seed, an optional .nodeset file and the given
-    .param values in place."""
+    .param values in place. free drops the deck's .ic line."""
     text = (ROOT / "benches" / f"{name}.sp").read_text()
+    if free:
+        text, count = re.subn(r"(?m)^\.ic .*\n", "", text)
+        if count != 1:
+            raise SimulationError(f"benches/{name}.sp has {count} .ic lines, not one, to drop")
     check_instances(name, text, Path(netlist).read_text())
     if seed is not None:
         # the first seed option wins, so the deck's own must stand before the header
@@ -83,10 +87,14 @@ def deck(setting, name, netlist, seed=None, nodeset=None, **params):
 
 
 # ways of finding a seed's operating point, tried in the order given until one solves
-ATTEMPTS = {"nodeset": dict(source_stepping=0), "source": dict(source_stepping=1), "gmin": dict(source_stepping=0)}
-NODESET_FIRST = ("nodeset", "source", "gmin")
-SOURCE_FIRST = ("source", "nodeset", "gmin")
-COLD_FIRST = ("nodeset", "gmin", "source")
+# At ff_cold the nominal pump at code 6 and vctrl 0.3395 V found no operating point by any attempt
+# with the detector's .ic in place, and solved with it dropped, where the detector still came up
+# cleared. The last attempt therefore drops the .ic, and read_cycles checks the cleared start.
+ATTEMPTS = {"nodeset": dict(source_stepping=0), "source": dict(source_stepping=1), "gmin": dict(source_stepping=0),
+            "free": dict(source_stepping=0, free=True)}
+NODESET_FIRST = ("nodeset", "source", "gmin", "free")
+SOURCE_FIRST = ("source", "nodeset", "gmin", "free")
+COLD_FIRST = ("nodeset", "gmin", "source", "free")
 
 
 def pump_order(corner):
@@ -238,6 +246,9 @@ def read_cycles(table, vdd, late=LATE):
     time, current = table["time"], table["i(vctrl)"]
     if time.size < 3 or time[0] != 0 or time[-1] < STOP * (1 - 1e-6):
         raise SimulationError(f"the pump run covers {time[0]:g} to {time[-1]:g} s, not 0 to {STOP:g} s")
+    for name in ("v(up)", "v(dn)"):
+        if not abs(table[name][0]) < vdd / 10:
+            raise SimulationError(f"the detector did not start cleared: {name} is {table[name][0]:g} V at 0 s")
     idle = float(current[0])
     windows = [(FIRST_EDGE + index * CYCLE - LEAD_IN, FIRST_EDGE + (index + 1) * CYCLE - LEAD_IN)
                for index in range(3)]

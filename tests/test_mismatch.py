@@ -305,7 +305,7 @@ def test_operating_point_falls_back_to_gmin_stepping_once(tmp_path):
     assert ".param source_stepping=1" in clock.decks[0]
     assert ".param source_stepping=0" in clock.decks[1]
     with pytest.raises(SimulationError):
-        mismatch.run_deck(setting, FailingClock(2), "pump", tmp_path, "mismatch_pump", netlist, 4)
+        mismatch.run_deck(setting, FailingClock(3), "pump", tmp_path, "mismatch_pump", netlist, 4)
 
 
 def test_a_nodeset_run_comes_first_then_source_and_gmin_stepping(tmp_path):
@@ -319,7 +319,7 @@ def test_a_nodeset_run_comes_first_then_source_and_gmin_stepping(tmp_path):
     assert f".include {nodeset}" not in clock.decks[1] and ".param source_stepping=1" in clock.decks[1]
     assert f".include {nodeset}" not in clock.decks[2] and ".param source_stepping=0" in clock.decks[2]
     with pytest.raises(SimulationError):
-        mismatch.run_deck(setting, FailingClock(3), "pump", tmp_path, "mismatch_pump", netlist, 4, nodeset)
+        mismatch.run_deck(setting, FailingClock(4), "pump", tmp_path, "mismatch_pump", netlist, 4, nodeset)
 
 
 def test_source_stepping_first_then_the_nodeset(tmp_path):
@@ -350,6 +350,35 @@ def test_each_attempt_is_clocked_under_its_own_name(tmp_path):
     assert names == ["pump_nodeset", "pump_source"]
 
 
+def test_the_last_attempt_drops_the_detector_initial_condition(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells_text(existing_cells()))
+    setting = SimpleNamespace(header=tmp_path / "header.spice")
+    clock = FailingClock(2)
+    assert mismatch.run_deck(setting, clock, "pump", tmp_path, "mismatch_pump", netlist, 4) == "done"
+    assert ".ic v(xpfd.qup)=0" in clock.decks[1]
+    assert ".ic " not in clock.decks[2] and ".param source_stepping=0" in clock.decks[2]
+    assert (tmp_path / "solved_by").read_text() == "free\n"
+
+
+def test_a_deck_without_one_initial_condition_line_cannot_run_free(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells_text(existing_cells()))
+    setting = SimpleNamespace(header=tmp_path / "header.spice")
+    assert ".ic " not in mismatch.deck(setting, "net_charge", netlist, free=True)
+    with pytest.raises(SimulationError):
+        mismatch.deck(setting, "mismatch_legs", netlist, free=True)
+
+
+@pytest.mark.parametrize("node", ["v(up)", "v(dn)"])
+def test_a_pump_run_whose_detector_starts_set_fails(node):
+    table = pump_table()
+    table[node] = table[node].copy()
+    table[node][0] = 0.6 * VDD
+    with pytest.raises(SimulationError):
+        mismatch.read_cycles(table, VDD)
+
+
 @pytest.mark.parametrize("order", [(), ("nodeset",), ("source", "newton")])
 def test_an_order_with_no_usable_attempt_fails(tmp_path, order):
     setting = SimpleNamespace(header=tmp_path / "header.spice")
@@ -364,7 +393,7 @@ def test_solved_counts_over_the_seeds(tmp_path):
         folder.mkdir(parents=True)
         (folder / "solved_by").write_text(label + "\n")
     assert mismatch.solved_counts(tmp_path, 3) == {"pump_seeds_by_nodeset": 1, "pump_seeds_by_source": 2,
-                                                   "pump_seeds_by_gmin": 0}
+                                                   "pump_seeds_by_gmin": 0, "pump_seeds_by_free": 0}
     with pytest.raises(SimulationError):
         mismatch.solved_counts(tmp_path, 4)
     (tmp_path / "mismatch" / "pump_seed02" / "solved_by").write_text("garbled\n")
@@ -373,9 +402,9 @@ def test_solved_counts_over_the_seeds(tmp_path):
 
 
 def test_pump_runs_start_from_the_nodeset_and_gmin_stepping_only_below_freezing(tmp_path):
-    assert mismatch.pump_order(CORNERS["ff_cold"]) == ("nodeset", "gmin", "source")
-    assert mismatch.pump_order(CORNERS["tt"]) == ("source", "nodeset", "gmin")
-    assert mismatch.pump_order(CORNERS["ss_hot"]) == ("source", "nodeset", "gmin")
+    assert mismatch.pump_order(CORNERS["ff_cold"]) == ("nodeset", "gmin", "source", "free")
+    assert mismatch.pump_order(CORNERS["tt"]) == ("source", "nodeset", "gmin", "free")
+    assert mismatch.pump_order(CORNERS["ss_hot"]) == ("source", "nodeset", "gmin", "free")
 
     # the nominal run has no nodeset, so at ff_cold it starts with gmin stepping
     netlist = tmp_path / "cells.spice"
