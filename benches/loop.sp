@@ -13,6 +13,7 @@ komring closed loop at N = 16 with 10 mV of 50 MHz ripple on the ring supply
 .param tstep=1.23p tstop=200.82n
 .param reset_release=8n hold_release=8.5156n
 .param nr_start=0.3158
+.param free_hold=0 pump_off=1
 .csparam tstep={tstep}
 .csparam tstop={tstop}
 
@@ -35,7 +36,7 @@ Vbias_en bias_en_s 0 PWL(0 0 400p 0 900p {vdd})
 Rbias_en bias_en_s bias_en 1k
 Vbyp byp_s 0 0
 Rbyp byp_s byp 1k
-Vpump_en pump_en_s 0 PWL(0 0 300p {vdd})
+Vpump_en pump_en_s 0 PWL(0 0 300p {vdd} {pump_off} {vdd} {pump_off+20p} 0)
 Rpump_en pump_en_s pump_en 1k
 Vvco_en vco_en_s 0 PWL(0 0 1.5n 0 1.52n {vdd})
 Rvco_en vco_en_s vco_en 1k
@@ -83,15 +84,24 @@ Cspine clkout 0 50f
 
 * START
 * Both loop filter capacitors start at vstart and the detector's flip-flops start cleared. Ideal
-* switches hold vctrl and vc1 at vstart until the dividers have left reset, so the supply ramp
-* can't pull charge off the filter through the gates and switches on it, nor the dividers' release
-* kick it. They open at hold_release, just before the first divided edge. The nr filter settles
-* over hundreds of microseconds, so its capacitor starts at the level the bias settles to with the
-* bypass open, and the bypass stays open.
+* switches hold vctrl and vc1 at vstart, and nr at nr_start, until the dividers have left reset, so
+* the supply ramp can't pull charge off the filters through the gates and switches on them, nor the
+* dividers' release kick them. All three open together at hold_release. The nr filter settles over
+* hundreds of microseconds, so its level is the one the bias settles to with the bypass open, and
+* the bypass stays open.
 Vstart start_level 0 {vstart}
+Vnr_start nr_level 0 {nr_start}
 Vstart_hold start_hold 0 PWL(0 1 {hold_release} 1 {hold_release+1p} 0)
 Sstart vctrl start_level start_hold 0 bench_switch
 Sstart_c1 xdut.vc1 start_level start_hold 0 bench_switch
+Sstart_nr xdut.nr nr_level start_hold 0 bench_switch
+
+* FREE RUN
+* With free_hold at 1, vctrl and vc1 stay at vstart for the whole run, so the ring runs at the start
+* voltage with the loop open. pump_off turns the pump off as well.
+Vfree_hold free_hold_s 0 {free_hold}
+Sfree vctrl start_level free_hold_s 0 bench_switch
+Sfree_c1 xdut.vc1 start_level free_hold_s 0 bench_switch
 .model bench_switch sw vt=0.5 vh=0 ron=1 roff=1e16
 .ic v(vctrl)={vstart} v(xdut.vc1)={vstart} v(xdut.xpfd.qup)=0 v(xdut.xpfd.qdn)=0 v(xdut.nr)={nr_start}
 
@@ -101,6 +111,6 @@ tran $&tstep $&tstop 0 $&tstep
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata loop.dat v(ref) v(fb) v(clkout) v(vctrl) v(vddr) i(vdd) i(vddr)
+wrdata loop.dat v(ref) v(fb) v(clkout) v(vctrl) v(xdut.nr) v(vddr) i(vdd) i(vddr)
 .endc
 .end
