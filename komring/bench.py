@@ -150,10 +150,11 @@ def nr_level(setting, clock):
     return _NR_LEVELS[key]
 
 
-def oscillator_deck(setting, points, stop, step, nr_start, nr_held=False):
+def oscillator_deck(setting, points, stop, step, nr_start, nr_held=False, loop_enable=False):
     """One bias, and a ring with its buffer for each point; divclk loaded by div2 where asked.
 
-    With nr_held, a source holds nr at nr_start in place of the bias and its filter.
+    With nr_held, a source holds nr at nr_start in place of the bias and its filter. With loop_enable,
+    en comes through 1 kOhm with no wire load, as the loop deck drives vco_en.
     """
     lines = [deck_head(setting, "komring oscillator grid"),
              f"Vdd vdd 0 {RAMP}",
@@ -165,12 +166,13 @@ def oscillator_deck(setting, points, stop, step, nr_start, nr_held=False):
              "Rbias_en bias_en_src bias_en 100",
              "Vbyp byp 0 0",
              f"Ven en_src 0 {ENABLE}",
-             "Ren en_src en 100",
+             f"Ren en_src en {'1k' if loop_enable else '100'}",
              f"Vrstb rstb 0 PWL(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 20e-12:.4g} {{vdd}})",
              f"Vnr nr 0 {nr_start:.6f}" if nr_held else "xbias vdd 0 bias_en byp nb pb nr bias",
              "Cw_nr nr 0 {0.15f*wire}",
-             "Cw_en en 0 {0.15f*wire}",
              "Cw_bias_en bias_en 0 {0.15f*wire}"]
+    if not loop_enable:
+        lines.append("Cw_en en 0 {0.15f*wire}")
     if not nr_held:
         lines.append(f".ic v(nr)={nr_start:.6f}")
     vectors = []
@@ -196,9 +198,9 @@ def oscillator_deck(setting, points, stop, step, nr_start, nr_held=False):
     return "\n".join(lines)
 
 
-def run_grid(setting, clock, name, points, stop, step, nr_held=False):
+def run_grid(setting, clock, name, points, stop, step, nr_held=False, loop_enable=False):
     folder = setting.folder / name
-    deck = oscillator_deck(setting, points, stop, step, nr_level(setting, clock), nr_held)
+    deck = oscillator_deck(setting, points, stop, step, nr_level(setting, clock), nr_held, loop_enable)
     clock.run(name, deck, folder)
     return read_table(folder / "grid.dat")
 
@@ -211,8 +213,9 @@ def frequency(table, name, vdd, start, stop):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def grid_frequencies(setting, clock, name, points, start=4e-9, span=RIPPLE_PERIOD, step=STEPS[0], nr_held=False):
-    table = run_grid(setting, clock, name, points, start + span + 0.5e-9, step, nr_held)
+def grid_frequencies(setting, clock, name, points, start=4e-9, span=RIPPLE_PERIOD, step=STEPS[0], nr_held=False,
+                     loop_enable=False):
+    table = run_grid(setting, clock, name, points, start + span + 0.5e-9, step, nr_held, loop_enable)
     vdd = setting.corner.vdd
     return {point.name: frequency(table, point.name, vdd, start, start + span) for point in points}, table
 
