@@ -114,6 +114,53 @@ def drift(errors):
     return float(np.mean(errors[-half:]) - np.mean(errors[:half]))
 
 
+# START OF THE LOOP
+
+def divided_frequency(edges, division, count=5):
+    """Output frequency over the first count periods of a clock divided by division."""
+    division = _number("division", division)
+    count = _number("count", count)
+    if division <= 0 or count < 1 or count != int(count):
+        raise ValueError("division must be positive and count a whole number of periods")
+    count = int(count)
+    edges = _increasing("edges", edges, count + 1)
+    return float(division * count / (edges[count] - edges[0]))
+
+
+def settling_cycles(errors, settled, band, span=5):
+    """Reference edges before the running mean of span edge errors stays within band of settled.
+
+    The running mean takes one supply ripple period, so the ripple's swing does not count as an
+    unsettled error. A run that never settles gives the number of running means.
+    """
+    span = _number("span", span)
+    if span < 1 or span != int(span):
+        raise ValueError("span must be a whole number of cycles")
+    span = int(span)
+    errors = _series("errors", errors, span)
+    settled = _number("settled", settled)
+    band = _number("band", band)
+    if band <= 0:
+        raise ValueError("band must be positive")
+    means = np.convolve(errors, np.ones(span) / span, mode="valid")
+    outside = np.nonzero(np.abs(means - settled) > band)[0]
+    return int(outside[-1] + 1) if outside.size else 0
+
+
+def change_over(time, value, start, stop):
+    """value at stop minus value at start, interpolated."""
+    time = _increasing("time", time, 2)
+    value = _series("value", value, 2)
+    _same_length(time=time, value=value)
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    if stop <= start:
+        raise ValueError("stop must come after start")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"{start:g} to {stop:g} lies outside the waveform ({time[0]:g} to {time[-1]:g})")
+    return _at(time, value, stop) - _at(time, value, start)
+
+
 # REFERENCE SPUR
 
 def spur_dbc(edges, f_ref):

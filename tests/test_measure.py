@@ -392,3 +392,101 @@ def test_control_for_refuses_a_falling_curve_or_garbled_ends():
         measure.control_for(lambda vctrl: math.nan, 4e9, 0.1, 0.6)
     with pytest.raises(ValueError):
         measure.control_for(lambda vctrl: 3e9 + 4e9 * vctrl, None, 0.1, 0.6)
+
+
+# START OF THE LOOP
+
+def test_divided_frequency_of_a_fast_clock():
+    period = 16 / (F_OUT * (1 + 200e-6))
+    edges = clock(8, period, start=8.6 * NS)
+    assert measure.divided_frequency(edges, 16) == pytest.approx(4.0008e9, rel=1e-12)
+    assert measure.divided_frequency(edges, 8) == pytest.approx(2.0004e9, rel=1e-12)
+
+
+def test_divided_frequency_reads_the_first_five_periods_only():
+    period = 4 * NS
+    edges = clock(9, period)
+    edges[6:] += 50 * PS
+    assert measure.divided_frequency(edges, 16) == pytest.approx(F_OUT, rel=1e-12)
+    assert measure.divided_frequency(edges, 16, count=6) != pytest.approx(F_OUT, rel=1e-6)
+
+
+@pytest.mark.parametrize("edges, division, count", [
+    (None, 16, 5),
+    ([], 16, 5),
+    (clock(5, 4 * NS), 16, 5),
+    ([0.0, 4.0, 8.0, 8.0, 16.0, 20.0], 16, 5),
+    ([0.0, 4.0, np.nan, 12.0, 16.0, 20.0], 16, 5),
+    (clock(6, 4 * NS), 0, 5),
+    (clock(6, 4 * NS), None, 5),
+    (clock(6, 4 * NS), 16, 0),
+    (clock(6, 4 * NS), 16, 2.5),
+    (clock(6, 4 * NS), "sixteen", 5),
+])
+def test_divided_frequency_rejects_garbled_input(edges, division, count):
+    with pytest.raises(ValueError):
+        measure.divided_frequency(edges, division, count)
+
+
+def start_tail(tau, sign=1, cycles=48, offset=3 * PS, first=10 * PS, swing=2.5 * PS):
+    """Edge errors that settle from offset + first with time constant tau (in cycles), under a
+    ripple of one swing peak to peak and five cycles' period."""
+    count = np.arange(cycles)
+    ripple = 0.5 * swing * np.sin(2 * np.pi * count / 5 + 0.3)
+    return offset + sign * first * np.exp(-count / tau) + ripple
+
+
+@pytest.mark.parametrize("tau, cycles", [(2, 4), (4, 8)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_cycles_of_known_tails(tau, cycles, sign):
+    assert measure.settling_cycles(start_tail(tau, sign), 3 * PS, 1 * PS) == cycles
+
+
+def test_settling_cycles_of_a_settled_run():
+    assert measure.settling_cycles(start_tail(2, first=0.0), 3 * PS, 1 * PS) == 0
+
+
+def test_settling_cycles_counts_every_mean_when_the_settled_level_is_wrong():
+    errors = start_tail(2)
+    assert measure.settling_cycles(errors, 8 * PS, 1 * PS) == errors.size - 4
+
+
+@pytest.mark.parametrize("errors, settled, band, span", [
+    (None, 0.0, 1 * PS, 5),
+    ([], 0.0, 1 * PS, 5),
+    ([1 * PS, 2 * PS, 3 * PS], 0.0, 1 * PS, 5),
+    ([1 * PS, np.nan, 0.0, 0.0, 0.0, 0.0], 0.0, 1 * PS, 5),
+    (np.zeros((2, 6)), 0.0, 1 * PS, 5),
+    (np.zeros(10), None, 1 * PS, 5),
+    (np.zeros(10), 0.0, 0.0, 5),
+    (np.zeros(10), 0.0, -1 * PS, 5),
+    (np.zeros(10), 0.0, np.nan, 5),
+    (np.zeros(10), 0.0, 1 * PS, 0),
+    (np.zeros(10), 0.0, 1 * PS, 2.5),
+])
+def test_settling_cycles_rejects_garbled_input(errors, settled, band, span):
+    with pytest.raises(ValueError):
+        measure.settling_cycles(errors, settled, band, span)
+
+
+def test_change_over_a_ramp_and_a_full_sine_period():
+    time = np.arange(0, 40 * NS, 1 * PS)
+    ramp = 0.3 + 2e3 * time
+    assert measure.change_over(time, ramp, 8.6 * NS, 28.6 * NS) == pytest.approx(40e-6, rel=1e-6)
+    ripple = 1e-3 * np.sin(2 * np.pi * 50e6 * time)
+    assert abs(measure.change_over(time, ramp + ripple, 8.6 * NS, 28.6 * NS) - 40e-6) < 1e-9
+
+
+@pytest.mark.parametrize("time, value, start, stop", [
+    (None, [0.0, 1.0], 0.0, 1.0),
+    ([0.0, 1.0], None, 0.0, 1.0),
+    ([0.0, 1.0, 2.0], [0.0, 1.0], 0.0, 1.0),
+    ([0.0, 1.0, 1.0], [0.0, 1.0, 2.0], 0.0, 1.0),
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 2.0], 0.0, 1.0),
+    ([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], 1.0, 1.0),
+    ([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], 1.0, 3.0),
+    ([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], None, 1.0),
+])
+def test_change_over_rejects_garbled_input(time, value, start, stop):
+    with pytest.raises(ValueError):
+        measure.change_over(time, value, start, stop)
