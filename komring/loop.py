@@ -54,16 +54,19 @@ def lock_estimate(xs, ys, vdd):
     return float(min(roots, key=lambda root: abs(root - vdd / 2)))
 
 
-def open_loop(setting, clock, name, band, values, step):
-    """Average output frequency of ring, buffer and divider open loop over one ripple period."""
+def open_loop(setting, clock, name, band, values, step, start=4e-9, as_loop=False):
+    """Average output frequency of ring, buffer and divider open loop over one ripple period from
+    start. With as_loop, nr is held at the loop deck's nr_start and en is driven as the loop deck
+    drives it."""
     points = [Point(f"s{index}", band, value, divider=True) for index, value in enumerate(values)]
-    found, _ = grid_frequencies(setting, clock, name, points, start=4e-9, span=RIPPLE_PERIOD, step=step)
+    found, _ = grid_frequencies(setting, clock, name, points, start=start, span=RIPPLE_PERIOD, step=step,
+                                nr_held=as_loop, loop_enable=as_loop)
     return np.array([found[point.name] for point in points])
 
 
-def search_lock(setting, clock, band, guess, slope, tolerance=0.02e-3, tries=5):
+def search_lock(setting, clock, band, guess, slope, start, tolerance=0.02e-3, tries=5):
     """vctrl at which ring, buffer and divider run at the target on average with the ripple on vddr,
-    at the closed loop's own step.
+    at the closed loop's own step, over the ripple period from start.
 
     Newton's method on single points, with the slope of the trim's parabola at the guess: the slope
     need not be exact, since each step only has to shrink the error. The last point run is the start
@@ -73,7 +76,8 @@ def search_lock(setting, clock, band, guess, slope, tolerance=0.02e-3, tries=5):
         raise SimulationError(f"the ring does not speed up with vctrl near {guess:.4f} V")
     value = guess
     for attempt in range(tries):
-        measured = float(open_loop(setting, clock, f"lock_search{attempt}", band, [value], STEPS[1])[0])
+        measured = float(open_loop(setting, clock, f"lock_search{attempt}", band, [value], STEPS[1], start,
+                                   as_loop=True)[0])
         error = (measured - F_TARGET) / slope
         if abs(error) <= tolerance:
             return float(value), measured
@@ -91,38 +95,82 @@ def parabola_slope(xs, ys, at):
 # take yet, so that corner's band step is not measured; it stands in signoff/pending.
 LEGS_UNSOLVED = {"ff_cold"}
 
-# The deck holds vctrl at the start voltage until just before the first divided edge, and the ring
-# has settled to its open-loop frequency 4 ns after its enable (the grid reads it from there), so
-# the dividers leave reset at 8 ns. The hold opens HOLD_LEAD before the first divided edge of the
-# fine-step probe, which is before that edge at the coarse step too.
+# The deck holds vctrl, vc1 and nr until the dividers have left reset at 8 ns. The step run's holds
+# open HOLD_LEAD before the first divided edge of the fine-step probe, which is before that edge at
+# the coarse step too.
 LOOP_RESET = 8e-9
 HOLD_LEAD = 0.1e-9
 
 
-def loop_run(setting, clock, name, band, code, vstart, ref_delay, stop, step, hold_release):
+def loop_run(setting, clock, name, band, code, vstart, ref_delay, stop, step, hold_release, **options):
     deck = fixed_deck(setting, "loop", band=band, code=code, m=N_LOOP // 2, vstart=vstart, ref_delay=ref_delay,
                       tstep=step, tstop=stop, reset_release=LOOP_RESET, hold_release=hold_release,
-                      nr_start=nr_level(setting, clock))
+                      nr_start=nr_level(setting, clock), **options)
     folder = setting.folder / name
     clock.run(name, deck, folder)
     return read_table(folder / "loop.dat")
 
 
-def first_feedback_edge(setting, clock, band, code, vlock, step):
-    """Where the first divided edge falls in a run with no reference edge and vctrl held at vlock
+def first_feedback_edge(setting, clock, band, code, vlock, step, name=None):
+    """Where the first divided edge falls in a run with no reference edge and every hold closed
     throughout.
 
-    Up to the reference's first edge and the hold's release the lock run is this run, so its first
+    Up to the reference's first edge and the holds' release the lock run is this run, so its first
     divided edge falls at the same time.
     """
     stop = LOOP_RESET + 6e-9
-    table = loop_run(setting, clock, f"loop_start_{step * 1e12:.2f}ps", band, code, vlock,
+    table = loop_run(setting, clock, name or f"loop_start_{step * 1e12:.2f}ps", band, code, vlock,
                      ref_delay=1.0, stop=stop, step=step, hold_release=stop)
     edges = measure.rising_edges(table["time"], table["v(fb)"], setting.corner.vdd / 2)
     edges = edges[edges > LOOP_RESET]
     if not len(edges):
         raise SimulationError("no feedback edge within 6 ns of the divider reset")
     return float(edges[0])
+
+
+def ripple_zero(time):
+    """The zero crossing of the supply ripple nearest time. The ripple is a sine from zero at 0 s."""
+    half = RIPPLE_PERIOD / 2
+    return round(time / half) * half
+
+
+def lock_release(first_fb):
+    """The holds' release in the lock run: the ripple's zero crossing nearest the first divided edge,
+    so the filters and nr are let go with the supply at its mean."""
+    release = ripple_zero(first_fb)
+    if not LOOP_RESET < release < first_fb + T_REF / 2:
+        raise SimulationError(f"no ripple zero crossing between the divider reset and half a reference period "
+                              f"after the first divided edge at {first_fb * 1e9:.3f} ns")
+    return release
+
+
+def free_start(setting, clock, band, code, vlock, first_fb, release):
+    """Output frequency of the closed loop's own ring at the start, from a short run of the lock deck
+    with no reference edge: vctrl and vc1 stay at vlock, nr is let go at the release and the pump is
+    turned off there. It is read over five divided periods from the first divided edge, exactly one
+    ripple period, so the ripple's swing cancels."""
+    stop = first_fb + RIPPLE_PERIOD + T_REF / 2
+    table = loop_run(setting, clock, "loop_free", band, code, vlock, ref_delay=1.0, stop=stop, step=STEPS[1],
+                     hold_release=release, free_hold=1, pump_off=release)
+    if "v(fb)" not in table:
+        raise SimulationError("the free run wrote no v(fb)")
+    fb = measure.rising_edges(table["time"], table["v(fb)"], setting.corner.vdd / 2)
+    return measure.divided_frequency(fb[fb > LOOP_RESET], N_LOOP, round(RIPPLE_PERIOD / T_REF))
+
+
+def start_figures(table, vdd, first_fb, release, settled_error):
+    """Settling of the lock run's edge error, the move of nr over its first ripple period, and the
+    ripple on vddr at the release."""
+    for name in ("time", "v(xdut.nr)", "v(vddr)"):
+        if name not in table:
+            raise SimulationError(f"the loop run wrote no {name}")
+    errors_all = read_window(table, vdd, 0, 2)[1]
+    time = table["time"]
+    return {
+        "settling_cycles": measure.settling_cycles(errors_all, settled_error, 1e-12, round(RIPPLE_PERIOD / T_REF)),
+        "nr_move_uv": measure.change_over(time, table["v(xdut.nr)"], first_fb, first_fb + RIPPLE_PERIOD) * 1e6,
+        "release_ripple_mv": (float(np.interp(release, time, table["v(vddr)"])) - vdd) * 1e3,
+    }
 
 
 # MODEL COMPARISON
@@ -208,19 +256,29 @@ def loop(setting, clock, cycles=48, settle=16, late=10e-12):
     vdd = setting.corner.vdd
     band, f_mid = band_search(setting, clock)
     code, kv, guess, slope = trim(setting, clock, band, f_mid)
-    vlock, f_open = search_lock(setting, clock, band, guess, slope)
+
+    # LOCK VOLTAGE
+    # The search reads the ring over the closed loop's first ripple period. Its start is the first
+    # divided edge at the trim's guess, a few ps from the edge at the lock voltage.
+    search_start = first_feedback_edge(setting, clock, band, code, guess, STEPS[0], name="loop_start_guess")
+    vlock, f_open = search_lock(setting, clock, band, guess, slope, search_start)
     first_fb = first_feedback_edge(setting, clock, band, code, vlock, STEPS[1])
+    release = lock_release(first_fb)
 
     # LOCK RUN
     # The source's edge reaches mid-rail half its 20 ps rise after it starts. The whole run takes the
     # fine step, because a hand-over to a finer step through the node voltages lost divided edges.
     ref_delay = first_fb + late - 10e-12
     stop = ref_delay + cycles * T_REF + 0.2e-9
-    table = loop_run(setting, clock, "loop", band, code, vlock, ref_delay, stop, STEPS[1], first_fb - HOLD_LEAD)
+    table = loop_run(setting, clock, "loop", band, code, vlock, ref_delay, stop, STEPS[1], release)
     figures = loop_figures(table, vdd, settle, cycles)
-    fb = measure.rising_edges(table["time"], table["v(fb)"], vdd / 2)
-    # vctrl once the hold has opened, half way to the first divided edge
-    settled = float(np.interp(fb[fb > LOOP_RESET][0] - HOLD_LEAD / 2, table["time"], table["v(vctrl)"]))
+    figures |= start_figures(table, vdd, first_fb, release, figures["mean_edge_error_ps"] * 1e-12)
+    # vctrl once the holds have opened
+    settled = float(np.interp(release + HOLD_LEAD / 2, table["time"], table["v(vctrl)"]))
+
+    # START FREQUENCY
+    f_start = free_start(setting, clock, band, code, vlock, first_fb, release)
+    figures["start_freq_error_ppm"] = (f_start / F_TARGET - 1) * 1e6
 
     # SYSTEMATIC PART AND MODEL
     pump = mismatch.net_charge(setting, clock, code, vlock)

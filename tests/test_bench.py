@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from komring import bench, loop, osc
-from komring.spice import Setting, SimulationError, values
+from komring.spice import ROOT, Setting, SimulationError, values
 
 VDD = 0.7
 
@@ -160,3 +160,121 @@ def test_model_error_refuses_short_or_flat_runs():
         loop.model_error_pct(np.ones(4), np.ones(4))
     with pytest.raises(ValueError):
         loop.model_error_pct(np.zeros(20), np.ones(20))
+
+
+def test_oscillator_deck_drives_en_as_the_loop_deck_when_asked(tmp_path):
+    setting = Setting.local("tt", 1, tmp_path, cells=[])
+    points = [bench.Point("a", 4, 0.35)]
+    as_loop = bench.oscillator_deck(setting, points, 10e-9, 2.9e-12, 0.315806, loop_enable=True).splitlines()
+    assert "Ren en_src en 1k" in as_loop
+    assert not any(line.startswith("Cw_en ") for line in as_loop)
+    grid = bench.oscillator_deck(setting, points, 10e-9, 2.9e-12, 0.315806).splitlines()
+    assert "Ren en_src en 100" in grid
+    assert "Cw_en en 0 {0.15f*wire}" in grid
+
+
+def test_loop_deck_holds_vctrl_vc1_and_nr_on_one_control():
+    deck = (ROOT / "benches/loop.sp").read_text().splitlines()
+    switches = [line.split() for line in deck if line.startswith("Sstart")]
+    assert sorted(words[1] for words in switches) == ["vctrl", "xdut.nr", "xdut.vc1"]
+    assert {(words[3], words[4], words[5]) for words in switches} == {("start_hold", "0", "bench_switch")}
+    assert "Vnr_start nr_level 0 {nr_start}" in deck
+    assert any(line.startswith("wrdata") and "v(xdut.nr)" in line for line in deck)
+
+
+class Recorder:
+    """Stands in for the ngspice runs of the loop bench and keeps what each was asked for."""
+
+    def __init__(self, table=None, frequency=4e9):
+        self.calls = []
+        self.table = table
+        self.frequency = frequency
+
+    def loop_run(self, setting, clock, name, band, code, vstart, ref_delay, stop, step, hold_release, **options):
+        self.calls.append(dict(name=name, ref_delay=ref_delay, stop=stop, step=step, hold_release=hold_release,
+                               **options))
+        return self.table
+
+    def grid_frequencies(self, setting, clock, name, points, **options):
+        self.calls.append(dict(name=name, **options))
+        return {point.name: self.frequency for point in points}, None
+
+
+def free_table(first_fb, ppm, stop):
+    time = np.arange(0, stop, 1e-12)
+    period = bench.N_LOOP / (bench.F_TARGET * (1 + ppm * 1e-6))
+    edges = np.concatenate([[4.6e-9], first_fb + period * np.arange(int((stop - first_fb) / period) + 1)])
+    return {"time": time, "v(fb)": square(time, edges[edges < stop - 1e-9], 1e-9)}
+
+
+def test_free_start_holds_the_filter_and_reads_a_fast_ring(monkeypatch, tmp_path):
+    setting = Setting.local("tt", 1, tmp_path, cells=[])
+    first_fb, release = 8.6153e-9, 10e-9
+    recorder = Recorder(free_table(first_fb, 200, first_fb + bench.RIPPLE_PERIOD + bench.T_REF / 2))
+    monkeypatch.setattr(loop, "loop_run", recorder.loop_run)
+    found = loop.free_start(setting, None, 6, 7, 0.35, first_fb, release)
+    assert (found / bench.F_TARGET - 1) * 1e6 == pytest.approx(200, abs=0.5)
+    call, = recorder.calls
+    assert call["free_hold"] == 1
+    assert call["hold_release"] == call["pump_off"] == release
+    assert call["ref_delay"] > call["stop"]
+    assert call["stop"] > first_fb + bench.RIPPLE_PERIOD
+    assert call["step"] == bench.STEPS[1]
+
+
+def test_free_start_refuses_a_short_run(monkeypatch, tmp_path):
+    setting = Setting.local("tt", 1, tmp_path, cells=[])
+    recorder = Recorder(free_table(8.6e-9, 0, 20e-9))
+    monkeypatch.setattr(loop, "loop_run", recorder.loop_run)
+    with pytest.raises(ValueError):
+        loop.free_start(setting, None, 6, 7, 0.35, 8.6e-9, 10e-9)
+
+
+def test_lock_search_holds_nr_and_drives_en_as_the_loop(monkeypatch, tmp_path):
+    setting = Setting.local("tt", 1, tmp_path, cells=[])
+    recorder = Recorder()
+    monkeypatch.setattr(loop, "grid_frequencies", recorder.grid_frequencies)
+    vlock, found = loop.search_lock(setting, None, 6, 0.35, 5e9, 8.6e-9)
+    assert (vlock, found) == (0.35, 4e9)
+    call, = recorder.calls
+    assert call["nr_held"] and call["loop_enable"]
+    assert call["start"] == 8.6e-9 and call["span"] == bench.RIPPLE_PERIOD
+    assert call["step"] == bench.STEPS[1]
+
+
+@pytest.mark.parametrize("first_fb, release", [(8.6e-9, 10e-9), (8.9e-9, 10e-9), (10.4e-9, 10e-9),
+                                               (12.1e-9, 10e-9), (19.0e-9, 20e-9)])
+def test_lock_release_at_the_ripple_zero_nearest_the_first_edge(first_fb, release):
+    assert loop.lock_release(first_fb) == pytest.approx(release, abs=1e-18)
+    ripple = 10e-3 * np.sin(2 * np.pi * release / bench.RIPPLE_PERIOD)
+    assert abs(ripple) < 1e-12
+
+
+@pytest.mark.parametrize("first_fb", [4.9e-9, 7.6e-9])
+def test_lock_release_refuses_a_crossing_before_the_divider_reset(first_fb):
+    with pytest.raises(SimulationError):
+        loop.lock_release(first_fb)
+
+
+def start_table(nr_slope=0.0):
+    table = loop_table(10e-12)
+    time = table["time"]
+    table["v(xdut.nr)"] = 0.3 + nr_slope * time + 1e-4 * np.sin(2 * np.pi * time / bench.RIPPLE_PERIOD)
+    table["v(vddr)"] = VDD + 10e-3 * np.sin(2 * np.pi * time / bench.RIPPLE_PERIOD)
+    return table
+
+
+def test_start_figures_of_a_known_run():
+    figures = loop.start_figures(start_table(nr_slope=5.0), VDD, 1e-9, 3e-9, 10e-12)
+    assert figures["settling_cycles"] == 0
+    assert figures["nr_move_uv"] == pytest.approx(0.1, rel=1e-6)
+    assert figures["release_ripple_mv"] == pytest.approx(10 * np.sin(2 * np.pi * 3 / 20), rel=1e-6)
+    assert loop.start_figures(start_table(), VDD, 1e-9, 3e-9, 0.0)["settling_cycles"] == 49 - 4
+
+
+def test_start_figures_need_nr_and_the_supply():
+    for name in ("v(xdut.nr)", "v(vddr)"):
+        table = start_table()
+        del table[name]
+        with pytest.raises(SimulationError):
+            loop.start_figures(table, VDD, 1e-9, 3e-9, 10e-12)
