@@ -229,9 +229,10 @@ def model_error_pct(transistor, modelled):
 
 def step_comparison(setting, clock, band, code, vlock, first_fb, slope, pump, cycles=16, step=150e-12):
     """The loop from the lock voltage with the reference 150 ps late, at the coarse step, on
-    transistors and on the model started from the frequency measured open loop at that step. The
-    closed-loop time constant is near 5 reference cycles, so 16 cycles hold the whole response."""
-    f_open = float(open_loop(setting, clock, "step_open_loop", band, [vlock], STEPS[0])[0])
+    transistors and on the model started from the frequency measured open loop at that step, as the
+    loop starts the ring and over its first ripple period. The closed-loop time constant is near 5
+    reference cycles, so 16 cycles hold the whole response."""
+    f_open = float(open_loop(setting, clock, "step_open_loop", band, [vlock], STEPS[0], first_fb, as_loop=True)[0])
     ref_delay = first_fb + step - 10e-12
     stop = ref_delay + cycles * T_REF + 0.2e-9
     table = loop_run(setting, clock, "step", band, code, vlock, ref_delay, stop, STEPS[0], first_fb - HOLD_LEAD)

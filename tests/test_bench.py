@@ -278,3 +278,14 @@ def test_start_figures_need_nr_and_the_supply():
         del table[name]
         with pytest.raises(SimulationError):
             loop.start_figures(table, VDD, 1e-9, 3e-9, 10e-12)
+
+
+def test_open_loop_starts_the_ring_as_the_loop_only_when_asked(monkeypatch, tmp_path):
+    setting = Setting.local("tt", 1, tmp_path, cells=[])
+    recorder = Recorder()
+    monkeypatch.setattr(loop, "grid_frequencies", recorder.grid_frequencies)
+    loop.open_loop(setting, None, "plain", 6, [0.35], bench.STEPS[0])
+    loop.open_loop(setting, None, "as_loop", 6, [0.35], bench.STEPS[0], 8.8e-9, as_loop=True)
+    plain, as_loop = recorder.calls
+    assert not plain["nr_held"] and not plain["loop_enable"] and plain["start"] == 4e-9
+    assert as_loop["nr_held"] and as_loop["loop_enable"] and as_loop["start"] == 8.8e-9
