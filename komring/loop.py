@@ -95,34 +95,35 @@ def parabola_slope(xs, ys, at):
 # take yet, so that corner's band step is not measured; it stands in signoff/pending.
 LEGS_UNSOLVED = {"ff_cold"}
 
-# The deck holds vctrl, vc1 and nr until the dividers have left reset at 8 ns. The step run's holds
-# open HOLD_LEAD before the first divided edge of the fine-step probe, which is before that edge at
-# the coarse step too.
+# The deck holds vctrl, vc1 and nr until the dividers have left reset, at 8 ns in the first probe and
+# later in the runs (start_timing). The step run's holds open HOLD_LEAD before the first divided
+# edge of the fine-step probe, which is before that edge at the coarse step too.
 LOOP_RESET = 8e-9
 HOLD_LEAD = 0.1e-9
 
 
-def loop_run(setting, clock, name, band, code, vstart, ref_delay, stop, step, hold_release, **options):
+def loop_run(setting, clock, name, band, code, vstart, ref_delay, stop, step, hold_release, reset=LOOP_RESET,
+             **options):
     deck = fixed_deck(setting, "loop", band=band, code=code, m=N_LOOP // 2, vstart=vstart, ref_delay=ref_delay,
-                      tstep=step, tstop=stop, reset_release=LOOP_RESET, hold_release=hold_release,
+                      tstep=step, tstop=stop, reset_release=reset, hold_release=hold_release,
                       nr_start=nr_level(setting, clock), **options)
     folder = setting.folder / name
     clock.run(name, deck, folder)
     return read_table(folder / "loop.dat")
 
 
-def first_feedback_edge(setting, clock, band, code, vlock, step, name=None):
+def first_feedback_edge(setting, clock, band, code, vlock, step, name=None, reset=LOOP_RESET):
     """Where the first divided edge falls in a run with no reference edge and every hold closed
     throughout.
 
     Up to the reference's first edge and the holds' release the lock run is this run, so its first
     divided edge falls at the same time.
     """
-    stop = LOOP_RESET + 6e-9
+    stop = reset + 6e-9
     table = loop_run(setting, clock, name or f"loop_start_{step * 1e12:.2f}ps", band, code, vlock,
-                     ref_delay=1.0, stop=stop, step=step, hold_release=stop)
+                     ref_delay=1.0, stop=stop, step=step, hold_release=stop, reset=reset)
     edges = measure.rising_edges(table["time"], table["v(fb)"], setting.corner.vdd / 2)
-    edges = edges[edges > LOOP_RESET]
+    edges = edges[edges > reset]
     if not len(edges):
         raise SimulationError("no feedback edge within 6 ns of the divider reset")
     return float(edges[0])
@@ -134,28 +135,35 @@ def ripple_zero(time):
     return round(time / half) * half
 
 
-def lock_release(first_fb):
-    """The holds' release in the lock run: the ripple's zero crossing nearest the first divided edge,
-    so the filters and nr are let go with the supply at its mean."""
+def start_timing(first_fb):
+    """Divider reset and holds' release of the lock run, from the first divided edge of a probe with
+    the reset at LOOP_RESET.
+
+    The holds open at the ripple's zero crossing nearest that edge, so the filters and nr are let go
+    with the supply at its mean. The reset moves by as much as puts the first divided edge at least
+    HOLD_LEAD after the release, so the first reference edge acts on free filters. The divider
+    counts whole ring periods from its reset, so the move carries one ring period more.
+    """
     release = ripple_zero(first_fb)
-    if not LOOP_RESET < release < first_fb + T_REF / 2:
-        raise SimulationError(f"no ripple zero crossing between the divider reset and half a reference period "
-                              f"after the first divided edge at {first_fb * 1e9:.3f} ns")
-    return release
+    reset = LOOP_RESET + max(0.0, release + HOLD_LEAD + 1 / F_TARGET - first_fb)
+    if not release > reset:
+        raise SimulationError(f"the ripple's zero crossing at {release * 1e9:g} ns comes before the divider "
+                              f"reset at {reset * 1e9:.3f} ns")
+    return reset, release
 
 
-def free_start(setting, clock, band, code, vlock, first_fb, release):
+def free_start(setting, clock, band, code, vlock, first_fb, release, reset=LOOP_RESET):
     """Output frequency of the closed loop's own ring at the start, from a short run of the lock deck
     with no reference edge: vctrl and vc1 stay at vlock, nr is let go at the release and the pump is
     turned off there. It is read over five divided periods from the first divided edge, exactly one
     ripple period, so the ripple's swing cancels."""
     stop = first_fb + RIPPLE_PERIOD + T_REF / 2
     table = loop_run(setting, clock, "loop_free", band, code, vlock, ref_delay=1.0, stop=stop, step=STEPS[1],
-                     hold_release=release, free_hold=1, pump_off=release)
+                     hold_release=release, reset=reset, free_hold=1, pump_off=release)
     if "v(fb)" not in table:
         raise SimulationError("the free run wrote no v(fb)")
     fb = measure.rising_edges(table["time"], table["v(fb)"], setting.corner.vdd / 2)
-    return measure.divided_frequency(fb[fb > LOOP_RESET], N_LOOP, round(RIPPLE_PERIOD / T_REF))
+    return measure.divided_frequency(fb[fb > reset], N_LOOP, round(RIPPLE_PERIOD / T_REF))
 
 
 def start_figures(table, vdd, first_fb, release, settled_error):
@@ -227,7 +235,7 @@ def model_error_pct(transistor, modelled):
     return float(np.max(np.abs(transistor[:count] - modelled[:count])) / peak * 100)
 
 
-def step_comparison(setting, clock, band, code, vlock, first_fb, slope, pump, cycles=16, step=150e-12):
+def step_comparison(setting, clock, band, code, vlock, first_fb, reset, slope, pump, cycles=16, step=150e-12):
     """The loop from the lock voltage with the reference 150 ps late, at the coarse step, on
     transistors and on the model started from the frequency measured open loop at that step, as the
     loop starts the ring and over its first ripple period. The closed-loop time constant is near 5
@@ -235,13 +243,14 @@ def step_comparison(setting, clock, band, code, vlock, first_fb, slope, pump, cy
     f_open = float(open_loop(setting, clock, "step_open_loop", band, [vlock], STEPS[0], first_fb, as_loop=True)[0])
     ref_delay = first_fb + step - 10e-12
     stop = ref_delay + cycles * T_REF + 0.2e-9
-    table = loop_run(setting, clock, "step", band, code, vlock, ref_delay, stop, STEPS[0], first_fb - HOLD_LEAD)
+    table = loop_run(setting, clock, "step", band, code, vlock, ref_delay, stop, STEPS[0], first_fb - HOLD_LEAD,
+                     reset=reset)
     vdd = setting.corner.vdd
     ref = measure.rising_edges(table["time"], table["v(ref)"], vdd / 2)
     fb = measure.rising_edges(table["time"], table["v(fb)"], vdd / 2)
     _, transistor = measure.paired_edges(ref, fb)
     fit = local_fit(setting, band, code, vlock, f_open, slope, pump, model_bench.filter_run(setting, clock))
-    first = fb[fb > LOOP_RESET][0]
+    first = fb[fb > reset][0]
     settled = float(np.interp(first - HOLD_LEAD / 2, table["time"], table["v(vctrl)"]))
     modelled = model_edge_errors(fit, band, code, settled, transistor[0], len(transistor))
     return {"model_error_pct": model_error_pct(transistor, modelled),
@@ -260,25 +269,28 @@ def loop(setting, clock, cycles=48, settle=16, late=10e-12):
 
     # LOCK VOLTAGE
     # The search reads the ring over the closed loop's first ripple period. Its start is the first
-    # divided edge at the trim's guess, a few ps from the edge at the lock voltage.
-    search_start = first_feedback_edge(setting, clock, band, code, guess, STEPS[0], name="loop_start_guess")
-    vlock, f_open = search_lock(setting, clock, band, guess, slope, search_start)
-    first_fb = first_feedback_edge(setting, clock, band, code, vlock, STEPS[1])
-    release = lock_release(first_fb)
+    # divided edge at the trim's guess, moved with the reset, which is within a ring period of the
+    # edge at the lock voltage.
+    probe = first_feedback_edge(setting, clock, band, code, guess, STEPS[0], name="loop_start_guess")
+    reset, release = start_timing(probe)
+    vlock, f_open = search_lock(setting, clock, band, guess, slope, probe + reset - LOOP_RESET)
+    first_fb = first_feedback_edge(setting, clock, band, code, vlock, STEPS[1], reset=reset)
+    if not release < first_fb:
+        raise SimulationError(f"the first divided edge at {first_fb * 1e9:.3f} ns comes before the release")
 
     # LOCK RUN
     # The source's edge reaches mid-rail half its 20 ps rise after it starts. The whole run takes the
     # fine step, because a hand-over to a finer step through the node voltages lost divided edges.
     ref_delay = first_fb + late - 10e-12
     stop = ref_delay + cycles * T_REF + 0.2e-9
-    table = loop_run(setting, clock, "loop", band, code, vlock, ref_delay, stop, STEPS[1], release)
+    table = loop_run(setting, clock, "loop", band, code, vlock, ref_delay, stop, STEPS[1], release, reset=reset)
     figures = loop_figures(table, vdd, settle, cycles)
     figures |= start_figures(table, vdd, first_fb, release, figures["mean_edge_error_ps"] * 1e-12)
     # vctrl once the holds have opened
     settled = float(np.interp(release + HOLD_LEAD / 2, table["time"], table["v(vctrl)"]))
 
     # START FREQUENCY
-    f_start = free_start(setting, clock, band, code, vlock, first_fb, release)
+    f_start = free_start(setting, clock, band, code, vlock, first_fb, release, reset)
     figures["start_freq_error_ppm"] = (f_start / F_TARGET - 1) * 1e6
 
     # SYSTEMATIC PART AND MODEL
@@ -287,7 +299,7 @@ def loop(setting, clock, cycles=48, settle=16, late=10e-12):
     pump_figures = {"up_current": measured.up_current, "down_current": measured.down_current,
                     "overlap": 0.5 * (measured.up_on + measured.down_on), "leakage": measured.idle,
                     "charge_zero": measured.charge}
-    comparison, fit = step_comparison(setting, clock, band, code, vlock, first_fb, slope, pump_figures)
+    comparison, fit = step_comparison(setting, clock, band, code, vlock, first_fb, reset, slope, pump_figures)
     figures |= comparison
 
     # the model's own tail for the lock run's start, at the fine step's frequency, beside the row
@@ -303,6 +315,7 @@ def loop(setting, clock, cycles=48, settle=16, late=10e-12):
     figures |= spread.figures()
     return figures | {
         "band": band, "code": code, "kv_trim_ghz_per_v": kv / 1e9, "vlock_v": vlock,
+        "divider_reset_ns": reset * 1e9, "hold_release_ns": release * 1e9,
         "vctrl_start_error_mv": (settled - vlock) * 1e3,
         "residual_freq_error_ppm": (f_open / F_TARGET - 1) * 1e6, "vlock_slope_ghz_per_v": slope / 1e9}
 

@@ -242,18 +242,34 @@ def test_lock_search_holds_nr_and_drives_en_as_the_loop(monkeypatch, tmp_path):
     assert call["step"] == bench.STEPS[1]
 
 
-@pytest.mark.parametrize("first_fb, release", [(8.6e-9, 10e-9), (8.9e-9, 10e-9), (10.4e-9, 10e-9),
-                                               (12.1e-9, 10e-9), (19.0e-9, 20e-9)])
-def test_lock_release_at_the_ripple_zero_nearest_the_first_edge(first_fb, release):
-    assert loop.lock_release(first_fb) == pytest.approx(release, abs=1e-18)
-    ripple = 10e-3 * np.sin(2 * np.pi * release / bench.RIPPLE_PERIOD)
-    assert abs(ripple) < 1e-12
+@pytest.mark.parametrize("first_fb, release, reset", [(8.6e-9, 10e-9, 9.75e-9), (8.9e-9, 10e-9, 9.45e-9),
+                                                      (10.4e-9, 10e-9, 8e-9), (12.1e-9, 10e-9, 8e-9),
+                                                      (19.0e-9, 20e-9, 9.35e-9)])
+def test_start_timing_puts_the_release_at_a_ripple_zero_before_the_first_edge(first_fb, release, reset):
+    found_reset, found_release = loop.start_timing(first_fb)
+    assert found_release == pytest.approx(release, abs=1e-18)
+    assert found_reset == pytest.approx(reset, abs=1e-18)
+    assert abs(10e-3 * np.sin(2 * np.pi * found_release / bench.RIPPLE_PERIOD)) < 1e-12
+    # the divider counts whole ring periods, so the edge moves by the reset's move less one period at most
+    assert first_fb + found_reset - loop.LOOP_RESET - 1 / bench.F_TARGET >= found_release + loop.HOLD_LEAD - 1e-18
 
 
 @pytest.mark.parametrize("first_fb", [4.9e-9, 7.6e-9])
-def test_lock_release_refuses_a_crossing_before_the_divider_reset(first_fb):
+def test_start_timing_refuses_a_crossing_before_the_divider_reset(first_fb):
     with pytest.raises(SimulationError):
-        loop.lock_release(first_fb)
+        loop.start_timing(first_fb)
+
+
+def test_free_start_counts_from_the_moved_reset(monkeypatch, tmp_path):
+    setting = Setting.local("tt", 1, tmp_path, cells=[])
+    first_fb, release, reset = 10.3e-9, 10e-9, 9.75e-9
+    table = free_table(first_fb, -50, first_fb + bench.RIPPLE_PERIOD + bench.T_REF / 2)
+    table["v(fb)"] = np.maximum(table["v(fb)"], square(table["time"], np.array([9.2e-9]), 0.2e-9))
+    recorder = Recorder(table)
+    monkeypatch.setattr(loop, "loop_run", recorder.loop_run)
+    found = loop.free_start(setting, None, 6, 7, 0.35, first_fb, release, reset)
+    assert (found / bench.F_TARGET - 1) * 1e6 == pytest.approx(-50, abs=0.5)
+    assert recorder.calls[0]["reset"] == reset
 
 
 def start_table(nr_slope=0.0):
