@@ -1,11 +1,11 @@
-# loop: the start's frequency error (study on a copy)
+# loop: the start's frequency error (study)
 
 The loop bench starts the closed loop from the lock voltage of its open-loop search with the
 reference 10 ps late. At ss_hot, wire 2, the closed-loop ring ran about 200 ppm fast of what the
 search measured, and the edge error crept from -10 to -3 ps over the 48 cycles. We changed the
-start on a copy of the project and ran the loop bench at three settings. The change was not
-adopted, because the start frequency error still misses 20 ppm at two of them and one more round
-of runs is needed. Everything below refers to that copy.
+start on a copy of the project and ran the loop bench at three settings. That copy was not kept,
+and rounds 1 to 3 below refer to it. Round 4 rebuilds the change on the branch loop-start, which is
+not merged, because the edge error still settles in more than 10 cycles.
 
 ## Change
 
@@ -178,3 +178,98 @@ divided periods from the first divided edge), and the ring is still slowing at 9
 is to read both runs on the same edges, or to hold the ring's enable long enough before the
 dividers' release that it has settled. Not run: wire 1 at ss_hot, wire 2 at tt and ff_cold, and
 signoff itself.
+
+## Round 4: release at a ripple zero crossing
+
+We rebuilt rounds 1 to 3 on the branch loop-start and changed the start once more:
+
+- The lock run's holds on vctrl, vc1 and nr open together at the zero crossing of the 50 MHz
+  ripple nearest the first divided edge. That edge falls at 8.6 to 8.8 ns, so the holds open at
+  10 ns. The bench prints the ripple on vddr at the release (release_ripple_mv).
+- The pump-off run keeps vctrl and vc1 at vlock for the whole run (a second pair of switches on
+  the deck's free_hold), lets nr go at the release and turns the pump off there. It reads the ring's
+  own start frequency over five divided periods from the first divided edge.
+- The search window starts at the first divided edge of a coarse-step run at the trim's guess. That
+  edge fell 37 ps after to 227 ps before the fine-step edge at the lock voltage, because the ring's
+  phase at the dividers' release differs by up to one ring period.
+
+Each run below is the loop bench on the schematic (`python3 -m komring.bench loop`), one thread
+per ngspice run, three runs at a time on a host that also ran other benches' jobs. Run A is commit
+1a52caf and run B is commit c11f845.
+
+### Run A
+
+| figure | tt, wire 1 | ss_hot, wire 2 | ff_cold, wire 1 |
+|---|---|---|---|
+| start_freq_error (ppm) | -5.28 | -6.45 | -4.25 |
+| settling_cycles | 13 | 13 | 11 |
+| release_ripple (mV) | 0 | 0 | 0 |
+| nr_move (uV) | 1.86 | 1.08 | 1.73 |
+| mean_edge_error (ps) | 4.59 | -2.29 | 5.92 |
+| lock_error (ps) | 7.16 | 3.15 | 10.06 |
+| static_phase_error (ps) | 17.13 | 24.26 | 17.93 |
+| reference_spur (dBc) | -62.15 | -72.81 | -58.80 |
+| supply_jitter (ps) | 0.443 | 0.141 | 0.700 |
+| power (mW) | 2.03 | 1.62 | 2.49 |
+| model_error (%) | 35.4 | 24.3 | 47.2 |
+| residual_freq_error (ppm) | -0.33 | -0.06 | -0.45 |
+| CPU-minutes | 40.4 | 38.9 | 44.0 |
+
+The start frequency error is within 20 ppm at all three settings, but model_error misses 20% at
+all three. In run A the model comparison's open-loop run still started its ring as the oscillator
+grid does (nr from the bias with its supply-ramp kick, en through 100 Ohm, read from 4 ns), while
+the step run now holds nr at nr_start. It read 4.00904, 4.00393 and 4.01543 GHz. Commit ead27be runs
+it as the search does, over the step run's first ripple period. We reran only the model comparison
+of run A with that commit (first-edge run, net charge, open-loop run and step run, from run A's
+band, code, vlock and slope) and read model_error 3.59% (tt), 1.38% (ss_hot) and 4.80% (ff_cold),
+at 6.1, 5.6 and 6.4 CPU-minutes.
+
+The edge error settles in 13, 13 and 11 cycles. The first reference edge falls before the release,
+so its pump pulse goes into the held filter. In the lock run vctrl stays within 2 uV of vlock from
+8.55 to 9.9 ns. The loop's correction therefore starts one reference cycle late, and settling takes
+one or two cycles more than in round 3 (11, 12 and 10 cycles).
+
+### Run B
+
+Run B moves the dividers' reset from 8 ns to later, so that the first divided edge falls at least
+0.1 ns after the release at 10 ns. The divider counts whole ring periods from its reset, so the move
+adds one ring period of margin. The bench prints the reset (divider_reset_ns) and the release
+(hold_release_ns). The model comparison's step run takes the same reset.
+
+| figure | tt, wire 1 | ss_hot, wire 2 | ff_cold, wire 1 |
+|---|---|---|---|
+| divider_reset (ns) | 9.698 | 9.765 | 9.787 |
+| start_freq_error (ppm) | -5.80 | -6.42 | -11.70 |
+| settling_cycles | 12 | 12 | 10 |
+| release_ripple (mV) | 0 | 0 | 0 |
+| nr_move (uV) | 0.053 | -0.044 | 0.138 |
+| mean_edge_error (ps) | 4.68 | -2.26 | 6.11 |
+| lock_error (ps) | 7.57 | 3.14 | 10.92 |
+| static_phase_error (ps) | 17.22 | 24.23 | 18.12 |
+| reference_spur (dBc) | -64.43 | -76.89 | -61.23 |
+| supply_jitter (ps) | 0.447 | 0.140 | 0.715 |
+| power (mW) | 2.04 | 1.62 | 2.49 |
+| model_error (%) | 3.44 | 1.68 | 4.90 |
+| residual_freq_error (ppm) | 1.46 | -0.23 | -1.77 |
+| CPU-minutes | 43.6 | 43.1 | 43.8 |
+
+Moving the reset takes one cycle off the settling at every setting. ff_cold now settles in 10
+cycles, but tt and ss_hot take 12, so the 10-cycle target is still missed at two corners. Every
+other row the loop bench prints is met, and the start frequency error stays within 20 ppm. nr_move
+is now read over a ripple period that starts after the release, so it no longer holds the move
+from the held level to the released node (1.1 to 1.9 uV in run A).
+
+The remaining settling time is the loop's own response to the start. The five-cycle mean of the
+edge error starts 10.2 ps (tt) and 6.5 ps (ss_hot) from the window's mean, because the run starts
+10 ps late and the window's mean carries the static offset, and it falls by about a factor e in 5
+(tt) and 6 (ss_hot) reference cycles. Reaching 1 ps from there takes about 12 cycles at both.
+Meeting 10 cycles needs a faster loop or a start nearer the settled edge error, and neither was
+tried.
+
+B's lock runs took 16 to 28% more CPU than A's, although they are only about 1% longer. The host
+ran other benches' jobs at the same time, and we did not measure how much. Run A cost 0.9 to 1.6
+CPU-minutes more than round 3 at the same settings.
+
+`python3 -m pytest tests -q` passes at commit c11f845 (447 passed, 2 expected failures). Not run:
+wire 1 at ss_hot, wire 2 at tt and ff_cold, signoff, the long run of the loop deck's defaults
+(whose deck now holds nr as well) and the lock-transient plot.
