@@ -231,3 +231,59 @@ that now covers it. Figures are from the schematic unless a line says model or e
      - osc bench: trim code 7 at the lock band at tt and ss_hot, 5 at ff_cold. The model bench
        prints the logic's code at every N: 3 to 5 at N = 12, so R11 stays open
        (signoff/pending).
+
+Review of the built loop
+------------------------
+
+The built loop was read again with the osc bench run at the two crossings of the specification's
+ranges. B2, B3, B4 and B6 of that reading come with the clock enable, the model comparison on the
+model bench's fit, the bandwidth at the pump unit's spread and the ring noise notes, and are not
+covered here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - B1
+     - The band set covers 3.0 to 5.0 GHz only where the signed-off corners cancel heat against
+       resistors, and only at zero mismatch. Single nr diode and feed devices give the legs a
+       common spread of 9 to 20% at 1 sigma, and a part locked cold leaves its window hot.
+     - range fails at the crossings, at 3 sigma and after warm-up
+     - The nr diode, feed and follower and the servo's output device are drawn as repeated units
+       (compact instances, 15 mV over the square root of the count). The share that falls with
+       temperature and the re-weighted legs are not drawn. An attempt with both, on a copy, met
+       the range rows at every corner at wire 1 (doc/failures/band-set-redesign.md) and was not
+       adopted.
+     - osc bench, range_low_3sigma, range_high_3sigma and band_overlap_crossing at five corners
+       (CI_RESULT_B1). The rows still missed and the warm-up drift stand in signoff/pending with
+       their records.
+   * - B5
+     - The closed loop at ss_hot, wire 2 started about 200 ppm off lock, because the supply ramp
+       kicked nr differently in the lock search and in the loop.
+     - static phase error carries the start's tail
+     - nr is held with vctrl and vc1 and released with them at the ripple's zero crossing nearest
+       the first divided edge. The lock search holds nr and drives en as the loop deck does, and
+       reads the ring over the loop's first ripple period.
+     - loop bench: start_freq_error_ppm, settling_cycles, nr_move_uv and release_ripple_mv at every
+       setting (CI_RESULT_B5). settling_cycles misses 10 cycles at tt and ss_hot
+       (signoff/pending, doc/failures/loop-start-frequency.md).
+   * - B7
+     - CI took 90 minutes on a slower host before the flow landed.
+     - over the CI limit on a slow host
+     - Every bench prints its CPU minutes and .ci/run prints the whole in closed-loop runs. The
+       compact netlists cut the loop bench's seed runs.
+     - .ci/run output, python3 -m komring.timing (CI_RESULT_B7).
+   * - B8
+     - vco.sp, bias.sp and cp.sp were written unit by unit (2695, 582 and 370 lines).
+     - hard to read and change
+     - Each leg, bank and pair is one instance of the summed fins, with its count and an offset of
+       15 mV over the square root of the count beside it (70, 112 and 179 lines). The nominal
+       circuit is unchanged.
+     - tests/test_netlist.py: band leg 0 compact against its 40 units at tt, DC, seeds 1 to 30
+       (nominal within 1e-5, 1 sigma 4.38 against 4.06 uA). osc bench at tt, wire 1: the nominal
+       figures equal to the last digit printed before and after.

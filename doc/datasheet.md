@@ -129,32 +129,42 @@ works on the netlist that signoff hands it.
 2. Trim. Two rings at the hold taps give Kv, and the DAC code sets (code + 1) Kv near
    22.4 GHz/V.
 3. Lock voltage. Single rings with buffer and div2 run open loop with the ripple on vddr, at the
-   closed loop's own step, starting from the trim's estimate; each next point is corrected by the
-   slope of the trim's parabola until the one just run is within 0.02 mV of the target (Newton's
-   method). That last point is the start voltage, so its frequency error
-   (residual_freq_error_ppm) is measured rather than predicted.
-4. Start. An ideal switch holds vctrl at the start voltage while the supplies ramp and until
-   0.1 ns before the first divided edge; the dividers leave reset at 8 ns. One short run of the
-   whole loop with no reference edge and the hold kept closed gives the time of the first divided
-   edge. vctrl_start_error_mv is vctrl 50 ps before that edge in the lock run.
+   closed loop's own step, with nr held at its settled level and en driven through 1 kOhm as the
+   loop deck drives it, starting from the trim's estimate. Each ring is read over the closed loop's
+   first ripple period, from its first divided edge. Each next point is corrected by the slope of
+   the trim's parabola until the one just run is within 0.02 mV of the target (Newton's method).
+   That last point is the start voltage, so its frequency error (residual_freq_error_ppm) is
+   measured rather than predicted.
+4. Start. Ideal switches hold vctrl and vc1 at the start voltage and nr at its settled level while
+   the supplies ramp, and release all three together at the ripple's zero crossing nearest the first
+   divided edge (10 ns). The dividers leave reset late enough (about 9.7 ns) that the first divided
+   edge comes just after the release. One short run with no reference edge and the holds kept
+   closed gives the time of the first divided edge. A second short run of the same deck keeps vctrl
+   and vc1 held, releases nr and turns the pump off at the release, and its first five divided
+   periods (one ripple period) give the ring's own start frequency error (start_freq_error_ppm).
 5. Lock run. The reference edge comes 10 ps after the first divided edge, and the loop runs 48
    reference cycles at a maximum step of 1.23 ps with 10 mV of 50 MHz ripple on vddr. The rows
-   are read over the last 32 cycles.
+   are read over the last 32 cycles. settling_cycles counts the reference edges before the running
+   mean of the edge error over one ripple period stays within 1 ps of the read window's mean, and
+   nr_move_uv is the change of nr over the first ripple period.
 6. Model comparison. The same start with the reference 150 ps late runs 16 cycles at 2.9 ps (the
    closed loop's time constant is near 5 cycles). A model fitted from this bench's own runs (the
-   lock band as a line through the frequency measured open loop at 2.9 ps with the trim's slope,
+   lock band as a line through the frequency measured open loop at 2.9 ps, started as the loop
+   starts its ring, with the trim's slope,
    the pump as measured at zero error, the filter by AC) runs the same step, and model_error_pct
    is the largest gap over the transistor run's peak.
 7. Systematic offset and mismatch. benches/net_charge.sp gives the detector and pump's net charge
    at zero error, skew and idle leakage. benches/mismatch_pump.sp and benches/mismatch_legs.sp
    run 30 fixed seeds with 15 mV sigma on every transistor of bias, detector, pump and band legs;
-   each seed's operating point is sought first from the nominal circuit's, as a .nodeset.
+   each seed's operating point is sought first from the nominal circuit's, as a .nodeset, and as a
+   last attempt with the detector's initial condition dropped (the run then checks that up and dn
+   start low).
    static_phase_error_ps is the worse of |mean edge error + mean shift +- 3 sigma| of the held
    offset.
 
 The deck of steps 4 to 6 is benches/loop.sp; Python sets only its .param lines. Every control
-comes from a 1 kOhm source with 20 ps edges, and the reference from 100 Ohm. The nr filter
-starts at the level the bias settles to with its bypass open, and the bypass stays open.
+comes from a 1 kOhm source with 20 ps edges, and the reference from 100 Ohm. The nr filter is held
+at the level the bias settles to with its bypass open until the release, and the bypass stays open.
 
 ## How the oscillator bench runs
 
