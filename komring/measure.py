@@ -147,17 +147,22 @@ def settling_cycles(errors, settled, band, span=5):
     return int(outside[-1] + 1) if outside.size else 0
 
 
-def change_over(time, value, start, stop):
-    """value at stop minus value at start, interpolated."""
-    time = _increasing("time", time, 2)
-    value = _series("value", value, 2)
-    _same_length(time=time, value=value)
+def _window(time, start, stop):
     start = _number("start", start)
     stop = _number("stop", stop)
     if stop <= start:
         raise ValueError("stop must come after start")
     if start < time[0] or stop > time[-1]:
-        raise ValueError(f"{start:g} to {stop:g} lies outside the waveform ({time[0]:g} to {time[-1]:g})")
+        raise ValueError(f"window {start:g} to {stop:g} lies outside the waveform ({time[0]:g} to {time[-1]:g})")
+    return start, stop
+
+
+def change_over(time, value, start, stop):
+    """value at stop minus value at start, interpolated."""
+    time = _increasing("time", time, 2)
+    value = _series("value", value, 2)
+    _same_length(time=time, value=value)
+    start, stop = _window(time, start, stop)
     return _at(time, value, stop) - _at(time, value, start)
 
 
@@ -252,12 +257,7 @@ def mean_power(time, current, voltage, start, stop):
     else:
         voltage = _series("voltage", voltage, 2)
         _same_length(time=time, voltage=voltage)
-    start = _number("start", start)
-    stop = _number("stop", stop)
-    if stop <= start:
-        raise ValueError("stop must come after start")
-    if start < time[0] or stop > time[-1]:
-        raise ValueError(f"window {start:g} to {stop:g} lies outside the waveform ({time[0]:g} to {time[-1]:g})")
+    start, stop = _window(time, start, stop)
 
     power = voltage * current
     inside = (time > start) & (time < stop)

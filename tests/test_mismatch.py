@@ -256,9 +256,7 @@ def test_static_phase_error_refuses_bad_input(arguments):
 # DECKS
 
 def test_deck_sets_seed_and_parameters(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(cells_text(existing_cells()))
-    setting = SimpleNamespace(header=tmp_path / "header.spice")
+    netlist, setting = pump_files(tmp_path)
     text = mismatch.deck(setting, "mismatch_pump", netlist, seed=17, code=3, vctrl_level=0.3, mismatch=1)
     assert text.index(".option seed=17") < text.index(f".include {setting.header}")
     assert ".param code=3 vctrl_level=0.3 late=50p" in text
@@ -267,9 +265,7 @@ def test_deck_sets_seed_and_parameters(tmp_path):
 
 
 def test_every_deck_follows_the_circuits_ports(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(cells_text(existing_cells()))
-    setting = SimpleNamespace(header=tmp_path / "header.spice")
+    netlist, setting = pump_files(tmp_path)
     for name in ("net_charge", "mismatch_pump", "mismatch_legs", "mismatch_foot"):
         mismatch.deck(setting, name, netlist)
 
@@ -280,6 +276,12 @@ def test_deck_with_an_old_port_list_fails(tmp_path):
     with pytest.raises(SimulationError):
         mismatch.check_instances("test", "Xbias vdd 0 vdd 0 nb pb nr bias\n", netlist.read_text())
     assert (ROOT / "benches/mismatch_pump.sp").exists()
+
+
+def pump_files(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells_text(existing_cells()))
+    return netlist, SimpleNamespace(header=tmp_path / "header.spice")
 
 
 class FailingClock:
@@ -297,9 +299,7 @@ class FailingClock:
 
 
 def test_operating_point_falls_back_to_gmin_stepping_once(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(cells_text(existing_cells()))
-    setting = SimpleNamespace(header=tmp_path / "header.spice")
+    netlist, setting = pump_files(tmp_path)
     clock = FailingClock(1)
     assert mismatch.run_deck(setting, clock, "pump", tmp_path, "mismatch_pump", netlist, 4) == "done"
     assert ".param source_stepping=1" in clock.decks[0]
@@ -309,9 +309,7 @@ def test_operating_point_falls_back_to_gmin_stepping_once(tmp_path):
 
 
 def test_a_nodeset_run_comes_first_then_source_and_gmin_stepping(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(cells_text(existing_cells()))
-    setting = SimpleNamespace(header=tmp_path / "header.spice")
+    netlist, setting = pump_files(tmp_path)
     nodeset = tmp_path / "nodeset.inc"
     clock = FailingClock(2)
     assert mismatch.run_deck(setting, clock, "pump", tmp_path, "mismatch_pump", netlist, 4, nodeset) == "done"
@@ -323,9 +321,7 @@ def test_a_nodeset_run_comes_first_then_source_and_gmin_stepping(tmp_path):
 
 
 def test_source_stepping_first_then_the_nodeset(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(cells_text(existing_cells()))
-    setting = SimpleNamespace(header=tmp_path / "header.spice")
+    netlist, setting = pump_files(tmp_path)
     nodeset = tmp_path / "nodeset.inc"
     clock = FailingClock(1)
     order = ("source", "nodeset", "gmin")
@@ -336,9 +332,7 @@ def test_source_stepping_first_then_the_nodeset(tmp_path):
 
 
 def test_each_attempt_is_clocked_under_its_own_name(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(cells_text(existing_cells()))
-    setting = SimpleNamespace(header=tmp_path / "header.spice")
+    netlist, setting = pump_files(tmp_path)
     names = []
 
     class NamingClock(FailingClock):
@@ -351,9 +345,7 @@ def test_each_attempt_is_clocked_under_its_own_name(tmp_path):
 
 
 def test_the_last_attempt_drops_the_detector_initial_condition(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(cells_text(existing_cells()))
-    setting = SimpleNamespace(header=tmp_path / "header.spice")
+    netlist, setting = pump_files(tmp_path)
     clock = FailingClock(2)
     assert mismatch.run_deck(setting, clock, "pump", tmp_path, "mismatch_pump", netlist, 4) == "done"
     assert ".ic v(xpfd.qup)=0" in clock.decks[1]
@@ -362,9 +354,7 @@ def test_the_last_attempt_drops_the_detector_initial_condition(tmp_path):
 
 
 def test_a_deck_without_one_initial_condition_line_cannot_run_free(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(cells_text(existing_cells()))
-    setting = SimpleNamespace(header=tmp_path / "header.spice")
+    netlist, setting = pump_files(tmp_path)
     assert ".ic " not in mismatch.deck(setting, "net_charge", netlist, free=True)
     with pytest.raises(SimulationError):
         mismatch.deck(setting, "mismatch_legs", netlist, free=True)
@@ -407,9 +397,7 @@ def test_pump_runs_start_from_the_nodeset_and_gmin_stepping_only_below_freezing(
     assert mismatch.pump_order(CORNERS["ss_hot"]) == ("source", "nodeset", "gmin", "free")
 
     # the nominal run has no nodeset, so at ff_cold it starts with gmin stepping
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(cells_text(existing_cells()))
-    setting = SimpleNamespace(header=tmp_path / "header.spice")
+    netlist, setting = pump_files(tmp_path)
     clock = FailingClock(0)
     mismatch.run_deck(setting, clock, "pump", tmp_path, "mismatch_pump", netlist, None, None,
                       mismatch.pump_order(CORNERS["ff_cold"]))
