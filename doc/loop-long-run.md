@@ -9,7 +9,8 @@ cycles with the reference 10 ps early, to see whether that window is past the st
 Both runs take benches/loop.sp with its own defaults, which are the start values of the tt, wire 1
 lock run of the CI (band 6, code 7, vstart 0.34930 V, the holds released 0.1 ns before the first
 divided edge, 1.23 ps step, 10 mV of 50 MHz ripple on vddr), and change only the reference delay
-and the stop time. They ran on the schematic at tt, wire 1:
+and the stop time. They ran on the schematic at tt, wire 1, before the deck held nr with vctrl and vc1
+and released the holds at the ripple's zero crossing, and were not run again since:
 
 ```
 python3 -m komring.loop --cycles 200 --late 10 --folder build/mismatchloop/long_tt
