@@ -44,9 +44,9 @@ Schematic, wire 1. A worst case over several printed figures names the one it ca
 |---|---|---|---|---|---|---|---|
 | bias | Iu R / vdd, nb bank | 0.038 to 0.042 | 0.0406 | 0.0398 | 0.0415 | 0.0401 | 0.0413 |
 | bias | Iu R / vdd, pb bank | 0.038 to 0.042 | 0.0398 | 0.0395 | 0.0401 | 0.0396 | 0.0398 |
-| bias | nr unit R / vdd (ring legs) | 0.038 to 0.042 | 0.0390 | **0.0365** | 0.0398 | **0.0350** | 0.0410 |
-| bias | Iu feed start, bypass closed | 400 ns | 1.7 ns | 2.9 ns | 1.2 ns | 1.5 ns | 2.0 ns |
-| bias | leg unit settled, bypass opened at 320 ns | 400 ns | 139 ns | 218 ns | 95 ns | 124 ns | 154 ns |
+| bias | nr unit R / vdd (ring legs) | 0.038 to 0.042 | 0.0407 | 0.0386 | **0.0422** | 0.0391 | **0.0424** |
+| bias | Iu feed start, bypass closed | 400 ns | 1.7 ns | 2.7 ns | 1.1 ns | 1.4 ns | 2.0 ns |
+| bias | leg unit settled, bypass opened at 320 ns | 400 ns | 135 ns | 210 ns | 92 ns | 118 ns | 149 ns |
 | pfd | output skew, worse pair | 3 ps | 0.69 ps | 0.22 ps | 0.83 ps | 0.90 ps | 0.60 ps |
 | pfd | both outputs fully on | above 0 | 25.0 ps | 29.7 ps | 23.9 ps | 32.5 ps | 19.5 ps |
 | cp | off-state current, worst | 10 nA | 0.20 nA | 0.11 nA | 0.62 nA | 0.39 nA | 0.32 nA |
@@ -62,14 +62,16 @@ Schematic, wire 1. A worst case over several printed figures names the one it ca
 | divn | ratio at M = 6 to 10 | 2M | 2M | 2M | 2M | 2M | 2M |
 | divn | clock edges to fb after a second reset | as after the first | 2 | 2 | 2 | 2 | 2 |
 
-Every block works at every crossing. The misses, in bold, are the oscillator's range and the current of the ring legs' bias at the slow crossings. 20 GHz is the top of the divider bench's sweep, so div2 divides at least that fast. The fb delay of divn moves by 0.03 to 0.05 ps over M = 6 to 10 at every corner, which the block table asks to be independent of M without a number.
+Every block works at every crossing. The misses, in bold, are the oscillator's range and the current of the ring legs' bias at the fast crossings.
+
+The bias, pump, filter and oscillator rows were run again after the netlists were written in compact form, with the nr diode and feed at 44 fins (`python3 -m komring.crossings --blocks bias,cp,lpf,vco --jobs 1`, 27.6 CPU-minutes, 5 of 20 block runs missed). The other rows come from the earlier run. 20 GHz is the top of the divider bench's sweep, so div2 divides at least that fast. The fb delay of divn moves by 0.03 to 0.05 ps over M = 6 to 10 at every corner, which the block table asks to be independent of M without a number.
 
 ## Failures
 
 - The oscillator's range misses 3.0 to 5.0 GHz at three crossings: band 15 at the top of the window reaches only 4.63 GHz at ss_cold, and band 0 at the bottom starts at 3.53 GHz at ff_hot_low and 3.33 GHz at ss_passive_low. The leg currents follow vdd over a resistor, and at the same Iu the ring runs faster hot than cold. The signed-off corners pair these so that they cancel, and the crossings pair them so that they add. The failure note on the range at three crossings has the figures. The circuits were not changed, so the three cases stand as listed misses. These figures come from the oscillator benches' own bias (3.5 uA x (vdd/0.7)/rscale a unit, that is 0.04 exactly). The osc bench, with the bias as drawn, was not run at the crossings.
 - ff_passive_high reaches 5.0 GHz with 1% to spare, so it is close to the same miss.
-- The nr bank's unit reads 8.7% under 0.04 at ss_cold and 12.6% under at ss_passive_low, while both pump banks stay within 4%. The follower that copies the servo into the nr branch has only 31 to 39 mV across it there and runs in triode (failure note on the ring-leg unit current at the slow crossings). The block table holds Iu R / vdd to 5%, and the ring legs mirror that current, so we count these as misses. The same bench gives 0.0389 at ss_hot and 0.0395 at ff_cold. This also means that the oscillator benches give the ring 9 to 13% more current than the bias as drawn at these two crossings, which makes the ss_cold range miss larger and may undo the one at ss_passive_low. The nr diode and feed (Nrp, Nrf) now have 44 fins, and the same bench puts the nr unit at 0.0386 at ss_cold and 0.0391 at ss_passive_low (`python3 -m komring.crossings --blocks bias`, run on a copy with that change before it went in; the failure note on the ring-leg unit current gives all five corners).
-- benches/net_charge.sp found no operating point by source stepping alone at ss_cold and ff_passive_high ("timestep too small" at the initial point, node xbias.enb). As in the loop bench's own fallback, the run was made again with gmin stepping (source_stepping=0), which solved at both corners. The filter's figures come from that second run (failure note on the net charge operating point).
+- With the nr diode and feed at 44 fins the nr bank's unit reads 0.0386 at ss_cold and 0.0391 at ss_passive_low, inside 5% of 0.04, and 0.0422 at ff_hot_low and 0.0424 at ff_passive_high, 5.5 and 6.1% over. The pump banks stay within 4% at every crossing. The larger diode and feed lift the unit at every corner, and at the fast crossings more than the 5% the block table allows. Both misses stand in signoff/pending. Before the change the unit read 8.7% under 0.04 at ss_cold and 12.6% under at ss_passive_low, because the follower into the nr branch had only 31 to 39 mV across it there (failure note on the ring-leg unit current at the slow crossings).
+- benches/net_charge.sp found no operating point by source stepping alone at ss_cold and ff_passive_high ("timestep too small" at the initial point, node xbias.enb), and in the later run at ff_passive_high alone. As in the loop bench's own fallback, the run was made again with gmin stepping (source_stepping=0), which solved. The filter's figures come from that second run (failure note on the net charge operating point).
 - With a fixed 1 ps step, benches/cp_pulse.sp did not finish within 8.6 CPU-minutes on the reworked pump. The failure note on the pulse testbench gives the cause and the shorter deck.
 
 ## Pump pulse response

@@ -35,3 +35,9 @@ with nr held by a source (the leakage into nr, the supply and vctrl currents) an
 komring/netlist.py changed. A tighter relative tolerance (1e-4) on the joined deck made the netlist
 as written fail gmin and source stepping and take 127 CPU-seconds, so the joined case is not kept
 as a test.
+
+## Later
+
+Once the repeated devices were written in compact form, the netlist as written and the merged one
+hold the same devices on the same nodes, and the joined bias and ring case in tests/test_netlist.py
+passes as a plain test.
