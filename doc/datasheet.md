@@ -425,11 +425,12 @@ figure, and CI prints that list. In short:
 | warmup-drift | the lock band leaves the window at one end of -40 to 125 C at every corner | 0.20 V to vdd - 0.20 V | 4 on copies, best 0.41 to 0.61 of the headroom on held-ring tables |
 | crossing-vco-ff_hot_low | band 0 from 3.633 GHz (osc bench) | at most 3.0 GHz | 3, best 2.822 GHz with a lighter base, not adopted until the bias is redrawn |
 | crossing-vco-ss_passive_low | band 0 from 3.279 GHz (osc bench) | at most 3.0 GHz | 3, best 2.521 GHz with the same lighter base, not adopted |
+| crossing-bias-ff_hot_low, crossing-bias-ff_passive_high | nr unit R / vdd 0.0422 and 0.0424 | 0.04 within 5% | none, the redrawn nr feed replaces this unit |
 | kv-floor | 0.674 /V at ss_hot | at least 0.7 /V | 3, best 0.740 /V, each raising the trim error |
 | trim-resolution | 15.6, 16.2 and 11.8% | 12% | 8 |
 | band-step-raw | 1.72 nominal steps at tt | 1.5 | 4, best 1.42 |
 | mismatch-legs-ff-cold | legs solve only through a temperature sweep | inside the loop bench's CPU | 7 |
-| netlist-merge-nr | 0.12 mV apart | Newton's tolerance | 3 |
+| loop-settling | 12 cycles at tt and ss_hot, wire 2 (loop bench) | 10 cycles | 4, best 10, 10 and 9 with the start 91 to 102 ppm off |
 | logic-band-shift | 491 ps peak under lock after a 2% step | 100 ps | 3, best 0 edges on the model plant with a phase window not yet drawn |
 | loop-cpu | 43.0 to 46.2 CPU-minutes | 40 | 6 |
 | noise-cpu | 12.4 and 12.0 CPU-minutes | 10 | 3, best 12.82 |
