@@ -260,7 +260,9 @@ covered here yet.
        the range rows at every corner at wire 1 (doc/failures/band-set-redesign.md) and was not
        adopted.
      - osc bench, range_low_3sigma, range_high_3sigma and band_overlap_crossing at five corners
-       (CI_RESULT_B1). The rows still missed and the warm-up drift stand in signoff/pending with
+       (CI run of commit df0276d: range_low_3sigma met at tt, ss_hot and ss_cold, missed at ff_cold,
+       3.04 GHz, and ff_hot, 4.52 GHz; range_high_3sigma met at four corners, missed at ss_cold,
+       3.69 GHz; band_overlap_crossing 8.08 and 10.45%; common spread 3.7 to 7.2% at 1 sigma). The rows still missed and the warm-up drift stand in signoff/pending with
        their records.
    * - B5
      - The closed loop at ss_hot, wire 2 started about 200 ppm off lock, because the supply ramp
@@ -270,14 +272,16 @@ covered here yet.
        the first divided edge. The lock search holds nr and drives en as the loop deck does, and
        reads the ring over the loop's first ripple period.
      - loop bench: start_freq_error_ppm, settling_cycles, nr_move_uv and release_ripple_mv at every
-       setting (CI_RESULT_B5). settling_cycles misses 10 cycles at tt and ss_hot
+       setting (CI run of commit df0276d: start frequency error -14.2 to -5.8 ppm, settling in 10 to 15
+       cycles, static_phase_error 20.8 to 28.6 ps). settling_cycles misses 10 cycles at tt and ss_hot
        (signoff/pending, doc/failures/loop-start-frequency.md).
    * - B7
      - CI took 90 minutes on a slower host before the flow landed.
      - over the CI limit on a slow host
      - Every bench prints its CPU minutes and .ci/run prints the whole in closed-loop runs. The
        compact netlists cut the loop bench's seed runs.
-     - .ci/run output, python3 -m komring.timing (CI_RESULT_B7).
+     - .ci/run output, python3 -m komring.timing (CI run of commit df0276d: 65 minutes wall, 18.4 closed-loop runs of 23.4 CPU-minutes,
+       loop bench 35.8 to 38.7 CPU-minutes a run; the 18-run bound stands in signoff/pending).
    * - B8
      - vco.sp, bias.sp and cp.sp were written unit by unit (2695, 582 and 370 lines).
      - hard to read and change

@@ -36,23 +36,23 @@ lock. It is the only part that is placed and routed, by the kit's stock OpenROAD
 | range_low | GHz | 2.403 | 2.402 | 2.595 | 2.594 | 2.52 | 2.519 | - | - | - | - |
 | range_high | GHz | 6.114 | 6.112 | 5.82 | 5.818 | 6.972 | 6.969 | - | - | - | - |
 | band_overlap | % | 9.702 | 9.704 | 7.611 | 7.613 | 11.19 | 11.18 | - | - | - | - |
-| lock_typical | ps | 6.566 | 5.163 | - | - | - | - | - | - | - | - |
-| lock | ps | 6.566 | 5.163 | 4.888 | 8.906 | 9.786 | 8.514 | - | - | - | - |
-| static_phase_error | ps | 16.6 | 16.37 | 19.4 | 29.03 | 17.79 | 17.21 | - | - | - | - |
-| reference_spur | dBc | -62.44 | -62.55 | -73.93 | -75.28 | -58.87 | -59.02 | - | - | - | - |
-| supply_jitter | ps | 0.4416 | 0.436 | 0.1475 | 0.1455 | 0.7038 | 0.6991 | - | - | - | - |
+| lock_typical | ps | 7.573 | 6.193 | - | - | - | - | - | - | - | - |
+| lock | ps | 7.573 | 6.193 | 3.418 | 3.136 | 10.92 | 9.65 | - | - | - | - |
+| static_phase_error | ps | 22.38 | 22.49 | 25.49 | 28.65 | 21.04 | 20.77 | - | - | - | - |
+| reference_spur | dBc | -64.43 | -64.59 | -74.38 | -76.89 | -61.23 | -61.39 | - | - | - | - |
+| supply_jitter | ps | 0.4469 | 0.4435 | 0.1471 | 0.1396 | 0.715 | 0.7125 | - | - | - | - |
 | power | mW | 2.035 | 2.04 | - | - | - | - | - | - | - | - |
-| model_match | % | 2.803 | 2.771 | 3.954 | 4.14 | 4.347 | 3.959 | - | - | - | - |
+| model_match | % | 3.437 | 3.647 | 1.526 | 1.675 | 4.895 | 4.266 | - | - | - | - |
 | lock_time | us | 4.464 | 4.464 | 4.464 | 4.464 | 4.464 | 4.464 | - | - | - | - |
 | bandwidth_low | MHz | 7.397 | 7.419 | 7.31 | 7.308 | 7.852 | 7.853 | - | - | - | - |
 | bandwidth_high | MHz | 8.76 | 8.406 | 8.12 | 7.994 | 9.315 | 8.111 | - | - | - | - |
 | phase_margin | deg | 68.63 | 68.64 | 68.22 | 68.29 | 65.9 | 65.9 | - | - | - | - |
 | calibration_bench |  | 0 | 0 | 0 | 0 | 0 | 0 | - | - | - | - |
 | random_jitter | ps | - | - | 1.229 | 1.295 | - | - | - | - | - | - |
-| range_low_3sigma | GHz | 3.489 | 3.488 | 3.371 | 3.37 | 4.01 | 4.009 | 2.605 | 2.604 | 5.17 | 5.168 |
-| range_high_3sigma | GHz | 3.65 | 3.648 | 4.126 | 4.125 | 3.54 | 3.539 | 2.117 | 2.117 | 6.394 | 6.392 |
+| range_low_3sigma | GHz | 2.831 | 2.829 | 2.961 | 2.959 | 3.042 | 3.041 | 1.958 | 1.957 | 4.524 | 4.522 |
+| range_high_3sigma | GHz | 5.18 | 5.179 | 5.071 | 5.069 | 5.808 | 5.807 | 3.689 | 3.688 | 7.798 | 7.795 |
 | band_overlap_crossing | % | - | - | - | - | - | - | 10.45 | 10.45 | 8.076 | 8.075 |
-| supply_jitter_stretch | ps | 0.4416 | 0.436 | 0.1475 | 0.1455 | 0.7038 | 0.6991 | - | - | - | - |
+| supply_jitter_stretch | ps | 0.4469 | 0.4435 | 0.1471 | 0.1396 | 0.715 | 0.7125 | - | - | - | - |
 
 | row | unit | run | value |
 |---|---|---|---|
@@ -76,39 +76,43 @@ Rows are judged by `signoff run signoff/komring.toml`. Every figure above is on 
 
 power and lock_typical are judged at tt alone and random_jitter at ss_hot alone. ss_cold and ff_hot
 are the crossings of the specification's ranges, where the range rows alone are judged.
-range_low_3sigma is missed at four of the five corners (it holds at ss_cold) and
-range_high_3sigma at four (it holds at ff_hot). The osc bench draws 30 fixed
-seeds of the bias's and legs' mismatch at DC, and their spread is a common scale of 9 to 20% at
-1 sigma, which comes from the single diode and feed of the bias's nr branch. Before any mismatch,
-band 0 starts at 4.00 GHz at ff_hot and band 15 stops at 4.52 GHz at ss_cold. Both rows stand in
+range_low_3sigma holds at tt, ss_hot and ss_cold and is missed at ff_cold (3.04 GHz) and ff_hot
+(4.52 GHz). range_high_3sigma holds at four corners and is missed at ss_cold (3.69 GHz). The osc
+bench draws 30 fixed seeds of the bias's and legs' mismatch at DC. With the nr diode, feed and
+follower drawn as repeated units their spread is a common scale of 3.7 to 7.2% at 1 sigma, against
+9 to 20% with the single diode and feed before. Before any mismatch, band 0 starts at 4.00 GHz at
+ff_hot and band 15 stops at 4.52 GHz at ss_cold, so the crossings need the bias share that falls
+with temperature and re-weighted legs, which are not drawn yet. Both rows stand in
 `signoff/pending` with every other open item and its reason. doc/datasheet.md gives each row's margin at wire 1 and wire 2.
 
-Every figure in the table comes from one run: `.ci/run` of commit 27afcf9 on a clean clone with an
-empty HOME. It passed its tests (393 passed, 2 expected failures) and ended SIGNOFF OPEN with only
-range_low_3sigma and range_high_3sigma open. All four faults were caught:
+Every figure in the table comes from one run: `.ci/run` of commit df0276d on a clean clone with an
+empty HOME. It passed its tests (454 passed) and ended SIGNOFF OPEN with only range_low_3sigma and
+range_high_3sigma open. All four faults were caught:
 
 - fault-logic failed one cocotb case;
 - fault-circuit-model read bandwidth_high at 15.2 to 21.2 MHz;
 - fault-circuit read band_overlap_crossing at -3.6 and -2.9%;
 - fault-layout read -0.149 ns of slack at the slow corner.
 
-The run took 99.3 minutes wall on 8 cores: tests 2.9, spec check 76.0 and faults 20.3. For its first
-45 minutes three loop bench runs on a copy of the project shared the host, so its wall time reads
-long. The landing CI of commit fcda477, with the same loop, took 89.7 minutes. Its benches took 559 CPU-minutes, 21.6 closed-loop runs of 25.9 CPU-minutes each. Per run, the
-loop bench took 43.0 to 46.2 CPU-minutes, osc 6.5 to 12.1, model 6.5 to 8.7, noise 12.4 and 12.0,
-the flow 24.5 (10.1 minutes wall on four threads) and logic 2.4. The 90-minute bound is missed in
-this run and the 18-run bound in both, and `signoff/pending` says where the time goes.
+The run took 65 minutes wall on 8 cores, with nothing else on the host (spec check 49.3 minutes,
+faults 15.7). Its benches took 431 CPU-minutes, 18.4 closed-loop runs of 23.4 CPU-minutes each
+(python3 -m komring.timing). Per run, the loop bench took 35.8 to 38.7 CPU-minutes, osc 4.0 to 7.4,
+model 6.0 to 7.7, noise 9.4 and 10.0, the flow 16.0 (6.8 minutes wall on four threads) and logic
+2.1. The 90-minute bound is met, and the 18-run bound is missed by 0.4 runs (`signoff/pending`).
 
-Beside the rows, the same loop runs give a mean edge error over the read window of -7.0 to +5.7 ps,
-a drift of -0.2 to +1.8 ps, a residual frequency error at the start within 10.6 ppm, and a 3-sigma
-phase offset of the 30 mismatch seeds of 10.2 to 25.8 ps. The band 7 to 8 step reads 1.72 (tt) and
-1.56 (ss_hot) nominal steps at +3 sigma, or 1.32 and 1.27 over each seed's own band 7 current. The
-noise bench puts the locked output at -103.9 dBc/Hz at 1 MHz and -107.9 dBc/Hz at 10 MHz at ss_hot,
+Beside the rows, the same loop runs give a mean edge error over the read window of -2.3 to +6.1 ps,
+a drift of -0.6 to +0.3 ps, a residual frequency error at the start within 1.9 ppm, a start
+frequency error of the closed loop's own ring over its first ripple period of -14.2 to -5.8 ppm,
+and a 3-sigma phase offset of the 30 mismatch seeds of 16.1 to 25.1 ps. The edge error settles
+within 1 ps of the window's mean in 10 cycles at ff_cold, 12 at tt and 12 and 15 at ss_hot, against
+a target of 10 (`signoff/pending`). The band 7 to 8 step reads 1.42 (tt) and 1.37 (ss_hot) nominal
+steps at +3 sigma, against 1.5, or 1.34 and 1.38 over each seed's own band 7 current. The noise
+bench puts the locked output at -103.9 dBc/Hz at 1 MHz and -107.9 dBc/Hz at 10 MHz at ss_hot,
 wire 1 (doc/noise.md, doc/phase-noise.png).
 
 At the crossings run outside CI (doc/crossings.md), every block works. The ring's range misses 3.0
-to 5.0 GHz at ff_hot_low and ss_passive_low as well as at the two crossings in the limits, and these
-stand in `signoff/pending`.
+to 5.0 GHz at ff_hot_low and ss_passive_low as well as at the two crossings in the limits, and the
+nr unit current passes its 5% at ff_hot_low and ff_passive_high. These stand in `signoff/pending`.
 
 ## Getting started
 

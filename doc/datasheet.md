@@ -236,14 +236,12 @@ Pump matching (benches/cp_mismatch.sp, 30 seeds, mismatch drawn, wire 1, mid win
 | ss_hot | 16.1% | 12.7% | 14.2% | 4.7% |
 | ff_cold | 20.9% | 15.0% | 16.2% | 5.2% |
 
-Band legs (loop bench's 30 seeds, code 7, vctrl at mid, in the CI run of commit b3751a5): the band
-7 to 8 step reads 1.72 nominal steps at +3 sigma at tt and 1.56 at ss_hot, against 1.5. Taken over
-each seed's own band 7 current it reads 1.32 and 1.27. The bias's spread scales all bands alike,
-which the raw figure counts and the trim does not mind. The raw figure read 1.57 and 1.45 before
-the nr diode and feed went from 24 to 44 fins. At the same current the larger devices sit deeper
-in weak inversion, so the same 15 mV offset moves more current, while the scaled figure did not
-move. At ff_cold the drawn legs find no operating point inside the bench, so the step is not
-measured there.
+Band legs (loop bench's 30 seeds, code 7, vctrl at mid, in the CI run of commit df0276d): the band
+7 to 8 step reads 1.42 nominal steps at +3 sigma at tt and 1.37 at ss_hot, against 1.5. Taken over
+each seed's own band 7 current it reads 1.34 and 1.38. The raw figure read 1.72 and 1.56 while the
+nr diode and feed were single 44-fin devices, whose offset moved every band together. Drawn as 44
+one-fin units (15 mV over root 44) they leave the legs' own offsets to dominate. At ff_cold the
+drawn legs find no operating point inside the bench, so the step is not measured there.
 
 vpreset (benches/vpreset_settle.sp and benches/vpreset_leak.sp, run on the first loop's blocks,
 wire 1 and 2 alike):
@@ -295,23 +293,23 @@ Each plot is drawn by komring/plots.py from its own transistor runs on the schem
 | range_low | GHz | 2.403 | 2.402 | 2.595 | 2.594 | 2.52 | 2.519 | - | - | - | - |
 | range_high | GHz | 6.114 | 6.112 | 5.82 | 5.818 | 6.972 | 6.969 | - | - | - | - |
 | band_overlap | % | 9.702 | 9.704 | 7.611 | 7.613 | 11.19 | 11.18 | - | - | - | - |
-| lock_typical | ps | 6.566 | 5.163 | - | - | - | - | - | - | - | - |
-| lock | ps | 6.566 | 5.163 | 4.888 | 8.906 | 9.786 | 8.514 | - | - | - | - |
-| static_phase_error | ps | 16.6 | 16.37 | 19.4 | 29.03 | 17.79 | 17.21 | - | - | - | - |
-| reference_spur | dBc | -62.44 | -62.55 | -73.93 | -75.28 | -58.87 | -59.02 | - | - | - | - |
-| supply_jitter | ps | 0.4416 | 0.436 | 0.1475 | 0.1455 | 0.7038 | 0.6991 | - | - | - | - |
+| lock_typical | ps | 7.573 | 6.193 | - | - | - | - | - | - | - | - |
+| lock | ps | 7.573 | 6.193 | 3.418 | 3.136 | 10.92 | 9.65 | - | - | - | - |
+| static_phase_error | ps | 22.38 | 22.49 | 25.49 | 28.65 | 21.04 | 20.77 | - | - | - | - |
+| reference_spur | dBc | -64.43 | -64.59 | -74.38 | -76.89 | -61.23 | -61.39 | - | - | - | - |
+| supply_jitter | ps | 0.4469 | 0.4435 | 0.1471 | 0.1396 | 0.715 | 0.7125 | - | - | - | - |
 | power | mW | 2.035 | 2.04 | - | - | - | - | - | - | - | - |
-| model_match | % | 2.803 | 2.771 | 3.954 | 4.14 | 4.347 | 3.959 | - | - | - | - |
+| model_match | % | 3.437 | 3.647 | 1.526 | 1.675 | 4.895 | 4.266 | - | - | - | - |
 | lock_time | us | 4.464 | 4.464 | 4.464 | 4.464 | 4.464 | 4.464 | - | - | - | - |
 | bandwidth_low | MHz | 7.397 | 7.419 | 7.31 | 7.308 | 7.852 | 7.853 | - | - | - | - |
 | bandwidth_high | MHz | 8.76 | 8.406 | 8.12 | 7.994 | 9.315 | 8.111 | - | - | - | - |
 | phase_margin | deg | 68.63 | 68.64 | 68.22 | 68.29 | 65.9 | 65.9 | - | - | - | - |
 | calibration_bench |  | 0 | 0 | 0 | 0 | 0 | 0 | - | - | - | - |
 | random_jitter | ps | - | - | 1.229 | 1.295 | - | - | - | - | - | - |
-| range_low_3sigma | GHz | 3.489 | 3.488 | 3.371 | 3.37 | 4.01 | 4.009 | 2.605 | 2.604 | 5.17 | 5.168 |
-| range_high_3sigma | GHz | 3.65 | 3.648 | 4.126 | 4.125 | 3.54 | 3.539 | 2.117 | 2.117 | 6.394 | 6.392 |
+| range_low_3sigma | GHz | 2.831 | 2.829 | 2.961 | 2.959 | 3.042 | 3.041 | 1.958 | 1.957 | 4.524 | 4.522 |
+| range_high_3sigma | GHz | 5.18 | 5.179 | 5.071 | 5.069 | 5.808 | 5.807 | 3.689 | 3.688 | 7.798 | 7.795 |
 | band_overlap_crossing | % | - | - | - | - | - | - | 10.45 | 10.45 | 8.076 | 8.075 |
-| supply_jitter_stretch | ps | 0.4416 | 0.436 | 0.1475 | 0.1455 | 0.7038 | 0.6991 | - | - | - | - |
+| supply_jitter_stretch | ps | 0.4469 | 0.4435 | 0.1471 | 0.1396 | 0.715 | 0.7125 | - | - | - | - |
 
 | row | unit | run | value |
 |---|---|---|---|
@@ -335,70 +333,73 @@ Rows are judged by `signoff run signoff/komring.toml`. Every figure above is on 
 
 power and lock_typical are judged at tt alone and random_jitter at ss_hot alone. ss_cold and ff_hot
 are the crossings of the specification's ranges, where the range rows alone are judged.
-range_low_3sigma is missed at four of the five corners (it holds at ss_cold) and
-range_high_3sigma at four (it holds at ff_hot). The osc bench draws 30 fixed
-seeds of the bias's and legs' mismatch at DC, and their spread is a common scale of 9 to 20% at
-1 sigma, which comes from the single diode and feed of the bias's nr branch. Before any mismatch,
-band 0 starts at 4.00 GHz at ff_hot and band 15 stops at 4.52 GHz at ss_cold. Both rows stand in
-`signoff/pending` with every other open item and its reason. doc/datasheet.md gives each row's margin at wire 1 and wire 2.
+range_low_3sigma holds at tt, ss_hot and ss_cold and is missed at ff_cold (3.04 GHz) and ff_hot
+(4.52 GHz). range_high_3sigma holds at four corners and is missed at ss_cold (3.69 GHz). The osc
+bench draws 30 fixed seeds of the bias's and legs' mismatch at DC. With the nr diode, feed and
+follower drawn as repeated units their spread is a common scale of 3.7 to 7.2% at 1 sigma, against
+9 to 20% with the single diode and feed before. Before any mismatch, band 0 starts at 4.00 GHz at
+ff_hot and band 15 stops at 4.52 GHz at ss_cold, so the crossings need the bias share that falls
+with temperature and re-weighted legs, which are not drawn yet. Both rows stand in
+`signoff/pending` with every other open item and its reason. The margins below give each row's worst figure at wire 1 and wire 2.
 
-Every figure in the table comes from one run: `.ci/run` of commit 27afcf9 on a clean clone with an
-empty HOME. It passed its tests (393 passed, 2 expected failures) and ended SIGNOFF OPEN with only
-range_low_3sigma and range_high_3sigma open. All four faults were caught:
+Every figure in the table comes from one run: `.ci/run` of commit df0276d on a clean clone with an
+empty HOME. It passed its tests (454 passed) and ended SIGNOFF OPEN with only range_low_3sigma and
+range_high_3sigma open. All four faults were caught:
 
 - fault-logic failed one cocotb case;
 - fault-circuit-model read bandwidth_high at 15.2 to 21.2 MHz;
 - fault-circuit read band_overlap_crossing at -3.6 and -2.9%;
 - fault-layout read -0.149 ns of slack at the slow corner.
 
-The run took 99.3 minutes wall on 8 cores: tests 2.9, spec check 76.0 and faults 20.3. For its first
-45 minutes three loop bench runs on a copy of the project shared the host, so its wall time reads
-long. The landing CI of commit fcda477, with the same loop, took 89.7 minutes. Its benches took 559 CPU-minutes, 21.6 closed-loop runs of 25.9 CPU-minutes each. Per run, the
-loop bench took 43.0 to 46.2 CPU-minutes, osc 6.5 to 12.1, model 6.5 to 8.7, noise 12.4 and 12.0,
-the flow 24.5 (10.1 minutes wall on four threads) and logic 2.4. The 90-minute bound is missed in
-this run and the 18-run bound in both, and `signoff/pending` says where the time goes.
+The run took 65 minutes wall on 8 cores, with nothing else on the host (spec check 49.3 minutes,
+faults 15.7). Its benches took 431 CPU-minutes, 18.4 closed-loop runs of 23.4 CPU-minutes each
+(python3 -m komring.timing). Per run, the loop bench took 35.8 to 38.7 CPU-minutes, osc 4.0 to 7.4,
+model 6.0 to 7.7, noise 9.4 and 10.0, the flow 16.0 (6.8 minutes wall on four threads) and logic
+2.1. The 90-minute bound is met, and the 18-run bound is missed by 0.4 runs (`signoff/pending`).
 
-Beside the rows, the same loop runs give a mean edge error over the read window of -7.0 to +5.7 ps,
-a drift of -0.2 to +1.8 ps, a residual frequency error at the start within 10.6 ppm, and a 3-sigma
-phase offset of the 30 mismatch seeds of 10.2 to 25.8 ps. The band 7 to 8 step reads 1.72 (tt) and
-1.56 (ss_hot) nominal steps at +3 sigma, or 1.32 and 1.27 over each seed's own band 7 current. The
-noise bench puts the locked output at -103.9 dBc/Hz at 1 MHz and -107.9 dBc/Hz at 10 MHz at ss_hot,
+Beside the rows, the same loop runs give a mean edge error over the read window of -2.3 to +6.1 ps,
+a drift of -0.6 to +0.3 ps, a residual frequency error at the start within 1.9 ppm, a start
+frequency error of the closed loop's own ring over its first ripple period of -14.2 to -5.8 ppm,
+and a 3-sigma phase offset of the 30 mismatch seeds of 16.1 to 25.1 ps. The edge error settles
+within 1 ps of the window's mean in 10 cycles at ff_cold, 12 at tt and 12 and 15 at ss_hot, against
+a target of 10 (`signoff/pending`). The band 7 to 8 step reads 1.42 (tt) and 1.37 (ss_hot) nominal
+steps at +3 sigma, against 1.5, or 1.34 and 1.38 over each seed's own band 7 current. The noise
+bench puts the locked output at -103.9 dBc/Hz at 1 MHz and -107.9 dBc/Hz at 10 MHz at ss_hot,
 wire 1 (doc/noise.md, doc/phase-noise.png).
 
 At the crossings run outside CI (doc/crossings.md), every block works. The ring's range misses 3.0
-to 5.0 GHz at ff_hot_low and ss_passive_low as well as at the two crossings in the limits, and these
-stand in `signoff/pending`.
+to 5.0 GHz at ff_hot_low and ss_passive_low as well as at the two crossings in the limits, and the
+nr unit current passes its 5% at ff_hot_low and ff_passive_high. These stand in `signoff/pending`.
 
 ## Margins
 
 Each row's worst figure over the corners at wire 1 and at wire 2, and its margin to the limit (limit
 minus figure for a ceiling, figure minus limit for a floor, in the row's unit). The rows with no
 wire setting (logic and flow) stand in both columns. No row's margin shrinks by more than half from
-wire 1 to wire 2. static_phase_error loses the most, from 20.6 to 11.0 ps at ss_hot. At wire 2 the
-band search there picked band 6 and code 8 where wire 1 picked band 5 and code 7, and the lock
-run's mean edge error reads -7.0 ps against -2.5 ps and the 3-sigma offset of the 30 seeds 25.8 ps
-against 13.5 ps.
+wire 1 to wire 2. static_phase_error loses the most, from 14.5 to 11.4 ps at ss_hot, where the
+lock run's mean edge error turns from +2.4 ps at wire 1 to -2.3 ps at wire 2 and then adds to the
+seeds' mean shift of -1.9 ps.
 
 <!-- margins: generated by python3 -m komring.margins, do not edit by hand -->
 
-Run: `.ci/run` of commit 27afcf9 on a clean clone with an empty HOME; schematic, except the model rows (model fitted to the schematic), random_jitter (estimate), the logic rows (RTL) and the flow rows (routed logic). The 3-sigma rows draw the bias's and legs' mismatch on the schematic, not the ring's own.
+Run: `.ci/run` of commit df0276d on a clean clone with an empty HOME; schematic, except the model rows (model fitted to the schematic), random_jitter (estimate), the logic rows (RTL) and the flow rows (routed logic). The 3-sigma rows draw the bias's and legs' mismatch on the schematic, not the ring's own.
 
 | row | from | limit | worst, wire 1 | margin, wire 1 | worst, wire 2 | margin, wire 2 |
 |---|---|---|---|---|---|---|
 | range_low | schematic | at most 3 GHz | 2.595 | +0.4046 | 2.594 | +0.4055 |
 | range_high | schematic | at least 5 GHz | 5.82 | +0.8202 | 5.818 | +0.8184 |
 | band_overlap | schematic | at least 3 % | 7.611 | +4.611 | 7.613 | +4.613 |
-| range_low_3sigma | schematic | at most 3 GHz | 5.17 | -2.17 | 5.168 | -2.168 |
-| range_high_3sigma | schematic | at least 5 GHz | 2.117 | -2.883 | 2.117 | -2.883 |
+| range_low_3sigma | schematic | at most 3 GHz | 4.524 | -1.524 | 4.522 | -1.522 |
+| range_high_3sigma | schematic | at least 5 GHz | 3.689 | -1.311 | 3.688 | -1.312 |
 | band_overlap_crossing | schematic | at least 3 % | 8.076 | +5.076 | 8.075 | +5.075 |
-| lock_typical | schematic | at most 100 ps | 6.566 | +93.43 | 5.163 | +94.84 |
-| lock | schematic | at most 100 ps | 9.786 | +90.21 | 8.906 | +91.09 |
-| static_phase_error | schematic | at most 40 ps | 19.4 | +20.6 | 29.03 | +10.97 |
-| reference_spur | schematic | at most -30 dBc | -58.87 | +28.87 | -59.02 | +29.02 |
-| supply_jitter | schematic | at most 6 ps | 0.7038 | +5.296 | 0.6991 | +5.301 |
-| supply_jitter_stretch (stretch) | schematic | at most 4 ps | 0.7038 | +3.296 | 0.6991 | +3.301 |
-| power | schematic | at most 12.5 mW | 2.035 | +10.47 | 2.04 | +10.46 |
-| model_match | schematic | at most 20 % | 4.347 | +15.65 | 4.14 | +15.86 |
+| lock_typical | schematic | at most 100 ps | 7.573 | +92.43 | 6.193 | +93.81 |
+| lock | schematic | at most 100 ps | 10.92 | +89.08 | 9.65 | +90.35 |
+| static_phase_error | schematic | at most 40 ps | 25.49 | +14.51 | 28.65 | +11.35 |
+| reference_spur | schematic | at most -30 dBc | -61.23 | +31.23 | -61.39 | +31.39 |
+| supply_jitter | schematic | at most 6 ps | 0.715 | +5.285 | 0.7125 | +5.287 |
+| supply_jitter_stretch (stretch) | schematic | at most 4 ps | 0.715 | +3.285 | 0.7125 | +3.287 |
+| power | schematic | at most 12.5 mW | 2.035 | +10.46 | 2.04 | +10.46 |
+| model_match | schematic | at most 20 % | 4.895 | +15.1 | 4.266 | +15.73 |
 | lock_time | model fitted to the schematic | at most 5 us | 4.464 | +0.536 | 4.464 | +0.536 |
 | bandwidth_low | model fitted to the schematic | at least 6 MHz | 7.31 | +1.31 | 7.308 | +1.308 |
 | bandwidth_high | model fitted to the schematic | at most 14 MHz | 9.315 | +4.685 | 8.406 | +5.594 |
@@ -420,27 +421,26 @@ figure, and CI prints that list. In short:
 
 | item | figure now | limit | attempts recorded |
 |---|---|---|---|
-| range_low_3sigma | 2.60 to 5.17 GHz, worst at ff_hot (1 sigma 9.7 to 20.4%) | at most 3.0 GHz | 3 at the leg weights, best 2.980 GHz at ff_hot before mismatch; a bias study on a copy cuts the spread to 5.3% at tt |
-| range_high_3sigma | 2.12 to 6.39 GHz, worst at ss_cold | at least 5.0 GHz | 3 at the leg weights, best 5.104 GHz at ss_cold before mismatch |
-| warmup-drift | the lock band leaves the window at one end of -40 to 125 C at every corner | 0.20 V to vdd - 0.20 V | 4 on copies, best 0.41 to 0.61 of the headroom on held-ring tables |
+| range_low_3sigma | 1.96 to 4.52 GHz, missed at ff_cold (3.04) and ff_hot (4.52), 1 sigma 4.3 to 7.2% | at most 3.0 GHz | 3 at the leg weights and 1 redesign on a copy that met it at wire 1 (1.70 to 2.79 GHz), not adopted |
+| range_high_3sigma | 3.69 to 7.80 GHz, missed at ss_cold (3.69) | at least 5.0 GHz | 3 at the leg weights and the same redesign (5.19 to 7.67 GHz), not adopted |
+| warmup-drift | the lock band leaves the window at one end of -40 to 125 C at every corner | 0.20 V to vdd - 0.20 V | 5 on copies, best the redesign that held 0.29 to 0.42 V at wire 1 |
 | crossing-vco-ff_hot_low | band 0 from 3.633 GHz (osc bench) | at most 3.0 GHz | 3, best 2.822 GHz with a lighter base, not adopted until the bias is redrawn |
 | crossing-vco-ss_passive_low | band 0 from 3.279 GHz (osc bench) | at most 3.0 GHz | 3, best 2.521 GHz with the same lighter base, not adopted |
 | crossing-bias-ff_hot_low, crossing-bias-ff_passive_high | nr unit R / vdd 0.0422 and 0.0424 | 0.04 within 5% | none, the redrawn nr feed replaces this unit |
 | kv-floor | 0.674 /V at ss_hot | at least 0.7 /V | 3, best 0.740 /V, each raising the trim error |
 | trim-resolution | 15.6, 16.2 and 11.8% | 12% | 8 |
-| band-step-raw | 1.72 nominal steps at tt | 1.5 | 4, best 1.42 |
 | mismatch-legs-ff-cold | legs solve only through a temperature sweep | inside the loop bench's CPU | 7 |
-| loop-settling | 12 cycles at tt and ss_hot, wire 2 (loop bench) | 10 cycles | 4, best 10, 10 and 9 with the start 91 to 102 ppm off |
+| loop-settling | 12 cycles at tt, 12 and 15 at ss_hot, 10 at ff_cold | 10 cycles | 4, best 10, 10 and 9 with the start 91 to 102 ppm off |
 | logic-band-shift | 491 ps peak under lock after a 2% step | 100 ps | 3, best 0 edges on the model plant with a phase window not yet drawn |
-| loop-cpu | 43.0 to 46.2 CPU-minutes | 40 | 6 |
-| noise-cpu | 12.4 and 12.0 CPU-minutes | 10 | 3, best 12.82 |
-| ci-time | 99.3 minutes wall on a shared host (89.7 at the landing of commit fcda477), 21.6 closed-loop runs | 90 minutes, 18 runs | 3 |
+| noise-cpu | 9.4 and 10.0 CPU-minutes, 12.0 and 12.4 on a slower host | 10 | 3, best 12.82 on the slower host |
+| ci-time | 65 minutes wall, 18.4 closed-loop runs | 90 minutes, 18 runs | 4, best 18.4 runs |
 
 The range items and the warm-up share one cause. The signed-off corners pair high resistors with heat and
 low ones with cold, which cancel in the ring's frequency, while the crossings pair them so that
 they add, and a fixed code then moves the ring by a factor of about 2.4 between ss_cold and ff_hot. Leg
 weights alone cannot cover both ends (failure note on the band set over the crossings), so the
 bias unit must fall with temperature. Two studies on copies (failure note on the nr feed that falls
-with temperature) show that a feed of repeated units holds the legs' spread near 5% at 1 sigma, and
-that the tuning leg must be fed from nr as well before both band 0 and band 15 hold over
-temperature.
+with temperature) showed that the tuning leg must be fed from nr as well before both band 0 and
+band 15 hold over temperature, and a redesign with both on a copy met every range row and the
+warm-up drift at wire 1 (failure note on the redrawn nr feed and tuning pair). The feed's devices
+drawn as repeated units are in the tree and hold the legs' spread at 3.7 to 7.2% at 1 sigma.

@@ -40,3 +40,10 @@ and so skips the 0.90 CPU-minutes of failed source stepping. The new orders take
 CPU-minutes off the pump seeds at tt and 0.9 at ff_cold. Scaled to the CI run of 7c1ce56 that
 brings tt from 50.6 to about 47 CPU-minutes, so the loop bench stays over 40 at every setting and
 the row stays open. The closed loop itself (24.9 to 28.3 CPU-minutes) is most of the rest.
+
+## Later
+
+With the bias, pump and ring written in compact form, the seed runs of the pump and the legs
+solve a far smaller netlist. In the CI run of commit df0276d the loop bench took 35.8 to 38.7
+CPU-minutes a run at the six settings, within its 40, with the held start of nr and its short
+free run included.
