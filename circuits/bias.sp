@@ -1,4 +1,4 @@
-.subckt bias vdd vss en byp nb pb nr
+.subckt bias vdd vss en byp nb pb nr vref
 
 * ENABLE
 Nen_p enb en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ static, only the off gates hang on it
@@ -59,19 +59,26 @@ Nnb_c nb_3 nb nb_2 vss nmos_slvt l=20n nfin=32 delvtrand={mismatch*agauss(0,15m,
 Nnb_d nb nb nb_3 vss nmos_slvt l=20n nfin=32 delvtrand={mismatch*agauss(0,15m,1)/sqrt(32)} $ 32 bank columns of 1 fin, offset 15 mV / sqrt 32, Iu/2 each
 Nnb_off nb enb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ holds nb at vss when off
 
-* NR BRANCH
-* The ring legs take their current from a follower of their own on og, 40 units at the output device's
-* density, so the pump's banks at Iu/16 a fin stay out of the ring's noise. The 40 Iu charge Cnr during
-* the bypass and set the bank's 1/gm, which together make the start.
-Nrout pr og xr vss nmos_slvt l=20n nfin=160 delvtrand={mismatch*agauss(0,15m,1)/sqrt(40)} $ 40 units of 4 fins, offset 15 mV / sqrt 40, Iu each as in the output device
-Rbr xr vss {80k/40*rscale} $ 40 Iu with xr at the tap voltage
-Nrp pr pr vdd vdd pmos_lvt l=20n nfin=44 delvtrand={mismatch*agauss(0,15m,1)/sqrt(44)} $ diode, 44 units of 1 fin (offset 15 mV / sqrt 44), which lift pr 36 to 59 mV for the follower at 0.665 V and keep ss_hot under 0.042
-Nrf nrd pr vdd vdd pmos_lvt l=20n nfin=44 delvtrand={mismatch*agauss(0,15m,1)/sqrt(44)} $ feed, copy of the diode, 44 units of 1 fin (offset 15 mV / sqrt 44)
+* NR FEED
+* The ring legs' unit is the sum of two currents through one diode. Most of it is the Vgs over R
+* current of weak-inversion sense units, whose Vgs falls with temperature and is larger at ss, so
+* the ring's own speed-up when hot and its process spread are partly cancelled. The rest is a vdd
+* over R share from a follower on og. It also starts the sense loop, whose other rest state is at
+* zero current: the diode it feeds is the one that the sense feed copies.
+Nrout pr og xr vss nmos_slvt l=20n nfin=48 delvtrand={mismatch*agauss(0,15m,1)/sqrt(48)} $ 48 units of 1 fin, offset 15 mV / sqrt 48
+Rbr xr vss {1.65k*rscale} $ about 40 Iu with xr under x
+Nca cg ca vss vss nmos_slvt l=20n nfin=256 delvtrand={mismatch*agauss(0,15m,1)/sqrt(256)} $ 256 sense units of 1 fin, weak inversion at about Iu/10 each
+Ncf pr cg ca vss nmos_slvt l=20n nfin=128 delvtrand={mismatch*agauss(0,15m,1)/sqrt(128)} $ 128 units of 1 fin, inside the sense loop, so its offset does not reach ca
+Rc ca vss {407*rscale} $ Vgs over R, about nine tenths of the feed
+Ncs cg pr vdd vdd pmos_slvt l=20n nfin=24 delvtrand={mismatch*agauss(0,15m,1)/sqrt(24)} $ sense feed, 24 units of the diode's 160
+Ncg_off cg enb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ holds the sense loop off
+Nrp pr pr vdd vdd pmos_slvt l=20n nfin=160 delvtrand={mismatch*agauss(0,15m,1)/sqrt(160)} $ diode, 160 units of 1 fin, slvt for a low drop at 0.665 V
+Nrf nrd pr vdd vdd pmos_slvt l=20n nfin=160 delvtrand={mismatch*agauss(0,15m,1)/sqrt(160)} $ feed, copy of the diode, one unit a bank unit
 Npr_off pr en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ holds pr at vdd when off
 
 * NR BANK
-Nnr_a nrd nrd leg vss nmos_lvt l=20n nfin=80 delvtrand={mismatch*agauss(0,15m,1)/sqrt(40)} $ 40 ring-leg units of 2 fins, offset 15 mV / sqrt 40
-Nnr_b leg nrd vss vss nmos_lvt l=20n nfin=80 delvtrand={mismatch*agauss(0,15m,1)/sqrt(40)} $ 40 ring-leg units of 2 fins, offset 15 mV / sqrt 40
+Nnr_a nrd nrd leg vss nmos_lvt l=20n nfin=320 delvtrand={mismatch*agauss(0,15m,1)/sqrt(160)} $ 160 ring-leg units of 2 fins, offset 15 mV / sqrt 160
+Nnr_b leg nrd vss vss nmos_lvt l=20n nfin=320 delvtrand={mismatch*agauss(0,15m,1)/sqrt(160)} $ 160 ring-leg units of 2 fins, offset 15 mV / sqrt 160
 Nnrd_off nrd enb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ holds nrd at vss when off
 
 * NR FILTER
@@ -82,6 +89,17 @@ Nnrd_off nrd enb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,
 Rnr nrd nr {4meg*rscale} $ pole near 1.2 kHz, so the legs' own noise leads from 1 MHz up
 Cnr nr vss {32p*cscale} $ charged through the bypass in the start
 Nbyp nrd byp nr vss nmos_slvt l=20n nfin=64 delvtrand={mismatch*agauss(0,15m,1)} $ under the bank's 1/gm when on at ss_hot
+
+* VREF
+* The tuning pair's reference is vdd/2, the ratio of hold_mid, through a pole near 2 kHz. The
+* divider's 2.5 kOhm charges Cvref through the bypass in about 25 ns, so vref settles with nr.
+Nvt_sw vt enb vdd vdd pmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,15m,1)} $ with nvb_sw, vref within 2 mV of vdd/2 over corners and temperature
+Rvt vt vh {5k*rscale}
+Rvb vh vb {5k*rscale}
+Nvb_sw vb en vss vss nmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,15m,1)} $ as nvt_sw
+Rvf vh vref {8meg*rscale} $ its noise at 1 MHz sits far under the ring's own
+Cvref vref vss {10p*cscale}
+Nvbyp vh byp vref vss nmos_slvt l=20n nfin=16 delvtrand={mismatch*agauss(0,15m,1)} $ closed with the nr bypass
 
 * WIRE LOADS
 Cw_enb enb vss {0.15f*wire}
@@ -104,9 +122,14 @@ Cw_fn_3 fn_3 vss {0.15f*wire}
 Cw_nb_1 nb_1 vss {0.15f*wire}
 Cw_nb_2 nb_2 vss {0.15f*wire}
 Cw_nb_3 nb_3 vss {0.15f*wire}
-Cw_leg leg vss {40*0.15f*wire}
+Cw_leg leg vss {160*0.15f*wire}
 Cw_xr xr vss {0.15f*wire}
+Cw_ca ca vss {0.15f*wire}
+Cw_cg cg vss {0.15f*wire}
 Cw_pr pr vss {0.15f*wire}
 Cw_nrd nrd vss {0.15f*wire}
+Cw_vt vt vss {0.15f*wire}
+Cw_vh vh vss {0.15f*wire}
+Cw_vb vb vss {0.15f*wire}
 
 .ends bias

@@ -2,14 +2,14 @@
 + b0 b1 b2 b3 d0 d1 d2 d3 m0 m1 m2 m3 clkout fb vctrl
 
 * BIAS AND LOOP
-xbias vdd vss bias_en byp nb pb nr bias
+xbias vdd vss bias_en byp nb pb nr vref bias
 xpfd vdd vss ref fb up upb dn dnb pfd
 xcp vdd vss pump_en up upb dn dnb d0 d1 d2 d3 nb pb vctrl cp
 xlpf vctrl vc1 vss lpf
 xpreset vdd vss hold_lo hold_mid hold_hi vctrl vc1 vpreset
 
 * OSCILLATOR AND DIVIDERS
-xvco vddr vss vco_en nr vctrl b0 b1 b2 b3 tap vco
+xvco vddr vss vco_en nr vref vctrl b0 b1 b2 b3 tap vco
 xbuf vdd vss tap clkout divclk vcobuf
 xdiv2 vdd vss divclk rstb q div2
 xdivn vdd vss q rstb m0 m1 m2 m3 fb divn
@@ -18,6 +18,7 @@ xdivn vdd vss q rstb m0 m1 m2 m3 fb divn
 Cw_nb nb vss {0.15f*wire}
 Cw_pb pb vss {0.15f*wire}
 Cw_nr nr vss {0.15f*wire}
+Cw_vref vref vss {0.15f*wire}
 Cw_up up vss {0.15f*wire}
 Cw_upb upb vss {0.15f*wire}
 Cw_dn dn vss {0.15f*wire}

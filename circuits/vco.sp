@@ -1,4 +1,4 @@
-.subckt vco vddr vss en nr vctrl b0 b1 b2 b3 tap
+.subckt vco vddr vss en nr vref vctrl b0 b1 b2 b3 tap
 
 * RING
 * The first stage is a NAND with en. With en low ring1 is held high and the ring stands still with tap high.
@@ -21,33 +21,37 @@ Nn5 tap ring4 foot vss nmos_lvt l=20n nfin=3280 delvtrand={mismatch*agauss(0,15m
 Crail vddr foot {8p*cscale}
 
 * BASE LEG
-* Every leg is a count of ring-leg units, the two-device stack of the bias's nr bank at about one Iu
-* each, drawn here as one stack of the summed fins. The base leg's 280 units set the bottom of band 0.
-Nbase_a foot nr base vss nmos_lvt l=20n nfin=560 delvtrand={mismatch*agauss(0,15m,1)/sqrt(280)} $ 280 ring-leg units of 2 fins, offset 15 mV / sqrt 280
-Nbase_b base nr vss vss nmos_lvt l=20n nfin=560 delvtrand={mismatch*agauss(0,15m,1)/sqrt(280)} $ 280 ring-leg units of 2 fins, offset 15 mV / sqrt 280
+* Every leg is a count of ring-leg units, the two-device stack of the bias's nr bank, drawn here as
+* one stack of the summed fins. The base leg and one tail of the tuning pair set band 0.
+Nbase_a foot nr base vss nmos_lvt l=20n nfin=456 delvtrand={mismatch*agauss(0,15m,1)/sqrt(228)} $ 228 ring-leg units of 2 fins, offset 15 mV / sqrt 228
+Nbase_b base nr vss vss nmos_lvt l=20n nfin=456 delvtrand={mismatch*agauss(0,15m,1)/sqrt(228)} $ 228 ring-leg units of 2 fins, offset 15 mV / sqrt 228
 
 * BAND LEGS
-* Bit 0 switches 40 units. The band 7 to 8 step trades 280 units for 320, and with fewer units a
-* bit the mismatch of the step would pass 1.5 nominal steps at 3 sigma.
-Ns0 foot b0 leg0 vss nmos_slvt l=20n nfin=80 delvtrand={mismatch*agauss(0,15m,1)} $ two fins a unit, so it drops little
-Nleg0_a leg0 nr leg0m vss nmos_lvt l=20n nfin=80 delvtrand={mismatch*agauss(0,15m,1)/sqrt(40)} $ 40 ring-leg units of 2 fins, offset 15 mV / sqrt 40
-Nleg0_b leg0m nr vss vss nmos_lvt l=20n nfin=80 delvtrand={mismatch*agauss(0,15m,1)/sqrt(40)} $ 40 ring-leg units of 2 fins, offset 15 mV / sqrt 40
-Ns1 foot b1 leg1 vss nmos_slvt l=20n nfin=160 delvtrand={mismatch*agauss(0,15m,1)} $ two fins a unit, so it drops little
-Nleg1_a leg1 nr leg1m vss nmos_lvt l=20n nfin=160 delvtrand={mismatch*agauss(0,15m,1)/sqrt(80)} $ 80 ring-leg units of 2 fins, offset 15 mV / sqrt 80
-Nleg1_b leg1m nr vss vss nmos_lvt l=20n nfin=160 delvtrand={mismatch*agauss(0,15m,1)/sqrt(80)} $ 80 ring-leg units of 2 fins, offset 15 mV / sqrt 80
-Ns2 foot b2 leg2 vss nmos_slvt l=20n nfin=320 delvtrand={mismatch*agauss(0,15m,1)} $ two fins a unit, so it drops little
-Nleg2_a leg2 nr leg2m vss nmos_lvt l=20n nfin=320 delvtrand={mismatch*agauss(0,15m,1)/sqrt(160)} $ 160 ring-leg units of 2 fins, offset 15 mV / sqrt 160
-Nleg2_b leg2m nr vss vss nmos_lvt l=20n nfin=320 delvtrand={mismatch*agauss(0,15m,1)/sqrt(160)} $ 160 ring-leg units of 2 fins, offset 15 mV / sqrt 160
-Ns3 foot b3 leg3 vss nmos_slvt l=20n nfin=640 delvtrand={mismatch*agauss(0,15m,1)} $ two fins a unit, so it drops little
-Nleg3_a leg3 nr leg3m vss nmos_lvt l=20n nfin=640 delvtrand={mismatch*agauss(0,15m,1)/sqrt(320)} $ 320 ring-leg units of 2 fins, offset 15 mV / sqrt 320
-Nleg3_b leg3m nr vss vss nmos_lvt l=20n nfin=640 delvtrand={mismatch*agauss(0,15m,1)/sqrt(320)} $ 320 ring-leg units of 2 fins, offset 15 mV / sqrt 320
+* Bit 0 switches 56 units. With fewer units a bit the band 7 to 8 step's mismatch would pass
+* 1.5 nominal steps at 3 sigma.
+Ns0 foot b0 leg0 vss nmos_slvt l=20n nfin=112 delvtrand={mismatch*agauss(0,15m,1)} $ two fins a unit, so it drops little
+Nleg0_a leg0 nr leg0m vss nmos_lvt l=20n nfin=112 delvtrand={mismatch*agauss(0,15m,1)/sqrt(56)} $ 56 ring-leg units of 2 fins, offset 15 mV / sqrt 56
+Nleg0_b leg0m nr vss vss nmos_lvt l=20n nfin=112 delvtrand={mismatch*agauss(0,15m,1)/sqrt(56)} $ 56 ring-leg units of 2 fins, offset 15 mV / sqrt 56
+Ns1 foot b1 leg1 vss nmos_slvt l=20n nfin=224 delvtrand={mismatch*agauss(0,15m,1)} $ two fins a unit, so it drops little
+Nleg1_a leg1 nr leg1m vss nmos_lvt l=20n nfin=224 delvtrand={mismatch*agauss(0,15m,1)/sqrt(112)} $ 112 ring-leg units of 2 fins, offset 15 mV / sqrt 112
+Nleg1_b leg1m nr vss vss nmos_lvt l=20n nfin=224 delvtrand={mismatch*agauss(0,15m,1)/sqrt(112)} $ 112 ring-leg units of 2 fins, offset 15 mV / sqrt 112
+Ns2 foot b2 leg2 vss nmos_slvt l=20n nfin=448 delvtrand={mismatch*agauss(0,15m,1)} $ two fins a unit, so it drops little
+Nleg2_a leg2 nr leg2m vss nmos_lvt l=20n nfin=448 delvtrand={mismatch*agauss(0,15m,1)/sqrt(224)} $ 224 ring-leg units of 2 fins, offset 15 mV / sqrt 224
+Nleg2_b leg2m nr vss vss nmos_lvt l=20n nfin=448 delvtrand={mismatch*agauss(0,15m,1)/sqrt(224)} $ 224 ring-leg units of 2 fins, offset 15 mV / sqrt 224
+Ns3 foot b3 leg3 vss nmos_slvt l=20n nfin=896 delvtrand={mismatch*agauss(0,15m,1)} $ two fins a unit, so it drops little
+Nleg3_a leg3 nr leg3m vss nmos_lvt l=20n nfin=896 delvtrand={mismatch*agauss(0,15m,1)/sqrt(448)} $ 448 ring-leg units of 2 fins, offset 15 mV / sqrt 448
+Nleg3_b leg3m nr vss vss nmos_lvt l=20n nfin=896 delvtrand={mismatch*agauss(0,15m,1)/sqrt(448)} $ 448 ring-leg units of 2 fins, offset 15 mV / sqrt 448
 
-* TUNING LEG
-* The wide slvt device still carries about 40% of its mid-window current at vctrl = 0.20 V, which
-* keeps the slope at the bottom of the window within 15% of the secant. Its source reaches 0.32 V at
-* the top, so the foot must stay above 0.38 V.
-Nt foot vctrl tune vss nmos_slvt l=20n nfin=1120 delvtrand={mismatch*agauss(0,15m,1)} $ low Vgs keeps gm high at the bottom of the window
-Rt tune vss {386*rscale} $ degeneration, Kv/f near 0.75 /V at 4 GHz and tt
+* TUNING PAIR
+* vctrl steers the two tails between the foot and vddr across Rt. At vctrl = vref the foot takes one
+* tail, so the leg's current follows the nr unit over temperature like the other legs.
+Nt foot vctrl ta vss nmos_slvt l=20n nfin=1120 delvtrand={mismatch*agauss(0,15m,1)} $ wide, so the tail keeps headroom at the window's bottom
+Ntr vddr vref tb vss nmos_slvt l=20n nfin=1120 delvtrand={mismatch*agauss(0,15m,1)} $ as nt
+Rt ta tb {270*rscale} $ degeneration, with the pair's 2/gm sets Kv
+Nta_a ta nr tam vss nmos_lvt l=20n nfin=320 delvtrand={mismatch*agauss(0,15m,1)/sqrt(160)} $ 160 ring-leg units of 2 fins, offset 15 mV / sqrt 160
+Nta_b tam nr vss vss nmos_lvt l=20n nfin=320 delvtrand={mismatch*agauss(0,15m,1)/sqrt(160)} $ 160 ring-leg units of 2 fins, offset 15 mV / sqrt 160
+Ntb_a tb nr tbm vss nmos_lvt l=20n nfin=320 delvtrand={mismatch*agauss(0,15m,1)/sqrt(160)} $ 160 ring-leg units of 2 fins, offset 15 mV / sqrt 160
+Ntb_b tbm nr vss vss nmos_lvt l=20n nfin=320 delvtrand={mismatch*agauss(0,15m,1)/sqrt(160)} $ 160 ring-leg units of 2 fins, offset 15 mV / sqrt 160
 
 * WIRE LOADS
 Cw_ring1 ring1 vss {0.15f*wire}
@@ -56,15 +60,18 @@ Cw_ring3 ring3 vss {0.15f*wire}
 Cw_ring4 ring4 vss {0.15f*wire}
 Cw_kick kick vss {0.15f*wire}
 Cw_foot foot vss {0.15f*wire}
-Cw_base base vss {280*0.15f*wire}
+Cw_base base vss {228*0.15f*wire}
 Cw_leg0 leg0 vss {0.15f*wire}
-Cw_leg0m leg0m vss {40*0.15f*wire}
+Cw_leg0m leg0m vss {56*0.15f*wire}
 Cw_leg1 leg1 vss {0.15f*wire}
-Cw_leg1m leg1m vss {80*0.15f*wire}
+Cw_leg1m leg1m vss {112*0.15f*wire}
 Cw_leg2 leg2 vss {0.15f*wire}
-Cw_leg2m leg2m vss {160*0.15f*wire}
+Cw_leg2m leg2m vss {224*0.15f*wire}
 Cw_leg3 leg3 vss {0.15f*wire}
-Cw_leg3m leg3m vss {320*0.15f*wire}
-Cw_tune tune vss {0.15f*wire}
+Cw_leg3m leg3m vss {448*0.15f*wire}
+Cw_ta ta vss {0.15f*wire}
+Cw_tb tb vss {0.15f*wire}
+Cw_tam tam vss {160*0.15f*wire}
+Cw_tbm tbm vss {160*0.15f*wire}
 
 .ends vco
