@@ -23,14 +23,16 @@ komring osc: band 0 at the window's bottom and band 15 at its top with the foot 
 * SUPPLY AND BIAS
 * byp is low, as once the bias has settled.
 Vdd vdd 0 {vdd}
-Xbias vdd 0 vdd 0 nb pb nr bias
+Xbias vdd 0 vdd 0 nb pb nr vref bias
 Cw_nb nb 0 {0.15f*wire}
 Cw_pb pb 0 {0.15f*wire}
 Cw_nr nr 0 {0.15f*wire}
+Cw_vref vref 0 {0.15f*wire}
 
 * OSCILLATOR
 * en is low and the ring's supply sits at the foot level, so the ring carries nothing and the source
-* on the foot takes the legs' current alone, as in the band table's leg sweep. The source reaches the
+* on the foot takes the legs' current alone, as in the band table's leg sweep. The tuning pair's
+* reference side drains to the ring's supply, outside the source. The source reaches the
 * vco's own foot net by its hierarchical name.
 Vringfoot ringfoot 0 {foot_low}
 Vb0 b0 0 0
@@ -38,7 +40,7 @@ Vb1 b1 0 0
 Vb2 b2 0 0
 Vb3 b3 0 0
 Vctrl vctrl 0 {vctrl_low}
-Xvco ringfoot 0 0 nr vctrl b0 b1 b2 b3 tap vco
+Xvco ringfoot 0 0 nr vref vctrl b0 b1 b2 b3 tap vco
 Cw_tap tap 0 {0.15f*wire}
 Cw_vctrl vctrl 0 {0.15f*wire}
 Vfoot xvco.foot 0 {foot_low}

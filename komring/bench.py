@@ -132,30 +132,32 @@ _NR_LEVELS = {}
 
 
 def nr_level(setting, clock):
-    """nr once the bias has settled with its filter bypass open, from the bias's operating point.
+    """nr and vref once the bias has settled with its filter bypass open, from the bias's operating point.
 
-    The nr filter takes a few hundred ns to charge through its bypass, far longer than a grid or
-    loop run, so benches start its capacitor at this level. It is found once a bench run.
+    The nr and vref filters take a few hundred ns to charge through their bypass, far longer than a grid
+    or loop run, so benches start their capacitors at these levels. They are found once a bench run.
     """
     key = (str(setting.header), str(setting.netlist))
     if key not in _NR_LEVELS:
         deck = (f"* bias level\n.include {setting.header}\n.include {simulated_netlist(setting)}\n"
                 ".param mismatch=0\nVdd vdd 0 {vdd}\nVen en 0 {vdd}\nVbyp byp 0 0\n"
-                "xbias vdd 0 en byp nb pb nr bias\n.control\nop\nlet nr_level = v(nr)\nprint nr_level\n"
-                ".endc\n.end\n")
+                "xbias vdd 0 en byp nb pb nr vref bias\n.control\nop\nlet nr_level = v(nr)\nlet vref_level = v(vref)\n"
+                "print nr_level vref_level\n.endc\n.end\n")
         found = values(clock.run("bias_level", deck, setting.folder / "bias_level"))
-        if "nr_level" not in found:
-            raise SimulationError("the bias operating point gave no nr level")
-        _NR_LEVELS[key] = found["nr_level"]
+        if not {"nr_level", "vref_level"} <= found.keys():
+            raise SimulationError("the bias operating point gave no nr or vref level")
+        _NR_LEVELS[key] = found["nr_level"], found["vref_level"]
     return _NR_LEVELS[key]
 
 
-def oscillator_deck(setting, points, stop, step, nr_start, nr_held=False, loop_enable=False):
+def oscillator_deck(setting, points, stop, step, bias_start, nr_held=False, loop_enable=False):
     """One bias, and a ring with its buffer for each point; divclk loaded by div2 where asked.
 
-    With nr_held, a source holds nr at nr_start in place of the bias and its filter. With loop_enable,
-    en comes through 1 kOhm with no wire load, as the loop deck drives vco_en.
+    bias_start holds the settled (nr, vref). With nr_held, sources hold nr and vref there in place of
+    the bias and its filters. With loop_enable, en comes through 1 kOhm with no wire load, as the loop
+    deck drives vco_en.
     """
+    nr_start, vref_start = bias_start
     lines = [deck_head(setting, "komring oscillator grid"),
              f"Vdd vdd 0 {RAMP}",
              f"Vddr_dc vddr_dc 0 {RAMP}",
@@ -168,19 +170,21 @@ def oscillator_deck(setting, points, stop, step, nr_start, nr_held=False, loop_e
              f"Ven en_src 0 {ENABLE}",
              f"Ren en_src en {'1k' if loop_enable else '100'}",
              f"Vrstb rstb 0 PWL(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 20e-12:.4g} {{vdd}})",
-             f"Vnr nr 0 {nr_start:.6f}" if nr_held else "xbias vdd 0 bias_en byp nb pb nr bias",
+             *([f"Vnr nr 0 {nr_start:.6f}", f"Vvref vref 0 {vref_start:.6f}"] if nr_held
+               else ["xbias vdd 0 bias_en byp nb pb nr vref bias"]),
              "Cw_nr nr 0 {0.15f*wire}",
+             "Cw_vref vref 0 {0.15f*wire}",
              "Cw_bias_en bias_en 0 {0.15f*wire}"]
     if not loop_enable:
         lines.append("Cw_en en 0 {0.15f*wire}")
     if not nr_held:
-        lines.append(f".ic v(nr)={nr_start:.6f}")
+        lines.append(f".ic v(nr)={nr_start:.6f} v(vref)={vref_start:.6f}")
     vectors = []
     for point in points:
         name = point.name
         band = " ".join("vdd" if bit else "0" for bit in bits(point.band))
         lines += [f"Vctl_{name} ctl_{name} 0 {point.vctrl:.6f}",
-                  f"xvco_{name} {point.supply} 0 en nr ctl_{name} {band} tap_{name} vco",
+                  f"xvco_{name} {point.supply} 0 en nr vref ctl_{name} {band} tap_{name} vco",
                   f"xbuf_{name} vdd 0 tap_{name} clk_{name} div_{name} vcobuf",
                   f"Cspine_{name} clk_{name} 0 50f",
                   f"Cw_tap_{name} tap_{name} 0 {{0.15f*wire}}",

@@ -47,7 +47,7 @@ def expect_ports(text, name, ports):
 def vco_with_foot(setting):
     """The netlist's own vco with its foot brought out as a last port, so a source can hold it."""
     text = simulated_netlist(setting).read_text()
-    expect_ports(text, "vco", ["vddr", "vss", "en", "nr", "vctrl", "b0", "b1", "b2", "b3", "tap"])
+    expect_ports(text, "vco", ["vddr", "vss", "en", "nr", "vref", "vctrl", "b0", "b1", "b2", "b3", "tap"])
     match = re.search(r"(?ims)^\.subckt\s+vco\s+([^\n]*)\n(.*?)^\.ends[^\n]*", text)
     body = match.group(2)
     if not re.search(r"(?m)^N\S*\s+(\S+\s+){0,2}foot\s", body):
@@ -57,14 +57,15 @@ def vco_with_foot(setting):
     return path
 
 
-BIAS_PORTS = {"vdd": "vdd", "vss": "0", "en": "{en}", "byp": "{en}", "nb": "nb", "pb": "pb", "nr": "nr"}
+BIAS_PORTS = {"vdd": "vdd", "vss": "0", "en": "{en}", "byp": "{en}", "nb": "nb", "pb": "pb", "nr": "nr",
+              "vref": "vref"}
 
 
 def bias_line(setting, enable="vdd"):
     """The bias instance, its nr filter bypassed with en, which changes nothing at DC."""
     ports = subckt_ports(simulated_netlist(setting).read_text(), "bias")
     unknown = [port for port in ports if port not in BIAS_PORTS]
-    if unknown or not {"vdd", "vss", "en", "nb", "pb", "nr"} <= set(ports):
+    if unknown or not {"vdd", "vss", "en", "nb", "pb", "nr", "vref"} <= set(ports):
         raise SimulationError(f"the bench does not know how to drive the bias ports {' '.join(ports)}")
     return "xbias " + " ".join(BIAS_PORTS[port].format(en=enable) for port in ports) + " bias"
 
@@ -109,22 +110,23 @@ def leg_currents(setting, clock, bands=range(BANDS), grid=None, name="model_legs
              "Vdd vdd 0 {vdd}",
              bias_line(setting),
              "Cw_nr nr 0 {0.15f*wire}",
+             "Cw_vref vref 0 {0.15f*wire}",
              f"Vfoot fsrc 0 {foot[0]}",
              f"Vctl ctl 0 {vctrl[0]}"]
     # The ring's own supply sits at the foot level too, so its leakage does not mix with the legs'.
     for band in bands:
         lines += [f"Vm{band} fsrc foot{band} 0",
-                  f"xvco{band} fsrc 0 0 nr ctl {band_levels(band)} tap{band} foot{band} vco_foot"]
+                  f"xvco{band} fsrc 0 0 nr vref ctl {band_levels(band)} tap{band} foot{band} vco_foot"]
     vctrl_step, foot_step = sweep_step(vctrl), sweep_step(foot)
     sweep = (f"dc Vctl {vctrl[0]} {vctrl[-1] + vctrl_step / 2:.4f} {vctrl_step:.6g} "
              f"Vfoot {foot[0]} {foot[-1] + foot_step / 2:.4f} {foot_step:.6g}")
-    lines += control(["op", "let nr_level = v(nr)", "print nr_level", sweep,
+    lines += control(["op", "let nr_level = v(nr)", "let vref_level = v(vref)", "print nr_level vref_level", sweep,
                       wrdata("legs.dat", [f"i(vm{band})" for band in bands]).rstrip()])
     folder = setting.folder / name
     output = clock.run(name, "\n".join(lines), folder)
-    level_ = re.search(r"(?m)^\s*nr_level\s*=\s*([-+0-9.eE]+)", output)
-    if not level_:
-        raise SimulationError("the leg run printed no nr level")
+    found = {name: re.search(rf"(?m)^\s*{name}\s*=\s*([-+0-9.eE]+)", output) for name in ("nr_level", "vref_level")}
+    if not all(found.values()):
+        raise SimulationError("the leg run printed no nr or vref level")
     table = read_table(folder / "legs.dat")
     count = vctrl.size * foot.size
     if table["v-sweep"].size != count:
@@ -133,7 +135,7 @@ def leg_currents(setting, clock, bands=range(BANDS), grid=None, name="model_legs
     currents = np.array([table[f"i(vm{band})"].reshape(foot.size, vctrl.size) for band in bands])
     if np.any(currents <= 0):
         raise SimulationError("a band leg carries no current")
-    return vctrl, foot, currents, float(level_.group(1))
+    return vctrl, foot, currents, (float(found["nr_level"].group(1)), float(found["vref_level"].group(1)))
 
 
 def sweep_step(values):
@@ -156,9 +158,11 @@ def free_points(vdd):
     return [(10, HOLD_HI * vdd, "vddr"), (8, vdd / 2, "vddr_hi"), (8, vdd / 2, "vddr_lo")]
 
 
-def ring_deck(setting, title, entries, stop, nr_level):
-    # nr is held at the level the legs were measured at, so the free rings check the ring model alone.
-    # A bias here would start with nr kicked by the supply ramp, which its filter holds for microseconds.
+def ring_deck(setting, title, entries, stop, bias_levels):
+    # nr and vref are held at the levels the legs were measured at, so the free rings check the ring
+    # model alone. A bias here would start with nr kicked by the supply ramp, which its filter holds
+    # for microseconds.
+    nr_level, vref_level = bias_levels
     lines = [deck_head(setting, title),
              f".include {vco_with_foot(setting)}",
              f"Vdd vdd 0 {RAMP}",
@@ -166,7 +170,8 @@ def ring_deck(setting, title, entries, stop, nr_level):
              "Vddr_hi vddr_hi 0 PWL(0 0 300p {vdd+0.01})",
              "Vddr_lo vddr_lo 0 PWL(0 0 300p {vdd-0.01})",
              f"Ven en 0 {ENABLE}",
-             f"Vnr nr 0 {nr_level:.6f}"]
+             f"Vnr nr 0 {nr_level:.6f}",
+             f"Vvref vref 0 {vref_level:.6f}"]
     vectors = []
     for index, entry in enumerate(entries):
         lines += entry(index)
@@ -194,7 +199,7 @@ class Forced:
 
     def __call__(self, index):
         return [f"Vfoot{index} foot{index} 0 PWL(0 0 300p {self.foot:.4f})",
-                f"xvco{index} vddr 0 en 0 0 0 0 0 0 tap{index} foot{index} vco_foot"]
+                f"xvco{index} vddr 0 en 0 0 0 0 0 0 0 tap{index} foot{index} vco_foot"]
 
 
 class Free:
@@ -206,7 +211,7 @@ class Free:
 
     def __call__(self, index):
         return [f"Vctl{index} ctl{index} 0 {self.vctrl:.6f}",
-                f"xvco{index} {self.supply} 0 en nr ctl{index} {band_levels(self.band)} tap{index} vco"]
+                f"xvco{index} {self.supply} 0 en nr vref ctl{index} {band_levels(self.band)} tap{index} vco"]
 
 
 def edge_frequency(table, index, vdd, start, stop):
@@ -217,19 +222,19 @@ def edge_frequency(table, index, vdd, start, stop):
     return (len(edges) - 1) / (edges[-1] - edges[0]), (edges[0], edges[-1])
 
 
-def ring_runs(setting, clock, nr_level):
+def ring_runs(setting, clock, bias_levels):
     """The ring's frequency and current against its foot voltage, and the free-running rings."""
     vdd = setting.corner.vdd
-    forced = held_rings(setting, clock, foot_levels(vdd), nr_level)
-    return forced, free_rings(setting, clock, free_points(vdd), nr_level)
+    forced = held_rings(setting, clock, foot_levels(vdd), bias_levels)
+    return forced, free_rings(setting, clock, free_points(vdd), bias_levels)
 
 
-def held_rings(setting, clock, levels, nr_level, name="model_ring", stop=RING_STOP):
+def held_rings(setting, clock, levels, bias_levels, name="model_ring", stop=RING_STOP):
     """(foot level, frequency, current) of the ring alone with its foot held at each level that oscillates."""
     vdd = setting.corner.vdd
     folder = setting.folder / name
     clock.run(name, ring_deck(setting, "komring model: ring against foot voltage",
-                              [Forced(level_) for level_ in levels], stop, nr_level), folder)
+                              [Forced(level_) for level_ in levels], stop, bias_levels), folder)
     table = read_table(folder / "ring.dat")
     forced = []
     for index, level_ in enumerate(levels):
@@ -244,12 +249,12 @@ def held_rings(setting, clock, levels, nr_level, name="model_ring", stop=RING_ST
     return forced
 
 
-def free_rings(setting, clock, points, nr_level, name="model_free"):
-    """((band, vctrl, supply), frequency) of whole rings running free, nr held at nr_level."""
+def free_rings(setting, clock, points, bias_levels, name="model_free"):
+    """((band, vctrl, supply), frequency) of whole rings running free, nr and vref held at bias_levels."""
     vdd = setting.corner.vdd
     entries = [Free(*point) for point in points]
     folder = setting.folder / name
-    clock.run(name, ring_deck(setting, "komring model: free-running rings", entries, FREE_STOP, nr_level), folder)
+    clock.run(name, ring_deck(setting, "komring model: free-running rings", entries, FREE_STOP, bias_levels), folder)
     table = read_table(folder / "ring.dat")
     free = []
     for index, entry in enumerate(entries):
@@ -610,10 +615,11 @@ def bias_run(setting, clock, span=450e-9):
              "* pump units and ring legs load the bias as in the loop",
              "xcp vdd 0 en 0 vdd 0 vdd 0 0 0 0 nb pb vcs cp", "Vctl vcs 0 {vdd/2}",
              "Vfoot foot 0 {vdd*0.6}", "Vctl2 vcs2 0 {vdd/2}",
-             "xvco vdd 0 0 nr vcs2 vdd vdd vdd vdd tap foot vco_foot",
+             "xvco vdd 0 0 nr vref vcs2 vdd vdd vdd vdd tap foot vco_foot",
              "Cw_nb nb 0 {0.15f*wire}", "Cw_pb pb 0 {0.15f*wire}", "Cw_nr nr 0 {0.15f*wire}",
+             "Cw_vref vref 0 {0.15f*wire}",
              "Cw_en en 0 {0.15f*wire}"]
-    lines += control([f"tran {step:.4g} {stop:.4e} 0 {step:.4g}", wrdata("bias.dat", ["v(nb)", "v(pb)", "v(nr)", "i(vfoot)"]).rstrip()])
+    lines += control([f"tran {step:.4g} {stop:.4e} 0 {step:.4g}", wrdata("bias.dat", ["v(nb)", "v(pb)", "v(nr)", "v(vref)", "i(vfoot)"]).rstrip()])
     folder = setting.folder / "model_bias"
     clock.run("model_bias", "\n".join(lines), folder)
     settle = settling(read_table(folder / "bias.dat"), on, vdd)
@@ -623,12 +629,12 @@ def bias_run(setting, clock, span=450e-9):
 
 
 def settling(table, on, vdd, final_span=20e-9):
-    """Time after on at which nb, pb and nr stay within 0.2% of vdd and the foot current within 1% of its end."""
+    """Time after on at which nb, pb, nr and vref stay within 0.2% of vdd and the foot current within 1% of its end."""
     time = table["time"]
     if time[-1] - on < 2 * final_span:
         raise SimulationError("the bias run ends too soon after en")
     settle = 0.0
-    for name in ("v(nb)", "v(pb)", "v(nr)", "i(vfoot)"):
+    for name in ("v(nb)", "v(pb)", "v(nr)", "v(vref)", "i(vfoot)"):
         values = table[name]
         final = float(np.mean(values[time > time[-1] - final_span]))
         tolerance = 0.01 * abs(final) if name.startswith("i") else 0.002 * vdd
