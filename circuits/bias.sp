@@ -93,10 +93,11 @@ Nbyp nrd byp nr vss nmos_slvt l=20n nfin=64 delvtrand={mismatch*agauss(0,15m,1)}
 * VREF
 * The tuning pair's reference is vdd/2, the ratio of hold_mid, through a pole near 2 kHz. The
 * divider's 2.5 kOhm charges Cvref through the bypass in about 25 ns, so vref settles with nr.
-Nvt_sw vt enb vdd vdd pmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,15m,1)} $ with nvb_sw, vref within 2 mV of vdd/2 over corners and temperature
-Rvt vt vh {5k*rscale}
+* With en low the divider's middle rises to vdd. A switch at the top as well left vt floating on
+* leakage, and the en edge then stalled the time step at ff_cold.
+Rvt vdd vh {5k*rscale}
 Rvb vh vb {5k*rscale}
-Nvb_sw vb en vss vss nmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,15m,1)} $ as nvt_sw
+Nvb_sw vb en vss vss nmos_lvt l=20n nfin=64 delvtrand={mismatch*agauss(0,15m,1)} $ about 80 Ohm, which lifts vref 3 mV
 Rvf vh vref {8meg*rscale} $ its noise at 1 MHz sits far under the ring's own
 Cvref vref vss {10p*cscale}
 Nvbyp vh byp vref vss nmos_slvt l=20n nfin=16 delvtrand={mismatch*agauss(0,15m,1)} $ closed with the nr bypass
@@ -128,7 +129,6 @@ Cw_ca ca vss {0.15f*wire}
 Cw_cg cg vss {0.15f*wire}
 Cw_pr pr vss {0.15f*wire}
 Cw_nrd nrd vss {0.15f*wire}
-Cw_vt vt vss {0.15f*wire}
 Cw_vh vh vss {0.15f*wire}
 Cw_vb vb vss {0.15f*wire}
 

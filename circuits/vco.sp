@@ -23,8 +23,8 @@ Crail vddr foot {8p*cscale}
 * BASE LEG
 * Every leg is a count of ring-leg units, the two-device stack of the bias's nr bank, drawn here as
 * one stack of the summed fins. The base leg and one tail of the tuning pair set band 0.
-Nbase_a foot nr base vss nmos_lvt l=20n nfin=456 delvtrand={mismatch*agauss(0,15m,1)/sqrt(228)} $ 228 ring-leg units of 2 fins, offset 15 mV / sqrt 228
-Nbase_b base nr vss vss nmos_lvt l=20n nfin=456 delvtrand={mismatch*agauss(0,15m,1)/sqrt(228)} $ 228 ring-leg units of 2 fins, offset 15 mV / sqrt 228
+Nbase_a foot nr base vss nmos_lvt l=20n nfin=424 delvtrand={mismatch*agauss(0,15m,1)/sqrt(212)} $ 212 ring-leg units of 2 fins, offset 15 mV / sqrt 212
+Nbase_b base nr vss vss nmos_lvt l=20n nfin=424 delvtrand={mismatch*agauss(0,15m,1)/sqrt(212)} $ 212 ring-leg units of 2 fins, offset 15 mV / sqrt 212
 
 * BAND LEGS
 * Bit 0 switches 56 units. With fewer units a bit the band 7 to 8 step's mismatch would pass
@@ -60,7 +60,7 @@ Cw_ring3 ring3 vss {0.15f*wire}
 Cw_ring4 ring4 vss {0.15f*wire}
 Cw_kick kick vss {0.15f*wire}
 Cw_foot foot vss {0.15f*wire}
-Cw_base base vss {228*0.15f*wire}
+Cw_base base vss {212*0.15f*wire}
 Cw_leg0 leg0 vss {0.15f*wire}
 Cw_leg0m leg0m vss {56*0.15f*wire}
 Cw_leg1 leg1 vss {0.15f*wire}
