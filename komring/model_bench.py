@@ -169,7 +169,11 @@ def ring_deck(setting, title, entries, stop, bias_levels):
              f"Vddr vddr 0 {RAMP}",
              "Vddr_hi vddr_hi 0 PWL(0 0 300p {vdd+0.01})",
              "Vddr_lo vddr_lo 0 PWL(0 0 300p {vdd-0.01})",
-             f"Ven en 0 {ENABLE}",
+             # en through 100 Ohm as the grid drives it: from an ideal source the kick stalled the
+             # time step at ff_cold
+             f"Ven en_src 0 {ENABLE}",
+             "Ren en_src en 100",
+             "Cw_en en 0 {0.15f*wire}",
              f"Vnr nr 0 {nr_level:.6f}",
              f"Vvref vref 0 {vref_level:.6f}"]
     vectors = []
