@@ -5,7 +5,7 @@ cp dc: up and down currents against vctrl at codes 0, 3, 7 and 15
 
 * SUPPLY, BIAS AND CONTROLS
 Vdd vdd 0 {vdd}
-Xbias vdd 0 vdd 0 nb pb nr bias
+Xbias vdd 0 vdd 0 nb pb nr vref bias
 * mode 0 holds dn, mode vdd holds up
 Vmode mode 0 0
 Eup up 0 mode 0 1

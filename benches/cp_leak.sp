@@ -8,7 +8,7 @@ cp leak: current into vctrl with the pump off in every up and down state, and wi
 * The pump has its own supply source, so its supply current can be read.
 Vdd vdd 0 {vdd}
 Vddcp vddcp 0 {vdd}
-Xbias vdd 0 vdd 0 nb pb nr bias
+Xbias vdd 0 vdd 0 nb pb nr vref bias
 Ven en 0 0
 Vup up 0 0
 Eupb upb 0 vdd up 1

@@ -8,7 +8,7 @@ cp mismatch: up against down current at codes 3, 5 and 7 for one seed of the net
 * SUPPLY, BIAS AND CONTROLS
 * mode 0 holds dn, mode vdd holds up
 Vdd vdd 0 {vdd}
-Xbias vdd 0 vdd 0 nb pb nr bias
+Xbias vdd 0 vdd 0 nb pb nr vref bias
 Vmode mode 0 0
 Eup up 0 mode 0 1
 Eupb upb 0 vdd mode 1

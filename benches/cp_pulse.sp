@@ -14,7 +14,7 @@ cp pulse: net charge per reference cycle for 30 ps up and down pulses that fully
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Xbias vdd 0 vdd 0 nb pb nr bias
+Xbias vdd 0 vdd 0 nb pb nr vref bias
 
 * DETECTOR OUTPUTS
 * Each output is driven by its own inverter from a PWL source, as the detector drives them, so the

@@ -6,19 +6,22 @@ foot noise: the ring's foot current from 1 to 10 MHz by source, bias as drawn an
 .options noopiter
 
 * SUPPLIES AND CONTROLS
-* The ring's supply is tied to its foot, so the inverters carry nothing and their noise stays inside
-* the node. Vfoot holds the foot at its running level and carries the legs' current alone. Band 8,
+* The ring's supply sits at the foot level on a source of its own, so the inverters carry nothing
+* and their noise stays inside the node. Vfoot holds the foot at its running level and carries the
+* legs' current alone, because the tuning pair's reference side drains to the ring's supply. Band 8,
 * vctrl at mid, nr filter bypass open.
 Vdd vdd 0 dc {vdd} ac 1
 Vbias_en bias_en 0 {vdd}
 Vbyp byp 0 0
 Vring_en ring_en 0 0
 Vctl vctrl 0 {vdd/2}
+Vringfoot ringfoot 0 {foot}
 
-Xbias vdd 0 bias_en byp nb pb nr bias
-Xvco xvco.foot 0 ring_en nr vctrl 0 0 0 vdd tap vco
+Xbias vdd 0 bias_en byp nb pb nr vref bias
+Xvco ringfoot 0 ring_en nr vref vctrl 0 0 0 vdd tap vco
 Vfoot xvco.foot 0 {foot}
 Cw_nr nr 0 {0.15f*wire}
+Cw_vref vref 0 {0.15f*wire}
 Cw_tap tap 0 {0.15f*wire}
 
 * SENSE

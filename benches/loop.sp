@@ -6,13 +6,14 @@ komring closed loop at N = 16 with 10 mV of 50 MHz ripple on the ring supply
 
 * RUN
 * The bench script rewrites these lines for each run. The defaults are the tt, wire 1 lock run of
-* the CI run of commit 9b3f0ed.
+* the CI run of commit 9b3f0ed. That run had no vref, so vref_start is the tt level of the bias of
+* commit 088d9d6.
 .param band=6 code=7 m=8
 .param vstart=0.34929951
 .param ref_delay=8.6156n
 .param tstep=1.23p tstop=200.82n
 .param reset_release=8n hold_release=8.5156n
-.param nr_start=0.3158
+.param nr_start=0.3158 vref_start=0.351
 .param free_hold=0 pump_off=1
 .csparam tstep={tstep}
 .csparam tstop={tstop}
@@ -84,17 +85,19 @@ Cspine clkout 0 50f
 
 * START
 * Both loop filter capacitors start at vstart and the detector's flip-flops start cleared. Ideal
-* switches hold vctrl and vc1 at vstart, and nr at nr_start, until the dividers have left reset, so
-* the supply ramp can't pull charge off the filters through the gates and switches on them, nor the
-* dividers' release kick them. All three open together at hold_release. The nr filter settles over
-* hundreds of microseconds, so its level is the one the bias settles to with the bypass open, and
-* the bypass stays open.
+* switches hold vctrl and vc1 at vstart, nr at nr_start and vref at vref_start until the dividers
+* have left reset, so the supply ramp can't pull charge off the filters through the gates and
+* switches on them, nor the dividers' release kick them. All four open together at hold_release.
+* The nr and vref filters settle over hundreds of microseconds, so their levels are the ones the
+* bias settles to with the bypass open, and the bypass stays open.
 Vstart start_level 0 {vstart}
 Vnr_start nr_level 0 {nr_start}
+Vvref_start vref_level 0 {vref_start}
 Vstart_hold start_hold 0 PWL(0 1 {hold_release} 1 {hold_release+1p} 0)
 Sstart vctrl start_level start_hold 0 bench_switch
 Sstart_c1 xdut.vc1 start_level start_hold 0 bench_switch
 Sstart_nr xdut.nr nr_level start_hold 0 bench_switch
+Sstart_vref xdut.vref vref_level start_hold 0 bench_switch
 
 * FREE RUN
 * With free_hold at 1, vctrl and vc1 stay at vstart for the whole run, so the ring runs at the start
@@ -104,6 +107,7 @@ Sfree vctrl start_level free_hold_s 0 bench_switch
 Sfree_c1 xdut.vc1 start_level free_hold_s 0 bench_switch
 .model bench_switch sw vt=0.5 vh=0 ron=1 roff=1e16
 .ic v(vctrl)={vstart} v(xdut.vc1)={vstart} v(xdut.xpfd.qup)=0 v(xdut.xpfd.qdn)=0 v(xdut.nr)={nr_start}
++ v(xdut.vref)={vref_start}
 
 .control
 set num_threads=1

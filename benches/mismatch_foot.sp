@@ -4,9 +4,9 @@ komring mismatch: running foot level of band 7 and band 8 at the lock voltage
 .param mismatch=0
 
 * RUN
-* The mismatch script rewrites these values. nr_level is the bias's own nr voltage at the corner,
-* read from the legs deck, so that no bias start is needed here.
-.param vctrl_level=0.35 nr_level=0.3
+* The mismatch script rewrites these values. nr_level and vref_level are the bias's own levels at
+* the corner, read from the legs deck, so that no bias start is needed here.
+.param vctrl_level=0.35 nr_level=0.3 vref_level=0.35
 
 * SUPPLIES AND CONTROLS
 * Supplies ramp from zero, because the held ring has no operating point at full supply. en rises
@@ -14,20 +14,22 @@ komring mismatch: running foot level of band 7 and band 8 at the lock voltage
 Vdd vdd 0 PWL(0 0 300p {vdd})
 Vddr vddr 0 PWL(0 0 300p {vdd})
 Vnr nr 0 PWL(0 0 300p {nr_level})
+Vvref vref 0 PWL(0 0 300p {vref_level})
 Ven en 0 PWL(0 0 1.5n 0 1.52n {vdd})
 Vctrl vctrl 0 {vctrl_level}
 Cw_nr nr 0 {0.15f*wire}
+Cw_vref vref 0 {0.15f*wire}
 Cw_en en 0 {0.15f*wire}
 
 * BAND 7
-Xvco7 vddr 0 en nr vctrl vdd vdd vdd 0 tap7 vco
+Xvco7 vddr 0 en nr vref vctrl vdd vdd vdd 0 tap7 vco
 Xbuf7 vdd 0 tap7 clk7 div7 vcobuf
 Cspine7 clk7 0 50f
 Cw_tap7 tap7 0 {0.15f*wire}
 Cw_div7 div7 0 {0.15f*wire}
 
 * BAND 8
-Xvco8 vddr 0 en nr vctrl 0 0 0 vdd tap8 vco
+Xvco8 vddr 0 en nr vref vctrl 0 0 0 vdd tap8 vco
 Xbuf8 vdd 0 tap8 clk8 div8 vcobuf
 Cspine8 clk8 0 50f
 Cw_tap8 tap8 0 {0.15f*wire}

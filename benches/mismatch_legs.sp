@@ -21,10 +21,11 @@ komring mismatch: band 7 and band 8 foot current with the foot held at its runni
 * SUPPLY AND BIAS
 * byp is low, as once the bias has settled.
 Vdd vdd 0 {vdd}
-Xbias vdd 0 vdd 0 nb pb nr bias
+Xbias vdd 0 vdd 0 nb pb nr vref bias
 Cw_nb nb 0 {0.15f*wire}
 Cw_pb pb 0 {0.15f*wire}
 Cw_nr nr 0 {0.15f*wire}
+Cw_vref vref 0 {0.15f*wire}
 
 * OSCILLATOR
 * en is low, so the ring stands still and the source on the foot takes the legs' current. The source
@@ -35,7 +36,7 @@ Vb1 b1 0 {vdd}
 Vb2 b2 0 {vdd}
 Vb3 b3 0 0
 Vctrl vctrl 0 {vctrl_level}
-Xvco vddr 0 0 nr vctrl b0 b1 b2 b3 tap vco
+Xvco vddr 0 0 nr vref vctrl b0 b1 b2 b3 tap vco
 Cw_tap tap 0 {0.15f*wire}
 Cw_vctrl vctrl 0 {0.15f*wire}
 Vfoot xvco.foot 0 {foot7}
@@ -56,14 +57,16 @@ if warm_start > 0
   let last = length(i(vfoot)) - 1
   let foot_band7 = -i(vfoot)[last]
   let nr_level = v(nr)[last]
+  let vref_level = v(vref)[last]
   let vctrl_leakage = i(vctrl)[last]
 else
   op
   let foot_band7 = -i(vfoot)
   let nr_level = v(nr)
+  let vref_level = v(vref)
   let vctrl_leakage = i(vctrl)
 end
-print foot_band7 nr_level vctrl_leakage
+print foot_band7 nr_level vref_level vctrl_leakage
 
 * BAND 8
 alter vb0 dc = 0

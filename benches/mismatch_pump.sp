@@ -22,10 +22,11 @@ komring mismatch: detector and pump with coincident and offset edges, bias as dr
 * SUPPLY AND BIAS
 * byp is low, as once the bias has settled.
 Vdd vdd 0 {vdd}
-Xbias vdd 0 vdd 0 nb pb nr bias
+Xbias vdd 0 vdd 0 nb pb nr vref bias
 Cw_nb nb 0 {0.15f*wire}
 Cw_pb pb 0 {0.15f*wire}
 Cw_nr nr 0 {0.15f*wire}
+Cw_vref vref 0 {0.15f*wire}
 
 * REFERENCE AND FEEDBACK
 * Three reference periods from the operating point: edges together, feedback late by {late}, then

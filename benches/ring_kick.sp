@@ -14,6 +14,8 @@ Nr3a nr nr r3 0 nmos_lvt l=20n nfin=2
 Nr3b r3 nr 0 0 nmos_lvt l=20n nfin=2
 Nr4a nr nr r4 0 nmos_lvt l=20n nfin=2
 Nr4b r4 nr 0 0 nmos_lvt l=20n nfin=2
+* No bias here, so a source holds the tuning pair's reference at vdd/2.
+Vvref vref 0 pwl(0 0 300p {vdd/2})
 
 * SUPPLIES AND ENABLE
 * Supplies ramp from zero because the operating point with the ring held does not converge at full supply.
@@ -25,13 +27,13 @@ Ven en 0 pwl(0 0 1.5n 0 1.52n {vdd})
 * BAND 6 AT MID WINDOW
 * Band 6 at mid window runs near 4 GHz at ss_hot, the corner the noise estimate is made at.
 Vctrl vctrl 0 {vdd/2}
-Xref vddref 0 en nr vctrl 0 vdd vdd 0 tapref vco
+Xref vddref 0 en nr vref vctrl 0 vdd vdd 0 tapref vco
 Xbufref vdd 0 tapref clkref divref vcobuf
 Cspineref clkref 0 50f
 Cdivref divref 0 1.5f
 Cwtapref tapref 0 {0.15f*wire}
 Cwdivref divref 0 {0.15f*wire}
-Xkick vddkick 0 en nr vctrl 0 vdd vdd 0 tapkick vco
+Xkick vddkick 0 en nr vref vctrl 0 vdd vdd 0 tapkick vco
 Xbufkick vdd 0 tapkick clkkick divkick vcobuf
 Cspinekick clkkick 0 50f
 Cdivkick divkick 0 1.5f
@@ -52,11 +54,12 @@ Rmon kickmon 0 1
 
 .control
 set num_threads=1
-save v(tapref) v(xref.ring1) v(tapkick) v(xkick.ring1) v(kickmon) i(vrkick) @n.xkick.nn3[ids] @n.xkick.np3[ids]
+* The tuning pair's reference side draws from the ring's supply without passing through the ring.
+save v(tapref) v(xref.ring1) v(tapkick) v(xkick.ring1) v(kickmon) i(vrkick) @n.xkick.nn3[ids] @n.xkick.np3[ids] @n.xkick.ntr[ids]
 tran 1.23p 209n 0 1.23p
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata kick.dat v(tapref) v(xref.ring1) v(tapkick) v(xkick.ring1) v(kickmon) i(vrkick) @n.xkick.nn3[ids] @n.xkick.np3[ids]
+wrdata kick.dat v(tapref) v(xref.ring1) v(tapkick) v(xkick.ring1) v(kickmon) i(vrkick) @n.xkick.nn3[ids] @n.xkick.np3[ids] @n.xkick.ntr[ids]
 .endc
 .end

@@ -8,7 +8,8 @@ komring vco band 7 to 8 step under mismatch, one seed of bias and legs
 * The offsets are drawn when the netlist is parsed, from the header's seed, so each seed repeats from run
 * to run, and with mismatch = 0 the same deck gives the nominal step. The foot is held at its running
 * level (0.42 V, band 7 and 8 at mid window, tt). The ring supply is held there too, because the held ring
-* at full supply has no operating point that Newton finds, and the ring then carries nothing.
+* at full supply has no operating point that Newton finds, and the ring then carries nothing. The tuning
+* pair's reference side drains to the ring supply, outside the foot's source.
 Vdd vdd 0 {vdd}
 Vringfoot ringfoot 0 {foot}
 Vctrl vctrl 0 {vdd/2}
@@ -16,8 +17,8 @@ Vb0 b0 0 {vdd}
 Vb1 b1 0 {vdd}
 Vb2 b2 0 {vdd}
 Vb3 b3 0 0
-Xbias vdd 0 vdd 0 nb pb nr bias
-Xvco ringfoot 0 0 nr vctrl b0 b1 b2 b3 tap vco
+Xbias vdd 0 vdd 0 nb pb nr vref bias
+Xvco ringfoot 0 0 nr vref vctrl b0 b1 b2 b3 tap vco
 Vfoot xvco.foot 0 {foot}
 
 .control

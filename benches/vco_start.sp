@@ -14,6 +14,8 @@ Nr3a nr nr r3 0 nmos_lvt l=20n nfin=2
 Nr3b r3 nr 0 0 nmos_lvt l=20n nfin=2
 Nr4a nr nr r4 0 nmos_lvt l=20n nfin=2
 Nr4b r4 nr 0 0 nmos_lvt l=20n nfin=2
+* No bias here, so a source holds the tuning pair's reference at vdd/2.
+Vvref vref 0 pwl(0 0 300p {vdd/2})
 
 * SUPPLIES AND ENABLE
 * Supplies ramp from zero because the operating point with the ring held does not converge at full supply.
@@ -24,7 +26,7 @@ Ven en 0 pwl(0 0 10n 0 10.02n {vdd} 20n {vdd} 20.02n 0)
 
 * BAND 0, BOTTOM OF THE WINDOW
 Vclowlow vclowlow 0 0.2
-Xvcolowlow vddr 0 en nr vclowlow 0 0 0 0 taplowlow vco
+Xvcolowlow vddr 0 en nr vref vclowlow 0 0 0 0 taplowlow vco
 Xbuflowlow vdd 0 taplowlow clklowlow divlowlow vcobuf
 Cspinelowlow clklowlow 0 50f
 Cdivlowlow divlowlow 0 1.5f
@@ -35,7 +37,7 @@ Ndlowlow2 dinlowlow divlowlow 0 0 nmos_lvt l=20n nfin=2
 
 * BAND 0, TOP OF THE WINDOW
 Vclowhigh vclowhigh 0 {vdd-0.2}
-Xvcolowhigh vddr 0 en nr vclowhigh 0 0 0 0 taplowhigh vco
+Xvcolowhigh vddr 0 en nr vref vclowhigh 0 0 0 0 taplowhigh vco
 Xbuflowhigh vdd 0 taplowhigh clklowhigh divlowhigh vcobuf
 Cspinelowhigh clklowhigh 0 50f
 Cdivlowhigh divlowhigh 0 1.5f
@@ -46,7 +48,7 @@ Ndlowhigh2 dinlowhigh divlowhigh 0 0 nmos_lvt l=20n nfin=2
 
 * BAND 15, BOTTOM OF THE WINDOW
 Vchighlow vchighlow 0 0.2
-Xvcohighlow vddr 0 en nr vchighlow vdd vdd vdd vdd taphighlow vco
+Xvcohighlow vddr 0 en nr vref vchighlow vdd vdd vdd vdd taphighlow vco
 Xbufhighlow vdd 0 taphighlow clkhighlow divhighlow vcobuf
 Cspinehighlow clkhighlow 0 50f
 Cdivhighlow divhighlow 0 1.5f
@@ -57,7 +59,7 @@ Ndhighlow2 dinhighlow divhighlow 0 0 nmos_lvt l=20n nfin=2
 
 * BAND 15, TOP OF THE WINDOW
 Vchighhigh vchighhigh 0 {vdd-0.2}
-Xvcohighhigh vddr 0 en nr vchighhigh vdd vdd vdd vdd taphighhigh vco
+Xvcohighhigh vddr 0 en nr vref vchighhigh vdd vdd vdd vdd taphighhigh vco
 Xbufhighhigh vdd 0 taphighhigh clkhighhigh divhighhigh vcobuf
 Cspinehighhigh clkhighhigh 0 50f
 Cdivhighhigh divhighhigh 0 1.5f

@@ -14,6 +14,8 @@ Nr3a nr nr r3 0 nmos_lvt l=20n nfin=2
 Nr3b r3 nr 0 0 nmos_lvt l=20n nfin=2
 Nr4a nr nr r4 0 nmos_lvt l=20n nfin=2
 Nr4b r4 nr 0 0 nmos_lvt l=20n nfin=2
+* No bias here, so a source holds the tuning pair's reference at vdd/2.
+Vvref vref 0 pwl(0 0 300p {vdd/2})
 
 * SUPPLIES
 * Supplies ramp from zero because the operating point with the ring held does not converge at full supply.
@@ -24,7 +26,7 @@ Ven en 0 pwl(0 0 400p 0 420p {vdd})
 
 * BAND 0 AT THE BOTTOM OF THE WINDOW
 Vclow vclow 0 0.2
-Xvcolow vddr 0 en nr vclow 0 0 0 0 taplow vco
+Xvcolow vddr 0 en nr vref vclow 0 0 0 0 taplow vco
 Xbuflow vdd 0 taplow clklow divlow vcobuf
 Cspinelow clklow 0 50f
 Cdivlow divlow 0 1.5f
@@ -35,7 +37,7 @@ Ndlow2 dinlow divlow 0 0 nmos_lvt l=20n nfin=2
 
 * BAND 8 AT MID WINDOW
 Vcmid vcmid 0 {vdd/2}
-Xvcomid vddr 0 en nr vcmid 0 0 0 vdd tapmid vco
+Xvcomid vddr 0 en nr vref vcmid 0 0 0 vdd tapmid vco
 Xbufmid vdd 0 tapmid clkmid divmid vcobuf
 Cspinemid clkmid 0 50f
 Cdivmid divmid 0 1.5f
@@ -46,7 +48,7 @@ Ndmid2 dinmid divmid 0 0 nmos_lvt l=20n nfin=2
 
 * BAND 15 AT THE TOP OF THE WINDOW
 Vchigh vchigh 0 {vdd-0.2}
-Xvcohigh vddr 0 en nr vchigh vdd vdd vdd vdd taphigh vco
+Xvcohigh vddr 0 en nr vref vchigh vdd vdd vdd vdd taphigh vco
 Xbufhigh vdd 0 taphigh clkhigh divhigh vcobuf
 Cspinehigh clkhigh 0 50f
 Cdivhigh divhigh 0 1.5f

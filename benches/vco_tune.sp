@@ -14,6 +14,8 @@ Nr3a nr nr r3 0 nmos_lvt l=20n nfin=2
 Nr3b r3 nr 0 0 nmos_lvt l=20n nfin=2
 Nr4a nr nr r4 0 nmos_lvt l=20n nfin=2
 Nr4b r4 nr 0 0 nmos_lvt l=20n nfin=2
+* No bias here, so a source holds the tuning pair's reference at vdd/2.
+Vvref vref 0 pwl(0 0 300p {vdd/2})
 
 * SUPPLIES AND ENABLE
 * Supplies ramp from zero because the operating point with the ring held does not converge at full supply.
@@ -34,7 +36,7 @@ Vb2 b2 0 pulse(0 {vdd} 150.5n 20p 20p 139.98n 280n)
 Vb3 b3 0 pulse(0 {vdd} 290.5n 20p 20p 279.98n 560n)
 
 * OSCILLATOR, BUFFER AND LOADS
-X1 vddr 0 en nr vctrl b0 b1 b2 b3 tap vco
+X1 vddr 0 en nr vref vctrl b0 b1 b2 b3 tap vco
 X2 vdd 0 tap clkout divclk vcobuf
 Cspine clkout 0 50f
 Cdiv divclk 0 1.5f
@@ -45,8 +47,10 @@ Nd2 divin divclk 0 0 nmos_lvt l=20n nfin=2
 
 .control
 set num_threads=1
-save v(tap) v(x1.ring1) i(vr) v(vctrl) v(x1.foot) v(x1.tune)
+save v(tap) v(x1.ring1) i(vr) v(vctrl) v(x1.foot) v(x1.ta) @n.x1.ntr[ids]
 tran 1p 570n 0 1p
+* the tuning pair's reference side draws from vddr without passing through the ring
+let ring = -i(vr) - @n.x1.ntr[ids]
 
 * PER POINT
 meas tran vlo find v(vctrl) at=15n
@@ -67,9 +71,9 @@ while nb < 16
     let tb = 0
     meas tran ta when v(tap)=v(x1.ring1) rise=1 td=$&ts
     meas tran tb when v(tap)=v(x1.ring1) rise=9 td=$&ts
-    meas tran ia avg i(vr) from=$&ts to=$&te
+    meas tran ia avg ring from=$&ts to=$&te
     meas tran vf avg v(x1.foot) from=$&ts to=$&te
-    meas tran vt avg v(x1.tune) from=$&ts to=$&te
+    meas tran vt avg v(x1.ta) from=$&ts to=$&te
     if vf - vt < headroom
       let headroom = vf - vt
     end
@@ -77,7 +81,7 @@ while nb < 16
       let late = late + 1
     end
     let freq[k] = 8/(tb - ta)/1e9
-    let supply[k] = -ia*1e3
+    let supply[k] = ia*1e3
     let fk = freq[k]
     let ik = supply[k]
     echo "f_b{$&nb}_v{$&nl} = $&fk"
@@ -89,7 +93,7 @@ end
 
 * SUMMARY
 * Slopes are taken over the four steps of each band and divided by the secant over the window. The tuning
-* leg is judged from the ring supply current, which is the foot current.
+* leg is judged from the ring's current, which is the foot current.
 let fmin = freq[0]
 let fmax = freq[79]
 let overlap = 100

@@ -14,6 +14,8 @@ Nr3a nr nr r3 0 nmos_lvt l=20n nfin=2
 Nr3b r3 nr 0 0 nmos_lvt l=20n nfin=2
 Nr4a nr nr r4 0 nmos_lvt l=20n nfin=2
 Nr4b r4 nr 0 0 nmos_lvt l=20n nfin=2
+* No bias here, so a source holds the tuning pair's reference at vdd/2.
+Vvref vref 0 pwl(0 0 300p {vdd/2})
 
 * SUPPLIES AND CONTROLS
 * Supplies ramp from zero because the operating point with the ring held does not converge at full supply.
@@ -26,7 +28,7 @@ Vlow vlow 0 0.2
 Vhigh vhigh 0 {vdd-0.2}
 
 * BAND 0 AT THE BOTTOM OF THE WINDOW
-Xvcolow vddr 0 en nr vlow 0 0 0 0 taplow vco
+Xvcolow vddr 0 en nr vref vlow 0 0 0 0 taplow vco
 Xbuflow vdd 0 taplow clklow divlow vcobuf
 Cspinelow clklow 0 50f
 Cdivlow divlow 0 1.5f
@@ -36,7 +38,7 @@ Ndlow1 dinlow divlow vdd vdd pmos_lvt l=20n nfin=2
 Ndlow2 dinlow divlow 0 0 nmos_lvt l=20n nfin=2
 
 * BAND 15 AT THE TOP OF THE WINDOW
-Xvcohigh vddr 0 en nr vhigh vdd vdd vdd vdd taphigh vco
+Xvcohigh vddr 0 en nr vref vhigh vdd vdd vdd vdd taphigh vco
 Xbufhigh vdd 0 taphigh clkhigh divhigh vcobuf
 Cspinehigh clkhigh 0 50f
 Cdivhigh divhigh 0 1.5f

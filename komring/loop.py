@@ -56,8 +56,8 @@ def lock_estimate(xs, ys, vdd):
 
 def open_loop(setting, clock, name, band, values, step, start=4e-9, as_loop=False):
     """Average output frequency of ring, buffer and divider open loop over one ripple period from
-    start. With as_loop, nr is held at the loop deck's nr_start and en is driven as the loop deck
-    drives it."""
+    start. With as_loop, nr and vref are held at the loop deck's nr_start and vref_start and en is
+    driven as the loop deck drives it."""
     points = [Point(f"s{index}", band, value, divider=True) for index, value in enumerate(values)]
     found, _ = grid_frequencies(setting, clock, name, points, start=start, span=RIPPLE_PERIOD, step=step,
                                 nr_held=as_loop, loop_enable=as_loop)
@@ -95,18 +95,19 @@ def parabola_slope(xs, ys, at):
 # take yet, so that corner's band step is not measured; it stands in signoff/pending.
 LEGS_UNSOLVED = {"ff_cold"}
 
-# The deck holds vctrl, vc1 and nr until the dividers have left reset, at 8 ns in the first probe and
-# later in the runs (start_timing). The step run's holds open HOLD_LEAD before the first divided
-# edge of the fine-step probe, which is before that edge at the coarse step too.
+# The deck holds vctrl, vc1, nr and vref until the dividers have left reset, at 8 ns in the first
+# probe and later in the runs (start_timing). The step run's holds open HOLD_LEAD before the first
+# divided edge of the fine-step probe, which is before that edge at the coarse step too.
 LOOP_RESET = 8e-9
 HOLD_LEAD = 0.1e-9
 
 
 def loop_run(setting, clock, name, band, code, vstart, ref_delay, stop, step, hold_release, reset=LOOP_RESET,
              **options):
+    nr_start, vref_start = nr_level(setting, clock)
     deck = fixed_deck(setting, "loop", band=band, code=code, m=N_LOOP // 2, vstart=vstart, ref_delay=ref_delay,
                       tstep=step, tstop=stop, reset_release=reset, hold_release=hold_release,
-                      nr_start=nr_level(setting, clock), **options)
+                      nr_start=nr_start, vref_start=vref_start, **options)
     folder = setting.folder / name
     clock.run(name, deck, folder)
     return read_table(folder / "loop.dat")
@@ -139,9 +140,9 @@ def start_timing(first_fb):
     """Divider reset and holds' release of the lock run, from the first divided edge of a probe with
     the reset at LOOP_RESET.
 
-    The holds open at the ripple's zero crossing nearest that edge, so the filters and nr are let go
-    with the supply at its mean. The reset moves by as much as puts the first divided edge at least
-    HOLD_LEAD after the release, so the first reference edge acts on free filters. The divider
+    The holds open at the ripple's zero crossing nearest that edge, so the filters, nr and vref are
+    let go with the supply at its mean. The reset moves by as much as puts the first divided edge at
+    least HOLD_LEAD after the release, so the first reference edge acts on free filters. The divider
     counts whole ring periods from its reset, so the move carries one ring period more.
     """
     release = ripple_zero(first_fb)
@@ -154,9 +155,9 @@ def start_timing(first_fb):
 
 def free_start(setting, clock, band, code, vlock, first_fb, release, reset=LOOP_RESET):
     """Output frequency of the closed loop's own ring at the start, from a short run of the lock deck
-    with no reference edge: vctrl and vc1 stay at vlock, nr is let go at the release and the pump is
-    turned off there. It is read over five divided periods from the first divided edge, exactly one
-    ripple period, so the ripple's swing cancels."""
+    with no reference edge: vctrl and vc1 stay at vlock, nr and vref are let go at the release and
+    the pump is turned off there. It is read over five divided periods from the first divided edge,
+    exactly one ripple period, so the ripple's swing cancels."""
     stop = first_fb + RIPPLE_PERIOD + T_REF / 2
     table = loop_run(setting, clock, "loop_free", band, code, vlock, ref_delay=1.0, stop=stop, step=STEPS[1],
                      hold_release=release, reset=reset, free_hold=1, pump_off=release)

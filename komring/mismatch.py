@@ -351,11 +351,11 @@ def running_foot(table, vdd, band, start=RING_START, stop=RING_STOP):
     return window_mean(table["time"], table[f"v(xvco{band}.foot)"], edges[0], edges[-1])
 
 
-LEG_FIGURES = ["foot_band7", "foot_band8", "nr_level", "vctrl_leakage"]
+LEG_FIGURES = ["foot_band7", "foot_band8", "nr_level", "vref_level", "vctrl_leakage"]
 
 
 def leg_currents(output):
-    """Foot currents of bands 7 and 8, the bias's nr level and the vco's leakage into vctrl."""
+    """Foot currents of bands 7 and 8, the bias's nr and vref levels and the vco's leakage into vctrl."""
     found = printed(output, LEG_FIGURES)
     for band in (LOW, HIGH):
         if found[f"foot_band{band}"] < 1e-6:
@@ -505,9 +505,10 @@ def band_legs(setting, clock, vctrl, seeds=SEEDS):
     vdd = setting.corner.vdd
     nominal, drawn = simulated_netlist(setting), setting.netlist
 
-    # running foot levels, from the nominal bias's nr
+    # running foot levels, from the nominal bias's nr and vref
     first = legs_run(setting, clock, "legs_guess", nominal, None, vctrl, (FOOT_GUESS, FOOT_GUESS), False)
-    text = deck(setting, "mismatch_foot", nominal, vctrl_level=vctrl, nr_level=first["nr_level"])
+    text = deck(setting, "mismatch_foot", nominal, vctrl_level=vctrl, nr_level=first["nr_level"],
+                vref_level=first["vref_level"])
     folder = setting.folder / "mismatch" / "foot"
     clock.run("mismatch_foot", text, folder)
     table = read_table(folder / "mismatch_foot.dat")

@@ -236,12 +236,13 @@ def terminal_levels(device, voltages):
 
 # RING
 
-def kick_deck(setting, band, vctrl, nr_level):
+def kick_deck(setting, band, vctrl, bias_levels):
+    nr_level, vref_level = bias_levels
     lines = [deck_head(setting, "komring noise: twin rings, charge kicks into ring3 and the foot"),
              f"Vdd vdd 0 {RAMP}", f"Vddr vddr 0 {RAMP}", f"Ven en 0 {ENABLE}",
-             f"Vnr nr 0 {nr_level:.6f}", f"Vctl ctl 0 {vctrl:.6f}"]
+             f"Vnr nr 0 {nr_level:.6f}", f"Vvref vref 0 {vref_level:.6f}", f"Vctl ctl 0 {vctrl:.6f}"]
     for ring in ("ref", "kick"):
-        lines += [f"x{ring} vddr 0 en nr ctl {band_levels(band)} tap{ring} vco",
+        lines += [f"x{ring} vddr 0 en nr vref ctl {band_levels(band)} tap{ring} vco",
                   f"xbuf{ring} vdd 0 tap{ring} clk{ring} div{ring} vcobuf",
                   f"xdiv{ring} vdd 0 div{ring} 0 q{ring} div2",
                   f"Cspine{ring} clk{ring} 0 50f",
@@ -349,9 +350,12 @@ def bias_noise_line(setting):
 
 def foot_noise(setting, clock, band, vctrl, foot):
     lines = [f".include {vco_with_foot(setting)}", "Vdd vdd 0 {vdd}", bias_noise_line(setting),
-             "Cw_nr nr 0 {0.15f*wire}", f"Vctl ctl 0 {vctrl:.6f}",
-             # the ring's supply is its own foot, so only the legs and the bias carry noise to the source
-             f"xvco ft 0 0 nr ctl {band_levels(band)} tap ft vco_foot",
+             "Cw_nr nr 0 {0.15f*wire}", "Cw_vref vref 0 {0.15f*wire}", f"Vctl ctl 0 {vctrl:.6f}",
+             # The ring's supply sits at the foot level on a source of its own, outside the sense, so
+             # only the legs and the bias carry noise to it. The tuning pair's reference side drains
+             # to that supply.
+             f"Vring ring 0 {foot:.6f}",
+             f"xvco ring 0 0 nr vref ctl {band_levels(band)} tap ft vco_foot",
              f"Vfoot fsrc 0 {foot:.6f} ac 0", "Vm fsrc ft 0", "Hsense sense 0 Vm 1", "Vin in 0 dc 0 ac 1",
              "Rin in 0 1"]
     return noise_run(setting, clock, "noise_foot", lines, "v(sense)", "vin", FOOT_GROUPS + [("bench", r"rin")])
@@ -546,15 +550,24 @@ def edge_noise(setting, clock, code, vctrl, offset):
 # BENCH
 
 def nr_level(setting, clock):
-    lines = ["Vdd vdd 0 {vdd}", bias_line(setting), "Cw_nr nr 0 {0.15f*wire}"]
+    """The bias's (nr, vref) at its operating point."""
+    lines = ["Vdd vdd 0 {vdd}", bias_line(setting), "Cw_nr nr 0 {0.15f*wire}", "Cw_vref vref 0 {0.15f*wire}"]
     folder = setting.folder / "noise_bias"
+    body = ["op", "let nr_level = v(nr)", "let vref_level = v(vref)", "print nr_level vref_level"]
     output = clock.run("noise_bias", "\n".join([deck_head(setting, "komring noise: bias operating point")] + lines
-                                                  + control(["op", "let nr_level = v(nr)", "print nr_level"])),
-                       folder)
-    found = re.search(r"(?m)^\s*nr_level\s*=\s*([-+0-9.eE]+)", output)
-    if not found:
-        raise SimulationError("the bias run printed no nr level")
-    return float(found.group(1))
+                                                  + control(body)), folder)
+    return printed_levels(output, "the bias run")
+
+
+def printed_levels(output, run):
+    """(nr, vref) from the nr_level and vref_level lines that a run printed."""
+    found = [re.search(rf"(?m)^\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", output) for name in ("nr_level", "vref_level")]
+    if not all(found):
+        raise SimulationError(f"{run} printed no nr or vref level")
+    levels = tuple(float(match.group(1)) for match in found)
+    if not all(math.isfinite(level) for level in levels):
+        raise SimulationError(f"{run} printed an nr or vref level that is not a number")
+    return levels
 
 
 def noise(setting, clock):

@@ -154,14 +154,28 @@ def one_cycle(time, edges, values):
     return (time[inside] - start) / (stop - start), values[inside]
 
 
+def ring_current(time, supply, reference_side, period, cycles=20):
+    """Mean current through the ring over its last cycles periods: the current drawn from its supply
+    source less the drain current of the tuning pair's reference side, which bypasses the ring."""
+    time = _array("time", time, 3)
+    supply = _array("supply current", supply, 3)
+    reference_side = _array("reference side current", reference_side, 3)
+    if not time.size == supply.size == reference_side.size:
+        raise ValueError("time and currents differ in length")
+    if not 0 < cycles * period < time[-1] - time[0]:
+        raise ValueError("the run is shorter than the window of whole cycles")
+    late = time > time[-1] - cycles * period
+    through = -supply[late] - reference_side[late]
+    return float(np.trapezoid(through, time[late]) / (time[late][-1] - time[late][0]))
+
+
 def estimate(columns, offset=1e6, nodes=5):
     time = columns["time"]
     reference = columns["v(tapref)"] - columns["v(xref.ring1)"]
     kicked = columns["v(tapkick)"] - columns["v(xkick.ring1)"]
     phases, gains, period = isf(time, reference, kicked, columns["v(kickmon)"])
     gamma_rms, gamma_mean = isf_figures(phases, gains)
-    late = time > time[-1] - 20 * period
-    supply = -float(np.trapezoid(columns["i(vrkick)"][late], time[late]) / (time[late][-1] - time[late][0]))
+    supply = ring_current(time, columns["i(vrkick)"], columns["@n.xkick.ntr[ids]"], period)
     edges = measure.rising_edges(time, kicked, 0.0)
     pair = np.abs(columns["@n.xkick.nn3[ids]"]) + np.abs(columns["@n.xkick.np3[ids]"])
     device_phases, device_current = one_cycle(time, edges, pair)

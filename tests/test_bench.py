@@ -126,17 +126,18 @@ def test_fixed_deck_sets_each_parameter_once(tmp_path):
     assert "$HEADER" not in deck and "$NETLIST" not in deck and "$TOP" not in deck
 
 
-def test_oscillator_deck_holds_nr_only_when_asked(tmp_path):
+def test_oscillator_deck_holds_nr_and_vref_only_when_asked(tmp_path):
     setting = Setting.local("tt", 1, tmp_path, cells=[])
     points = [bench.Point("a", 4, 0.35), bench.Point("b", 11, 0.2)]
-    held = bench.oscillator_deck(setting, points, 10e-9, 2.9e-12, 0.315806, nr_held=True).splitlines()
+    held = bench.oscillator_deck(setting, points, 10e-9, 2.9e-12, (0.315806, 0.350912), nr_held=True).splitlines()
     assert "Vnr nr 0 0.315806" in held
+    assert "Vvref vref 0 0.350912" in held
     assert not any(line.startswith(("xbias", ".ic")) for line in held)
-    assert sum(line.startswith("xvco_") and " nr " in line for line in held) == 2
-    shared = bench.oscillator_deck(setting, points, 10e-9, 2.9e-12, 0.315806).splitlines()
-    assert "xbias vdd 0 bias_en byp nb pb nr bias" in shared
-    assert ".ic v(nr)=0.315806" in shared
-    assert not any(line.startswith("Vnr") for line in shared)
+    assert sum(line.startswith("xvco_") and " nr vref " in line for line in held) == 2
+    shared = bench.oscillator_deck(setting, points, 10e-9, 2.9e-12, (0.315806, 0.350912)).splitlines()
+    assert "xbias vdd 0 bias_en byp nb pb nr vref bias" in shared
+    assert ".ic v(nr)=0.315806 v(vref)=0.350912" in shared
+    assert not any(line.startswith(("Vnr", "Vvref")) for line in shared)
 
 
 def test_fixed_deck_refuses_a_parameter_it_does_not_have(tmp_path):
@@ -165,21 +166,41 @@ def test_model_error_refuses_short_or_flat_runs():
 def test_oscillator_deck_drives_en_as_the_loop_deck_when_asked(tmp_path):
     setting = Setting.local("tt", 1, tmp_path, cells=[])
     points = [bench.Point("a", 4, 0.35)]
-    as_loop = bench.oscillator_deck(setting, points, 10e-9, 2.9e-12, 0.315806, loop_enable=True).splitlines()
+    as_loop = bench.oscillator_deck(setting, points, 10e-9, 2.9e-12, (0.315806, 0.35), loop_enable=True).splitlines()
     assert "Ren en_src en 1k" in as_loop
     assert not any(line.startswith("Cw_en ") for line in as_loop)
-    grid = bench.oscillator_deck(setting, points, 10e-9, 2.9e-12, 0.315806).splitlines()
+    grid = bench.oscillator_deck(setting, points, 10e-9, 2.9e-12, (0.315806, 0.35)).splitlines()
     assert "Ren en_src en 100" in grid
     assert "Cw_en en 0 {0.15f*wire}" in grid
 
 
-def test_loop_deck_holds_vctrl_vc1_and_nr_on_one_control():
+def test_loop_deck_holds_vctrl_vc1_nr_and_vref_on_one_control():
     deck = (ROOT / "benches/loop.sp").read_text().splitlines()
     switches = [line.split() for line in deck if line.startswith("Sstart")]
-    assert sorted(words[1] for words in switches) == ["vctrl", "xdut.nr", "xdut.vc1"]
+    assert sorted(words[1] for words in switches) == ["vctrl", "xdut.nr", "xdut.vc1", "xdut.vref"]
     assert {(words[3], words[4], words[5]) for words in switches} == {("start_hold", "0", "bench_switch")}
     assert "Vnr_start nr_level 0 {nr_start}" in deck
+    assert "Vvref_start vref_level 0 {vref_start}" in deck
+    start = next(index for index, line in enumerate(deck) if line.startswith(".ic "))
+    stop = next(index for index in range(start + 1, len(deck)) if not deck[index].startswith("+"))
+    initial = " ".join(deck[start:stop])
+    assert "v(xdut.nr)={nr_start}" in initial and "v(xdut.vref)={vref_start}" in initial
     assert any(line.startswith("wrdata") and "v(xdut.nr)" in line for line in deck)
+
+
+def test_loop_run_passes_both_bias_levels(tmp_path, monkeypatch):
+    setting = Setting.local("tt", 1, tmp_path, cells=[])
+    decks = []
+
+    class Clock:
+        def run(self, name, deck, folder):
+            decks.append(deck)
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "loop.dat").write_text("time v(fb)\n0 0\n1e-9 0.7\n")
+
+    monkeypatch.setattr(loop, "nr_level", lambda setting, clock: (0.3123, 0.3511))
+    loop.loop_run(setting, Clock(), "probe", 6, 7, 0.35, 1.0, 10e-9, 1e-12, 8.5e-9)
+    assert ".param nr_start=0.3123 vref_start=0.3511" in decks[0]
 
 
 class Recorder:

@@ -164,11 +164,18 @@ def test_leg_figures_read_from_printed_output():
     assert found["foot_band7"] == pytest.approx(5.896138e-4)
     assert found["foot_band8"] == pytest.approx(6.228901e-4)
     assert found["nr_level"] == pytest.approx(0.3138739)
+    assert found["vref_level"] == pytest.approx(0.3509874)
 
 
 def test_garbled_leg_output_fails():
     with pytest.raises(SimulationError):
         mismatch.leg_currents((CASES / "mismatch_legs_garbled.txt").read_text())
+
+
+def test_leg_output_without_vref_fails():
+    text = (CASES / "mismatch_legs_output.txt").read_text().replace("vref_level = 3.509874e-01\n", "")
+    with pytest.raises(SimulationError):
+        mismatch.leg_currents(text)
 
 
 def test_foot_source_on_a_stray_net_fails():
@@ -414,7 +421,7 @@ class LegsClock:
 
     def run(self, name, text, folder):
         self.decks.append(text)
-        return "foot_band7 = 2.5e-3\nnr_level = 0.31\nvctrl_leakage = 1e-13\nfoot_band8 = 2.6e-3\n"
+        return "foot_band7 = 2.5e-3\nnr_level = 0.31\nvref_level = 0.35\nvctrl_leakage = 1e-13\nfoot_band8 = 2.6e-3\n"
 
 
 @pytest.mark.parametrize("corner, drawn, warm", [("ff_cold", True, True), ("ff_cold", False, False),

@@ -222,11 +222,14 @@ def test_settling_reads_the_slowest_signal():
     on = 25e-9
     after = np.clip(time - on, 0, None)
     table = {"time": time, "v(nb)": 0.2 * (1 - np.exp(-after / 5e-9)), "v(pb)": 0.5 + 0.2 * np.exp(-after / 5e-9),
-             "v(nr)": 0.3 * (1 - np.exp(-after / 20e-9)), "i(vfoot)": -1e-3 * (1 - np.exp(-after / 2e-9))}
+             "v(nr)": 0.3 * (1 - np.exp(-after / 20e-9)), "v(vref)": 0.35 * (1 - np.exp(-after / 10e-9)),
+             "i(vfoot)": -1e-3 * (1 - np.exp(-after / 2e-9))}
     # nr reaches 0.2% of vdd (1.4 mV of 300 mV) after 20 ns ln(300 / 1.4)
     assert bench.settling(table, on, VDD) == pytest.approx(20e-9 * math.log(0.3 / 0.0014), rel=0.02)
     table["v(nr)"], table["v(nb)"] = table["v(nb)"], table["v(nr)"]
     assert bench.settling(table, on, VDD) == pytest.approx(20e-9 * math.log(0.3 / 0.0014), rel=0.02)
+    table["v(vref)"] = 0.35 * (1 - np.exp(-after / 22e-9))
+    assert bench.settling(table, on, VDD) == pytest.approx(22e-9 * math.log(0.35 / 0.0014), rel=0.02)
     table["i(vfoot)"] = -1e-3 * (1 - np.exp(-after / 30e-9))
     assert bench.settling(table, on, VDD) == pytest.approx(30e-9 * math.log(100), rel=0.02)
 

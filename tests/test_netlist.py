@@ -68,13 +68,13 @@ def test_merged_bias_and_ring_have_the_same_operating_point(tmp_path, corner):
         (tmp_path / "cells.spice").write_text(text)
         (tmp_path / "deck.sp").write_text(
             "* merge check\n.include header.spice\n.include cells.spice\n.param mismatch=0\n"
-            "vdd vdd 0 {vdd}\nxb vdd 0 vdd 0 nb pb nr bias\nvn load 0 0\nNl load nb 0 0 nmos_lvt l=20n nfin=4\n"
-            "xv vdd 0 0 nr ctl 0 0 0 1 tap vco\nvc ctl 0 0.35\n"
-            ".control\nop\nprint v(nb) v(pb) v(nr) i(vn) i(vdd)\n.endc\n.end\n")
+            "vdd vdd 0 {vdd}\nxb vdd 0 vdd 0 nb pb nr vref bias\nvn load 0 0\nNl load nb 0 0 nmos_lvt l=20n nfin=4\n"
+            "xv vdd 0 0 nr vref ctl 0 0 0 1 tap vco\nvc ctl 0 0.35\n"
+            ".control\nop\nprint v(nb) v(pb) v(nr) v(vref) i(vn) i(vdd)\n.endc\n.end\n")
         output = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
         values = [float(line.split("=")[1]) for line in output.splitlines()
-                  if line.split("=")[0].strip() in ("v(nb)", "v(pb)", "v(nr)", "i(vn)", "i(vdd)")]
-        if len(values) != 5:
+                  if line.split("=")[0].strip() in ("v(nb)", "v(pb)", "v(nr)", "v(vref)", "i(vn)", "i(vdd)")]
+        if len(values) != 6:
             raise RuntimeError(output[-2000:])
         readings.append(values)
     for plain, merged_value in zip(*readings):
@@ -99,14 +99,14 @@ def operating_point(folder, cells, body, names):
     return readings
 
 
-# The ring and the bias apart, with nr held by a source for the ring
+# The ring and the bias apart, with nr and vref held by sources for the ring
 @pytest.mark.parametrize("corner", ["tt", "ss_hot"])
 def test_merged_ring_draws_the_same_currents(tmp_path, corner):
     (tmp_path / "header.spice").write_text(header_text(CORNERS[corner], 1))
     plain, merged_values = operating_point(
         tmp_path, cells_text(["vco"]),
-        "vdd vdd 0 {vdd}\nvnr nr 0 0.3156\nxv vdd 0 0 nr ctl 0 0 0 1 tap vco\nvc ctl 0 0.35\n",
-        ["i(vnr)", "i(vdd)", "i(vc)"])
+        "vdd vdd 0 {vdd}\nvnr nr 0 0.3156\nvvref vref 0 0.35\nxv vdd 0 0 nr vref ctl 0 0 0 1 tap vco\nvc ctl 0 0.35\n",
+        ["i(vnr)", "i(vdd)", "i(vc)", "i(vvref)"])
     assert plain[0] < -1e-12  # the legs' gate leakage, which flows out of nr
     for plain_value, merged_value in zip(plain, merged_values):
         assert merged_value == pytest.approx(plain_value, rel=1e-4, abs=1e-15)
@@ -117,8 +117,8 @@ def test_merged_bias_has_the_same_operating_point(tmp_path, corner):
     (tmp_path / "header.spice").write_text(header_text(CORNERS[corner], 1))
     plain, merged_values = operating_point(
         tmp_path, cells_text(["bias"]),
-        "vdd vdd 0 {vdd}\nxb vdd 0 vdd 0 nb pb nr bias\nvn load 0 0\nNl load nb 0 0 nmos_lvt l=20n nfin=4\n",
-        ["v(nb)", "v(pb)", "v(nr)", "i(vdd)"])
+        "vdd vdd 0 {vdd}\nxb vdd 0 vdd 0 nb pb nr vref bias\nvn load 0 0\nNl load nb 0 0 nmos_lvt l=20n nfin=4\n",
+        ["v(nb)", "v(pb)", "v(nr)", "v(vref)", "i(vdd)"])
     for plain_value, merged_value in zip(plain, merged_values):
         assert merged_value == pytest.approx(plain_value, rel=1e-4, abs=1e-12)
 
@@ -126,7 +126,6 @@ def test_merged_bias_has_the_same_operating_point(tmp_path, corner):
 # COMPACT LEGS AGAINST THEIR UNITS
 
 VCO = Path(__file__).resolve().parent.parent / "circuits/vco.sp"
-LEG_UNITS = 40
 FOOT_LEVEL, NR_LEVEL = 0.40, 0.3156  # running levels at tt
 SEEDS = range(1, 31)
 
@@ -139,7 +138,14 @@ def compact_leg():
     return lines
 
 
-def leg_per_unit(units=LEG_UNITS):
+def leg_units(compact):
+    """Ring-leg units of the compact leg, two fins each."""
+    fins = {int(re.search(r"nfin=(\d+)", line).group(1)) for line in compact if line.startswith("Nleg0_")}
+    assert len(fins) == 1 and next(iter(fins)) % 2 == 0
+    return next(iter(fins)) // 2
+
+
+def leg_per_unit(units):
     """The same leg with each ring-leg unit written out, each with its own middle net and wire load."""
     lines = []
     for unit in range(units):
@@ -166,12 +172,13 @@ def leg_current(folder, body, seed, mismatch):
     return float(found.group(1))
 
 
-# Measured at tt: 138.282 uA nominal, 4.38 uA at 1 sigma over the 30 seeds drawn as one stack and
-# 4.06 uA drawn per unit. The nominal currents differ by 5.2 ppm, which is the kit model's own: one
-# device of 80 fins carries 4.7 ppm less than 40 devices of 2 fins between the same nets, so the bound
-# is 1e-5.
+# Measured at tt with leg 0 at 56 units: 193.594 uA nominal, 5.19 uA at 1 sigma over the 30 seeds
+# drawn as one stack and 4.97 uA drawn per unit. The nominal currents differ by 7.3 ppm, which is the
+# kit model's own difference between one device of 112 fins and 56 devices of 2 fins between the same
+# nets, so the bound is 1e-5.
 def test_compact_leg_matches_its_units_nominally_and_in_spread(tmp_path):
-    compact, units = compact_leg(), leg_per_unit()
+    compact = compact_leg()
+    units = leg_per_unit(leg_units(compact))
     nominal = [leg_current(tmp_path / name / "nominal", body, 1, 0)
                for name, body in (("compact", compact), ("units", units))]
     assert nominal[0] > 1e-6

@@ -162,3 +162,18 @@ def test_devices_of_reads_nodes_and_size():
         noise.devices_of(text, "vco", ["np9"])
     with pytest.raises(SimulationError):
         noise.devices_of(text, "nokit", ["np3"])
+
+
+def test_bias_levels_read_from_printed_output():
+    output = "Doing analysis\nnr_level = 3.166367e-01\nnoise line\nvref_level = 3.509874e-01\n"
+    assert noise.printed_levels(output, "run") == pytest.approx((0.3166367, 0.3509874))
+    # the order of the lines does not matter
+    swapped = "vref_level = 3.509874e-01\nnr_level = 3.166367e-01\n"
+    assert noise.printed_levels(swapped, "run") == pytest.approx((0.3166367, 0.3509874))
+
+
+@pytest.mark.parametrize("output", ["nr_level = 3.166367e-01\n", "vref_level = 0.35\n",
+                                    "nr_level = nan\nvref_level = 0.35\n", "nr_level = 0.31 V\nvref_level = 0.35\n"])
+def test_missing_or_garbled_bias_levels_fail(output):
+    with pytest.raises(SimulationError):
+        noise.printed_levels(output, "run")

@@ -165,3 +165,28 @@ def test_weighted_noise_follows_where_the_current_flows():
     early = ring_noise.weighted_phase_noise(phases, gains, grid, np.where(grid < 0.5, 600e-6, 0.0), 2, 1e6)
     late = ring_noise.weighted_phase_noise(phases, gains, grid, np.where(grid < 0.5, 0.0, 600e-6), 2, 1e6)
     assert early > late + 10
+
+
+# RING CURRENT
+
+def test_ring_current_leaves_out_the_reference_side():
+    time = np.arange(0, 40 * PERIOD, STEP)
+    ripple = 0.2e-3 * np.sin(2 * math.pi * time / PERIOD)
+    # 2 mA drawn from the supply source (negative into its positive node), 0.5 mA of it on the reference side
+    supply = -(2e-3 + ripple)
+    reference_side = np.full_like(time, 0.5e-3)
+    assert ring_noise.ring_current(time, supply, reference_side, PERIOD) == pytest.approx(1.5e-3, rel=1e-3)
+    assert ring_noise.ring_current(time, supply, np.zeros_like(time), PERIOD) == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_ring_current_refuses_short_or_garbled_records():
+    time = np.arange(0, 10 * PERIOD, STEP)
+    with pytest.raises(ValueError):
+        ring_noise.ring_current(time, np.full_like(time, -2e-3), np.zeros_like(time), PERIOD)
+    time = np.arange(0, 40 * PERIOD, STEP)
+    with pytest.raises(ValueError):
+        ring_noise.ring_current(time, np.full_like(time, -2e-3), np.zeros(time.size - 1), PERIOD)
+    garbled = np.full_like(time, -2e-3)
+    garbled[5] = np.nan
+    with pytest.raises(ValueError):
+        ring_noise.ring_current(time, garbled, np.zeros_like(time), PERIOD)

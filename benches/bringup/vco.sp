@@ -1,4 +1,4 @@
-.subckt vco vddr vss en nr vctrl b0 b1 b2 b3 tap
+.subckt vco vddr vss en nr vref vctrl b0 b1 b2 b3 tap
 * phase in cycles on a 1 F integrator; 222 MHz a unit, base of 9 units, 4 units of tuning
 Bfreq 0 phase I = u(v(en,vss)-{vdd/2}) * 222e6 * (1 + 0.3*(v(vddr,vss)-{vdd})/{vdd})
 + * (9 + u(v(b0,vss)-{vdd/2}) + 2*u(v(b1,vss)-{vdd/2}) + 4*u(v(b2,vss)-{vdd/2}) + 8*u(v(b3,vss)-{vdd/2})
