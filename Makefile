@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER ?= tt
 WIRE ?= 1
 
-.PHONY: setup test loop osc noise flow layout-picture bringup crossings footnoise signoff clean
+.PHONY: setup test loop osc noise flow layout-picture bringup crossings footnoise ripple signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -42,6 +42,10 @@ footnoise: setup
 # each block's shortest bench at the crossings of the specification's ranges (outside CI)
 crossings: setup
 	$(PYTHON) -m komring.crossings
+
+# the ff_cold loop with 50 mV of 50 MHz ripple on vddr, five times the specification's (outside CI)
+ripple: setup
+	$(PYTHON) -m komring.bench loop --corner ff_cold --ripple 50 --folder build/bench/loop_ff_cold_ripple50
 
 signoff: setup
 	signoff run signoff/komring.toml

@@ -13,6 +13,7 @@ komring closed loop at N = 16 with 10 mV of 50 MHz ripple on the ring supply
 .param ref_delay=8.6156n
 .param tstep=1.23p tstop=200.82n
 .param reset_release=8n hold_release=8.5156n
+.param ripple=10m
 .param nr_start=0.3158 vref_start=0.351
 .param free_hold=0 pump_off=1
 .csparam tstep={tstep}
@@ -28,7 +29,7 @@ komring closed loop at N = 16 with 10 mV of 50 MHz ripple on the ring supply
 * full supply.
 Vdd vdd 0 PWL(0 0 300p {vdd})
 Vddr_dc vddr_dc 0 PWL(0 0 300p {vdd})
-Vddr vddr vddr_dc SIN(0 10m 50meg)
+Vddr vddr vddr_dc SIN(0 {ripple} 50meg)
 
 * CONTROLS
 * Every control comes from a 1 kOhm source with 20 ps edges, as a logic gate drives it. Static

@@ -18,7 +18,7 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 N_LOOP = 16
 F_TARGET = N_LOOP * F_REF
-RIPPLE = "10m 50meg"
+RIPPLE_FREQUENCY = "50meg"
 RIPPLE_PERIOD = 20e-9
 WINDOW = 0.20  # the control window stops this far from each rail
 HOLD_LO, HOLD_HI = 0.37, 0.63
@@ -161,7 +161,7 @@ def oscillator_deck(setting, points, stop, step, bias_start, nr_held=False, loop
     lines = [deck_head(setting, "komring oscillator grid"),
              f"Vdd vdd 0 {RAMP}",
              f"Vddr_dc vddr_dc 0 {RAMP}",
-             f"Vddr vddr vddr_dc SIN(0 {RIPPLE})",
+             f"Vddr vddr vddr_dc SIN(0 {setting.ripple:g} {RIPPLE_FREQUENCY})",
              "Vddr_hi vddr_hi 0 PWL(0 0 300p {vdd+0.01})",
              "Vddr_lo vddr_lo 0 PWL(0 0 300p {vdd-0.01})",
              f"Vbias_en bias_en_src 0 {BIAS_ENABLE}",
@@ -255,9 +255,13 @@ def main(argv=None):
     parser.add_argument("--wire", type=float, default=1)
     parser.add_argument("--folder")
     parser.add_argument("--behavioural", help="comma-separated blocks taken from the bring-up models")
+    parser.add_argument("--ripple", type=float, default=10, help="vddr ripple amplitude in mV, outside signoff")
     args = parser.parse_args(argv)
+    if args.ripple != 10 and not args.corner:
+        parser.error("--ripple needs --corner: signoff runs hold the specification's 10 mV")
     def work(clock):
         setting = local_setting(args) if args.corner else Setting.from_signoff()
+        setting.ripple = args.ripple * 1e-3
         if args.command == "osc":
             from .osc import osc
             return osc(setting, clock)

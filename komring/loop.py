@@ -107,7 +107,7 @@ def loop_run(setting, clock, name, band, code, vstart, ref_delay, stop, step, ho
     nr_start, vref_start = nr_level(setting, clock)
     deck = fixed_deck(setting, "loop", band=band, code=code, m=N_LOOP // 2, vstart=vstart, ref_delay=ref_delay,
                       tstep=step, tstop=stop, reset_release=reset, hold_release=hold_release,
-                      nr_start=nr_start, vref_start=vref_start, **options)
+                      nr_start=nr_start, vref_start=vref_start, ripple=setting.ripple, **options)
     folder = setting.folder / name
     clock.run(name, deck, folder)
     return read_table(folder / "loop.dat")

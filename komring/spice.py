@@ -64,6 +64,7 @@ class Setting:
     folder: Path
     corner: Corner
     wire: float
+    ripple: float = 10e-3   # amplitude of the 50 MHz sine on vddr
 
     @classmethod
     def from_signoff(cls):
