@@ -1,6 +1,7 @@
 """Loop bench: the closed loop on transistors at N = 16 with the ripple on the ring supply."""
 
 import argparse
+import dataclasses
 import re
 import resource
 import sys
@@ -184,25 +185,6 @@ def start_figures(table, vdd, first_fb, release, settled_error):
 
 # MODEL COMPARISON
 
-def local_fit(setting, band, code, vlock, f_open, slope, pump, filter_parts):
-    """A model of this corner from this bench's own runs: the lock band as a line through the
-    frequency measured open loop, the pump as measured at zero error, and the filter as drawn."""
-    vdd = setting.corner.vdd
-    low, high = window(vdd)
-    line = [f_open + slope * (value - vlock) for value in (low, high)]
-    unit = 0.5 * (pump["up_current"] + pump["down_current"])
-    r, c1, c2 = filter_parts
-    return model.Fit(
-        corner=setting.corner.name, vdd=vdd, f_ref=F_REF, vctrl=[low, high], band_hz=[line] * 16,
-        supply_sensitivity=0.0, iu=unit / (code + 1), pump_vctrl=[low, high],
-        pump_up=[pump["up_current"] / unit] * 2, pump_dn=[pump["down_current"] / unit] * 2,
-        overlap=pump["overlap"], leakage=pump["leakage"], charge_zero=pump["charge_zero"],
-        divider_delay=0.0, bias_settle=0.0, r=r, c1=c1, c2=c2,
-        hold={"lo": HOLD_LO * vdd, "mid": 0.5 * vdd, "hi": HOLD_HI * vdd},
-        charge_code=code, charge_vctrl=vlock,
-        note="lock band only: every band takes the lock band's line")
-
-
 def model_edge_errors(fit, band, code, vctrl, first_error, cycles, freq_offset=0.0):
     """Edge errors of the model over cycles reference edges, the first of them first_error after
     the first feedback edge (fb minus ref, as the transistor run reads it)."""
@@ -236,11 +218,12 @@ def model_error_pct(transistor, modelled):
     return float(np.max(np.abs(transistor[:count] - modelled[:count])) / peak * 100)
 
 
-def step_comparison(setting, clock, band, code, vlock, first_fb, reset, slope, pump, cycles=16, step=150e-12):
+def step_comparison(setting, clock, band, code, vlock, first_fb, reset, cycles=16, step=150e-12):
     """The loop from the lock voltage with the reference 150 ps late, at the coarse step, on
-    transistors and on the model started from the frequency measured open loop at that step, as the
-    loop starts the ring and over its first ripple period. The closed-loop time constant is near 5
-    reference cycles, so 16 cycles hold the whole response."""
+    transistors and on the model bench's own fit of this corner, made afresh by the same code. The
+    model starts from the frequency offset measured open loop at that step, as the loop starts the
+    ring and over its first ripple period; nothing else is taken from this bench. The closed-loop
+    time constant is near 5 reference cycles, so 16 cycles hold the whole response."""
     f_open = float(open_loop(setting, clock, "step_open_loop", band, [vlock], STEPS[0], first_fb, as_loop=True)[0])
     ref_delay = first_fb + step - 10e-12
     stop = ref_delay + cycles * T_REF + 0.2e-9
@@ -250,14 +233,30 @@ def step_comparison(setting, clock, band, code, vlock, first_fb, reset, slope, p
     ref = measure.rising_edges(table["time"], table["v(ref)"], vdd / 2)
     fb = measure.rising_edges(table["time"], table["v(fb)"], vdd / 2)
     _, transistor = measure.paired_edges(ref, fb)
-    fit = local_fit(setting, band, code, vlock, f_open, slope, pump, model_bench.filter_run(setting, clock))
+    # the transistor run starts with the bias settled, so the fit's own start is taken out
+    fit = dataclasses.replace(model_bench.measure_fit(setting, clock)[0], bias_settle=0.0)
     first = fb[fb > reset][0]
     settled = float(np.interp(first - HOLD_LEAD / 2, table["time"], table["v(vctrl)"]))
-    modelled = model_edge_errors(fit, band, code, settled, transistor[0], len(transistor))
+    offset = f_open - fit.frequency(band, vlock)
+    modelled = model_edge_errors(fit, band, code, settled, transistor[0], len(transistor), freq_offset=offset)
+    # the same comparison on the fit with its gain scaled by 1.3 about the lock point, which it must see
+    scaled = model_edge_errors(kv_scaled(fit, band, vlock, 1.3), band, code, settled, transistor[0],
+                               len(transistor), freq_offset=offset)
     return {"model_error_pct": model_error_pct(transistor, modelled),
+            "model_error_kv_scaled_pct": model_error_pct(transistor, scaled),
+            "model_fit_offset_ppm": offset / F_TARGET * 1e6,
             "step_initial_error_ps": transistor[0] * 1e12,
             "step_peak_error_ps": float(np.max(np.abs(transistor))) * 1e12,
             "step_open_loop_ghz": f_open / 1e9}, fit
+
+
+def kv_scaled(fit, band, vctrl, factor):
+    """The fit with every band's tuning curve stretched by factor about its frequency at vctrl."""
+    table = []
+    for index in range(len(fit.band_hz)):
+        centre = fit.frequency(index, vctrl)
+        table.append([centre + factor * (value - centre) for value in fit.band_hz[index]])
+    return dataclasses.replace(fit, band_hz=table)
 
 
 def loop(setting, clock, cycles=48, settle=16, late=10e-12):
@@ -296,11 +295,7 @@ def loop(setting, clock, cycles=48, settle=16, late=10e-12):
 
     # SYSTEMATIC PART AND MODEL
     pump = mismatch.net_charge(setting, clock, code, vlock)
-    measured = pump.cycles
-    pump_figures = {"up_current": measured.up_current, "down_current": measured.down_current,
-                    "overlap": 0.5 * (measured.up_on + measured.down_on), "leakage": measured.idle,
-                    "charge_zero": measured.charge}
-    comparison, fit = step_comparison(setting, clock, band, code, vlock, first_fb, reset, slope, pump_figures)
+    comparison, fit = step_comparison(setting, clock, band, code, vlock, first_fb, reset)
     figures |= comparison
 
     # the model's own tail for the lock run's start, at the fine step's frequency, beside the row
