@@ -91,11 +91,6 @@ def parabola_slope(xs, ys, at):
     return float(np.polyval(np.polyder(np.polyfit(xs, ys, 2)), at))
 
 
-# The drawn band legs find no operating point at ff_cold by source stepping. They solve through a
-# temperature sweep from 27 C at about 11 CPU-seconds a seed, which the bench's CPU budget can't
-# take yet, so that corner's band step is not measured; it stands in signoff/pending.
-LEGS_UNSOLVED = {"ff_cold"}
-
 # The deck holds vctrl, vc1, nr and vref until the dividers have left reset, at 8 ns in the first
 # probe and later in the runs (start_timing). The step run's holds open HOLD_LEAD before the first
 # divided edge of the fine-step probe, which is before that edge at the coarse step too.
@@ -304,7 +299,7 @@ def loop(setting, clock, cycles=48, settle=16, late=10e-12):
     figures["model_mean_edge_error_ps"] = measure.mean_edge_error(tail[settle:]) * 1e12
 
     # MISMATCH
-    spread = mismatch.mismatch(setting, clock, code, vlock, legs=setting.corner.name not in LEGS_UNSOLVED)
+    spread = mismatch.mismatch(setting, clock, code, vlock)
     figures["static_phase_error_ps"] = mismatch.static_phase_error(
         figures["mean_edge_error_ps"] * 1e-12, spread.offset_shift, spread.offset_sigma) * 1e12
     figures |= {f"pump_{name}": value for name, value in pump.figures().items()}
