@@ -1,5 +1,8 @@
 # bias and vco: an nr feed that falls with temperature and a tuning pair (attempt on a copy)
 
+The design below is now drawn in the tree with vref at vdd/2 from the bias and re-weighted legs
+(doc/band-set.md). This note keeps the copy's record.
+
 We redrew the nr branch of the bias, the ring's legs and its tuning leg together on a copy of the
 tree at commit 21772c5, ran the osc, model, noise and loop benches on it, and met the three range
 rows at every corner at wire 1. The copy was not adopted, because the loop bench did not complete
