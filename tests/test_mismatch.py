@@ -472,3 +472,20 @@ def test_nodeset_file_goes_ahead_of_the_control_section(tmp_path):
     include = text.index(f".include {tmp_path / 'nodeset.inc'}")
     assert text.index(".ic ") < include < text.index(".control")
     assert ".option seed=3" in text
+
+
+def test_pump_seed_13_starts_at_ff_cold(tmp_path):
+    # this seed stopped an earlier loop bench at ff_cold with "timestep too small" at xbias.enb
+    from komring.bench import Clock, simulated_netlist
+    from komring.spice import Setting
+
+    setting = Setting.local("ff_cold", 1, tmp_path)
+    clock = Clock()
+    order = mismatch.pump_order(setting.corner)
+    mismatch.pump_run(setting, clock, "pump_nominal", simulated_netlist(setting), None, 5, 0.3617, False,
+                      keep_op=True, order=order)
+    nodeset = mismatch.keep_operating_point(setting.folder / "mismatch" / "pump_nominal")
+    cycles, iu = mismatch.pump_run(setting, clock, "pump_seed13", setting.netlist, 13, 5, 0.3617, True, nodeset,
+                                   order=order)
+    assert np.isfinite(cycles.offset) and abs(cycles.offset) < 50e-12
+    assert 0.03 < iu < 0.05
