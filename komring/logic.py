@@ -25,6 +25,8 @@ CASES = [f"lock_n{n}" for n in N_VALUES] + [
     "relock", "gap", "out_of_reach", "band_shift", "slow_start",
     "band0_low", "band15_high", "band0_high", "step_7_8", "gray_capture", "write_m", "no_band",
 ]
+# locked at one end of -40 to 125 C and moved to the other, on the fits of the two ends
+WARMUP_CASES = ["warmup_up", "warmup_down"]
 
 
 class BenchError(RuntimeError):
@@ -186,29 +188,32 @@ def _cocotb(get_runner, module, folder, results_path, seed, environment):
             sys.path.remove(path)
 
 
-def run_cases(cases, fit_path, folder, seed=1):
-    """Run the cocotb cases (every case when None) against a fit file, with its output in folder.
+def run_cases(cases, fit_path, folder, seed=1, warm_fits=None):
+    """Run the cocotb cases (every case of CASES when None) against a fit file, with its output in folder.
 
-    Returns the cases' results ("cases": name to passed, failures and figures), the failed count
-    ("failures"), and by N the lock time in us, band and code ("lock_time_us", "band", "code",
-    also together under "lock").
+    The warm-up cases also need warm_fits, the fit files of the "cold" and "hot" ends. Returns the
+    cases' results ("cases": name to passed, failures and figures), the failed count ("failures"),
+    and by N the lock time in us, band and code ("lock_time_us", "band", "code", also together
+    under "lock").
     """
     from cocotb_tools.runner import get_runner
 
     cases = list(CASES if cases is None else cases)
-    unknown = [name for name in cases if name not in CASES]
+    unknown = [name for name in cases if name not in CASES + WARMUP_CASES]
     if unknown or not cases:
         raise BenchError(f"unknown cases {unknown}" if unknown else "no cases were asked for")
     fit_path = Path(fit_path).resolve()
     if not fit_path.exists():
         raise BenchError(f"{fit_path} does not exist")
+    environment = {"KOMRING_FIT": str(fit_path), "KOMRING_CASES": ",".join(cases)}
+    if any(name in WARMUP_CASES for name in cases):
+        environment["KOMRING_WARMUP"] = json.dumps(warm_paths(warm_fits))
     _tool("iverilog")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     results_path = folder / "cases.json"
-    _cocotb(get_runner, "test_komring_ctrl", folder, results_path, seed,
-            {"KOMRING_FIT": str(fit_path), "KOMRING_CASES": ",".join(cases)})
+    _cocotb(get_runner, "test_komring_ctrl", folder, results_path, seed, environment)
     if not results_path.exists():
         raise BenchError(f"the cocotb bench wrote no results; see {folder / 'cases.log'}")
     results = json.loads(results_path.read_text())
@@ -224,6 +229,17 @@ def run_cases(cases, fit_path, folder, seed=1):
     by_case = {name: results[name] for name in cases}
     return {"cases": by_case, "failures": count_failures(by_case, cases), "lock": lock,
             **{key: {n: row[key] for n, row in lock.items()} for key in ("lock_time_us", "band", "code")}}
+
+
+def warm_paths(warm_fits):
+    """The cold and hot fit files as absolute paths, each of which must exist."""
+    if not isinstance(warm_fits, dict) or set(warm_fits) != {"cold", "hot"}:
+        raise BenchError("the warm-up cases need a cold and a hot fit")
+    paths = {label: str(Path(path).resolve()) for label, path in warm_fits.items()}
+    missing = [path for path in paths.values() if not Path(path).exists()]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} does not exist")
+    return paths
 
 
 # band steps and ramps of every band after lock, at N = 16: (size, ramp time in us)

@@ -291,6 +291,43 @@ def _filter_path(vctrl, vc1, current, times, r, c1, c2):
     return (charge + c1 * difference) / total
 
 
+# TABLE RAMP
+
+class TableRamp:
+    """Every band's curve moved linearly in time from the start fit's to the end fit's.
+
+    The start fit's curves hold up to at, the end fit's from at + duration on, and in between the two
+    are mixed in proportion to the time gone. at may stay infinite until the ramp is due.
+    """
+
+    def __init__(self, start, end, duration, at=math.inf):
+        if not isinstance(start, Fit) or not isinstance(end, Fit):
+            raise ValueError("a table ramp needs a start fit and an end fit")
+        if start.f_ref != end.f_ref or start.vdd != end.vdd:
+            raise ValueError("the two fits of a table ramp differ in f_ref or vdd")
+        self.start, self.end = start, end
+        self.duration = _scalar("duration", duration)
+        if self.duration <= 0:
+            raise ValueError("a table ramp's duration must be positive")
+        self.at = float(at)
+
+    def weight(self, time):
+        """Share of the end fit at each time, 0 to 1."""
+        if math.isnan(self.at):
+            raise ValueError("a table ramp's start time is not a number")
+        return np.clip((np.asarray(time, dtype=float) - self.at) / self.duration, 0.0, 1.0)
+
+    def frequency(self, band, vctrl, time):
+        weight = self.weight(time)
+        # one table alone outside the ramp, which halves the cost of a long locked run
+        if not np.any(weight):
+            return self.start._frequency(band, vctrl)
+        if np.all(weight == 1):
+            return self.end._frequency(band, vctrl)
+        value = (1 - weight) * self.start._frequency(band, vctrl) + weight * self.end._frequency(band, vctrl)
+        return float(value) if np.ndim(value) == 0 else value
+
+
 # LOOP
 
 @dataclass
@@ -309,7 +346,7 @@ class Loop:
     """Filter, pump, detector, oscillator and dividers, advanced edge by edge."""
 
     def __init__(self, fit, vctrl=None, vc1=None, ref_delay=0.0, freq_offset=0.0, up_mismatch=0.0,
-                 band_shift=None, supply=None):
+                 band_shift=None, supply=None, table=None):
         self.fit = fit
         self.t = 0.0
         self.vctrl = fit.hold["mid"] if vctrl is None else float(vctrl)
@@ -319,6 +356,7 @@ class Loop:
         self.up_mismatch = float(up_mismatch)
         self.band_shift = band_shift
         self.supply = supply
+        self.table = table          # a TableRamp in place of the fit's own band table
         self.edge_errors = []
         self.controls = Controls()
         self._ref_index = max(0, math.ceil(-self.ref_delay * fit.f_ref - 1e-9))
@@ -345,7 +383,10 @@ class Loop:
 
     def _frequency(self, vctrl, times):
         band = self.controls.band
-        value = self.fit._frequency(band, vctrl) + self.freq_offset
+        if self.table is None:
+            value = self.fit._frequency(band, vctrl) + self.freq_offset
+        else:
+            value = self.table.frequency(band, vctrl, times) + self.freq_offset
         if self.band_shift is not None:
             value = value * (1 + np.array([self.band_shift(time) for time in np.atleast_1d(times)]).reshape(np.shape(value)))
         if self.supply is not None:

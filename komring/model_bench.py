@@ -1,6 +1,7 @@
 """Model bench: the loop model's inputs measured on transistors, its fit, and the loop figures over N."""
 
 import argparse
+import dataclasses
 import importlib
 import math
 import re
@@ -15,7 +16,7 @@ from scipy.optimize import brentq, minimize_scalar
 from . import measure
 from .bench import (F_REF, HOLD_HI, HOLD_LO, RAMP, STEPS, TRIM_TARGET, bits, deck_head, level, report,
                     read_table, simulated_netlist, window, wrdata)
-from .model import BANDS, Fit
+from .model import BANDS, Controls, Fit, Loop, TableRamp
 from .spice import CELLS, ROOT, Setting, SimulationError
 
 DIVISIONS = (12, 14, 16, 18, 20)
@@ -856,6 +857,7 @@ def model_bench(setting, clock):
         figures |= loop_figures(fit, picks)
         for n in DIVISIONS:
             figures[f"reference_code_n{n}"] = reference_calibration(fit, n)[1]
+    figures |= warmup(setting, clock, fit, picks, logic)
     figures |= {"iu_ua": fit.iu * 1e6, "overlap_ps": fit.overlap * 1e12, "divider_delay_ps": fit.divider_delay * 1e12,
                 "leakage_na": fit.leakage * 1e9, "charge_zero_fc": fit.charge_zero * 1e15,
                 "bias_settle_ns": fit.bias_settle * 1e9, "supply_sensitivity": fit.supply_sensitivity,
@@ -872,6 +874,202 @@ def cpu_since(children, own):
     used = sum(getattr(now, field) - getattr(before, field)
                for now, before in ((now_children, children), (now_own, own)) for field in ("ru_utime", "ru_stime"))
     return used / 60
+
+
+# WARM-UP
+
+WARMUP_N = 16
+WARMUP_SPAN = 100e-6        # the die's warm-up, as a linear move of the band table
+WARMUP_LOCK = 5e-6          # locked run ahead of the move
+WARMUP_JUDGED = 1e-6        # end of the locked run, judged with the move
+WARMUP_LIMIT = 100e-12
+WARMUP_ENDS = {"up": ("cold", "hot"), "down": ("hot", "cold")}
+
+
+def warm_rows(setting, clock, bands, rings):
+    """Each band's frequency on the leg grid at -40 and 125 C, with the corner's process, supply and passives.
+
+    The held-foot rings do not depend on the band, so each temperature's are run once and kept in rings.
+    """
+    # imported here, because osc imports this module
+    from .osc import TABLE_LEVELS, TABLE_STOP, WARMUP, at_temperature
+
+    vdd = setting.corner.vdd
+    rows = {}
+    for label, temp in WARMUP:
+        warm = at_temperature(setting, temp, label, bench="model")
+        legs = leg_currents(warm, clock, bands, leg_grid(vdd), name="model_warmup_legs")
+        if label not in rings:
+            rings[label] = held_rings(warm, clock, np.round(TABLE_LEVELS * vdd, 4), legs[3], name="model_warmup_ring",
+                                      stop=TABLE_STOP)
+        table, _ = band_table(legs, rings[label], vdd, method="spline")
+        rows[label] = dict(zip(bands, table))
+    return rows
+
+
+def warm_fit(fit, rows, temp):
+    """The fit with its band table at another temperature and every other part at the corner's.
+
+    Each band in rows takes its own row. The others are scaled at each vctrl by the nearest such
+    band's ratio to its row in the fit, because only the bands around the lock band are run at
+    other temperatures.
+    """
+    corner = np.asarray(fit.band_hz, dtype=float)
+    if not rows:
+        raise ValueError("no band rows to move the table with")
+    measured = {}
+    for band, row in rows.items():
+        row = np.asarray(row, dtype=float)
+        if not 0 <= band < BANDS:
+            raise ValueError(f"band {band} is outside 0 to {BANDS - 1}")
+        if row.shape != corner.shape[1:] or not np.all(np.isfinite(row)) or np.any(row <= 0):
+            raise ValueError(f"the row of band {band} is not {corner.shape[1]} positive frequencies")
+        measured[band] = row
+    table = []
+    for band in range(BANDS):
+        nearest = min(measured, key=lambda item: (abs(item - band), item))
+        table.append((corner[band] * measured[nearest] / corner[nearest]).tolist())
+    note = f"{fit.note}; band table at {temp:g} C from band {', '.join(map(str, sorted(measured)))}"
+    return dataclasses.replace(fit, band_hz=table, note=note)
+
+
+def warmup_outcome(edge_errors, levels, start, stop, vdd, limit=WARMUP_LIMIT):
+    """Peak edge error, vctrl's range and whether lock held from start to stop.
+
+    levels are (time, vctrl) samples. Lock holds when every edge error is under limit and vctrl
+    stays inside the control window. An fb edge with no partner counts as an infinite error.
+    """
+    from .logic import peak_error
+
+    if not edge_errors or not levels:
+        raise ValueError("the warm-up run gave no edge errors or no vctrl")
+    peak = peak_error(*zip(*edge_errors), start, stop)
+    inside = [value for when, value in levels if start <= when <= stop]
+    if peak is None or not inside or not np.all(np.isfinite(inside)):
+        raise ValueError("the warm-up run has no edges or no finite vctrl inside its span")
+    low, high = window(vdd)
+    lowest, highest = float(min(inside)), float(max(inside))
+    held = peak < limit and low <= lowest and highest <= high
+    return {"peak_ps": peak * 1e12, "vctrl_min_v": lowest, "vctrl_max_v": highest, "vctrl_end_v": float(inside[-1]),
+            "lock_held": int(held)}
+
+
+def warmup_run(start, end, band, code, n=WARMUP_N, span=WARMUP_SPAN, lock=WARMUP_LOCK):
+    """The loop locked on start's table at band and code for lock, then the table moved to end's over span."""
+    ramp = TableRamp(start, end, span, at=lock)
+    vctrl = start.lock_vctrl(band, n)
+    loop = Loop(start, vctrl=vctrl, vc1=vctrl, table=ramp)
+    controls = Controls(band=band, code=code, n=n, bias_en=True, vco_en=True, pump_en=True, hold=None,
+                        divider_reset=False)
+    period = 1 / start.f_ref
+    levels = []
+    for index in range(1, round((lock + span) / period) + 1):
+        loop.advance(controls, index * period)
+        levels.append((loop.t, loop.vctrl))
+    return warmup_outcome(loop.edge_errors, levels, lock - WARMUP_JUDGED, lock + span, start.vdd)
+
+
+def warm_ends(logic, fits, fit_path, folder):
+    """Band and code at N = 16 at each end, and the logic's warm-up cases where it is in the tree.
+
+    The logic's cases lock on the start fit's table, so the band and code they report are the ones
+    it picks at that temperature. Without the logic the reference calibration picks them.
+    """
+    if logic is None:
+        return {label: reference_calibration(fits[label], WARMUP_N) for label in fits}, {}
+    paths = {}
+    for label, warm in fits.items():
+        paths[label] = folder / f"fit_{label}.json"
+        warm.save(paths[label])
+    outcome = logic.run_cases(logic.WARMUP_CASES, fit_path, folder / "logic_warmup", warm_fits=paths)
+    ends, cases = {}, {}
+    for direction, (start, _) in WARMUP_ENDS.items():
+        cases[direction] = outcome["cases"][f"warmup_{direction}"]
+        picked = cases[direction].get("lock_band"), cases[direction].get("lock_code")
+        ends[start] = picked if None not in picked else (None, None)
+    return ends, cases
+
+
+def timed(clock, name, work, *args):
+    """work(*args), its CPU minutes and its children's added to the clock under name."""
+    started = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+    try:
+        return work(*args)
+    finally:
+        clock.minutes[name] = clock.minutes.get(name, 0) + cpu_since(*started)
+
+
+def warm_tables(setting, clock, fit, band, logic):
+    """The fits at the two ends, and each end's band, code and logic case.
+
+    The lock band's neighbours are run with it, because the logic may pick one of them at an end and
+    their legs cost little beside the ring. A band that the logic picks beyond those is run as well,
+    once, and the logic's cases are run again.
+    """
+    # imported here, because osc imports this module
+    from .osc import WARMUP
+
+    rings, rows = {}, {label: {} for label, _ in WARMUP}
+    wanted = {neighbour for neighbour in (band - 1, band, band + 1) if 0 <= neighbour < BANDS}
+    for _ in range(2):
+        new = sorted(wanted - set(rows["cold"]))
+        if new:
+            more = warm_rows(setting, clock, new, rings)
+            rows = {label: rows[label] | more[label] for label in rows}
+        fits = {label: warm_fit(fit, rows[label], temp) for label, temp in WARMUP}
+        ends, cases = timed(clock, "warmup_logic", warm_ends, logic, fits, setting.folder / "fit.json", setting.folder)
+        wanted |= {picked for picked, _ in ends.values() if picked is not None}
+        if wanted <= set(rows["cold"]):
+            return fits, ends, cases
+    raise ValueError(f"the logic picks bands {sorted(wanted - set(rows['cold']))} at the ends after those were run")
+
+
+def warmup(setting, clock, fit, picks, logic):
+    """Warm-up and cool-down at N = 16 on the model and, where it is in the tree, on the logic's bench.
+
+    warmup_failures counts the runs that lost lock or could not run, every planned run when none could.
+    """
+    errors = (SimulationError, ValueError) + ((logic.BenchError,) if logic is not None else ())
+    runs = len(WARMUP_ENDS) * (1 + (logic is not None))
+    try:
+        if picks.get(WARMUP_N) is None or picks[WARMUP_N][0] is None:
+            raise ValueError(f"no band at N = {WARMUP_N}")
+        fits, ends, cases = warm_tables(setting, clock, fit, picks[WARMUP_N][0], logic)
+    except errors as error:
+        print(f"model: the warm-up did not run: {error}", file=sys.stderr)
+        return {"warmup_failures": runs}
+
+    figures, failures = {}, 0
+    for direction, (start, end) in WARMUP_ENDS.items():
+        band, code = ends[start]
+        if logic is not None:
+            case = cases[direction]
+            passed = case.get("passed") is True
+            failures += not passed
+            figures[f"warmup_{direction}_logic_passed"] = int(passed)
+            if case.get("peak_ps") is not None:
+                figures[f"warmup_{direction}_logic_peak_ps"] = float(case["peak_ps"])
+            if not passed:
+                print(f"model: warmup_{direction} failed: {'; '.join(case.get('failures', []))}", file=sys.stderr)
+        if band is None:
+            print(f"model: no band and code at the {start} end, so the warm-up {direction} did not run", file=sys.stderr)
+            failures += 1
+            continue
+        try:
+            outcome = timed(clock, "warmup_model", warmup_run, fits[start], fits[end], band, code)
+        except ValueError as error:
+            print(f"model: the warm-up {direction} did not run: {error}", file=sys.stderr)
+            failures += 1
+            continue
+        failures += not outcome["lock_held"]
+        figures |= {f"warmup_{direction}_band": band, f"warmup_{direction}_code": code}
+        if math.isfinite(outcome["peak_ps"]):
+            figures[f"warmup_{direction}_peak_ps"] = outcome["peak_ps"]
+        else:
+            print(f"model: an fb edge lost its partner in the warm-up {direction}", file=sys.stderr)
+        figures |= {f"warmup_{direction}_{key}": outcome[key] for key in ("vctrl_min_v", "vctrl_max_v", "lock_held")}
+    figures["warmup_failures"] = failures
+    return figures
 
 
 # COMMAND LINE

@@ -154,12 +154,12 @@ def seed_figures(operating, vdd, nominal, draws):
 
 # WARM-UP
 
-def at_temperature(setting, temp, label):
+def at_temperature(setting, temp, label, bench="osc"):
     """The setting with the corner's process, supply and passives at another temperature."""
     text = setting.header.read_text()
     if len(re.findall(r"(?m)^\.temp\s", text)) != 1:
         raise SimulationError(f"{setting.header} does not hold exactly one .temp line")
-    folder = setting.folder / f"osc_warmup_{label}"
+    folder = setting.folder / f"{bench}_warmup_{label}"
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(re.sub(r"(?m)^\.temp\s.*$", f".temp {temp:g}", text))

@@ -1,5 +1,6 @@
 """cocotb adapter that closes komring_ctrl's loops around the loop model, and the plant variants of the cases."""
 
+import json
 import math
 import random
 from dataclasses import replace
@@ -10,7 +11,7 @@ from cocotb.triggers import ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from komring import logic
-from komring.model import BANDS, Controls
+from komring.model import BANDS, Controls, Fit, TableRamp
 
 ADDRESS = {"m": 0x0, "control": 0x1, "band_override": 0x2, "code_override": 0x3, "trim_target": 0x4,
            "search_window": 0x5, "trim_window": 0x6, "hold_settle": 0x7, "lock_cycles": 0x8, "status": 0x9,
@@ -99,6 +100,26 @@ class Shift:
     def __call__(self, time):
         # the model may ask for a whole row of times at once
         return np.where(np.asarray(time) >= self.at, self.size, 0.0)
+
+
+# WARM-UP
+
+def warm_fits(text):
+    """The cold and hot fits named by the JSON text of KOMRING_WARMUP."""
+    if not text:
+        raise BenchError("no cold and hot fits were given")
+    try:
+        paths = json.loads(text)
+        if not isinstance(paths, dict) or set(paths) != {"cold", "hot"}:
+            raise ValueError("the warm-up names no cold and hot fit")
+        return {label: Fit.load(path) for label, path in paths.items()}
+    except (OSError, ValueError) as error:
+        raise BenchError(f"the warm-up fits do not load: {error}") from None
+
+
+def warmup(fits, start, end, duration):
+    """A table ramp from the start end's fit to the end's, due once at is set."""
+    return TableRamp(fits[start], fits[end], duration)
 
 
 # ADAPTER

@@ -1,6 +1,7 @@
 """Self-checking cases of komring_ctrl with the loop model as its plant."""
 
 import json
+import math
 import os
 from pathlib import Path
 
@@ -9,11 +10,14 @@ from cocotb.clock import Clock
 from cocotb.triggers import RisingEdge, Timer
 
 import plant as bench
+from komring import logic
 from komring.model import Fit, Loop
 
 US = 1e-6
 CYCLES_PER_US = 250
 LOCK_LIMIT_US = 10      # a case that has not locked by then has failed
+WARMUP_US = 100
+WINDOW = 0.20           # the control window stops this far from each rail
 TRACES = Path(os.environ["KOMRING_RESULTS"]).parent / "traces" if "KOMRING_RESULTS" in os.environ else None
 CURRENT = [""]
 
@@ -228,6 +232,45 @@ async def case_write_m(dut, fit):
     return result.finish(fit)
 
 
+async def case_warmup(dut, start, end):
+    """Lock on the start end's table, then move it to the other end's over WARMUP_US."""
+    fits = bench.warm_fits(os.environ.get("KOMRING_WARMUP"))
+    ramp = bench.warmup(fits, start, end, WARMUP_US * US)
+    plant = await bring_up(dut, fits[start], 16, loop_options={"table": ramp})
+    result = Result(plant)
+    if not result.check(await run(plant, LOCK_LIMIT_US, locked_for(1.0)), "no first lock"):
+        return result.finish()
+    claimed = len(plant.records["time"])
+    band, code = plant.last("band"), plant.last("code")
+    result.data.update(lock_band=band, lock_code=code)
+    ramp.at = plant.t + 2 * plant.period
+
+    levels = []
+
+    def sample(plant):
+        levels.append(plant.loop.vctrl)
+        return False
+
+    await run(plant, (ramp.at + ramp.duration - plant.t) / US, sample)
+    records = plant.records
+    result.check(all(records["lock"][claimed:]), "lock dropped during the warm-up")
+    result.check(not any(records["loss_of_lock"][claimed:]), "loss of lock flagged during the warm-up")
+    result.check(set(records["band"][claimed:]) == {band}, f"band moved from {band} during the warm-up")
+    result.check(set(records["code"][claimed:]) == {code}, f"code moved from {code} during the warm-up")
+    result.lock_quality()
+    times, errors = plant.errors()
+    peak = logic.peak_error(times, errors, ramp.at, plant.t)
+    if result.check(peak is not None, "no edges during the warm-up"):
+        result.check(peak < logic.LOCK_LIMIT, f"edge error reached {peak * 1e12:.1f} ps during the warm-up")
+        result.data["peak_ps"] = round(peak * 1e12, 2) if math.isfinite(peak) else None
+    result.data.update(vctrl_min_v=round(min(levels), 4), vctrl_max_v=round(max(levels), 4))
+    # beyond the window the model's straight band ends and flat pump ends stand in for the circuit
+    low, high = WINDOW, fits[start].vdd - WINDOW
+    result.check(low <= min(levels) and max(levels) <= high,
+                 f"vctrl reached {min(levels):.3f} to {max(levels):.3f} V, outside {low:.2f} to {high:.2f} V")
+    return result.finish(fits[start])
+
+
 def cases(fit):
     table = {f"lock_n{n}": (lambda dut, n=n: lock_from_reset(dut, fit, n)) for n in (12, 14, 16, 18, 20)}
     table.update({
@@ -243,6 +286,8 @@ def cases(fit):
         "gray_capture": lambda dut: case_gray_capture(dut, fit),
         "write_m": lambda dut: case_write_m(dut, fit),
         "no_band": lambda dut: expect_cal_fail(dut, bench.beyond_reach(fit, 20, 0.20), 20),
+        "warmup_up": lambda dut: case_warmup(dut, "cold", "hot"),
+        "warmup_down": lambda dut: case_warmup(dut, "hot", "cold"),
     })
     return table
 
