@@ -861,7 +861,12 @@ def model_bench(setting, clock):
         figures |= loop_figures(fit, picks)
         for n in DIVISIONS:
             figures[f"reference_code_n{n}"] = reference_calibration(fit, n)[1]
-    figures |= warmup(setting, clock, fit, picks, logic)
+    # The doubled wire loads move the band ends by about 0.05% (osc bench), so the warm-up runs at
+    # wire 1 alone to keep the bench's cost down.
+    if setting.wire == 1:
+        figures |= warmup(setting, clock, fit, picks, logic)
+    else:
+        print(f"model: the warm-up runs at wire 1 alone, not at wire {setting.wire:g}", file=sys.stderr)
     figures |= {"iu_ua": fit.iu * 1e6, "overlap_ps": fit.overlap * 1e12, "divider_delay_ps": fit.divider_delay * 1e12,
                 "leakage_na": fit.leakage * 1e9, "charge_zero_fc": fit.charge_zero * 1e15,
                 "bias_settle_ns": fit.bias_settle * 1e9, "supply_sensitivity": fit.supply_sensitivity,
