@@ -3,6 +3,8 @@ komring vco band 7 to 8 step under mismatch, one seed of bias and legs
 .include $NETLIST
 .param mismatch=1
 .param foot=0.42
+.param source_stepping=1
+.csparam source_stepping={source_stepping}
 
 * SUPPLY AND CONTROLS
 * The offsets are drawn when the netlist is parsed, from the header's seed, so each seed repeats from run
@@ -25,9 +27,12 @@ Vfoot xvco.foot 0 {foot}
 set num_threads=1
 
 * BAND 7 AND BAND 8
-* Source stepping alone finds this operating point several times faster than gmin stepping.
-option noopiter
-option gminsteps=0
+* Source stepping alone finds this operating point several times faster than gmin stepping, but at tt
+* seed 17 stops at xbias.enb, so komring/leg_mismatch.py runs a failed seed again with source_stepping=0.
+if source_stepping > 0
+  option noopiter
+  option gminsteps=0
+end
 op
 let band7 = -vfoot#branch*1e6
 set band7 = "$&band7"

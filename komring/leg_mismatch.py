@@ -7,10 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
+from .bench import set_params
 from .spice import CORNERS, ROOT, Setting, SimulationError, header_text, run, values
 
 DECK = ROOT / "benches/vco_leg_mismatch.sp"
 SEEDS = range(1, 31)
+# operating point attempts in the order tried, as in komring/mismatch.py
+ATTEMPTS = {"source": {"source_stepping": 1}, "gmin": {"source_stepping": 0}}
 
 
 def step_spread(ratios, name="step_ratio"):
@@ -36,8 +39,27 @@ def relative_step(band7, band8, nominal7, nominal8):
     return ((band8 - band7) / band7) / ((nominal8 - nominal7) / nominal7)
 
 
+def solve(deck, folder, seed):
+    """The output of the first attempt that finds the operating point, and that attempt's name.
+
+    The name is also written to solved_by in the folder. A seed that no attempt solves raises, so it is
+    never left out of the spread.
+    """
+    failures = []
+    for label, params in ATTEMPTS.items():
+        try:
+            output = run(set_params(deck, DECK.stem, params), folder, f"leg_mismatch_{label}")
+        except SimulationError as error:
+            failures.append(f"{label}: {error}")
+            continue
+        (Path(folder) / "solved_by").write_text(label + "\n")
+        return output, label
+    raise SimulationError(f"seed {seed} found no operating point ({'; '.join(failures)})")
+
+
 def one_seed(corner, wire, folder, seed, mismatch=True):
-    """Foot currents of band 7 and 8 drawn from one header seed, or without mismatch."""
+    """Foot currents of band 7 and 8 drawn from one header seed, or without mismatch, and the attempt
+    that solved them."""
     setting = Setting.local(corner, wire, folder / (f"seed{seed}" if mismatch else "nominal"))
     setting.header.write_text(header_text(setting.corner, wire, seed))
     deck = DECK.read_text().replace("$HEADER", str(setting.header)).replace("$NETLIST", str(setting.netlist))
@@ -45,11 +67,12 @@ def one_seed(corner, wire, folder, seed, mismatch=True):
         if ".param mismatch=1\n" not in deck:
             raise SimulationError(f"{DECK.name} does not set mismatch = 1 where expected")
         deck = deck.replace(".param mismatch=1\n", ".param mismatch=0\n")
-    found = values(run(deck, setting.folder, "leg_mismatch"))
+    output, label = solve(deck, setting.folder, seed)
+    found = values(output)
     missing = [name for name in ("band7_ua", "band8_ua") if name not in found]
     if missing:
         raise SimulationError(f"seed {seed} printed no {', '.join(missing)}")
-    return found["band7_ua"], found["band8_ua"]
+    return found["band7_ua"], found["band8_ua"], label
 
 
 def main(argv=None):
@@ -60,11 +83,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = Path(args.folder or ROOT / "build/leg_mismatch" / f"{args.corner}_w{args.wire:g}").resolve()
     rows = []
+    solved = dict.fromkeys(ATTEMPTS, 0)
     try:
-        nominal7, nominal8 = one_seed(args.corner, args.wire, folder, 1, mismatch=False)
+        nominal7, nominal8, label = one_seed(args.corner, args.wire, folder, 1, mismatch=False)
+        print(f"# nominal solved by {label}")
         for seed in SEEDS:
-            band7, band8 = one_seed(args.corner, args.wire, folder, seed)
+            band7, band8, label = one_seed(args.corner, args.wire, folder, seed)
             rows.append((band7, band8))
+            solved[label] += 1
+            print(f"# seed {seed} solved by {label}")
             print(f"seed_{seed}_band7_ua = {band7:.3f}")
             print(f"seed_{seed}_band8_ua = {band8:.3f}")
         figures = step_spread([(band8 - band7) / (nominal8 - nominal7) for band7, band8 in rows])
@@ -77,6 +104,8 @@ def main(argv=None):
     figures["nominal_step_ua"] = nominal8 - nominal7
     figures["band7_sigma_pct"] = 100 * float(np.std(band7, ddof=1) / np.mean(band7))
     figures["distinct_draws"] = len({round(value, 6) for value in band7})
+    for label, count in solved.items():
+        figures[f"seeds_solved_by_{label}"] = count
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_min"] = (used.ru_utime + used.ru_stime) / 60
     for name, value in figures.items():
