@@ -19,9 +19,9 @@ Vvref vref 0 pwl(0 0 300p {vdd/2})
 
 * SUPPLIES
 * Supplies ramp from zero because the operating point with the ring held does not converge at full supply.
-* vddr steps up by 20 mV at 25 ns and down to 20 mV below vdd at 42.5 ns.
+* vddr steps up by 20 mV at 40 ns and down to 20 mV below vdd at 57.5 ns.
 Vdd vdd 0 pwl(0 0 300p {vdd})
-Vr vddr 0 pwl(0 0 300p {vdd} 25n {vdd} 25.05n {vdd+0.02} 42.5n {vdd+0.02} 42.55n {vdd-0.02})
+Vr vddr 0 pwl(0 0 300p {vdd} 40n {vdd} 40.05n {vdd+0.02} 57.5n {vdd+0.02} 57.55n {vdd-0.02})
 Ven en 0 pwl(0 0 400p 0 420p {vdd})
 
 * BAND 0 AT THE BOTTOM OF THE WINDOW
@@ -60,21 +60,22 @@ Ndhigh2 dinhigh divhigh 0 0 nmos_lvt l=20n nfin=2
 .control
 set num_threads=1
 save v(taplow) v(xvcolow.ring1) v(tapmid) v(xvcomid.ring1) v(taphigh) v(xvcohigh.ring1) v(vdd)
-tran 1p 60n 0 1p
+tran 1p 75n 0 1p
 meas tran vsup find v(vdd) at=2n
 let late = 0
 
 * FREQUENCY BEFORE AND AFTER EACH STEP
-* Each window starts 2.5 ns after a step, or at 10 ns for the first, and averages 15 periods.
-* The windows are 15 ns long so that 16 rising edges fit down to 1.07 GHz, because band 0 at the
-* window's bottom runs at 1.25 GHz at ss_cold on this bench's bias.
-meas tran ta when v(taplow)=v(xvcolow.ring1) rise=1 td=10n
-meas tran tb when v(taplow)=v(xvcolow.ring1) rise=16 td=10n
-meas tran tc when v(taplow)=v(xvcolow.ring1) rise=1 td=27.5n
-meas tran td when v(taplow)=v(xvcolow.ring1) rise=16 td=27.5n
-meas tran te when v(taplow)=v(xvcolow.ring1) rise=1 td=45n
-meas tran tf when v(taplow)=v(xvcolow.ring1) rise=16 td=45n
-let late = late + (tb gt 25n) + (td gt 42.5n) + (tf gt 60n)
+* Each window starts 2.5 ns after a step, or at 25 ns for the first, and averages 15 periods.
+* The first window waits for nr and the ring feet to settle, which at tt takes until about 20 ns and
+* reads 1% fast from 10 ns. The windows are 15 ns long so that 16 rising edges fit down to 1.07 GHz,
+* because band 0 at the window's bottom runs at 1.25 GHz at ss_cold on this bench's bias.
+meas tran ta when v(taplow)=v(xvcolow.ring1) rise=1 td=25n
+meas tran tb when v(taplow)=v(xvcolow.ring1) rise=16 td=25n
+meas tran tc when v(taplow)=v(xvcolow.ring1) rise=1 td=42.5n
+meas tran td when v(taplow)=v(xvcolow.ring1) rise=16 td=42.5n
+meas tran te when v(taplow)=v(xvcolow.ring1) rise=1 td=60n
+meas tran tf when v(taplow)=v(xvcolow.ring1) rise=16 td=60n
+let late = late + (tb gt 40n) + (td gt 57.5n) + (tf gt 75n)
 let fbase = 15/(tb - ta)/1e9
 let fup = 15/(td - tc)/1e9
 let fdown = 15/(tf - te)/1e9
@@ -86,13 +87,13 @@ echo "low_f_down_ghz = $&fdown"
 echo "low_supply_sensitivity_up = $&gainup"
 echo "low_supply_sensitivity_down = $&gaindown"
 
-meas tran ta when v(tapmid)=v(xvcomid.ring1) rise=1 td=10n
-meas tran tb when v(tapmid)=v(xvcomid.ring1) rise=16 td=10n
-meas tran tc when v(tapmid)=v(xvcomid.ring1) rise=1 td=27.5n
-meas tran td when v(tapmid)=v(xvcomid.ring1) rise=16 td=27.5n
-meas tran te when v(tapmid)=v(xvcomid.ring1) rise=1 td=45n
-meas tran tf when v(tapmid)=v(xvcomid.ring1) rise=16 td=45n
-let late = late + (tb gt 25n) + (td gt 42.5n) + (tf gt 60n)
+meas tran ta when v(tapmid)=v(xvcomid.ring1) rise=1 td=25n
+meas tran tb when v(tapmid)=v(xvcomid.ring1) rise=16 td=25n
+meas tran tc when v(tapmid)=v(xvcomid.ring1) rise=1 td=42.5n
+meas tran td when v(tapmid)=v(xvcomid.ring1) rise=16 td=42.5n
+meas tran te when v(tapmid)=v(xvcomid.ring1) rise=1 td=60n
+meas tran tf when v(tapmid)=v(xvcomid.ring1) rise=16 td=60n
+let late = late + (tb gt 40n) + (td gt 57.5n) + (tf gt 75n)
 let fbase = 15/(tb - ta)/1e9
 let fup = 15/(td - tc)/1e9
 let fdown = 15/(tf - te)/1e9
@@ -104,13 +105,13 @@ echo "mid_f_down_ghz = $&fdown"
 echo "mid_supply_sensitivity_up = $&gainup"
 echo "mid_supply_sensitivity_down = $&gaindown"
 
-meas tran ta when v(taphigh)=v(xvcohigh.ring1) rise=1 td=10n
-meas tran tb when v(taphigh)=v(xvcohigh.ring1) rise=16 td=10n
-meas tran tc when v(taphigh)=v(xvcohigh.ring1) rise=1 td=27.5n
-meas tran td when v(taphigh)=v(xvcohigh.ring1) rise=16 td=27.5n
-meas tran te when v(taphigh)=v(xvcohigh.ring1) rise=1 td=45n
-meas tran tf when v(taphigh)=v(xvcohigh.ring1) rise=16 td=45n
-let late = late + (tb gt 25n) + (td gt 42.5n) + (tf gt 60n)
+meas tran ta when v(taphigh)=v(xvcohigh.ring1) rise=1 td=25n
+meas tran tb when v(taphigh)=v(xvcohigh.ring1) rise=16 td=25n
+meas tran tc when v(taphigh)=v(xvcohigh.ring1) rise=1 td=42.5n
+meas tran td when v(taphigh)=v(xvcohigh.ring1) rise=16 td=42.5n
+meas tran te when v(taphigh)=v(xvcohigh.ring1) rise=1 td=60n
+meas tran tf when v(taphigh)=v(xvcohigh.ring1) rise=16 td=60n
+let late = late + (tb gt 40n) + (td gt 57.5n) + (tf gt 75n)
 let fbase = 15/(tb - ta)/1e9
 let fup = 15/(td - tc)/1e9
 let fdown = 15/(tf - te)/1e9
