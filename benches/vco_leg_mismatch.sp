@@ -27,8 +27,8 @@ Vfoot xvco.foot 0 {foot}
 set num_threads=1
 
 * BAND 7 AND BAND 8
-* Source stepping alone finds this operating point several times faster than gmin stepping, but at tt
-* seed 17 stops at xbias.enb, so komring/leg_mismatch.py runs a failed seed again with source_stepping=0.
+* Source stepping alone finds this operating point several times faster than gmin stepping, but fails
+* on a few seeds (seed 16 at ss_hot), which komring/leg_mismatch.py then runs again with source_stepping=0.
 if source_stepping > 0
   option noopiter
   option gminsteps=0
