@@ -38,45 +38,51 @@ Some blocks have a shorter deck than the one used. benches/vco_leg_mismatch.sp (
 
 ## Results
 
-Schematic, wire 1. A worst case over several printed figures names the one it came from in build/crossings/results.md.
+Schematic, wire 1. A worst case over several printed figures names the one it came from in the results.md of its run's folder. The rows come from three runs, given in the run column and described under "How the runs were made":
 
-| block | figure | limit | tt | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
-|---|---|---|---|---|---|---|---|
-| bias | Iu R / vdd, nb bank | 0.038 to 0.042 | 0.0406 | 0.0398 | 0.0415 | 0.0401 | 0.0413 |
-| bias | Iu R / vdd, pb bank | 0.038 to 0.042 | 0.0398 | 0.0395 | 0.0401 | 0.0396 | 0.0398 |
-| bias | nr unit R / vdd (ring legs) | 0.038 to 0.042 | 0.0407 | 0.0386 | **0.0422** | 0.0391 | **0.0424** |
-| bias | Iu feed start, bypass closed | 400 ns | 1.7 ns | 2.7 ns | 1.1 ns | 1.4 ns | 2.0 ns |
-| bias | leg unit settled, bypass opened at 320 ns | 400 ns | 135 ns | 210 ns | 92 ns | 118 ns | 149 ns |
-| pfd | output skew, worse pair | 3 ps | 0.69 ps | 0.22 ps | 0.83 ps | 0.90 ps | 0.60 ps |
-| pfd | both outputs fully on | above 0 | 25.0 ps | 29.7 ps | 23.9 ps | 32.5 ps | 19.5 ps |
-| cp | off-state current, worst | 10 nA | 0.20 nA | 0.11 nA | 0.62 nA | 0.39 nA | 0.32 nA |
-| lpf | R, C1, C2 against the corner's scales | 0.1% | pass | pass | pass | pass | pass |
-| vpreset | released leakage, worst | 10 nA | 0.18 nA | 0.09 nA | 3.00 nA | 1.80 nA | 0.31 nA |
-| vco | start after en, worst ring | 1 ns | 14 ps | 16 ps | 14 ps | 18 ps | 11 ps |
-| vco | tap drop while held or stopped, worst | 150 mV | 0.04 mV | 0.02 mV | 0.07 mV | 0.07 mV | 0.02 mV |
-| vco | band 0 at 0.20 V | at most 3.0 GHz | 2.37 GHz | 1.65 GHz | **3.53 GHz** | **3.33 GHz** | 1.79 GHz |
-| vco | band 15 at vdd - 0.20 V | at least 5.0 GHz | 6.05 GHz | **4.63 GHz** | 7.71 GHz | 7.43 GHz | 5.05 GHz |
-| vcobuf | lost divclk or clkout edges, both rings | 0 | 0 | 0 | 0 | 0 | 0 |
-| div2 | ratio at M = 6 to 10 | 2 | 2 | 2 | 2 | 2 | 2 |
-| div2 | highest input divided | 1.2 x band 15 top | 20 GHz | 20 GHz | 20 GHz | 20 GHz | 20 GHz |
-| divn | ratio at M = 6 to 10 | 2M | 2M | 2M | 2M | 2M | 2M |
-| divn | clock edges to fb after a second reset | as after the first | 2 | 2 | 2 | 2 | 2 |
+- band set: the oscillator, buffer, pump, filter and preset rows, on circuits/vco.sp as redrawn (base of 196 ring-leg units, band bits of 62 to 496 units, Rt 360 Ohm x rscale).
+- compact: the bias rows, run after the netlists were written in compact form with the nr diode and feed at 44 fins. They predate the bias's vref branch and were not run again.
+- first: the detector and divider rows. Neither block has changed since.
 
-Every block works at every crossing. The misses, in bold, are the oscillator's range and the current of the ring legs' bias at the fast crossings.
+| block | run | figure | limit | tt | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
+|---|---|---|---|---|---|---|---|---|
+| bias | compact | Iu R / vdd, nb bank | 0.038 to 0.042 | 0.0406 | 0.0398 | 0.0415 | 0.0401 | 0.0413 |
+| bias | compact | Iu R / vdd, pb bank | 0.038 to 0.042 | 0.0398 | 0.0395 | 0.0401 | 0.0396 | 0.0398 |
+| bias | compact | nr unit R / vdd (ring legs) | 0.038 to 0.042 | 0.0407 | 0.0386 | **0.0422** | 0.0391 | **0.0424** |
+| bias | compact | Iu feed start, bypass closed | 400 ns | 1.7 ns | 2.7 ns | 1.1 ns | 1.4 ns | 2.0 ns |
+| bias | compact | leg unit settled, bypass opened at 320 ns | 400 ns | 135 ns | 210 ns | 92 ns | 118 ns | 149 ns |
+| pfd | first | output skew, worse pair | 3 ps | 0.69 ps | 0.22 ps | 0.83 ps | 0.90 ps | 0.60 ps |
+| pfd | first | both outputs fully on | above 0 | 25.0 ps | 29.7 ps | 23.9 ps | 32.5 ps | 19.5 ps |
+| cp | band set | off-state current, worst | 10 nA | 0.20 nA | 0.11 nA | 0.62 nA | 0.39 nA | 0.32 nA |
+| lpf | band set | R, C1, C2 against the corner's scales | 0.1% | pass | pass | pass | pass | pass |
+| vpreset | band set | released leakage, worst | 10 nA | 0.18 nA | 0.09 nA | 3.00 nA | 1.80 nA | 0.31 nA |
+| vco | band set | start after en, worst ring | 1 ns | 15 ps | **not run** | 15 ps | 19 ps | 12 ps |
+| vco | band set | tap drop while held or stopped, worst | 150 mV | 0.04 mV | **not run** | 0.08 mV | 0.08 mV | 0.02 mV |
+| vco | band set | band 0 at 0.20 V | at most 3.0 GHz | 1.83 GHz | 1.24 GHz, not judged | 2.82 GHz | 2.65 GHz | 1.34 GHz |
+| vco | band set | band 15 at vdd - 0.20 V | at least 5.0 GHz | 7.06 GHz | 5.57 GHz, not judged | 8.71 GHz | 8.48 GHz | 5.97 GHz |
+| vcobuf | band set | tap edges over 100 ns, band 0 at 0.20 V | at least 100 | 183 | 124 | 282 | 265 | 134 |
+| vcobuf | band set | lost divclk or clkout edges, both rings | 0 | 0 | 0 | 0 | 0 | 0 |
+| div2 | first | ratio at M = 6 to 10 | 2 | 2 | 2 | 2 | 2 | 2 |
+| div2 | first | highest input divided | 1.2 x band 15 top | 20 GHz | 20 GHz | 20 GHz | 20 GHz | 20 GHz |
+| divn | first | ratio at M = 6 to 10 | 2M | 2M | 2M | 2M | 2M | 2M |
+| divn | first | clock edges to fb after a second reset | as after the first | 2 | 2 | 2 | 2 | 2 |
 
-The bias, pump, filter and oscillator rows were run again after the netlists were written in compact form, with the nr diode and feed at 44 fins (`python3 -m komring.crossings --blocks bias,cp,lpf,vco --jobs 1`, 27.6 CPU-minutes, 5 of 20 block runs missed). The other rows come from the earlier run. 20 GHz is the top of the divider bench's sweep, so div2 divides at least that fast. The fb delay of divn moves by 0.03 to 0.05 ps over M = 6 to 10 at every corner, which the block table asks to be independent of M without a number.
+Every block that ran works at every crossing. With the band set redrawn, the oscillator's range is met at the four corners where the oscillator was judged, and the closest figure is band 0 at ff_hot_low, 6% under 3.0 GHz. The misses, in bold, are the oscillator's start bench at ss_cold, which stopped before it printed, and the current of the ring legs' bias at the fast crossings, from the compact run. The oscillator block is judged only when both of its benches print, so at ss_cold the two range figures are read from the buffer bench's tap edges (the vcobuf row of its results.md) and are not judged.
+
+20 GHz is the top of the divider bench's sweep, so div2 divides at least that fast. The fb delay of divn moves by 0.03 to 0.05 ps over M = 6 to 10 at every corner, which the block table asks to be independent of M without a number.
 
 ## Failures
 
-- The oscillator's range misses 3.0 to 5.0 GHz at three crossings: band 15 at the top of the window reaches only 4.63 GHz at ss_cold, and band 0 at the bottom starts at 3.53 GHz at ff_hot_low and 3.33 GHz at ss_passive_low. The leg currents follow vdd over a resistor, and at the same Iu the ring runs faster hot than cold. The signed-off corners pair these so that they cancel, and the crossings pair them so that they add. The failure note on the range at three crossings has the figures. The circuits were not changed, so the three cases stand as listed misses. These figures come from the oscillator benches' own bias (3.5 uA x (vdd/0.7)/rscale a unit, that is 0.04 exactly). The osc bench, with the bias as drawn, was not run at the crossings.
-- ff_passive_high reaches 5.0 GHz with 1% to spare, so it is close to the same miss.
+- benches/vco_start.sp stopped at ss_cold with "measure t20 when(WHEN) : out of interval". Band 0 at 0.20 V runs at 1.24 GHz there, so the 20 falling edges that the settling measure counts after en take about 16 ns, and the deck holds en high for 10 ns only. The crossings count any error line as a failed run, so the start and held figures at ss_cold are missing and the oscillator block there counts as a miss. The deck was not changed in this run.
+- The range figures come from the oscillator benches' own bias (3.5 uA x (vdd/0.7)/rscale a unit), which is flat in temperature. The bias as drawn gives a unit current that falls with temperature, so with it the cold crossings should run faster and the hot ones slower than listed. The osc bench, with the bias as drawn, was not run at the crossings, so this was not checked.
+- In the compact run the range missed 3.0 to 5.0 GHz at three crossings on the earlier band set (band 15 at 4.63 GHz at ss_cold, band 0 at 3.53 GHz at ff_hot_low and 3.33 GHz at ss_passive_low). The redrawn band set reads 5.57 GHz (not judged), 2.82 GHz and 2.65 GHz at those three.
 - With the nr diode and feed at 44 fins the nr bank's unit reads 0.0386 at ss_cold and 0.0391 at ss_passive_low, inside 5% of 0.04, and 0.0422 at ff_hot_low and 0.0424 at ff_passive_high, 5.5 and 6.1% over. The pump banks stay within 4% at every crossing. The larger diode and feed lift the unit at every corner, and at the fast crossings more than the 5% the block table allows. Both misses stand in signoff/pending. Before the change the unit read 8.7% under 0.04 at ss_cold and 12.6% under at ss_passive_low, because the follower into the nr branch had only 31 to 39 mV across it there (failure note on the ring-leg unit current at the slow crossings).
-- benches/net_charge.sp found no operating point by source stepping alone at ss_cold and ff_passive_high ("timestep too small" at the initial point, node xbias.enb), and in the later run at ff_passive_high alone. As in the loop bench's own fallback, the run was made again with gmin stepping (source_stepping=0), which solved. The filter's figures come from that second run (failure note on the net charge operating point).
+- benches/net_charge.sp found no operating point by source stepping alone at ss_cold and ff_passive_high ("timestep too small" at the initial point, node xbias.enb) in the first and band set runs, and at ff_passive_high alone in the compact run. As in the loop bench's own fallback, the run was made again with gmin stepping (source_stepping=0), which solved. The filter's figures come from that second run (failure note on the net charge operating point).
 - With a fixed 1 ps step, benches/cp_pulse.sp did not finish within 8.6 CPU-minutes on the reworked pump. The failure note on the pulse testbench gives the cause and the shorter deck.
 
 ## Pump pulse response
 
-benches/cp_pulse.sp was rerun at the same corners (not judged, since the block table sets no limit on it). It reports the offset that holds the net charge of 30 ps fully overlapped up and down pulses at zero:
+benches/cp_pulse.sp was rerun at the same corners in the first run (not judged, since the block table sets no limit on it). It reports the offset that holds the net charge of 30 ps fully overlapped up and down pulses at zero:
 
 | case | tt | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|
@@ -88,9 +94,48 @@ benches/cp_pulse.sp was rerun at the same corners (not judged, since the block t
 
 At mid window the pump stays within 3 ps at every crossing. At the hot crossings with low resistors it reaches 7.7 ps at the bottom of the window, near the 8 ps that the loop budget of "komring architecture" (Other budgets, static phase error) gives the systematic part as a whole. In lock the control voltage sits in the middle 60% of the window, but the band search can leave it near either end.
 
+## Ring supply sensitivity
+
+benches/vco_supply.sp ran in the band set run as an extra deck (not judged, since the block table sets no limit on it), and at ss_hot, ff_cold and ff_hot on its own through the crossings' simulate function. Three rings on the benches' own bias run from a fixed vdd while vddr steps 20 mV up at 40 ns and to 20 mV below vdd at 57.5 ns. Each frequency is the mean of 15 periods, and the sensitivity is the relative change of frequency over the relative change of vddr, first for the step up and then for the step down, both against the frequency before the steps:
+
+| ring | tt | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| band 0 at 0.20 V, GHz | 1.83 | 1.24 | 2.81 | 2.64 | 1.34 | 2.01 | 1.84 | 2.95 |
+| band 0, up / down | 0.14 / 0.26 | 0.18 / 0.26 | 0.10 / 0.25 | 0.07 / 0.21 | 0.22 / 0.36 | 0.09 / 0.28 | 0.19 / 0.28 | 0.10 / 0.25 |
+| band 8 at vdd/2, GHz | 4.91 | 3.78 | 6.37 | 6.18 | 4.02 | 4.70 | 5.52 | 6.87 |
+| band 8, up / down | 0.17 / 0.34 | 0.21 / 0.40 | 0.11 / 0.27 | 0.10 / 0.24 | 0.25 / 0.46 | 0.12 / 0.35 | 0.19 / 0.33 | 0.10 / 0.26 |
+| band 15 at vdd - 0.20 V, GHz | 7.05 | 5.57 | 8.71 | 8.47 | 5.96 | 6.51 | 8.10 | 9.42 |
+| band 15, up / down | 0.19 / 0.39 | 0.23 / 0.44 | 0.14 / 0.31 | 0.14 / 0.30 | 0.27 / 0.51 | 0.15 / 0.38 | 0.20 / 0.36 | 0.13 / 0.30 |
+
+Every ring gave all of its edges in every window at all eight corners (late_windows 0). The windows are 15 ns long because band 0 at 0.20 V runs at 1.24 GHz at ss_cold, where the deck's earlier 7.5 ns windows stopped on a missing edge. The first window starts at 25 ns. From 10 ns, as before, it read about 1% fast at tt, because nr and the ring feet were still settling, and that turned the step-up figures negative at every corner. With vddr held flat the three windows now agree within 0.012% at tt and ss_cold, which is below 0.005 in the units of the table.
+
+The step down reads about twice the step up at every corner. Whether that is the ring's own curvature or the 2.5 ns that a window waits after its step, against the rail capacitor's recovery, was not examined. These figures are not comparable to the osc bench's supply_sensitivity, which holds nr from the bias as drawn and steps vddr by 10 mV.
+
 ## How the runs were made
 
-The runs were made with
+The band set run was made with
+
+```
+python3 -m komring.crossings --blocks vco,vcobuf,cp,lpf,vpreset --corners tt,ss_cold,ff_hot_low,ss_passive_low,ff_passive_high --jobs 2 --folder build/crossings/vco --extra vco_supply
+```
+
+and once more with `--reuse` after the supply deck's first window was moved to 25 ns, which ran vco_supply alone again. It took 29.4 CPU-minutes and missed 1 of 25 block runs (the oscillator at ss_cold). Its results are in build/crossings/vco/results.md.
+
+| bench | CPU minutes, five corners |
+|---|---|
+| benches/vcobuf_edges.sp | 12.2 |
+| benches/vco_supply.sp | 12.3 |
+| benches/vco_start.sp | 4.2 |
+| benches/cp_leak.sp | 0.5 |
+| benches/net_charge.sp | 0.2 |
+| benches/vpreset_leak.sp | 0.02 |
+| all | 29.4 |
+
+Besides these, the supply deck at ss_hot, ff_cold and ff_hot (7.6 CPU-minutes), its superseded first pass with the window at 10 ns (9.8 CPU-minutes), and trial runs of it with a flat supply and shorter windows (about 18 CPU-minutes) bring the band set's total to about 65 CPU-minutes.
+
+The compact run was made with `python3 -m komring.crossings --blocks bias,cp,lpf,vco --jobs 1` (27.6 CPU-minutes, 5 of 20 block runs missed).
+
+The first run was made with
 
 ```
 python3 -m komring.crossings --reuse --extra cp_pulse --folder build/crossings/run
@@ -98,7 +143,7 @@ python3 -m komring.crossings --reuse --extra cp_pulse --folder build/crossings/r
 
 in two passes and judged once more with nothing left to run. The first pass ran every bench but bias_start. The second added bias_start and ran net_charge again at ss_cold and ff_passive_high with the gmin fallback, reusing every other result. `make crossings` runs the same module into build/crossings. The divider bench at tt came from an earlier run of the same deck on the netlist as written, which for the dividers has no repeats to merge (86 transistors either way). benches/bias_check.sp was also run at tt on the netlist as written (9.4 CPU-minutes against 0.5 merged), and every figure agreed with the merged run to six digits.
 
-| bench | CPU minutes, five corners |
+| bench | CPU minutes, five corners, first run |
 |---|---|
 | benches/div_check.sp | 59.8 |
 | benches/vcobuf_edges.sp | 29.9 |
@@ -114,4 +159,4 @@ in two passes and judged once more with nothing left to run. The first pass ran 
 
 The dividers' bench and the buffer's bench take three quarters of it, because both run at a maximum step near 1 ps for hundreds of ns. Besides these, the bias benches at ss_hot and ff_cold for comparison (`--blocks bias --corners ss_hot,ff_cold`, 1.5 CPU-minutes), the runs on the netlist as written at tt (11.8 CPU-minutes), the step comparison of the pulse testbench (4.2 CPU-minutes) and trial runs (about 1 CPU-minute) bring the total to about 133 CPU-minutes.
 
-What was not run at the crossings: wire 2, any mismatch, the osc, loop and model benches, the bias with its nr filter bypass held open from the start, the pump's DC sweep (benches/cp_dc.sp), the preset's settling, the tuning curves and the supply sensitivity of the ring. The buffer was run at two of the sixteen bands.
+What was not run at the crossings: wire 2, any mismatch, the osc, loop and model benches, the bias with its nr filter bypass held open from the start, the bias as drawn now (with its vref branch), the pump's DC sweep (benches/cp_dc.sp), the preset's settling and the tuning curves. The buffer was run at two of the sixteen bands.
