@@ -19,10 +19,11 @@ Vvref vref 0 pwl(0 0 300p {vdd/2})
 
 * SUPPLIES AND ENABLE
 * Supplies ramp from zero because the operating point with the ring held does not converge at full supply.
-* en is held low for 10 ns so that the foot charges the rail capacitor, then high for 10 ns.
+* en is held low for 10 ns so that the foot charges the rail capacitor, then high for 20 ns, which
+* holds 20 periods of band 0 at the bottom of the window at ss_cold (1.24 GHz).
 Vdd vdd 0 pwl(0 0 300p {vdd})
 Vr vddr 0 pwl(0 0 300p {vdd})
-Ven en 0 pwl(0 0 10n 0 10.02n {vdd} 20n {vdd} 20.02n 0)
+Ven en 0 pwl(0 0 10n 0 10.02n {vdd} 30n {vdd} 30.02n 0)
 
 * BAND 0, BOTTOM OF THE WINDOW
 Vclowlow vclowlow 0 0.2
@@ -71,7 +72,7 @@ Ndhighhigh2 dinhighhigh divhighhigh 0 0 nmos_lvt l=20n nfin=2
 .control
 set num_threads=1
 save all
-tran 1p 24n 0 1p
+tran 1p 34n 0 1p
 meas tran vsup find v(vdd) at=2n
 let vh = vsup/2
 meas tran ten when v(en)=$&vh rise=1
@@ -87,7 +88,7 @@ let tfirst = -1
 let t15 = -1
 let t20 = -1
 meas tran heldmin min v(taplowlow) from=8n to=9.95n
-meas tran stopmin min v(taplowlow) from=23n to=24n
+meas tran stopmin min v(taplowlow) from=33n to=34n
 meas tran tfirst when v(taplowlow)=$&vthr fall=1 td=$&ten
 meas tran t20 when v(taplowlow)=v(xvcolowlow.ring1) fall=20 td=$&ten
 meas tran t15 when v(taplowlow)=v(xvcolowlow.ring1) fall=15 td=$&ten
@@ -117,7 +118,7 @@ let tfirst = -1
 let t15 = -1
 let t20 = -1
 meas tran heldmin min v(taplowhigh) from=8n to=9.95n
-meas tran stopmin min v(taplowhigh) from=23n to=24n
+meas tran stopmin min v(taplowhigh) from=33n to=34n
 meas tran tfirst when v(taplowhigh)=$&vthr fall=1 td=$&ten
 meas tran t20 when v(taplowhigh)=v(xvcolowhigh.ring1) fall=20 td=$&ten
 meas tran t15 when v(taplowhigh)=v(xvcolowhigh.ring1) fall=15 td=$&ten
@@ -147,7 +148,7 @@ let tfirst = -1
 let t15 = -1
 let t20 = -1
 meas tran heldmin min v(taphighlow) from=8n to=9.95n
-meas tran stopmin min v(taphighlow) from=23n to=24n
+meas tran stopmin min v(taphighlow) from=33n to=34n
 meas tran tfirst when v(taphighlow)=$&vthr fall=1 td=$&ten
 meas tran t20 when v(taphighlow)=v(xvcohighlow.ring1) fall=20 td=$&ten
 meas tran t15 when v(taphighlow)=v(xvcohighlow.ring1) fall=15 td=$&ten
@@ -177,7 +178,7 @@ let tfirst = -1
 let t15 = -1
 let t20 = -1
 meas tran heldmin min v(taphighhigh) from=8n to=9.95n
-meas tran stopmin min v(taphighhigh) from=23n to=24n
+meas tran stopmin min v(taphighhigh) from=33n to=34n
 meas tran tfirst when v(taphighhigh)=$&vthr fall=1 td=$&ten
 meas tran t20 when v(taphighhigh)=v(xvcohighhigh.ring1) fall=20 td=$&ten
 meas tran t15 when v(taphighhigh)=v(xvcohighhigh.ring1) fall=15 td=$&ten
