@@ -29,23 +29,23 @@ time digitizer using a phase-locked loop" (Nagoya University, 2015), section 2.2
 | published | komring | reason |
 |---|---|---|
 | 33-stage ring, each stage starved by its own foot | 5 stages on one shared current foot, with an 8 pF rail capacitor across the ring | a core clock needs rate, not taps, and a current-fed ring rejects supply ripple |
-| foot gated by the control voltage | base and binary band legs of repeated ring-leg units mirrored from the bias, plus a source-degenerated tuning leg on vctrl | 16 bands, an oscillator gain the loop and trim can handle, and band steps that average their units' mismatch |
+| foot gated by the control voltage | base and binary band legs of repeated ring-leg units mirrored from the bias, plus a degenerated tuning pair, vctrl against vref, with tails of ring-leg units | 16 bands, an oscillator gain the loop and trim can handle, band steps that average their units' mismatch, and a tuning leg that follows the legs over temperature |
 | simple pump, control voltage stopped at 0.72 V | current-steering pump, cascoded sources built of four-device columns, dump node held at vctrl, 4-bit DAC | compliance over the control window at 0.665 V, matching at 15 mV per device, and a trimmable gain |
 | filter partly off chip, 3 kHz bandwidth | series R-C1 with shunt C2 on chip (8 kOhm, 18 pF, 0.62 pF) | 6 to 14 MHz bandwidth |
 | synchronous divide-by-32 counter | TSPC divide-by-2, then a programmable counter of 6 to 10 retimed by its clock | N = 12 to 20 from a 250 MHz reference |
-| none | beta-multiplier bias driving a servo that puts a fraction of vdd across a filter-type resistor, with the ring legs on a branch of their own behind a 4 MOhm, 32 pF filter | Iu R / vdd is a resistor ratio, and the bias's noise stays out of the ring |
+| none | beta-multiplier bias driving a servo that puts a fraction of vdd across a filter-type resistor for the pump, and a ring-leg feed of weak-inversion Vgs over R units behind a 4 MOhm, 32 pF filter | Iu R / vdd is a resistor ratio, the bias's noise stays out of the ring, and the ring's current falls with temperature as its speed rises |
 | none | komring_ctrl: start-up, band search, gain trim, reach check, lock and loss of lock, registers | the PVT spread of a 0.7 V ring |
 
 ## Blocks
 
 | block | ports | transistors | notes |
 |---|---|---|---|
-| bias | vdd vss en byp nb pb nr | 40 | beta multiplier, servo, Iu path of four-device columns, nr branch at 40 Iu with its filter and bypass switch |
+| bias | vdd vss en byp nb pb nr vref | 46 | beta multiplier, servo, Iu path of four-device columns, nr feed of Vgs over R sense units and a vdd over R share into a 160-unit bank with its filter and bypass switch, vref at vdd/2 behind 8 MOhm and 10 pF |
 | pfd | vdd vss ref fb up upb dn dnb | 44 | two reset flip-flops and a NAND, delayed reset for about 40 ps of overlap |
 | cp | vdd vss en up upb dn dnb d0 d1 d2 d3 nb pb vctrl | 76 | every current source a group of four-device slvt columns at Iu/2 |
 | lpf | vctrl vc1 vss | 0 | R 8k x rscale, C1 18p x cscale, C2 = C1/29 |
 | vpreset | vdd vss hold_lo hold_mid hold_hi vctrl vc1 | 16 | ladder taps at 37, 50 and 63% of vdd |
-| vco | vddr vss en nr vctrl b0 b1 b2 b3 tap | 27 | five-stage ring, base leg of 280 units, band legs of 40, 80, 160 and 320 units |
+| vco | vddr vss en nr vref vctrl b0 b1 b2 b3 tap | 32 | five-stage ring, base leg of 196 units, band legs of 62, 124, 248 and 496 units, tuning pair with tails of 160 units and Rt 360 Ohm x rscale |
 | vcobuf | vdd vss tap clkout divclk | 12 | AC-coupled self-biased first stage |
 | div2 | vdd vss clk rstb q | 14 | TSPC |
 | divn | vdd vss clk rstb m0 m1 m2 m3 fb | 72 | divide by M = 6 to 10, output retimed |
@@ -135,9 +135,9 @@ works on the netlist that signoff hands it.
    the trim's parabola until the one just run is within 0.02 mV of the target (Newton's method).
    That last point is the start voltage, so its frequency error (residual_freq_error_ppm) is
    measured rather than predicted.
-4. Start. Ideal switches hold vctrl and vc1 at the start voltage and nr at its settled level while
-   the supplies ramp, and release all three together at the ripple's zero crossing nearest the first
-   divided edge (10 ns). The dividers leave reset late enough (about 9.7 ns) that the first divided
+4. Start. Ideal switches hold vctrl and vc1 at the start voltage and nr and vref at their settled
+   levels while the supplies ramp, and release all four together at the ripple's zero crossing
+   nearest the first divided edge (10 ns). The dividers leave reset late enough (about 9.7 ns) that the first divided
    edge comes just after the release. One short run with no reference edge and the holds kept
    closed gives the time of the first divided edge. A second short run of the same deck keeps vctrl
    and vc1 held, releases nr and turns the pump off at the release, and its first five divided
@@ -148,11 +148,12 @@ works on the netlist that signoff hands it.
    mean of the edge error over one ripple period stays within 1 ps of the read window's mean, and
    nr_move_uv is the change of nr over the first ripple period.
 6. Model comparison. The same start with the reference 150 ps late runs 16 cycles at 2.9 ps (the
-   closed loop's time constant is near 5 cycles). A model fitted from this bench's own runs (the
-   lock band as a line through the frequency measured open loop at 2.9 ps, started as the loop
-   starts its ring, with the trim's slope,
-   the pump as measured at zero error, the filter by AC) runs the same step, and model_error_pct
-   is the largest gap over the transistor run's peak.
+   closed loop's time constant is near 5 cycles). The model bench's own fit of the corner, made
+   afresh by the same code (every band's tuning curve as measured, pump, detector, divider and
+   filter), runs the same step from the frequency offset measured open loop at 2.9 ps, the one
+   figure taken from this bench. model_error_pct is the largest gap over the transistor run's
+   peak, and model_error_kv_scaled_pct the same comparison with every tuning curve stretched by
+   1.3 about the lock point.
 7. Systematic offset and mismatch. benches/net_charge.sp gives the detector and pump's net charge
    at zero error, skew and idle leakage. benches/mismatch_pump.sp and benches/mismatch_legs.sp
    run 30 fixed seeds with 15 mV sigma on every transistor of bias, detector, pump and band legs;
@@ -163,8 +164,10 @@ works on the netlist that signoff hands it.
    offset.
 
 The deck of steps 4 to 6 is benches/loop.sp; Python sets only its .param lines. Every control
-comes from a 1 kOhm source with 20 ps edges, and the reference from 100 Ohm. The nr filter is held
-at the level the bias settles to with its bypass open until the release, and the bypass stays open.
+comes from a 1 kOhm source with 20 ps edges, and the reference from 100 Ohm. The nr and vref
+filters are held at the levels the bias settles to with its bypass open until the release, and the
+bypass stays open. `make ripple` runs the same bench at ff_cold with 50 mV of ripple, five times
+the specification's.
 
 ## How the oscillator bench runs
 
@@ -172,7 +175,8 @@ The oscillator bench (`python3 -m komring.bench osc`) reads the bands from a tab
 bench does, so that no band figure depends on how far a ring has settled after its start.
 
 1. Legs. A DC sweep gives every band's leg current against vctrl and the foot voltage, with the
-   bias at its own operating point and no voltage across the ring.
+   bias at its own operating point and no voltage across the ring. The tuning pair's reference side
+   drains to the ring's supply, outside the foot's source.
 2. Ring. The ring alone, its foot held by a source at 11 levels from 0.48 to 0.78 of vdd, gives
    frequency and current against the foot level. A band's operating point is where the ring's
    current meets its legs' current, and fmin, fmax, overlap, the gains and the lock band are read
