@@ -67,13 +67,13 @@ Schematic, wire 1. A worst case over several printed figures names the one it ca
 | divn | first | ratio at M = 6 to 10 | 2M | 2M | 2M | 2M | 2M | 2M |
 | divn | first | clock edges to fb after a second reset | as after the first | 2 | 2 | 2 | 2 | 2 |
 
-Every block that ran works at every crossing. With the band set redrawn, the oscillator's range is met at the four corners where the oscillator was judged, and the closest figure is band 0 at ff_hot_low, 6% under 3.0 GHz. The misses, in bold, are the oscillator's start bench at ss_cold, which stopped before it printed, and the current of the ring legs' bias at the fast crossings, from the compact run. The oscillator block is judged only when both of its benches print, so at ss_cold the two range figures are read from the buffer bench's tap edges (the vcobuf row of its results.md) and are not judged.
+Every block that ran works at every crossing. With the band set redrawn, the oscillator's range is met at the four corners where the oscillator was judged, and the closest figure is band 0 at ff_hot_low, 6% under 3.0 GHz. The misses, in bold, are the oscillator's start bench at ss_cold in that run, which stopped before it printed and passes since its en window was lengthened (below), and the current of the ring legs' bias at the fast crossings, from the compact run. The osc bench itself, on the drawn bias, puts band 0 at the window's bottom at 2.28 GHz at ff_hot_low and 2.35 GHz at ss_passive_low, and at 2.75 and 2.68 GHz at +3 sigma of the bias's and legs' 30 seeds (`python3 -m komring.bench osc --corner C`, schematic, wire 1).
 
 20 GHz is the top of the divider bench's sweep, so div2 divides at least that fast. The fb delay of divn moves by 0.03 to 0.05 ps over M = 6 to 10 at every corner, which the block table asks to be independent of M without a number.
 
 ## Failures
 
-- benches/vco_start.sp stopped at ss_cold with "measure t20 when(WHEN) : out of interval". Band 0 at 0.20 V runs at 1.24 GHz there, so the 20 falling edges that the settling measure counts after en take about 16 ns, and the deck holds en high for 10 ns only. The crossings count any error line as a failed run, so the start and held figures at ss_cold are missing and the oscillator block there counts as a miss. The deck was not changed in this run.
+- benches/vco_start.sp stopped at ss_cold in that run with "measure t20 when(WHEN) : out of interval". Band 0 at 0.20 V runs at 1.24 GHz there, so the 20 falling edges that the settling measure counts after en take about 16 ns, and the deck held en high for 10 ns only. It now holds en high for 20 ns, and `python3 -m komring.crossings --blocks vco --corners ss_cold --jobs 1 --folder build/crossings/vco_ss_cold` (4.1 CPU-minutes) passes there: start 18 ps, tap 0.03 mV under vddr once stopped, band 0 at 1.24 GHz and band 15 at 5.57 GHz.
 - The range figures come from the oscillator benches' own bias (3.5 uA x (vdd/0.7)/rscale a unit), which is flat in temperature. The bias as drawn gives a unit current that falls with temperature, so with it the cold crossings should run faster and the hot ones slower than listed. The osc bench, with the bias as drawn, was not run at the crossings, so this was not checked.
 - In the compact run the range missed 3.0 to 5.0 GHz at three crossings on the earlier band set (band 15 at 4.63 GHz at ss_cold, band 0 at 3.53 GHz at ff_hot_low and 3.33 GHz at ss_passive_low). The redrawn band set reads 5.57 GHz (not judged), 2.82 GHz and 2.65 GHz at those three.
 - With the nr diode and feed at 44 fins the nr bank's unit reads 0.0386 at ss_cold and 0.0391 at ss_passive_low, inside 5% of 0.04, and 0.0422 at ff_hot_low and 0.0424 at ff_passive_high, 5.5 and 6.1% over. The pump banks stay within 4% at every crossing. The larger diode and feed lift the unit at every corner, and at the fast crossings more than the 5% the block table allows. Both misses stand in signoff/pending. Before the change the unit read 8.7% under 0.04 at ss_cold and 12.6% under at ss_passive_low, because the follower into the nr branch had only 31 to 39 mV across it there (failure note on the ring-leg unit current at the slow crossings).
