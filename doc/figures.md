@@ -12,13 +12,19 @@ Every ring runs in a deck of its own, with its own bias, as on the chip. When se
 
 | corner | band 0 at the bottom | band 15 at the top | least overlap of adjacent bands |
 |---|---|---|---|
-| tt | 2.330 GHz | 5.975 GHz | 10.1% |
-| ss_hot | 2.482 GHz | 5.632 GHz | 8.2% |
-| ff_cold | 2.453 GHz | 6.857 GHz | 11.5% |
+| tt | 1.803 GHz | 7.029 GHz | 8.4% |
+| ss_hot | 1.691 GHz | 5.759 GHz | 6.6% |
+| ff_cold | 1.951 GHz | 8.597 GHz | 10.1% |
 
-The curves are close to straight. The slope of the band nearest 4 GHz at mid runs from 2.69 to 2.94 GHz/V at tt, 2.51 to 2.66 GHz/V at ss_hot and 3.12 to 3.47 GHz/V at ff_cold, lowest at the bottom of the window.
+The slope of the band nearest 4 GHz at mid falls from the bottom of the window to the top: 3.68 to
+2.72 GHz/V at tt (band 5), 2.52 to 2.19 GHz/V at ss_hot (band 7) and 5.20 to 3.38 GHz/V at
+ff_cold (band 3). At the bottom of the window the tuning pair's vctrl side leaves its tail little
+drop, so the low bands bend there, most at ff_cold, where the first step's slope is 1.3 times the
+band's secant over the window. The osc bench's slope at the lock point stays within 3% of the
+trim's secant at tt and ff_cold.
 
-Run: `python3 -m komring.plots tuning --folder build/faultplots/tuning`, 240 rings in 52.5 CPU-minutes. Wire 2 was not run.
+Run: `python3 -m komring.plots tuning --folder build/plots/tuning` on the redrawn band set, 240
+rings in 24.1 CPU-minutes. Wire 2 was not run.
 
 ## Lock transient
 
