@@ -291,3 +291,69 @@ covered here yet.
      - tests/test_netlist.py: band leg 0 compact against its 40 units at tt, DC, seeds 1 to 30
        (nominal within 1e-5, 1 sigma 4.38 against 4.06 uA). osc bench at tt, wire 1: the nominal
        figures equal to the last digit printed before and after.
+
+Review of the band-set redesign
+-------------------------------
+
+The redesign first tried on a copy (an nr feed that falls with temperature, legs as counts of
+ring-leg units, a tuning pair with tails on nr) was read again with free-running rings on the drawn
+bias at ff_hot and at tt from -40 to 125 C. The findings below are covered by the design now drawn
+in the tree (doc/band-set.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - C1
+     - The copy took the pair's vref from a divider on vddr, and every figure it met came from that.
+       A level made by the bias (the ladder's 0.4 vdd or a diode of leg units) sits too low and
+       lifts band 0 at ff_hot.
+     - range_low_3sigma lost at ff_hot
+     - vref is vdd/2 from a 5 kOhm over 5 kOhm divider in the bias, through 8 MOhm and 10 pF, with a
+       bypass switch that closes with nr's. It is a port of bias and vco, and the loop bench holds it
+       with nr at the start.
+     - bias operating points: vref 2.5 to 3.4 mV above vdd/2 at tt, ss and ff from -40 to 125 C. osc
+       bench at five corners: the range rows and the warm-up vctrl on that vref (datasheet).
+   * - C2
+     - The pair's Kv/f spread did not fit the 4-bit DAC: code under 3 at ff_cold or clamped at
+       ss_hot.
+     - bandwidth rows
+     - Rt 360 Ohm x rscale with tails of 160 units. Rt does not dominate the pair's 2/gm by a wide
+       margin, because at vctrl = vref the foot takes a whole tail, which must fit inside band 0.
+       With Rt at 270 Ohm ff_cold took code 2 at N = 12.
+     - model bench: trimmed codes 4 to 9 at tt, 6 to 14 at ss_hot and 3 to 6 at ff_cold over N = 12
+       to 20. Kv/f at the lock band then falls to 0.58 /V at ss_hot, under the budget's 0.7, and the
+       trim error to 18% (signoff/pending, kv-floor and trim-resolution).
+   * - C3
+     - The follower headroom row left out the servo's offset, which reaches the follower through og.
+     - follower out of saturation at ss_cold, -3 sigma
+     - The row is judged as the mean less 3 sigma of each follower's drain-source voltage over 30
+       seeds of the whole bias at ss_cold. Nrout is 48 one-fin units.
+     - bias crossings (signoff/pending, crossing-bias-headroom, until the row is run); nominal 143
+       mV (Nrout) and 171 mV (Ncf) at ss_cold.
+   * - C4
+     - A part locked at 25 C lost its window as the die warmed, and relocked with the spine clocked.
+     - lock lost in the field
+     - The temperature-tracking nr feed and tuning pair of C1 to C3.
+     - osc bench: warm-up vctrl inside 0.20 V to vdd - 0.20 V at the five corners. Model bench: a
+       part locked at -40 C warmed to 125 C over 100 us, and the reverse, holds lock without a band
+       change at tt, ss_hot and ff_cold on the model and in the logic's cocotb bench (doc/model.md).
+   * - C5
+     - The 10-cycle settling target was shorter than the loop's time constant allows.
+     - a target no loop of this bandwidth meets
+     - The target is settled within 1 ps of the read window's mean before the window opens, at
+       cycle 16.
+     - loop bench settling_cycles at six settings; ff_cold settles in 45 cycles on this band set
+       (signoff/pending, loop-settling).
+   * - C6
+     - A design that met the range rows was lost with its copy.
+     - work lost
+     - Work is done in the project's own repository, in a branch or a worktree a helper, and
+       committed as it goes. An attempt that is not adopted keeps its netlist change as a patch
+       beside its failure note.
+     - the tree's history: each step of the band set is a commit (doc/band-set.md).
