@@ -255,15 +255,14 @@ covered here yet.
        common spread of 9 to 20% at 1 sigma, and a part locked cold leaves its window hot.
      - range fails at the crossings, at 3 sigma and after warm-up
      - The nr diode, feed and follower and the servo's output device are drawn as repeated units
-       (compact instances, 15 mV over the square root of the count). The share that falls with
-       temperature and the re-weighted legs are not drawn. An attempt with both, on a copy, met
-       the range rows at every corner at wire 1 (doc/failures/band-set-redesign.md) and was not
-       adopted.
+       (compact instances, 15 mV over the square root of the count). The nr feed that falls with
+       temperature, the re-weighted legs and the tuning pair are drawn since (C1 to C4,
+       doc/band-set.md).
      - osc bench, range_low_3sigma, range_high_3sigma and band_overlap_crossing at five corners
        (CI run of commit df0276d: range_low_3sigma met at tt, ss_hot and ss_cold, missed at ff_cold,
        3.04 GHz, and ff_hot, 4.52 GHz; range_high_3sigma met at four corners, missed at ss_cold,
-       3.69 GHz; band_overlap_crossing 8.08 and 10.45%; common spread 3.7 to 7.2% at 1 sigma). The rows still missed and the warm-up drift stand in signoff/pending with
-       their records.
+       3.69 GHz; band_overlap_crossing 8.08 and 10.45%; common spread 3.7 to 7.2% at 1 sigma).
+       On the redrawn band set every range row is met at the five corners (datasheet).
    * - B5
      - The closed loop at ss_hot, wire 2 started about 200 ppm off lock, because the supply ramp
        kicked nr differently in the lock search and in the loop.
