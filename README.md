@@ -23,8 +23,10 @@ process. A 250 MHz reference and N = 12 to 20 give 3.0 to 5.0 GHz in 500 MHz ste
 The ring is current-fed. Its five inverters share a virtual ground that the foot feeds, and a
 rail capacitor across the ring holds the ring's own supply, so ripple on vddr lands across the
 foot's output resistance rather than across the inverters. The foot is a base leg and four binary
-band legs of repeated units mirrored from the bias, plus a source-degenerated tuning leg on
-vctrl. komring_ctrl (rtl/) starts the bias and the ring, searches the band, trims the pump DAC
+band legs of repeated units mirrored from the bias, plus a degenerated tuning pair that steers two
+tails of the same units between the foot and the ring supply, vctrl against vref (vdd/2). The
+bias feeds the units with a weak-inversion Vgs over R current that falls with temperature, so a
+part locked cold stays inside its control window as the die warms. komring_ctrl (rtl/) starts the bias and the ring, searches the band, trims the pump DAC
 against the measured oscillator gain, checks that the band reaches the target and watches for
 lock. It is the only part that is placed and routed, by the kit's stock OpenROAD flow.
 
