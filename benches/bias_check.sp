@@ -1,4 +1,4 @@
-bias check: Iu R / vdd, bank currents, off-state supply current and start-up after en
+bias check: Iu R / vdd, bank currents, leg unit and vref over temperature, off-state supply current and start-up after en
 .include $HEADER
 .include $NETLIST
 .param mismatch=0
@@ -19,7 +19,7 @@ Ren en_src en 1k
 Vbyp byp_src 0 dc 0 pwl(0 0 {toff} 0 {toff+100p} {vdd})
 Rbyp byp_src byp 1k
 
-Xbias vdd 0 en byp nb pb nr bias
+Xbias vdd 0 en byp nb pb nr vref bias
 
 * FILTER RESISTOR, READ BACK FOR ITS VALUE
 Rfilter rf 0 {8k*rscale}
@@ -36,6 +36,10 @@ Vrl rl 0 0.3
 Nrl1 rl nr rmid 0 nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)}
 Nrl2 rmid nr 0 0 nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)}
 Cnr nr 0 20f
+Ntr vdd vref tb 0 nmos_slvt l=20n nfin=1120 delvtrand={mismatch*agauss(0,15m,1)} $ tuning pair, reference side
+Ntb_a tb nr tbm 0 nmos_lvt l=20n nfin=320 delvtrand={mismatch*agauss(0,15m,1)/sqrt(160)} $ its tail of 160 units
+Ntb_b tbm nr 0 0 nmos_lvt l=20n nfin=320 delvtrand={mismatch*agauss(0,15m,1)/sqrt(160)} $ its tail of 160 units
+Cvref vref 0 {0.15f*wire}
 
 .control
 set num_threads=1
@@ -57,7 +61,9 @@ let nb_load_ua = -i(vnl) * 1e6
 let nr_load_ua = -i(vrl) * 1e6
 let supply_ua = -i(vdd) * 1e6
 let nr_drop_mv = (v(xbias.nrd) - v(nr)) * 1e3
+let vref_offset_mv = (v(vref) - v(vdd) / 2) * 1e3
 print iu_r_over_vdd iu_r_over_vdd_pb pb_bank_ua nb_bank_ua nr_bank_ua pb_load_ua nb_load_ua nr_load_ua supply_ua nr_drop_mv
+print vref_offset_mv
 
 * OFF, THEN START-UP
 * The step is held at 5 ps: with 100 ps steps the en edges stall the kit models at some corners.
@@ -76,5 +82,20 @@ let settled = inb[0]
 let late = (time gt 105n) * (abs(inb - settled) gt 0.01 * settled)
 let startup_ns = (vecmax(time * late) - 105n) * 1e9
 print off_supply_na nb_off_mv pb_off_mv nr_off_mv startup_ns
+
+* -40 AND 125 C
+* The corner's process, supply and passives at both ends of the temperature range, en high and the
+* bypass open. The leg unit is the replica's current.
+option temp=-40
+op
+let leg_unit_cold_ua = -i(vrl) * 1e6
+let vref_offset_cold_mv = (v(vref) - v(vdd) / 2) * 1e3
+print leg_unit_cold_ua vref_offset_cold_mv
+option temp=125
+op
+let leg_unit_hot_ua = -i(vrl) * 1e6
+let vref_offset_hot_mv = (v(vref) - v(vdd) / 2) * 1e3
+let leg_unit_ratio = leg_unit_hot_ua / op2.leg_unit_cold_ua
+print leg_unit_hot_ua vref_offset_hot_mv leg_unit_ratio
 .endc
 .end

@@ -10,7 +10,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import netlist
+from . import netlist, seeds
 from .bench import set_params
 from .spice import CORNERS, ROOT, Setting, SimulationError, run, values
 
@@ -21,7 +21,7 @@ WIRE = 1
 
 # benches of each block; blocks that share a bench run it once a corner
 BENCHES = {
-    "bias": "bias_check+bias_start",
+    "bias": "bias_check+bias_start+bias_headroom",
     "pfd": "pfd_check",
     "cp": "cp_leak",
     "lpf": "net_charge",
@@ -33,14 +33,25 @@ BENCHES = {
 }
 # decks in the order they run, each at every corner before the next
 RUN_ORDER = ["vco_start", "net_charge", "vcobuf_edges", "cp_leak", "vpreset_leak", "pfd_check", "bias_start",
-             "bias_check", "div_check"]
+             "bias_check", "bias_headroom", "div_check"]
+# Decks that draw the netlist's own mismatch run on the netlist as written, once for each of the
+# fixed seeds, and at the listed corners alone.
+SEEDED = {"bias_headroom": ["ss_cold"]}
+SEEDS = 30
 # The pump decks find their operating point by source stepping alone, which fails at some corners;
-# their own scripts then run them again with gmin stepping, and so do the crossings.
-FALLBACK = {"net_charge": {"source_stepping": 0}}
+# their own scripts then run them again with gmin stepping, and so do the crossings. The bias start
+# stalls on the en edge at one corner or another unless its step is held at 5 ps, which takes four
+# times the CPU time of its usual 20 ps.
+FALLBACK = {"net_charge": {"source_stepping": 0}, "bias_start": {"tstep": 5e-12}}
 MINUTES = 30  # wall-clock stop for one run, counted as a miss
 
 IU_R_OVER_VDD = 0.4 / 10  # the servo holds 0.4 vdd across Rb = 10 kOhm at 8 Iu, with R = 8 kOhm
-NR_UNITS = 40  # ring-leg units in the bias's nr bank, one Iu each
+LEG_RATIO = (0.6, 0.85)  # leg unit at 125 C over -40 C, the span the band set was drawn for
+VREF_OFFSET_MV = 5
+HEADROOM_MV = 100
+FOLLOWERS = ["nrout", "ncf"]
+SETTLE_NS = 400
+STARTS = [f"ramp{ramp}_edge{edge}" for ramp in ("1n", "1u") for edge in ("100p", "10n")]
 RINGS = ["lowlow", "lowhigh", "highlow", "highhigh"]
 MODES = range(6, 11)
 
@@ -97,16 +108,41 @@ def judge_bias(runs, corner):
     for name in ("iu_r_over_vdd", "iu_r_over_vdd_pb"):
         value = run.figure(name)
         verdicts.append(Verdict(name, value, f"{IU_R_OVER_VDD:g} +-5%", abs(value / IU_R_OVER_VDD - 1) <= 0.05))
-    # the ring legs mirror the nr bank, so its unit is held to the same ratio
-    setting = CORNERS[corner]
-    unit = run.figure("nr_bank_ua") * 1e-6 / NR_UNITS * 8e3 * setting.rscale / setting.vdd
-    verdicts.append(Verdict("nr_unit_r_over_vdd", unit, f"{IU_R_OVER_VDD:g} +-5%", abs(unit / IU_R_OVER_VDD - 1) <= 0.05))
+    low, high = LEG_RATIO
+    ratio = run.figure("leg_unit_ratio")
+    verdicts.append(Verdict("leg_unit_ratio", ratio, f"{low:g} to {high:g}", low <= ratio <= high))
+    name, offset = worst(run, ["vref_offset_mv", "vref_offset_cold_mv", "vref_offset_hot_mv"])
+    verdicts.append(Verdict("vref_offset_mv", offset, f"magnitude at most {VREF_OFFSET_MV:g}",
+                            abs(offset) <= VREF_OFFSET_MV, name))
     start = run.figure("startup_ns")
-    verdicts.append(Verdict("startup_ns", start, "0 to 400", 0 < start <= 400))
-    # the start with the nr bypass closed at en and opened 320 ns later, as the logic does it
+    verdicts.append(Verdict("startup_ns", start, f"0 to {SETTLE_NS:g}", 0 < start <= SETTLE_NS))
+    # every supply ramp and en edge of the start deck
     run = runs["bias_start"]
-    name, settle = worst(run, ["nr_settle_ns", "nb_settle_ns"], key=lambda value: math.inf if value <= 0 else value)
-    verdicts.append(Verdict("settle_ns", settle, "0 to 400", 0 < settle <= 400, name))
+    names = [f"{quantity}_settle_ns_{start}" for start in STARTS for quantity in ("unit", "nb", "nr", "vref")]
+    name, settle = worst(run, names, key=lambda value: math.inf if value <= 0 else value)
+    verdicts.append(Verdict("settle_ns", settle, f"0 to {SETTLE_NS:g}", 0 < settle <= SETTLE_NS, name))
+    if corner in SEEDED["bias_headroom"]:
+        if "bias_headroom" not in runs:
+            raise Missing(f"did not run: bias_headroom at {corner}")
+        verdicts += judge_headroom(runs["bias_headroom"])
+    return verdicts
+
+
+def judge_headroom(run):
+    """Mean less 3 sigma over the seeds of each nr feed follower's drain-source voltage."""
+    count = run.figure("seeds")
+    if count != SEEDS:
+        raise Missing(f"miss: {run.deck} ran {count:g} seeds, not {SEEDS}")
+    # a seed left at the zero-current rest state reads as ample headroom
+    on = run.figure("bias_on_mean") * count
+    verdicts = [Verdict("seeds_bias_on", on, f"all {SEEDS}", on == SEEDS)]
+    for follower in FOLLOWERS:
+        mean, sigma = run.figure(f"{follower}_vds_mv_mean"), run.figure(f"{follower}_vds_mv_sigma")
+        if sigma < 0:
+            raise Missing(f"miss: {run.deck} printed a negative sigma for {follower}")
+        value = mean - 3 * sigma
+        verdicts.append(Verdict(f"{follower}_headroom_mv", value, f"mean - 3 sigma at least {HEADROOM_MV:g}",
+                                value >= HEADROOM_MV))
     return verdicts
 
 
@@ -212,6 +248,8 @@ def judge(block, runs, corner):
         return JUDGES[block](runs, corner), None
     except Missing as missing:
         return None, str(missing)
+    except KeyError as deck:
+        return None, f"did not run: {deck.args[0]} at {corner}"
 
 
 # RUNS
@@ -248,6 +286,33 @@ def simulate(deck, corner, folder):
     return result
 
 
+def simulate_seeds(deck, corner, folder):
+    """A deck of benches/ that draws mismatch, run on the netlist as written once for each fixed seed,
+    with the seed in the corner header; the figures are each printed figure's statistics."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        path = ROOT / "benches" / f"{deck}.sp"
+        text = path.read_text()
+        if not re.search(r"(?m)^\.param\s+mismatch\s*=\s*1\s*$", text):
+            raise SimulationError(f"benches/{deck}.sp draws no mismatch")
+        # the first seed option wins, so a deck's own would fix every run to one draw
+        if re.search(r"(?m)^\.option\s+seed", text):
+            raise SimulationError(f"benches/{deck}.sp sets its own seed")
+        runs = [seeds.run_seed(path, CORNERS[corner], WIRE, seed, folder / f"seed{seed}")
+                for seed in range(1, SEEDS + 1)]
+        figures = seeds.summarize(runs)
+        figures["seeds"] = float(len(runs))
+        result = {"ok": True, "reason": "", "note": "", "figures": figures}
+    except (SimulationError, OSError, ValueError) as error:
+        result = {"ok": False, "reason": str(error), "figures": {}}
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result["cpu_min"] = ((after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)) / 60
+    (folder / "result.json").write_text(json.dumps(result, indent=1))
+    return result
+
+
 def load(deck, corner, folder):
     path = Path(folder) / "result.json"
     if not path.exists():
@@ -267,11 +332,14 @@ def run_all(decks, corners, root, jobs, reuse):
         pending = {}
         for deck in decks:
             for corner in corners:
+                if deck in SEEDED and corner not in SEEDED[deck]:
+                    continue
                 folder = Path(root) / f"{deck}_{corner}"
                 if reuse and (folder / "result.json").exists():
                     runs[corner, deck] = load(deck, corner, folder)
                 else:
-                    pending[corner, deck] = pool.submit(simulate, deck, corner, folder)
+                    task = simulate_seeds if deck in SEEDED else simulate
+                    pending[corner, deck] = pool.submit(task, deck, corner, folder)
         for (corner, deck), future in pending.items():
             data = future.result()
             runs[corner, deck] = Run(deck, corner, data["ok"], data["reason"], data["figures"], data["cpu_min"],
@@ -332,8 +400,10 @@ def markdown(results, runs, corners, blocks, extra):
                 rows.append(f"| did not run at {corner}: {runs[corner, deck].reason} |" + " |" * len(corners))
     rows += ["", "| bench | " + " | ".join(corners) + " | total |", "|---|" + "---|" * (len(corners) + 1)]
     for deck in dict.fromkeys(deck for _, deck in runs):
-        minutes = [runs[corner, deck].cpu_min for corner in corners]
-        rows.append(f"| {deck} | " + " | ".join(f"{value:.2f}" for value in minutes) + f" | {sum(minutes):.2f} |")
+        minutes = [runs[corner, deck].cpu_min if (corner, deck) in runs else None for corner in corners]
+        cells = ["-" if value is None else f"{value:.2f}" for value in minutes]
+        total = sum(value for value in minutes if value is not None)
+        rows.append(f"| {deck} | " + " | ".join(cells) + f" | {total:.2f} |")
     total = sum(run.cpu_min for run in runs.values())
     rows.append(f"\nCPU minutes of all runs: {total:.1f} (wire {WIRE:g}, schematic)")
     rows += [f"\n{run.deck} at {run.corner}: {run.note}" for run in runs.values() if run.note]
@@ -371,7 +441,8 @@ def main(argv=None):
     results, failed = {}, 0
     for block in blocks:
         for corner in corners:
-            verdicts, reason = judge(block, {deck: runs[corner, deck] for deck in decks}, corner)
+            verdicts, reason = judge(block, {deck: runs[corner, deck] for deck in decks if (corner, deck) in runs},
+                                     corner)
             results[block, corner] = verdicts, reason
             failed += reason is not None or not all(item.ok for item in verdicts)
             print(line(block, corner, verdicts, reason), flush=True)

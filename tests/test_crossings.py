@@ -9,8 +9,11 @@ from komring.crossings import Missing, Run
 def passing_figures():
     """Figures of every crossing bench as a healthy run at tt prints them."""
     figures = {
-        "bias_check": {"iu_r_over_vdd": 0.0410, "iu_r_over_vdd_pb": 0.0402, "nr_bank_ua": 138.0, "startup_ns": 35.0},
-        "bias_start": {"nr_settle_ns": 220.0, "nb_settle_ns": 140.0},
+        "bias_check": {"iu_r_over_vdd": 0.0410, "iu_r_over_vdd_pb": 0.0402, "startup_ns": 35.0, "leg_unit_ratio": 0.72,
+                       "vref_offset_mv": 1.3, "vref_offset_cold_mv": 1.4, "vref_offset_hot_mv": 1.4},
+        "bias_start": {},
+        "bias_headroom": {"seeds": 30.0, "bias_on_mean": 1.0, "nrout_vds_mv_mean": 132.0, "nrout_vds_mv_sigma": 6.0,
+                          "ncf_vds_mv_mean": 170.0, "ncf_vds_mv_sigma": 3.5},
         "pfd_check": {"up_upb_skew_ps": 1.2, "dn_dnb_skew_ps": 0.8, "full_on_ps": 28.0},
         "cp_leak": {f"off_s{state}_v{point}_na": -0.05 * (state + point + 1) for state in range(4) for point in range(3)},
         "net_charge": {"lpf_r_kohm": 8.0, "lpf_c1_pf": 18.0, "lpf_c2_pf": 18 / 29},
@@ -19,6 +22,9 @@ def passing_figures():
         "vcobuf_edges": {},
         "div_check": {"div2_fmax_ghz": 10.0},
     }
+    for start in crossings.STARTS:
+        figures["bias_start"] |= {f"unit_settle_ns_{start}": 75.0, f"nb_settle_ns_{start}": 7.0,
+                                  f"nr_settle_ns_{start}": 70.0, f"vref_settle_ns_{start}": 250.0}
     for ring in crossings.RINGS:
         figures["vco_start"] |= {f"{ring}_start_ns": 0.02, f"{ring}_held_drop_v": 0.01, f"{ring}_stopped_drop_v": 0.02}
     for ring, edges in (("band0_low", 250.0), ("band15_high", 620.0)):
@@ -59,16 +65,79 @@ def test_bias_ratio_off_by_more_than_five_percent_fails():
     assert not verdicts("bias", figures)["iu_r_over_vdd"].ok
 
 
-def test_nr_unit_is_judged_against_the_corner_resistor_and_supply():
-    # 40 units of 3.5 uA at tt: 3.5 uA x 8 kOhm / 0.7 V = 0.04
+def test_leg_unit_ratio_is_judged_within_its_band():
     figures = passing_figures()
-    figures["bias_check"]["nr_bank_ua"] = 140.0
-    assert verdicts("bias", figures)["nr_unit_r_over_vdd"].value == pytest.approx(0.04)
-    # the same current at ss_passive_low (6.4 kOhm, 0.665 V) reads 0.0337, 16% low
-    found = verdicts("bias", figures, "ss_passive_low")["nr_unit_r_over_vdd"]
-    assert found.value == pytest.approx(3.5e-6 * 6.4e3 / 0.665) and not found.ok
-    figures["bias_check"]["nr_bank_ua"] = 70.0
-    assert not verdicts("bias", figures)["nr_unit_r_over_vdd"].ok
+    assert verdicts("bias", figures)["leg_unit_ratio"].value == 0.72
+    # a unit that rises hot (the ratio inverted) or one that falls twice as far
+    for ratio in (1 / 0.72, 0.36, 0.59, 0.86):
+        figures["bias_check"]["leg_unit_ratio"] = ratio
+        assert not verdicts("bias", figures)["leg_unit_ratio"].ok
+    for ratio in (0.6, 0.85):
+        figures["bias_check"]["leg_unit_ratio"] = ratio
+        assert verdicts("bias", figures)["leg_unit_ratio"].ok
+
+
+def test_vref_worst_offset_is_picked_in_either_order():
+    names = ["vref_offset_mv", "vref_offset_cold_mv", "vref_offset_hot_mv"]
+    for worst in names:
+        for sign in (1, -1):
+            figures = passing_figures()
+            figures["bias_check"] |= {name: -2.0 * sign for name in names}
+            figures["bias_check"][worst] = 5.5 * sign
+            found = verdicts("bias", figures)["vref_offset_mv"]
+            assert found.source == worst and found.value == 5.5 * sign and not found.ok
+    figures = passing_figures()
+    figures["bias_check"]["vref_offset_hot_mv"] = -5.0
+    assert verdicts("bias", figures)["vref_offset_mv"].ok
+
+
+def test_follower_headroom_is_mean_less_three_sigma_at_ss_cold():
+    figures = passing_figures()
+    found = verdicts("bias", figures, "ss_cold")
+    assert found["nrout_headroom_mv"].value == pytest.approx(132.0 - 18.0) and found["nrout_headroom_mv"].ok
+    assert found["ncf_headroom_mv"].value == pytest.approx(170.0 - 10.5) and found["ncf_headroom_mv"].ok
+    # 99 mV at -3 sigma fails, where the mean plus 3 sigma or less one sigma would pass
+    figures["bias_headroom"]["nrout_vds_mv_sigma"] = 11.0
+    found = verdicts("bias", figures, "ss_cold")["nrout_headroom_mv"]
+    assert found.value == pytest.approx(99.0) and not found.ok
+    figures = passing_figures()
+    figures["bias_headroom"] |= {"ncf_vds_mv_mean": 95.0, "ncf_vds_mv_sigma": 0.0}
+    found = verdicts("bias", figures, "ss_cold")
+    assert not found["ncf_headroom_mv"].ok and found["nrout_headroom_mv"].ok
+
+
+def test_follower_headroom_fails_when_a_seed_left_the_bias_off():
+    figures = passing_figures()
+    figures["bias_headroom"]["bias_on_mean"] = 29 / 30
+    found = verdicts("bias", figures, "ss_cold")
+    assert found["seeds_bias_on"].value == pytest.approx(29) and not found["seeds_bias_on"].ok
+    assert found["nrout_headroom_mv"].ok
+
+
+def test_follower_headroom_is_judged_at_ss_cold_alone():
+    assert "nrout_headroom_mv" not in verdicts("bias", passing_figures(), "tt")
+    figures = passing_figures()
+    del figures["bias_headroom"]
+    assert "ncf_headroom_mv" not in verdicts("bias", figures, "ff_hot")
+    found, reason = crossings.judge("bias", runs_of(figures, "ss_cold"), "ss_cold")
+    assert found is None and "bias_headroom" in reason
+
+
+def test_follower_headroom_with_garbled_seeds_is_a_miss():
+    for key, value in (("seeds", 29.0), ("nrout_vds_mv_sigma", -6.0), ("ncf_vds_mv_mean", float("nan")),
+                       ("bias_on_mean", float("inf"))):
+        figures = passing_figures()
+        figures["bias_headroom"][key] = value
+        found, reason = crossings.judge("bias", runs_of(figures, "ss_cold"), "ss_cold")
+        assert found is None and reason.startswith("miss")
+    figures = passing_figures()
+    del figures["bias_headroom"]["ncf_vds_mv_sigma"]
+    found, reason = crossings.judge("bias", runs_of(figures, "ss_cold"), "ss_cold")
+    assert found is None and "ncf_vds_mv_sigma" in reason
+    runs = runs_of(passing_figures(), "ss_cold")
+    runs["bias_headroom"] = Run("bias_headroom", "ss_cold", False, "seed 7: timestep too small", {}, 0.3)
+    found, reason = crossings.judge("bias", runs, "ss_cold")
+    assert found is None and "seed 7" in reason
 
 
 def test_bias_start_past_400_ns_or_never_fails():
@@ -80,19 +149,27 @@ def test_bias_start_past_400_ns_or_never_fails():
 
 
 def test_bias_latest_settling_is_picked_in_either_order():
-    for nr, nb in ((420.0, 150.0), (150.0, 420.0)):
+    late, early = "vref_settle_ns_ramp1n_edge100p", "unit_settle_ns_ramp1u_edge10n"
+    for first, second in ((420.0, 150.0), (150.0, 420.0)):
         figures = passing_figures()
-        figures["bias_start"] = {"nr_settle_ns": nr, "nb_settle_ns": nb}
+        figures["bias_start"] |= {late: first, early: second}
         found = verdicts("bias", figures)
-        name = "nr_settle_ns" if nr > nb else "nb_settle_ns"
-        assert found["settle_ns"].source == name
+        assert found["settle_ns"].source == (late if first > second else early)
         assert found["settle_ns"].value == 420.0 and not found["settle_ns"].ok
 
 
 def test_bias_start_that_never_settled_fails():
     figures = passing_figures()
-    figures["bias_start"]["nr_settle_ns"] = -10.0  # no sample late, which the bench cannot tell from a bad run
-    assert not verdicts("bias", figures)["settle_ns"].ok
+    figures["bias_start"]["nr_settle_ns_ramp1u_edge100p"] = -10.0  # no late sample, as from a broken run
+    found = verdicts("bias", figures)["settle_ns"]
+    assert found.source == "nr_settle_ns_ramp1u_edge100p" and not found.ok
+
+
+def test_bias_start_missing_one_start_is_a_miss():
+    figures = passing_figures()
+    del figures["bias_start"]["vref_settle_ns_ramp1u_edge10n"]
+    found, reason = crossings.judge("bias", runs_of(figures), "tt")
+    assert found is None and "vref_settle_ns_ramp1u_edge10n" in reason
 
 
 def test_pfd_worst_skew_is_picked_in_either_order():
@@ -282,6 +359,21 @@ def test_pump_deck_is_run_again_with_gmin_stepping_after_a_failure(tmp_path, mon
     assert "timestep too small" in result["note"]
 
 
+def test_bias_start_is_run_again_at_a_5_ps_step_after_a_failure(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(text, folder, name, minutes):
+        decks.append(text)
+        if len(decks) == 1:
+            raise crossings.SimulationError("timestep too small at xbias.enb")
+        return "unit_settled_ua = 3.44\n"
+
+    monkeypatch.setattr(crossings, "run", fake_run)
+    result = crossings.simulate("bias_start", "ff_cold", tmp_path)
+    assert result["ok"] and "xbias.enb" in result["note"]
+    assert "tstep=20p" in decks[0] and "tstep=5e-12" in decks[1]
+
+
 def test_other_decks_are_not_run_again(tmp_path, monkeypatch):
     def fake_run(text, folder, name, minutes):
         raise crossings.SimulationError("timestep too small")
@@ -315,3 +407,69 @@ def test_main_fails_when_a_result_is_garbled(tmp_path):
     (tmp_path / "cp_leak_tt/result.json").write_text("not json")
     assert crossings.main(["--reuse", "--corners", "tt", "--folder", str(tmp_path)]) == 1
     assert "cp_leak_tt/result.json is garbled" in (tmp_path / "results.md").read_text()
+
+
+# SEEDED RUNS
+
+def seeded_deck(tmp_path, monkeypatch, text):
+    (tmp_path / "benches").mkdir(exist_ok=True)
+    (tmp_path / "benches/bias_headroom.sp").write_text(text)
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+
+
+HEADROOM_DECK = "bias headroom\n.include $HEADER\n.include $NETLIST\n.param mismatch=1\n.end\n"
+
+
+def test_seeded_deck_summarizes_every_seed(tmp_path, monkeypatch):
+    seeded_deck(tmp_path, monkeypatch, HEADROOM_DECK)
+    drawn = []
+
+    def fake_seed(deck, corner, wire, seed, folder):
+        drawn.append(seed)
+        return {"nrout_vds_mv": 130.0 + (6.0 if seed % 2 else -6.0), "bias_on": 1.0}
+
+    monkeypatch.setattr(crossings.seeds, "run_seed", fake_seed)
+    result = crossings.simulate_seeds("bias_headroom", "ss_cold", tmp_path / "run")
+    assert result["ok"] and drawn == list(range(1, 31))
+    figures = result["figures"]
+    assert figures["seeds"] == 30 and figures["nrout_vds_mv_mean"] == pytest.approx(130.0)
+    assert figures["nrout_vds_mv_sigma"] == pytest.approx(6.0 * (30 / 29) ** 0.5)
+    run = crossings.load("bias_headroom", "ss_cold", tmp_path / "run")
+    assert run.ok and run.figure("seeds") == 30
+
+
+def test_seeded_deck_fails_on_one_failed_seed(tmp_path, monkeypatch):
+    seeded_deck(tmp_path, monkeypatch, HEADROOM_DECK)
+
+    def fake_seed(deck, corner, wire, seed, folder):
+        if seed == 17:
+            raise crossings.SimulationError("seed 17: timestep too small")
+        return {"nrout_vds_mv": 130.0}
+
+    monkeypatch.setattr(crossings.seeds, "run_seed", fake_seed)
+    result = crossings.simulate_seeds("bias_headroom", "ss_cold", tmp_path / "run")
+    assert not result["ok"] and "seed 17" in result["reason"]
+
+
+def test_seeded_deck_without_mismatch_or_with_its_own_seed_is_refused(tmp_path, monkeypatch):
+    for text in (HEADROOM_DECK.replace("mismatch=1", "mismatch=0"), ".option seed=3\n" + HEADROOM_DECK):
+        seeded_deck(tmp_path, monkeypatch, text)
+        monkeypatch.setattr(crossings.seeds, "run_seed", lambda *args: pytest.fail("a seed was run"))
+        result = crossings.simulate_seeds("bias_headroom", "ss_cold", tmp_path / "run")
+        assert not result["ok"]
+
+
+def test_main_judges_the_seeded_run_at_ss_cold_alone(tmp_path):
+    figures = passing_figures()
+    write_results(tmp_path, {deck: found for deck, found in figures.items() if deck != "bias_headroom"})
+    write_results(tmp_path, {deck: found for deck, found in figures.items() if deck != "bias_headroom"}, "ss_cold")
+    write_results(tmp_path, {"bias_headroom": figures["bias_headroom"]}, "ss_cold")
+    assert crossings.main(["--reuse", "--blocks", "bias", "--corners", "tt,ss_cold", "--folder", str(tmp_path)]) == 0
+    table = (tmp_path / "results.md").read_text()
+    assert "| bias | bias_check+bias_start+bias_headroom | nrout_headroom_mv | mean - 3 sigma at least 100 | - | 114 pass |" \
+        in table
+    assert "| bias_headroom | - | 0.50 | 0.50 |" in table
+    (tmp_path / "bias_headroom_ss_cold/result.json").write_text(json.dumps(
+        {"ok": False, "reason": "seed 3: timestep too small", "figures": {}, "cpu_min": 0.1}))
+    assert crossings.main(["--reuse", "--blocks", "bias", "--corners", "tt,ss_cold", "--folder", str(tmp_path)]) == 1
+    assert "did not run: bias_headroom: seed 3" in (tmp_path / "results.md").read_text()
