@@ -16,7 +16,8 @@ Xbias vdd 0 vdd 0 nb pb nr vref bias
 Vrl rl 0 0.3
 Nrl1 rl nr rmid 0 nmos_lvt l=20n nfin=2 $ one ring-leg unit
 Nrl2 rmid nr 0 0 nmos_lvt l=20n nfin=2 $ one ring-leg unit
-Ntr vdd vref tb 0 nmos_slvt l=20n nfin=1120 $ tuning pair, reference side
+Vddr vddr 0 {vdd}
+Ntr vddr vref tb 0 nmos_slvt l=20n nfin=1120 $ tuning pair, reference side, on the ring's supply
 Ntb_a tb nr tbm 0 nmos_lvt l=20n nfin=320 $ its tail of 160 units
 Ntb_b tbm nr 0 0 nmos_lvt l=20n nfin=320 $ its tail of 160 units
 Vnl nl 0 0.15

@@ -33,7 +33,8 @@ Vrl rl 0 0.3
 Nrl1 rl nr rmid 0 nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ one ring-leg unit
 Nrl2 rmid nr 0 0 nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,1)} $ one ring-leg unit
 Cnr nr 0 20f
-Ntr vdd vref tb 0 nmos_slvt l=20n nfin=1120 delvtrand={mismatch*agauss(0,15m,1)} $ tuning pair, reference side
+Vddr vddr 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+Ntr vddr vref tb 0 nmos_slvt l=20n nfin=1120 delvtrand={mismatch*agauss(0,15m,1)} $ tuning pair, reference side, on the ring's supply
 Ntb_a tb nr tbm 0 nmos_lvt l=20n nfin=320 delvtrand={mismatch*agauss(0,15m,1)/sqrt(160)} $ its tail of 160 units
 Ntb_b tbm nr 0 0 nmos_lvt l=20n nfin=320 delvtrand={mismatch*agauss(0,15m,1)/sqrt(160)} $ its tail of 160 units
 Cvref vref 0 {0.15f*wire}

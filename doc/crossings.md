@@ -12,14 +12,16 @@ The corners that signoff runs move process, supply, temperature and the passives
 
 ## Benches and limits
 
-Every figure below is from the schematic at wire 1, with repeated transistors merged, which is exact at zero mismatch to about 5 ppm of current. The limits are those of the block table in "komring architecture" (Blocks and ports) and the specification's range row. Where the block table gives a limit at ss_hot alone (the leakage of the pump and the preset), we hold every crossing to it.
+Every figure below is from the schematic at wire 1, with repeated transistors merged, which is exact at zero mismatch to about 5 ppm of current. The limits are those of the block table in "komring architecture" (Blocks and ports) and the specification's range row. Where the block table gives a limit at ss_hot alone (the leakage of the pump and the preset), we hold every crossing to it. The ring legs' unit no longer follows vdd over R, so its row holds the unit's fall with temperature to the span the band set was drawn for, and the followers that feed it to their headroom.
 
 | block | bench | judged | limit |
 |---|---|---|---|
 | bias | benches/bias_check.sp | Iu R / vdd from the nb bank (pump down side) and the pb bank (up side) | 0.04 within 5% |
-| | | the same ratio for one unit of the nr bank, which the ring legs mirror | 0.04 within 5% |
+| | | one ring-leg unit at 125 C over -40 C, at the corner's process, supply and passives | 0.6 to 0.85 |
+| | | vref less vdd/2 at the corner's temperature, -40 C and 125 C, worst of the three | 5 mV |
 | | | start of the Iu feed after en, nr bypass closed | 400 ns |
-| | benches/bias_start.sp | ring-leg unit and the pump's nb load within 1% of settled, bypass opened 320 ns after en | 400 ns |
+| | benches/bias_start.sp | ring-leg unit and the pump's nb load within 1%, nr and vref within 1 mV of the operating point, after a 1 ns and a 1 us supply ramp, each with a 100 ps and a 10 ns en edge, bypass opened 320 ns after en | 400 ns |
+| | benches/bias_headroom.sp | drain-source voltage of each nr feed follower (Nrout, Ncf), mean less 3 sigma over 30 seeds of every bias device's mismatch, at ss_cold alone | at least 100 mV |
 | pfd | benches/pfd_check.sp | skew of up against upb and dn against dnb, worse of the two | 3 ps |
 | | | time with both up and dn above 90% of vdd at zero error | above 0 |
 | cp | benches/cp_leak.sp | current into vctrl with the pump off, every up and down state, vctrl at 0.20 V, mid and vdd - 0.20 V | 10 nA |
@@ -42,11 +44,6 @@ Schematic, wire 1. A worst case over several printed figures names the one it ca
 
 | block | figure | limit | tt | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|---|---|
-| bias | Iu R / vdd, nb bank | 0.038 to 0.042 | 0.0406 | 0.0398 | 0.0415 | 0.0401 | 0.0413 |
-| bias | Iu R / vdd, pb bank | 0.038 to 0.042 | 0.0398 | 0.0395 | 0.0401 | 0.0396 | 0.0398 |
-| bias | nr unit R / vdd (ring legs) | 0.038 to 0.042 | 0.0407 | 0.0386 | **0.0422** | 0.0391 | **0.0424** |
-| bias | Iu feed start, bypass closed | 400 ns | 1.7 ns | 2.7 ns | 1.1 ns | 1.4 ns | 2.0 ns |
-| bias | leg unit settled, bypass opened at 320 ns | 400 ns | 135 ns | 210 ns | 92 ns | 118 ns | 149 ns |
 | pfd | output skew, worse pair | 3 ps | 0.69 ps | 0.22 ps | 0.83 ps | 0.90 ps | 0.60 ps |
 | pfd | both outputs fully on | above 0 | 25.0 ps | 29.7 ps | 23.9 ps | 32.5 ps | 19.5 ps |
 | cp | off-state current, worst | 10 nA | 0.20 nA | 0.11 nA | 0.62 nA | 0.39 nA | 0.32 nA |
@@ -62,7 +59,24 @@ Schematic, wire 1. A worst case over several printed figures names the one it ca
 | divn | ratio at M = 6 to 10 | 2M | 2M | 2M | 2M | 2M | 2M |
 | divn | clock edges to fb after a second reset | as after the first | 2 | 2 | 2 | 2 | 2 |
 
-Every block works at every crossing. The misses, in bold, are the oscillator's range and the current of the ring legs' bias at the fast crossings.
+Every block works at every crossing. The misses, in bold, are the oscillator's range. The bias's rows are in the next section.
+
+### Bias
+
+The bias was redrawn with an nr feed that falls with temperature and a vref output, and its rows were run at all eight corners (`python3 -m komring.crossings --blocks bias --corners tt,ss_hot,ff_cold,ss_cold,ff_hot,ff_hot_low,ss_passive_low,ff_passive_high --jobs 2`, 34.4 CPU-minutes). The settling row is the latest of the four starts and four quantities.
+
+| figure | limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | ff_hot_low | ss_passive_low | ff_passive_high |
+|---|---|---|---|---|---|---|---|---|---|
+| Iu R / vdd, nb bank | 0.038 to 0.042 | 0.04061 | 0.04110 | 0.04067 | 0.03983 | **0.04200** | 0.04148 | 0.04012 | 0.04129 |
+| Iu R / vdd, pb bank | 0.038 to 0.042 | 0.03980 | 0.04000 | 0.03971 | 0.03952 | 0.04033 | 0.04010 | 0.03964 | 0.03982 |
+| leg unit, 125 C over -40 C | 0.6 to 0.85 | 0.724 | 0.731 | 0.729 | 0.731 | 0.729 | 0.714 | 0.760 | 0.700 |
+| vref less vdd/2, worst of the corner's temperature, -40 and 125 C | 5 mV | 1.43 mV | 0.98 mV | 2.37 mV | 0.98 mV | 2.37 mV | 1.79 mV | 1.30 mV | 2.11 mV |
+| Iu feed start, bypass closed | 400 ns | 1.2 ns | 1.3 ns | 1.0 ns | 1.7 ns | 0.8 ns | 0.9 ns | 1.1 ns | 1.4 ns |
+| leg unit, nb load, nr and vref settled, bypass opened at 320 ns | 400 ns | 201 ns | **never** | 124 ns | 277 ns | 145 ns | 142 ns | 157 ns | 259 ns |
+| Nrout headroom, mean less 3 sigma | 100 mV | | | | **89.1 mV** | | | | |
+| Ncf headroom, mean less 3 sigma | 100 mV | | | | 160.3 mV | | | | |
+
+vref sets the settling row at every corner. The leg unit is within 1% by 33 to 90 ns, nr within 1 mV by 31 to 84 ns and the nb load within 1% by 9 ns. The 30 seeds at ss_cold put Nrout at 144.5 mV with a sigma of 18.5 mV, and Ncf at 170.8 mV with a sigma of 3.5 mV. Every seed left the bias on.
 
 The bias, pump, filter and oscillator rows were run again after the netlists were written in compact form, with the nr diode and feed at 44 fins (`python3 -m komring.crossings --blocks bias,cp,lpf,vco --jobs 1`, 27.6 CPU-minutes, 5 of 20 block runs missed). The other rows come from the earlier run. 20 GHz is the top of the divider bench's sweep, so div2 divides at least that fast. The fb delay of divn moves by 0.03 to 0.05 ps over M = 6 to 10 at every corner, which the block table asks to be independent of M without a number.
 
@@ -70,7 +84,11 @@ The bias, pump, filter and oscillator rows were run again after the netlists wer
 
 - The oscillator's range misses 3.0 to 5.0 GHz at three crossings: band 15 at the top of the window reaches only 4.63 GHz at ss_cold, and band 0 at the bottom starts at 3.53 GHz at ff_hot_low and 3.33 GHz at ss_passive_low. The leg currents follow vdd over a resistor, and at the same Iu the ring runs faster hot than cold. The signed-off corners pair these so that they cancel, and the crossings pair them so that they add. The failure note on the range at three crossings has the figures. The circuits were not changed, so the three cases stand as listed misses. These figures come from the oscillator benches' own bias (3.5 uA x (vdd/0.7)/rscale a unit, that is 0.04 exactly). The osc bench, with the bias as drawn, was not run at the crossings.
 - ff_passive_high reaches 5.0 GHz with 1% to spare, so it is close to the same miss.
-- With the nr diode and feed at 44 fins the nr bank's unit reads 0.0386 at ss_cold and 0.0391 at ss_passive_low, inside 5% of 0.04, and 0.0422 at ff_hot_low and 0.0424 at ff_passive_high, 5.5 and 6.1% over. The pump banks stay within 4% at every crossing. The larger diode and feed lift the unit at every corner, and at the fast crossings more than the 5% the block table allows. Both misses stand in signoff/pending. Before the change the unit read 8.7% under 0.04 at ss_cold and 12.6% under at ss_passive_low, because the follower into the nr branch had only 31 to 39 mV across it there (failure note on the ring-leg unit current at the slow crossings).
+- With the bypass opened 256 ns after en, as komring_seq does, vref stands 1.0 to 2.3 mV short of its operating point at ss_hot, ss_cold and ff_passive_high, against 1 mV. benches/bias_start.sp therefore keeps 320 ns, where ss_hot still misses by 0.13 mV. Cvref at 5 pF clears every corner at 256 ns on a copy (failure note on vref's settling, with its patch).
+- Nrout, the vdd over R follower of the nr feed, keeps 89.1 mV at -3 sigma at ss_cold, because xr follows the servo's own offset (sigma 17 mV on x). Nrout at 24 units with Rbr at 1.35 kOhm gives 132.9 mV on a copy (failure note on Nrout's headroom, with its patch).
+- The nb bank reads 0.04200 at ff_hot, 0.01% past the 5%. The pump banks were not changed, and ff_hot had not been run in the crossings before. As the bias netlist notes, the nb feed's drain sits about 0.12 V under the pb bank's, which adds its share to the nb bank at every corner.
+- The 20 ps step of benches/bias_start.sp stalled at xbias.enb on the 100 ps en edge at ss_cold, ff_hot and ff_passive_high, and the crossings ran the deck again at 5 ps (7.5 to 8.2 CPU-minutes with the first attempt). The figures at those corners come from the second run.
+- With en low, benches/bias_check.sp reads 653 uA of supply current at ss_cold, because the sense loop of the nr feed holds itself on. The crossings do not judge it. Ncg_off at four fins turns the loop off on a copy (failure note on the sense loop that stays on, with its patch). At the other corners the off current is 45 nA to 25.5 uA, the most at the hot corners.
 - benches/net_charge.sp found no operating point by source stepping alone at ss_cold and ff_passive_high ("timestep too small" at the initial point, node xbias.enb), and in the later run at ff_passive_high alone. As in the loop bench's own fallback, the run was made again with gmin stepping (source_stepping=0), which solved. The filter's figures come from that second run (failure note on the net charge operating point).
 - With a fixed 1 ps step, benches/cp_pulse.sp did not finish within 8.6 CPU-minutes on the reworked pump. The failure note on the pulse testbench gives the cause and the shorter deck.
 
