@@ -12,14 +12,16 @@ The corners that signoff runs move process, supply, temperature and the passives
 
 ## Benches and limits
 
-Every figure below is from the schematic at wire 1, with repeated transistors merged, which is exact at zero mismatch to about 5 ppm of current. The limits are those of the block table in "komring architecture" (Blocks and ports) and the specification's range row. Where the block table gives a limit at ss_hot alone (the leakage of the pump and the preset), we hold every crossing to it.
+Every figure below is from the schematic at wire 1, with repeated transistors merged, which is exact at zero mismatch to about 5 ppm of current. The limits are those of the block table in "komring architecture" (Blocks and ports) and the specification's range row. Where the block table gives a limit at ss_hot alone (the leakage of the pump and the preset), we hold every crossing to it. The ring legs' unit no longer follows vdd over R, so its row holds the unit's fall with temperature to the span the band set was drawn for, and the followers that feed it to their headroom.
 
 | block | bench | judged | limit |
 |---|---|---|---|
 | bias | benches/bias_check.sp | Iu R / vdd from the nb bank (pump down side) and the pb bank (up side) | 0.04 within 5% |
-| | | the same ratio for one unit of the nr bank, which the ring legs mirror | 0.04 within 5% |
+| | | one ring-leg unit at 125 C over -40 C, at the corner's process, supply and passives | 0.6 to 0.85 |
+| | | vref less vdd/2 at the corner's temperature, -40 C and 125 C, worst of the three | 5 mV |
 | | | start of the Iu feed after en, nr bypass closed | 400 ns |
-| | benches/bias_start.sp | ring-leg unit and the pump's nb load within 1% of settled, bypass opened 320 ns after en | 400 ns |
+| | benches/bias_start.sp | ring-leg unit and the pump's nb load within 1%, nr and vref within 1 mV of the operating point, after a 1 ns and a 1 us supply ramp, each with a 100 ps and a 10 ns en edge, bypass opened 320 ns after en | 400 ns |
+| | benches/bias_headroom.sp | drain-source voltage of each nr feed follower (Nrout, Ncf), mean less 3 sigma over 30 seeds of every bias device's mismatch, at ss_cold alone | at least 100 mV |
 | pfd | benches/pfd_check.sp | skew of up against upb and dn against dnb, worse of the two | 3 ps |
 | | | time with both up and dn above 90% of vdd at zero error | above 0 |
 | cp | benches/cp_leak.sp | current into vctrl with the pump off, every up and down state, vctrl at 0.20 V, mid and vdd - 0.20 V | 10 nA |
@@ -41,31 +43,43 @@ Some blocks have a shorter deck than the one used. benches/vco_leg_mismatch.sp (
 Schematic, wire 1. A worst case over several printed figures names the one it came from in the results.md of its run's folder. The rows come from three runs, given in the run column and described under "How the runs were made":
 
 - band set: the oscillator, buffer, pump, filter and preset rows, on circuits/vco.sp as redrawn (base of 196 ring-leg units, band bits of 62 to 496 units, Rt 360 Ohm x rscale).
-- compact: the bias rows, run after the netlists were written in compact form with the nr diode and feed at 44 fins. They predate the bias's vref branch and were not run again.
+- bias: the bias rows, on the redrawn bias, in the next section.
 - first: the detector and divider rows. Neither block has changed since.
 
 | block | run | figure | limit | tt | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|---|---|---|
-| bias | compact | Iu R / vdd, nb bank | 0.038 to 0.042 | 0.0406 | 0.0398 | 0.0415 | 0.0401 | 0.0413 |
-| bias | compact | Iu R / vdd, pb bank | 0.038 to 0.042 | 0.0398 | 0.0395 | 0.0401 | 0.0396 | 0.0398 |
-| bias | compact | nr unit R / vdd (ring legs) | 0.038 to 0.042 | 0.0407 | 0.0386 | **0.0422** | 0.0391 | **0.0424** |
-| bias | compact | Iu feed start, bypass closed | 400 ns | 1.7 ns | 2.7 ns | 1.1 ns | 1.4 ns | 2.0 ns |
-| bias | compact | leg unit settled, bypass opened at 320 ns | 400 ns | 135 ns | 210 ns | 92 ns | 118 ns | 149 ns |
 | pfd | first | output skew, worse pair | 3 ps | 0.69 ps | 0.22 ps | 0.83 ps | 0.90 ps | 0.60 ps |
 | pfd | first | both outputs fully on | above 0 | 25.0 ps | 29.7 ps | 23.9 ps | 32.5 ps | 19.5 ps |
 | cp | band set | off-state current, worst | 10 nA | 0.20 nA | 0.11 nA | 0.62 nA | 0.39 nA | 0.32 nA |
 | lpf | band set | R, C1, C2 against the corner's scales | 0.1% | pass | pass | pass | pass | pass |
 | vpreset | band set | released leakage, worst | 10 nA | 0.18 nA | 0.09 nA | 3.00 nA | 1.80 nA | 0.31 nA |
-| vco | band set | start after en, worst ring | 1 ns | 15 ps | **not run** | 15 ps | 19 ps | 12 ps |
-| vco | band set | tap drop while held or stopped, worst | 150 mV | 0.04 mV | **not run** | 0.08 mV | 0.08 mV | 0.02 mV |
-| vco | band set | band 0 at 0.20 V | at most 3.0 GHz | 1.83 GHz | 1.24 GHz, not judged | 2.82 GHz | 2.65 GHz | 1.34 GHz |
-| vco | band set | band 15 at vdd - 0.20 V | at least 5.0 GHz | 7.06 GHz | 5.57 GHz, not judged | 8.71 GHz | 8.48 GHz | 5.97 GHz |
+| vco | band set | start after en, worst ring | 1 ns | 15 ps | 18 ps (en window of 20 ns) | 15 ps | 19 ps | 12 ps |
+| vco | band set | tap drop while held or stopped, worst | 150 mV | 0.04 mV | 0.03 mV (en window of 20 ns) | 0.08 mV | 0.08 mV | 0.02 mV |
+| vco | band set | band 0 at 0.20 V | at most 3.0 GHz | 1.83 GHz | 1.24 GHz | 2.82 GHz | 2.65 GHz | 1.34 GHz |
+| vco | band set | band 15 at vdd - 0.20 V | at least 5.0 GHz | 7.06 GHz | 5.57 GHz | 8.71 GHz | 8.48 GHz | 5.97 GHz |
 | vcobuf | band set | tap edges over 100 ns, band 0 at 0.20 V | at least 100 | 183 | 124 | 282 | 265 | 134 |
 | vcobuf | band set | lost divclk or clkout edges, both rings | 0 | 0 | 0 | 0 | 0 | 0 |
 | div2 | first | ratio at M = 6 to 10 | 2 | 2 | 2 | 2 | 2 | 2 |
 | div2 | first | highest input divided | 1.2 x band 15 top | 20 GHz | 20 GHz | 20 GHz | 20 GHz | 20 GHz |
 | divn | first | ratio at M = 6 to 10 | 2M | 2M | 2M | 2M | 2M | 2M |
 | divn | first | clock edges to fb after a second reset | as after the first | 2 | 2 | 2 | 2 | 2 |
+
+### Bias
+
+The bias was redrawn with an nr feed that falls with temperature and a vref output, and its rows were run at all eight corners (`python3 -m komring.crossings --blocks bias --corners tt,ss_hot,ff_cold,ss_cold,ff_hot,ff_hot_low,ss_passive_low,ff_passive_high --jobs 2`, 34.4 CPU-minutes). The settling row is the latest of the four starts and four quantities.
+
+| figure | limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | ff_hot_low | ss_passive_low | ff_passive_high |
+|---|---|---|---|---|---|---|---|---|---|
+| Iu R / vdd, nb bank | 0.038 to 0.042 | 0.04061 | 0.04110 | 0.04067 | 0.03983 | **0.04200** | 0.04148 | 0.04012 | 0.04129 |
+| Iu R / vdd, pb bank | 0.038 to 0.042 | 0.03980 | 0.04000 | 0.03971 | 0.03952 | 0.04033 | 0.04010 | 0.03964 | 0.03982 |
+| leg unit, 125 C over -40 C | 0.6 to 0.85 | 0.724 | 0.731 | 0.729 | 0.731 | 0.729 | 0.714 | 0.760 | 0.700 |
+| vref less vdd/2, worst of the corner's temperature, -40 and 125 C | 5 mV | 1.43 mV | 0.98 mV | 2.37 mV | 0.98 mV | 2.37 mV | 1.79 mV | 1.30 mV | 2.11 mV |
+| Iu feed start, bypass closed | 400 ns | 1.2 ns | 1.3 ns | 1.0 ns | 1.7 ns | 0.8 ns | 0.9 ns | 1.1 ns | 1.4 ns |
+| leg unit, nb load, nr and vref settled, bypass opened at 320 ns | 400 ns | 201 ns | **never** | 124 ns | 277 ns | 145 ns | 142 ns | 157 ns | 259 ns |
+| Nrout headroom, mean less 3 sigma | 100 mV | | | | **89.1 mV** | | | | |
+| Ncf headroom, mean less 3 sigma | 100 mV | | | | 160.3 mV | | | | |
+
+vref sets the settling row at every corner. The leg unit is within 1% by 33 to 90 ns, nr within 1 mV by 31 to 84 ns and the nb load within 1% by 9 ns. The 30 seeds at ss_cold put Nrout at 144.5 mV with a sigma of 18.5 mV, and Ncf at 170.8 mV with a sigma of 3.5 mV. Every seed left the bias on.
 
 Every block that ran works at every crossing. With the band set redrawn, the oscillator's range is met at the four corners where the oscillator was judged, and the closest figure is band 0 at ff_hot_low, 6% under 3.0 GHz. The misses, in bold, are the oscillator's start bench at ss_cold in that run, which stopped before it printed and passes since its en window was lengthened (below), and the current of the ring legs' bias at the fast crossings, from the compact run. The osc bench itself, on the drawn bias, puts band 0 at the window's bottom at 2.28 GHz at ff_hot_low and 2.35 GHz at ss_passive_low, and at 2.75 and 2.68 GHz at +3 sigma of the bias's and legs' 30 seeds (`python3 -m komring.bench osc --corner C`, schematic, wire 1).
 
@@ -76,8 +90,12 @@ Every block that ran works at every crossing. With the band set redrawn, the osc
 - benches/vco_start.sp stopped at ss_cold in that run with "measure t20 when(WHEN) : out of interval". Band 0 at 0.20 V runs at 1.24 GHz there, so the 20 falling edges that the settling measure counts after en take about 16 ns, and the deck held en high for 10 ns only. It now holds en high for 20 ns, and `python3 -m komring.crossings --blocks vco --corners ss_cold --jobs 1 --folder build/crossings/vco_ss_cold` (4.1 CPU-minutes) passes there: start 18 ps, tap 0.03 mV under vddr once stopped, band 0 at 1.24 GHz and band 15 at 5.57 GHz.
 - The range figures come from the oscillator benches' own bias (3.5 uA x (vdd/0.7)/rscale a unit), which is flat in temperature. The bias as drawn gives a unit current that falls with temperature, so with it the cold crossings should run faster and the hot ones slower than listed. The osc bench, with the bias as drawn, was not run at the crossings, so this was not checked.
 - In the compact run the range missed 3.0 to 5.0 GHz at three crossings on the earlier band set (band 15 at 4.63 GHz at ss_cold, band 0 at 3.53 GHz at ff_hot_low and 3.33 GHz at ss_passive_low). The redrawn band set reads 5.57 GHz (not judged), 2.82 GHz and 2.65 GHz at those three.
-- With the nr diode and feed at 44 fins the nr bank's unit reads 0.0386 at ss_cold and 0.0391 at ss_passive_low, inside 5% of 0.04, and 0.0422 at ff_hot_low and 0.0424 at ff_passive_high, 5.5 and 6.1% over. The pump banks stay within 4% at every crossing. The larger diode and feed lift the unit at every corner, and at the fast crossings more than the 5% the block table allows. Both misses stand in signoff/pending. Before the change the unit read 8.7% under 0.04 at ss_cold and 12.6% under at ss_passive_low, because the follower into the nr branch had only 31 to 39 mV across it there (failure note on the ring-leg unit current at the slow crossings).
-- benches/net_charge.sp found no operating point by source stepping alone at ss_cold and ff_passive_high ("timestep too small" at the initial point, node xbias.enb) in the first and band set runs, and at ff_passive_high alone in the compact run. As in the loop bench's own fallback, the run was made again with gmin stepping (source_stepping=0), which solved. The filter's figures come from that second run (failure note on the net charge operating point).
+- With the bypass opened 256 ns after en, as komring_seq does, vref stands 1.0 to 2.3 mV short of its operating point at ss_hot, ss_cold and ff_passive_high, against 1 mV. benches/bias_start.sp therefore keeps 320 ns, where ss_hot still misses by 0.13 mV. Cvref at 5 pF clears every corner at 256 ns on a copy (failure note on vref's settling, with its patch).
+- Nrout, the vdd over R follower of the nr feed, keeps 89.1 mV at -3 sigma at ss_cold, because xr follows the servo's own offset (sigma 17 mV on x). Nrout at 24 units with Rbr at 1.35 kOhm gives 132.9 mV on a copy (failure note on Nrout's headroom, with its patch).
+- The nb bank reads 0.04200 at ff_hot, 0.01% past the 5%. The pump banks were not changed, and ff_hot had not been run in the crossings before. As the bias netlist notes, the nb feed's drain sits about 0.12 V under the pb bank's, which adds its share to the nb bank at every corner.
+- The 20 ps step of benches/bias_start.sp stalled at xbias.enb on the 100 ps en edge at ss_cold, ff_hot and ff_passive_high, and the crossings ran the deck again at 5 ps (7.5 to 8.2 CPU-minutes with the first attempt). The figures at those corners come from the second run.
+- With en low, benches/bias_check.sp reads 653 uA of supply current at ss_cold, because the sense loop of the nr feed holds itself on. The crossings do not judge it. Ncg_off at four fins turns the loop off on a copy (failure note on the sense loop that stays on, with its patch). At the other corners the off current is 45 nA to 25.5 uA, the most at the hot corners.
+- benches/net_charge.sp found no operating point by source stepping alone at ss_cold and ff_passive_high ("timestep too small" at the initial point, node xbias.enb), and in the later run at ff_passive_high alone. As in the loop bench's own fallback, the run was made again with gmin stepping (source_stepping=0), which solved. The filter's figures come from that second run (failure note on the net charge operating point).
 - With a fixed 1 ps step, benches/cp_pulse.sp did not finish within 8.6 CPU-minutes on the reworked pump. The failure note on the pulse testbench gives the cause and the shorter deck.
 
 ## Pump pulse response
