@@ -2,17 +2,14 @@ bias start: ring-leg unit, nr and vref after en from a cold supply, two supply r
 .include $HEADER
 .include $NETLIST
 .param mismatch=0
-.param tramp=1n tedge=100p tbyp=320n tstep=20p
+.param tramp=1n tedge=100p tbyp=256n tstep=20p
 .csparam tstep={tstep}
 .param ten={tramp+20n}
 
 * SUPPLY, ENABLE AND BYPASS
 * The supply ramps with en low and the bypass closed, as the logic holds them in reset, and en rises
-* 20 ns after the supply is up. The bypass opens tbyp after en starts to rise. komring_seq raises
-* bias_en on the first reference edge out of reset and drops nr_bypass 64 cycles (256 ns) later, but
-* at 256 ns vref is still 1.0 to 2.3 mV short of its operating point at ss_hot, ss_cold and
-* ff_passive_high, so the deck keeps 320 ns until Cvref or the logic changes (failure note on vref's
-* settling). ss_hot misses at 320 ns as well.
+* 20 ns after the supply is up. The bypass opens tbyp after en starts to rise, as komring_seq raises
+* bias_en on the first reference edge out of reset and drops nr_bypass 64 cycles (256 ns) later.
 * The runs below take a 1 ns and a 1 us supply ramp, each with a 100 ps and a 10 ns en edge. 1 ns is
 * faster than the supply can rise behind its own decoupling, so the nodes held only by off devices
 * are kicked as hard as they can be. 1 us is slow against every coupling into those nodes, so it

@@ -71,7 +71,7 @@ Nca cg ca vss vss nmos_slvt l=20n nfin=256 delvtrand={mismatch*agauss(0,15m,1)/s
 Ncf pr cg ca vss nmos_slvt l=20n nfin=128 delvtrand={mismatch*agauss(0,15m,1)/sqrt(128)} $ 128 units of 1 fin, inside the sense loop, so its offset does not reach ca
 Rc ca vss {407*rscale} $ Vgs over R, about nine tenths of the feed
 Ncs cg pr vdd vdd pmos_slvt l=20n nfin=24 delvtrand={mismatch*agauss(0,15m,1)/sqrt(24)} $ sense feed, 24 units of the diode's 160
-Ncg_off cg enb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ holds the sense loop off
+Ncg_off cg enb vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,15m,1)} $ holds the sense loop off, four fins because with one it held itself on with en low at ss_cold
 Nrp pr pr vdd vdd pmos_slvt l=20n nfin=160 delvtrand={mismatch*agauss(0,15m,1)/sqrt(160)} $ diode, 160 units of 1 fin, slvt for a low drop at 0.665 V
 Nrf nrd pr vdd vdd pmos_slvt l=20n nfin=160 delvtrand={mismatch*agauss(0,15m,1)/sqrt(160)} $ feed, copy of the diode, one unit a bank unit
 Npr_off pr en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ holds pr at vdd when off
@@ -91,15 +91,16 @@ Cnr nr vss {32p*cscale} $ charged through the bypass in the start
 Nbyp nrd byp nr vss nmos_slvt l=20n nfin=64 delvtrand={mismatch*agauss(0,15m,1)} $ under the bank's 1/gm when on at ss_hot
 
 * VREF
-* The tuning pair's reference is vdd/2, the ratio of hold_mid, through a pole near 2 kHz. The
-* divider's 2.5 kOhm charges Cvref through the bypass in about 25 ns, so vref settles with nr.
+* The tuning pair's reference is vdd/2, the ratio of hold_mid, through a pole near 4 kHz. The
+* divider's 2.5 kOhm and the bypass charge Cvref with a time constant near 25 ns at ss_hot, so vref
+* is within 1 mV of its operating point before the bypass opens 256 ns after en.
 * With en low the divider's middle rises to vdd. A switch at the top as well left vt floating on
 * leakage, and the en edge then stalled the time step at ff_cold.
 Rvt vdd vh {5k*rscale}
 Rvb vh vb {5k*rscale}
 Nvb_sw vb en vss vss nmos_lvt l=20n nfin=64 delvtrand={mismatch*agauss(0,15m,1)} $ about 80 Ohm, which lifts vref 3 mV
 Rvf vh vref {8meg*rscale} $ its noise at 1 MHz sits far under the ring's own
-Cvref vref vss {10p*cscale}
+Cvref vref vss {5p*cscale}
 Nvbyp vh byp vref vss nmos_slvt l=20n nfin=16 delvtrand={mismatch*agauss(0,15m,1)} $ closed with the nr bypass
 
 * WIRE LOADS
