@@ -280,6 +280,11 @@ def simulate(deck, corner, folder):
         result = {"ok": True, "reason": "", "note": note, "figures": values(output)}
     except (SimulationError, OSError, ValueError) as error:
         result = {"ok": False, "reason": str(error), "figures": {}}
+    return finished(result, before, folder)
+
+
+def finished(result, before, folder):
+    """The result with its CPU minutes since before, written to the folder's result.json."""
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     result["cpu_min"] = ((after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)) / 60
     (folder / "result.json").write_text(json.dumps(result, indent=1))
@@ -307,10 +312,7 @@ def simulate_seeds(deck, corner, folder):
         result = {"ok": True, "reason": "", "note": "", "figures": figures}
     except (SimulationError, OSError, ValueError) as error:
         result = {"ok": False, "reason": str(error), "figures": {}}
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result["cpu_min"] = ((after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)) / 60
-    (folder / "result.json").write_text(json.dumps(result, indent=1))
-    return result
+    return finished(result, before, folder)
 
 
 def load(deck, corner, folder):

@@ -177,14 +177,8 @@ def test_band_shifts_need_a_fit():
 # PLANT VARIANTS
 
 @pytest.fixture
-def variants():
-    pytest.importorskip("cocotb")
-    sys.path.insert(0, str(ROOT / "tb"))
-    try:
-        import plant
-        yield plant
-    finally:
-        sys.path.remove(str(ROOT / "tb"))
+def variants(tb_plant):
+    return tb_plant
 
 
 @pytest.fixture

@@ -1,6 +1,5 @@
 import json
 import math
-import sys
 from dataclasses import replace
 from pathlib import Path
 
@@ -277,14 +276,8 @@ def test_warm_run_past_the_window_loses_lock():
 # FIT FILES OF THE LOGIC'S WARM-UP CASES
 
 @pytest.fixture
-def plant():
-    pytest.importorskip("cocotb")
-    sys.path.insert(0, str(ROOT / "tb"))
-    try:
-        import plant
-        yield plant
-    finally:
-        sys.path.remove(str(ROOT / "tb"))
+def plant(tb_plant):
+    return tb_plant
 
 
 def test_plant_loads_the_two_end_fits(plant, tmp_path):
