@@ -8,9 +8,9 @@ benches/bias_check.sp read an off supply current of 653 uA at ss_cold, 90 ns aft
 
 The Vgs over R loop (Nca, Ncf, Rc and the sense feed Ncs off the diode Nrp) has two rest states, and with en low only Ncg_off (one lvt fin on cg) and Npr_off (one lvt fin on pr) push it toward the one at zero current. When en falls, Nrout's share stops, but at ss_cold the loop alone still has its on state, and one fin cannot sink the sense feed's current out of cg. The loop then holds itself on, with the nr bank fed, until the supply goes.
 
-## Proposed change
+## Fix
 
-Ncg_off from 1 to 4 fins, in bias-sense-loop-stays-on.patch. circuits/bias.sp was not changed. On copies of the netlist at ss_cold, with the same 2 us run:
+Ncg_off from 1 to 4 fins, now in circuits/bias.sp. On copies of the netlist at ss_cold, with the same 2 us run:
 
 | Ncg_off | supply current 2 us after en falls |
 |---|---|
