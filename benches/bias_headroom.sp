@@ -3,6 +3,8 @@ bias headroom: drain-source voltage of the nr feed's followers for one seed of t
 .include $NETLIST
 .param mismatch=1
 .csparam rscale_run={rscale}
+.param gmin_first=1
+.csparam gmin_first={gmin_first}
 
 * The draws come from the seed in the corner header, so komring/seeds.py and the crossings run this
 * deck once a seed. The consumer replicas draw nothing, so only the bias's own devices move.
@@ -28,8 +30,11 @@ Npl pl pb vdd vdd pmos_lvt l=20n nfin=16 $ pump's pb load
 .control
 set num_threads=1
 * Newton from the start failed at a few seeds of a redrawn nr feed at ss_cold (time step too small at
-* enb), and gmin stepping alone solved them.
-option noopiter
+* enb), and gmin stepping alone solved them. A seed that gmin stepping misses is run again with
+* gmin_first=0, Newton then ngspice's own stepping.
+if gmin_first > 0
+  option noopiter
+end
 
 * FOLLOWERS
 * Nrout (vdd over R share) and Ncf (Vgs over R loop) both drain into the diode node pr.

@@ -291,6 +291,19 @@ def finished(result, before, folder):
     return result
 
 
+SEED_FALLBACK = {"bias_headroom": {"gmin_first": 0}}
+
+
+def seed_run(deck, path, corner, seed, folder):
+    """One seed's figures, run again with the deck's fallback where the first run fails."""
+    try:
+        return seeds.run_seed(path, CORNERS[corner], WIRE, seed, folder)
+    except SimulationError:
+        if deck not in SEED_FALLBACK:
+            raise
+        return seeds.run_seed(path, CORNERS[corner], WIRE, seed, folder, SEED_FALLBACK[deck])
+
+
 def simulate_seeds(deck, corner, folder):
     """A deck of benches/ that draws mismatch, run on the netlist as written once for each fixed seed,
     with the seed in the corner header; the figures are each printed figure's statistics."""
@@ -305,8 +318,7 @@ def simulate_seeds(deck, corner, folder):
         # the first seed option wins, so a deck's own would fix every run to one draw
         if re.search(r"(?m)^\.option\s+seed", text):
             raise SimulationError(f"benches/{deck}.sp sets its own seed")
-        runs = [seeds.run_seed(path, CORNERS[corner], WIRE, seed, folder / f"seed{seed}")
-                for seed in range(1, SEEDS + 1)]
+        runs = [seed_run(deck, path, corner, seed, folder / f"seed{seed}") for seed in range(1, SEEDS + 1)]
         figures = seeds.summarize(runs)
         figures["seeds"] = float(len(runs))
         result = {"ok": True, "reason": "", "note": "", "figures": figures}

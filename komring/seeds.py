@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import resource
 import sys
 from pathlib import Path
@@ -44,14 +45,20 @@ def summarize(runs):
 
 # RUNS
 
-def run_seed(deck, corner, wire, seed, folder):
-    """One run of deck with the corner header drawn from seed; returns its printed figures."""
+def run_seed(deck, corner, wire, seed, folder, params=None):
+    """One run of deck with the corner header drawn from seed and the named .param values set;
+    returns its printed figures."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = folder / "header.spice", folder / "cells.spice"
     header.write_text(spice.header_text(corner, wire, seed))
     netlist.write_text(spice.cells_text(spice.existing_cells()))
     text = Path(deck).read_text().replace("$HEADER", str(header)).replace("$NETLIST", str(netlist))
+    for key, value in (params or {}).items():
+        pattern = re.compile(rf"^(\.param\b.*?\s){key}=\S+", re.M)
+        if not pattern.search(text):
+            raise spice.SimulationError(f"{deck} has no .param {key}")
+        text = pattern.sub(lambda match: f"{match.group(1)}{key}={value:.9g}", text, count=1)
     figures = spice.values(spice.run(text, folder, Path(deck).stem))
     if not figures:
         raise spice.SimulationError(f"{deck} printed no figures at seed {seed}")

@@ -441,7 +441,7 @@ def test_seeded_deck_summarizes_every_seed(tmp_path, monkeypatch):
 def test_seeded_deck_fails_on_one_failed_seed(tmp_path, monkeypatch):
     seeded_deck(tmp_path, monkeypatch, HEADROOM_DECK)
 
-    def fake_seed(deck, corner, wire, seed, folder):
+    def fake_seed(deck, corner, wire, seed, folder, params=None):
         if seed == 17:
             raise crossings.SimulationError("seed 17: timestep too small")
         return {"nrout_vds_mv": 130.0}
@@ -473,3 +473,27 @@ def test_main_judges_the_seeded_run_at_ss_cold_alone(tmp_path):
         {"ok": False, "reason": "seed 3: timestep too small", "figures": {}, "cpu_min": 0.1}))
     assert crossings.main(["--reuse", "--blocks", "bias", "--corners", "tt,ss_cold", "--folder", str(tmp_path)]) == 1
     assert "did not run: bias_headroom: seed 3" in (tmp_path / "results.md").read_text()
+
+
+def test_headroom_seed_is_run_again_without_gmin_first(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_seed(path, corner, wire, seed, folder, params=None):
+        calls.append(params)
+        if params is None:
+            raise crossings.SimulationError("timestep too small at xbias.enb")
+        return {"nrout_vds_mv": 140.0}
+
+    monkeypatch.setattr(crossings.seeds, "run_seed", fake_seed)
+    found = crossings.seed_run("bias_headroom", tmp_path / "deck.sp", "ss_cold", 4, tmp_path)
+    assert found == {"nrout_vds_mv": 140.0}
+    assert calls == [None, {"gmin_first": 0}]
+
+
+def test_seed_of_a_deck_without_fallback_fails(tmp_path, monkeypatch):
+    def fake_seed(path, corner, wire, seed, folder, params=None):
+        raise crossings.SimulationError("no convergence")
+
+    monkeypatch.setattr(crossings.seeds, "run_seed", fake_seed)
+    with pytest.raises(crossings.SimulationError):
+        crossings.seed_run("other_deck", tmp_path / "deck.sp", "ss_cold", 4, tmp_path)

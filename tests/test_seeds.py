@@ -79,3 +79,15 @@ def test_each_seed_reaches_the_header(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", lambda text, folder, name: "c5_mismatch_pct = 1.5\n")
     assert seeds.run_seed(deck, spice.CORNERS["tt"], 1, 7, tmp_path / "run") == {"c5_mismatch_pct": 1.5}
     assert ".option seed=7" in (tmp_path / "run" / "header.spice").read_text()
+
+
+def test_run_seed_sets_a_named_param_and_refuses_an_unknown_one(tmp_path, monkeypatch):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include $HEADER\n.param mismatch=1\n.param gmin_first=1\n.end\n")
+    written = []
+    monkeypatch.setattr(seeds.spice, "run", lambda text, folder, name: written.append(text) or "x = 1\n")
+    assert seeds.run_seed(deck, seeds.spice.CORNERS["tt"], 1, 3, tmp_path / "a", {"gmin_first": 0}) == {"x": 1.0}
+    assert ".param gmin_first=0\n" in written[0]
+    assert ".option seed=3" in (tmp_path / "a" / "header.spice").read_text()
+    with pytest.raises(seeds.spice.SimulationError):
+        seeds.run_seed(deck, seeds.spice.CORNERS["tt"], 1, 3, tmp_path / "b", {"no_such": 0})
