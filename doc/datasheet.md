@@ -210,9 +210,16 @@ mid; the foot held at 0.36 V for ss_hot and 0.40 V for tt, which are the first r
 | tt | 2.22e-11 A/rtHz | 1.15e-11 A/rtHz | 5.8 dB | at least 14.9 dB |
 
 The limit is no more than the legs' own at 1 MHz and at least 6 dB under from 3 MHz up. The
-bias share is almost all the filter resistor. benches/bias_start.sp puts one leg unit within 1%
-of its settled current 139 ns (tt), 218 ns (ss_cold) and 223 ns (ss_hot) after en, with the
-bypass closed until 320 ns after en.
+bias share is almost all the filter resistor. These figures come from the bias before its nr feed
+was redrawn and were not run again.
+
+Bias (`python3 -m komring.crossings --blocks bias` at eight corners, schematic, wire 1, the drawn
+bias; doc/crossings.md): with the bypass opened 256 ns after en, as the logic opens it, the leg
+unit, the nb load, nr and vref settle within 57 to 125 ns of en over a 1 ns and a 1 us supply ramp
+and a 100 ps and a 10 ns en edge. The leg unit at 125 C over -40 C is 0.70 to 0.76, vref sits 3.2
+to 5.2 mV above vdd/2, and Iu R / vdd of the pump banks is 0.0395 to 0.0420. At ss_cold over 30
+seeds of the whole bias, Ncf keeps 160 mV at the mean less 3 sigma and Nrout 89 mV, under its
+100 mV (signoff/pending).
 
 Random jitter (the noise bench in the CI run of commit b3751a5, ss_hot, schematic): 1.23 ps at
 wire 1 and 1.30 ps at wire 2, rms from 10 kHz to 100 MHz at 4.0 GHz, against 5 ps. The locked
@@ -225,12 +232,11 @@ what it leaves out.
 
 Crossings (`make crossings`, each block's shortest bench at the crossings of the specification's
 ranges, schematic, wire 1, outside CI; doc/crossings.md): every block works at every crossing.
-The ring's range misses at three of them: band 15 at the top of the window reaches 4.63 GHz at
-ss_cold, and band 0 at the bottom starts at 3.53 GHz at ff_hot_low and 3.33 GHz at ss_passive_low
-(legs fed by the bench's ideal bias). One nr bank unit read Iu R / vdd of 0.0365 at ss_cold and
-0.0350 at ss_passive_low against 0.04 within 5%, because the nr follower ran out of headroom. With
-the nr diode and feed at 44 fins it reads 0.0386 and 0.0391 there. The range misses stand in
-signoff/pending.
+On the redrawn band set the osc bench puts band 0 at the bottom of the window at 2.28 GHz at
+ff_hot_low and 2.35 GHz at ss_passive_low (2.75 and 2.68 GHz at +3 sigma), and the ring's own
+benches read band 15 at the top at 5.57 GHz at ss_cold. The bias misses three of its rows there
+(Nrout's headroom at ss_cold, the nb bank 0.01% past its 5% at ff_hot, and vref 5.18 mV from
+vdd/2 at ss_passive_low), which stand in signoff/pending.
 
 Pump matching (benches/cp_mismatch.sp, 30 seeds, mismatch drawn, wire 1, mid window):
 
@@ -240,12 +246,10 @@ Pump matching (benches/cp_mismatch.sp, 30 seeds, mismatch drawn, wire 1, mid win
 | ss_hot | 16.1% | 12.7% | 14.2% | 4.7% |
 | ff_cold | 20.9% | 15.0% | 16.2% | 5.2% |
 
-Band legs (loop bench's 30 seeds, code 7, vctrl at mid, in the CI run of commit df0276d): the band
-7 to 8 step reads 1.42 nominal steps at +3 sigma at tt and 1.37 at ss_hot, against 1.5. Taken over
-each seed's own band 7 current it reads 1.34 and 1.38. The raw figure read 1.72 and 1.56 while the
-nr diode and feed were single 44-fin devices, whose offset moved every band together. Drawn as 44
-one-fin units (15 mV over root 44) they leave the legs' own offsets to dominate. At ff_cold the
-drawn legs find no operating point inside the bench, so the step is not measured there.
+Band legs (loop bench's 30 seeds, vctrl at the lock point, CI run of commit de01d08): the band 7 to
+8 step reads 1.257 nominal steps at +3 sigma at tt, 1.256 at ss_hot and 1.276 at ff_cold, against
+1.5. The legs on the redrawn bias solve at ff_cold as well, by a temperature sweep from 27 C in
+about 0.1 CPU-minutes for the 30 seeds, so the step is now measured at all three corners.
 
 vpreset (benches/vpreset_settle.sp and benches/vpreset_leak.sp, run on the first loop's blocks,
 wire 1 and 2 alike):
