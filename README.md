@@ -35,26 +35,26 @@ lock. It is the only part that is placed and routed, by the kit's stock OpenROAD
 <!-- results table: python3 -m komring.table build/signoff/komring/spec/values.csv -->
 | row | unit | tt wire=1 | tt wire=2 | ss_hot wire=1 | ss_hot wire=2 | ff_cold wire=1 | ff_cold wire=2 | ss_cold wire=1 | ss_cold wire=2 | ff_hot wire=1 | ff_hot wire=2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| range_low | GHz | 2.403 | 2.402 | 2.595 | 2.594 | 2.52 | 2.519 | - | - | - | - |
-| range_high | GHz | 6.114 | 6.112 | 5.82 | 5.818 | 6.972 | 6.969 | - | - | - | - |
-| band_overlap | % | 9.702 | 9.704 | 7.611 | 7.613 | 11.19 | 11.18 | - | - | - | - |
-| lock_typical | ps | 7.573 | 6.193 | - | - | - | - | - | - | - | - |
-| lock | ps | 7.573 | 6.193 | 3.418 | 3.136 | 10.92 | 9.65 | - | - | - | - |
-| static_phase_error | ps | 22.38 | 22.49 | 25.49 | 28.65 | 21.04 | 20.77 | - | - | - | - |
-| reference_spur | dBc | -64.43 | -64.59 | -74.38 | -76.89 | -61.23 | -61.39 | - | - | - | - |
-| supply_jitter | ps | 0.4469 | 0.4435 | 0.1471 | 0.1396 | 0.715 | 0.7125 | - | - | - | - |
-| power | mW | 2.035 | 2.04 | - | - | - | - | - | - | - | - |
-| model_match | % | 3.437 | 3.647 | 1.526 | 1.675 | 4.895 | 4.266 | - | - | - | - |
-| lock_time | us | 4.464 | 4.464 | 4.464 | 4.464 | 4.464 | 4.464 | - | - | - | - |
-| bandwidth_low | MHz | 7.397 | 7.419 | 7.31 | 7.308 | 7.852 | 7.853 | - | - | - | - |
-| bandwidth_high | MHz | 8.76 | 8.406 | 8.12 | 7.994 | 9.315 | 8.111 | - | - | - | - |
-| phase_margin | deg | 68.63 | 68.64 | 68.22 | 68.29 | 65.9 | 65.9 | - | - | - | - |
+| range_low | GHz | 1.816 | 1.814 | 1.722 | 1.722 | 1.963 | 1.961 | - | - | - | - |
+| range_high | GHz | 7.002 | 7 | 5.753 | 5.752 | 8.537 | 8.533 | - | - | - | - |
+| band_overlap | % | 7.823 | 7.828 | 6.291 | 6.293 | 9.347 | 9.336 | - | - | - | - |
+| lock_typical | ps | 7.66 | 5.958 | - | - | - | - | - | - | - | - |
+| lock | ps | 7.66 | 5.958 | 2.971 | 1.204 | 13.31 | 10.85 | - | - | - | - |
+| static_phase_error | ps | 21.79 | 21.83 | 26.4 | 31.61 | 23.38 | 22.4 | - | - | - | - |
+| reference_spur | dBc | -65.86 | -66.21 | -78.29 | -80.07 | -61.76 | -61.4 | - | - | - | - |
+| supply_jitter | ps | 0.3974 | 0.391 | 0.1342 | 0.1314 | 0.6091 | 0.627 | - | - | - | - |
+| power | mW | 3.075 | 3.079 | - | - | - | - | - | - | - | - |
+| model_match | % | 3.007 | 4.654 | 6.261 | 13.72 | 3.438 | 3.601 | - | - | - | - |
+| lock_time | us | 4.192 | 4.192 | 4.192 | 4.192 | 4.464 | 4.464 | - | - | - | - |
+| bandwidth_low | MHz | 7.018 | 7.635 | 6.92 | 6.914 | 7.589 | 8.213 | - | - | - | - |
+| bandwidth_high | MHz | 8.373 | 8.461 | 7.892 | 8.323 | 9.237 | 9.234 | - | - | - | - |
+| phase_margin | deg | 68.5 | 68.69 | 68.35 | 68.09 | 65.57 | 66.29 | - | - | - | - |
 | calibration_bench |  | 0 | 0 | 0 | 0 | 0 | 0 | - | - | - | - |
-| random_jitter | ps | - | - | 1.229 | 1.295 | - | - | - | - | - | - |
-| range_low_3sigma | GHz | 2.831 | 2.829 | 2.961 | 2.959 | 3.042 | 3.041 | 1.958 | 1.957 | 4.524 | 4.522 |
-| range_high_3sigma | GHz | 5.18 | 5.179 | 5.071 | 5.069 | 5.808 | 5.807 | 3.689 | 3.688 | 7.798 | 7.795 |
-| band_overlap_crossing | % | - | - | - | - | - | - | 10.45 | 10.45 | 8.076 | 8.075 |
-| supply_jitter_stretch | ps | 0.4469 | 0.4435 | 0.1471 | 0.1396 | 0.715 | 0.7125 | - | - | - | - |
+| random_jitter | ps | - | - | 1.372 | 1.273 | - | - | - | - | - | - |
+| range_low_3sigma | GHz | 2.09 | 2.088 | 2.028 | 2.027 | 2.266 | 2.265 | 1.612 | 1.611 | 2.852 | 2.851 |
+| range_high_3sigma | GHz | 6.342 | 6.34 | 5.175 | 5.174 | 7.719 | 7.716 | 5.547 | 5.545 | 7.252 | 7.249 |
+| band_overlap_crossing | % | - | - | - | - | - | - | 8.721 | 8.724 | 7.552 | 7.552 |
+| supply_jitter_stretch | ps | 0.3974 | 0.391 | 0.1342 | 0.1314 | 0.6091 | 0.627 | - | - | - | - |
 
 | row | unit | run | value |
 |---|---|---|---|
@@ -77,44 +77,49 @@ Rows are judged by `signoff run signoff/komring.toml`. Every figure above is on 
   routed, at the slow and fast library corners with a 5% derate (doc/logic.md, "Layout").
 
 power and lock_typical are judged at tt alone and random_jitter at ss_hot alone. ss_cold and ff_hot
-are the crossings of the specification's ranges, where the range rows alone are judged.
-range_low_3sigma holds at tt, ss_hot and ss_cold and is missed at ff_cold (3.04 GHz) and ff_hot
-(4.52 GHz). range_high_3sigma holds at four corners and is missed at ss_cold (3.69 GHz). The osc
-bench draws 30 fixed seeds of the bias's and legs' mismatch at DC. With the nr diode, feed and
-follower drawn as repeated units their spread is a common scale of 3.7 to 7.2% at 1 sigma, against
-9 to 20% with the single diode and feed before. Before any mismatch, band 0 starts at 4.00 GHz at
-ff_hot and band 15 stops at 4.52 GHz at ss_cold, so the crossings need the bias share that falls
-with temperature and re-weighted legs, which are not drawn yet. Both rows stand in
-`signoff/pending` with every other open item and its reason. doc/datasheet.md gives each row's margin at wire 1 and wire 2.
+are the crossings of the specification's ranges, where the range rows alone are judged. The osc
+bench draws 30 fixed seeds of the bias's and legs' mismatch at DC for the 3-sigma rows; their
+common spread is 5.0 to 6.2% at 1 sigma at band 0 and 3.1 to 3.3% at band 15. The ring's own
+mismatch is not drawn. doc/datasheet.md gives each row's margin at wire 1 and wire 2, and
+doc/band-set.md the band set and how its sizes were reached.
 
-Every figure in the table comes from one run: `.ci/run` of commit df0276d on a clean clone with an
-empty HOME. It passed its tests (454 passed) and ended SIGNOFF OPEN with only range_low_3sigma and
-range_high_3sigma open. All four faults were caught:
+Every figure in the table comes from one run: `.ci/run` of commit de01d08 on a clean clone with an
+empty HOME. It passed its tests (492 passed, 1 expected failure) and ended SIGNOFF PASS, with every
+row met at every setting judged. All four faults were caught:
 
 - fault-logic failed one cocotb case;
-- fault-circuit-model read bandwidth_high at 15.2 to 21.2 MHz;
-- fault-circuit read band_overlap_crossing at -3.6 and -2.9%;
+- fault-circuit-model read bandwidth_high at 15.1 to 21.0 MHz;
+- fault-circuit read band_overlap_crossing at -14.0 to -10.5%;
 - fault-layout read -0.149 ns of slack at the slow corner.
 
-The run took 65 minutes wall on 8 cores, with nothing else on the host (spec check 49.3 minutes,
-faults 15.7). Its benches took 431 CPU-minutes, 18.4 closed-loop runs of 23.4 CPU-minutes each
-(python3 -m komring.timing). Per run, the loop bench took 35.8 to 38.7 CPU-minutes, osc 4.0 to 7.4,
-model 6.0 to 7.7, noise 9.4 and 10.0, the flow 16.0 (6.8 minutes wall on four threads) and logic
-2.1. The 90-minute bound is met, and the 18-run bound is missed by 0.4 runs (`signoff/pending`).
+The run took 61 minutes wall on 8 cores (spec check 33.8 minutes, faults 21.1), with other runs on
+the host for part of it. Its benches took 288 CPU-minutes, 24.5 closed-loop runs of 11.75
+CPU-minutes each (python3 -m komring.timing). Per run, the loop bench took 21.4 to 23.5
+CPU-minutes, osc 2.2 to 3.6, model 3.1 to 11.0, noise 6.6 and 7.0, the flow 11.3 and logic 1.1.
+The 90-minute bound is met, and the 18-run bound is missed (`signoff/pending`).
 
-Beside the rows, the same loop runs give a mean edge error over the read window of -2.3 to +6.1 ps,
-a drift of -0.6 to +0.3 ps, a residual frequency error at the start within 1.9 ppm, a start
-frequency error of the closed loop's own ring over its first ripple period of -14.2 to -5.8 ppm,
-and a 3-sigma phase offset of the 30 mismatch seeds of 16.1 to 25.1 ps. The edge error settles
-within 1 ps of the window's mean in 10 cycles at ff_cold, 12 at tt and 12 and 15 at ss_hot, against
-a target of 10 (`signoff/pending`). The band 7 to 8 step reads 1.42 (tt) and 1.37 (ss_hot) nominal
-steps at +3 sigma, against 1.5, or 1.34 and 1.38 over each seed's own band 7 current. The noise
-bench puts the locked output at -103.9 dBc/Hz at 1 MHz and -107.9 dBc/Hz at 10 MHz at ss_hot,
-wire 1 (doc/noise.md, doc/phase-noise.png).
+Beside the rows, the same runs give:
 
-At the crossings run outside CI (doc/crossings.md), every block works. The ring's range misses 3.0
-to 5.0 GHz at ff_hot_low and ss_passive_low as well as at the two crossings in the limits, and the
-nr unit current passes its 5% at ff_hot_low and ff_passive_high. These stand in `signoff/pending`.
+- a mean edge error over the read window of +0.4 to +8.7 ps and a 3-sigma phase offset of the 30
+  mismatch seeds of 15.8 to 28.4 ps;
+- settling within 1 ps of the window's mean in 13 and 14 cycles at tt, 15 at ss_hot and 45 at
+  ff_cold, against 16 (`signoff/pending`);
+- a band 7 to 8 step of 1.26 to 1.28 nominal steps at +3 sigma at all three corners, against 1.5;
+- trimmed codes of 3 to 6 at ff_cold, 4 to 9 at tt and 5 to 13 at ss_hot over N = 12 to 20;
+- the lock band's vctrl for 4.0 GHz at -40 and 125 C inside 0.27 to 0.46 V at all five corners
+  (osc bench), and a part locked at -40 C and warmed to 125 C over 100 us, or cooled the other way,
+  holding lock with the edge error under 10 ps at tt, ss_hot and ff_cold (model bench, model and
+  cocotb);
+- the locked output at -102.8 dBc/Hz at 1 MHz and -107.0 dBc/Hz at 10 MHz at ss_hot, wire 1, an
+  estimate (doc/noise.md, doc/phase-noise.png).
+
+With 50 mV of ripple on vddr, five times the specification's, the ff_cold loop reads 2.73 ps of
+supply jitter peak to peak and 23.1 ps of static phase error (`make ripple`, schematic, wire 1,
+on the band set of commit 398dc73, before Cvref and Ncg_off changed; 3.28 ps on the earlier band set).
+
+At the crossings run outside CI (doc/crossings.md), every block works and the ring covers 3.0 to
+5.0 GHz. Three bias rows miss there (Nrout's headroom at ss_cold at -3 sigma, the nb bank at ff_hot
+and vref's offset at ss_passive_low), and stand in `signoff/pending` with every other open item.
 
 ## Getting started
 

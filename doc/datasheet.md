@@ -298,26 +298,26 @@ Each plot is drawn by komring/plots.py from its own transistor runs on the schem
 <!-- results table: python3 -m komring.table build/signoff/komring/spec/values.csv -->
 | row | unit | tt wire=1 | tt wire=2 | ss_hot wire=1 | ss_hot wire=2 | ff_cold wire=1 | ff_cold wire=2 | ss_cold wire=1 | ss_cold wire=2 | ff_hot wire=1 | ff_hot wire=2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| range_low | GHz | 2.403 | 2.402 | 2.595 | 2.594 | 2.52 | 2.519 | - | - | - | - |
-| range_high | GHz | 6.114 | 6.112 | 5.82 | 5.818 | 6.972 | 6.969 | - | - | - | - |
-| band_overlap | % | 9.702 | 9.704 | 7.611 | 7.613 | 11.19 | 11.18 | - | - | - | - |
-| lock_typical | ps | 7.573 | 6.193 | - | - | - | - | - | - | - | - |
-| lock | ps | 7.573 | 6.193 | 3.418 | 3.136 | 10.92 | 9.65 | - | - | - | - |
-| static_phase_error | ps | 22.38 | 22.49 | 25.49 | 28.65 | 21.04 | 20.77 | - | - | - | - |
-| reference_spur | dBc | -64.43 | -64.59 | -74.38 | -76.89 | -61.23 | -61.39 | - | - | - | - |
-| supply_jitter | ps | 0.4469 | 0.4435 | 0.1471 | 0.1396 | 0.715 | 0.7125 | - | - | - | - |
-| power | mW | 2.035 | 2.04 | - | - | - | - | - | - | - | - |
-| model_match | % | 3.437 | 3.647 | 1.526 | 1.675 | 4.895 | 4.266 | - | - | - | - |
-| lock_time | us | 4.464 | 4.464 | 4.464 | 4.464 | 4.464 | 4.464 | - | - | - | - |
-| bandwidth_low | MHz | 7.397 | 7.419 | 7.31 | 7.308 | 7.852 | 7.853 | - | - | - | - |
-| bandwidth_high | MHz | 8.76 | 8.406 | 8.12 | 7.994 | 9.315 | 8.111 | - | - | - | - |
-| phase_margin | deg | 68.63 | 68.64 | 68.22 | 68.29 | 65.9 | 65.9 | - | - | - | - |
+| range_low | GHz | 1.816 | 1.814 | 1.722 | 1.722 | 1.963 | 1.961 | - | - | - | - |
+| range_high | GHz | 7.002 | 7 | 5.753 | 5.752 | 8.537 | 8.533 | - | - | - | - |
+| band_overlap | % | 7.823 | 7.828 | 6.291 | 6.293 | 9.347 | 9.336 | - | - | - | - |
+| lock_typical | ps | 7.66 | 5.958 | - | - | - | - | - | - | - | - |
+| lock | ps | 7.66 | 5.958 | 2.971 | 1.204 | 13.31 | 10.85 | - | - | - | - |
+| static_phase_error | ps | 21.79 | 21.83 | 26.4 | 31.61 | 23.38 | 22.4 | - | - | - | - |
+| reference_spur | dBc | -65.86 | -66.21 | -78.29 | -80.07 | -61.76 | -61.4 | - | - | - | - |
+| supply_jitter | ps | 0.3974 | 0.391 | 0.1342 | 0.1314 | 0.6091 | 0.627 | - | - | - | - |
+| power | mW | 3.075 | 3.079 | - | - | - | - | - | - | - | - |
+| model_match | % | 3.007 | 4.654 | 6.261 | 13.72 | 3.438 | 3.601 | - | - | - | - |
+| lock_time | us | 4.192 | 4.192 | 4.192 | 4.192 | 4.464 | 4.464 | - | - | - | - |
+| bandwidth_low | MHz | 7.018 | 7.635 | 6.92 | 6.914 | 7.589 | 8.213 | - | - | - | - |
+| bandwidth_high | MHz | 8.373 | 8.461 | 7.892 | 8.323 | 9.237 | 9.234 | - | - | - | - |
+| phase_margin | deg | 68.5 | 68.69 | 68.35 | 68.09 | 65.57 | 66.29 | - | - | - | - |
 | calibration_bench |  | 0 | 0 | 0 | 0 | 0 | 0 | - | - | - | - |
-| random_jitter | ps | - | - | 1.229 | 1.295 | - | - | - | - | - | - |
-| range_low_3sigma | GHz | 2.831 | 2.829 | 2.961 | 2.959 | 3.042 | 3.041 | 1.958 | 1.957 | 4.524 | 4.522 |
-| range_high_3sigma | GHz | 5.18 | 5.179 | 5.071 | 5.069 | 5.808 | 5.807 | 3.689 | 3.688 | 7.798 | 7.795 |
-| band_overlap_crossing | % | - | - | - | - | - | - | 10.45 | 10.45 | 8.076 | 8.075 |
-| supply_jitter_stretch | ps | 0.4469 | 0.4435 | 0.1471 | 0.1396 | 0.715 | 0.7125 | - | - | - | - |
+| random_jitter | ps | - | - | 1.372 | 1.273 | - | - | - | - | - | - |
+| range_low_3sigma | GHz | 2.09 | 2.088 | 2.028 | 2.027 | 2.266 | 2.265 | 1.612 | 1.611 | 2.852 | 2.851 |
+| range_high_3sigma | GHz | 6.342 | 6.34 | 5.175 | 5.174 | 7.719 | 7.716 | 5.547 | 5.545 | 7.252 | 7.249 |
+| band_overlap_crossing | % | - | - | - | - | - | - | 8.721 | 8.724 | 7.552 | 7.552 |
+| supply_jitter_stretch | ps | 0.3974 | 0.391 | 0.1342 | 0.1314 | 0.6091 | 0.627 | - | - | - | - |
 
 | row | unit | run | value |
 |---|---|---|---|
@@ -340,80 +340,87 @@ Rows are judged by `signoff run signoff/komring.toml`. Every figure above is on 
   routed, at the slow and fast library corners with a 5% derate (doc/logic.md, "Layout").
 
 power and lock_typical are judged at tt alone and random_jitter at ss_hot alone. ss_cold and ff_hot
-are the crossings of the specification's ranges, where the range rows alone are judged.
-range_low_3sigma holds at tt, ss_hot and ss_cold and is missed at ff_cold (3.04 GHz) and ff_hot
-(4.52 GHz). range_high_3sigma holds at four corners and is missed at ss_cold (3.69 GHz). The osc
-bench draws 30 fixed seeds of the bias's and legs' mismatch at DC. With the nr diode, feed and
-follower drawn as repeated units their spread is a common scale of 3.7 to 7.2% at 1 sigma, against
-9 to 20% with the single diode and feed before. Before any mismatch, band 0 starts at 4.00 GHz at
-ff_hot and band 15 stops at 4.52 GHz at ss_cold, so the crossings need the bias share that falls
-with temperature and re-weighted legs, which are not drawn yet. Both rows stand in
-`signoff/pending` with every other open item and its reason. The margins below give each row's worst figure at wire 1 and wire 2.
+are the crossings of the specification's ranges, where the range rows alone are judged. The osc
+bench draws 30 fixed seeds of the bias's and legs' mismatch at DC for the 3-sigma rows; their
+common spread is 5.0 to 6.2% at 1 sigma at band 0 and 3.1 to 3.3% at band 15. The ring's own
+mismatch is not drawn. The margins below give each row's worst
+figure at wire 1 and wire 2, and doc/band-set.md the band set and how its sizes were reached.
 
-Every figure in the table comes from one run: `.ci/run` of commit df0276d on a clean clone with an
-empty HOME. It passed its tests (454 passed) and ended SIGNOFF OPEN with only range_low_3sigma and
-range_high_3sigma open. All four faults were caught:
+Every figure in the table comes from one run: `.ci/run` of commit de01d08 on a clean clone with an
+empty HOME. It passed its tests (492 passed, 1 expected failure) and ended SIGNOFF PASS, with every
+row met at every setting judged. All four faults were caught:
 
 - fault-logic failed one cocotb case;
-- fault-circuit-model read bandwidth_high at 15.2 to 21.2 MHz;
-- fault-circuit read band_overlap_crossing at -3.6 and -2.9%;
+- fault-circuit-model read bandwidth_high at 15.1 to 21.0 MHz;
+- fault-circuit read band_overlap_crossing at -14.0 to -10.5%;
 - fault-layout read -0.149 ns of slack at the slow corner.
 
-The run took 65 minutes wall on 8 cores, with nothing else on the host (spec check 49.3 minutes,
-faults 15.7). Its benches took 431 CPU-minutes, 18.4 closed-loop runs of 23.4 CPU-minutes each
-(python3 -m komring.timing). Per run, the loop bench took 35.8 to 38.7 CPU-minutes, osc 4.0 to 7.4,
-model 6.0 to 7.7, noise 9.4 and 10.0, the flow 16.0 (6.8 minutes wall on four threads) and logic
-2.1. The 90-minute bound is met, and the 18-run bound is missed by 0.4 runs (`signoff/pending`).
+The run took 61 minutes wall on 8 cores (spec check 33.8 minutes, faults 21.1), with other runs on
+the host for part of it. Its benches took 288 CPU-minutes, 24.5 closed-loop runs of 11.75
+CPU-minutes each (python3 -m komring.timing). Per run, the loop bench took 21.4 to 23.5
+CPU-minutes, osc 2.2 to 3.6, model 3.1 to 11.0, noise 6.6 and 7.0, the flow 11.3 and logic 1.1.
+The 90-minute bound is met, and the 18-run bound is missed (`signoff/pending`).
 
-Beside the rows, the same loop runs give a mean edge error over the read window of -2.3 to +6.1 ps,
-a drift of -0.6 to +0.3 ps, a residual frequency error at the start within 1.9 ppm, a start
-frequency error of the closed loop's own ring over its first ripple period of -14.2 to -5.8 ppm,
-and a 3-sigma phase offset of the 30 mismatch seeds of 16.1 to 25.1 ps. The edge error settles
-within 1 ps of the window's mean in 10 cycles at ff_cold, 12 at tt and 12 and 15 at ss_hot, against
-a target of 10 (`signoff/pending`). The band 7 to 8 step reads 1.42 (tt) and 1.37 (ss_hot) nominal
-steps at +3 sigma, against 1.5, or 1.34 and 1.38 over each seed's own band 7 current. The noise
-bench puts the locked output at -103.9 dBc/Hz at 1 MHz and -107.9 dBc/Hz at 10 MHz at ss_hot,
-wire 1 (doc/noise.md, doc/phase-noise.png).
+Beside the rows, the same runs give:
 
-At the crossings run outside CI (doc/crossings.md), every block works. The ring's range misses 3.0
-to 5.0 GHz at ff_hot_low and ss_passive_low as well as at the two crossings in the limits, and the
-nr unit current passes its 5% at ff_hot_low and ff_passive_high. These stand in `signoff/pending`.
+- a mean edge error over the read window of +0.4 to +8.7 ps and a 3-sigma phase offset of the 30
+  mismatch seeds of 15.8 to 28.4 ps;
+- settling within 1 ps of the window's mean in 13 and 14 cycles at tt, 15 at ss_hot and 45 at
+  ff_cold, against 16 (`signoff/pending`);
+- a band 7 to 8 step of 1.26 to 1.28 nominal steps at +3 sigma at all three corners, against 1.5;
+- trimmed codes of 3 to 6 at ff_cold, 4 to 9 at tt and 5 to 13 at ss_hot over N = 12 to 20;
+- the lock band's vctrl for 4.0 GHz at -40 and 125 C inside 0.27 to 0.46 V at all five corners
+  (osc bench), and a part locked at -40 C and warmed to 125 C over 100 us, or cooled the other way,
+  holding lock with the edge error under 10 ps at tt, ss_hot and ff_cold (model bench, model and
+  cocotb);
+- the locked output at -102.8 dBc/Hz at 1 MHz and -107.0 dBc/Hz at 10 MHz at ss_hot, wire 1, an
+  estimate (doc/noise.md, doc/phase-noise.png).
+
+With 50 mV of ripple on vddr, five times the specification's, the ff_cold loop reads 2.73 ps of
+supply jitter peak to peak and 23.1 ps of static phase error (`make ripple`, schematic, wire 1,
+on the band set of commit 398dc73, before Cvref and Ncg_off changed; 3.28 ps on the earlier band set).
+
+At the crossings run outside CI (doc/crossings.md), every block works and the ring covers 3.0 to
+5.0 GHz. Three bias rows miss there (Nrout's headroom at ss_cold at -3 sigma, the nb bank at ff_hot
+and vref's offset at ss_passive_low), and stand in `signoff/pending` with every other open item.
 
 ## Margins
 
 Each row's worst figure over the corners at wire 1 and at wire 2, and its margin to the limit (limit
 minus figure for a ceiling, figure minus limit for a floor, in the row's unit). The rows with no
-wire setting (logic and flow) stand in both columns. No row's margin shrinks by more than half from
-wire 1 to wire 2. static_phase_error loses the most, from 14.5 to 11.4 ps at ss_hot, where the
-lock run's mean edge error turns from +2.4 ps at wire 1 to -2.3 ps at wire 2 and then adds to the
-seeds' mean shift of -1.9 ps.
+wire setting (logic and flow) stand in both columns. model_match is the one row whose margin more
+than halves from wire 1 to wire 2, from 13.7 to 6.3 points at ss_hot, where the model bench's fit
+reads the loop's gain low at wire 2 (signoff/pending, model-match-margin). static_phase_error
+loses 5.2 ps at ss_hot, where the seeds' 3-sigma offset grows from 25.2 to 28.4 ps. The lock run's
+own mean edge error keeps its sign there (+2.1 ps at wire 1, +0.4 ps at wire 2); on the earlier
+band set it turned from +2.4 to -2.3 ps, which no longer needs a cause.
 
 <!-- margins: generated by python3 -m komring.margins, do not edit by hand -->
 
-Run: `.ci/run` of commit df0276d on a clean clone with an empty HOME; schematic, except the model rows (model fitted to the schematic), random_jitter (estimate), the logic rows (RTL) and the flow rows (routed logic). The 3-sigma rows draw the bias's and legs' mismatch on the schematic, not the ring's own.
+Run: `.ci/run` of commit de01d08 on a clean clone with an empty HOME.
 
 | row | from | limit | worst, wire 1 | margin, wire 1 | worst, wire 2 | margin, wire 2 |
 |---|---|---|---|---|---|---|
-| range_low | schematic | at most 3 GHz | 2.595 | +0.4046 | 2.594 | +0.4055 |
-| range_high | schematic | at least 5 GHz | 5.82 | +0.8202 | 5.818 | +0.8184 |
-| band_overlap | schematic | at least 3 % | 7.611 | +4.611 | 7.613 | +4.613 |
-| range_low_3sigma | schematic | at most 3 GHz | 4.524 | -1.524 | 4.522 | -1.522 |
-| range_high_3sigma | schematic | at least 5 GHz | 3.689 | -1.311 | 3.688 | -1.312 |
-| band_overlap_crossing | schematic | at least 3 % | 8.076 | +5.076 | 8.075 | +5.075 |
-| lock_typical | schematic | at most 100 ps | 7.573 | +92.43 | 6.193 | +93.81 |
-| lock | schematic | at most 100 ps | 10.92 | +89.08 | 9.65 | +90.35 |
-| static_phase_error | schematic | at most 40 ps | 25.49 | +14.51 | 28.65 | +11.35 |
-| reference_spur | schematic | at most -30 dBc | -61.23 | +31.23 | -61.39 | +31.39 |
-| supply_jitter | schematic | at most 6 ps | 0.715 | +5.285 | 0.7125 | +5.287 |
-| supply_jitter_stretch (stretch) | schematic | at most 4 ps | 0.715 | +3.285 | 0.7125 | +3.287 |
-| power | schematic | at most 12.5 mW | 2.035 | +10.46 | 2.04 | +10.46 |
-| model_match | schematic | at most 20 % | 4.895 | +15.1 | 4.266 | +15.73 |
+| range_low | schematic | at most 3 GHz | 1.963 | +1.037 | 1.961 | +1.039 |
+| range_high | schematic | at least 5 GHz | 5.753 | +0.7531 | 5.752 | +0.7516 |
+| band_overlap | schematic | at least 3 % | 6.291 | +3.291 | 6.293 | +3.293 |
+| range_low_3sigma | schematic | at most 3 GHz | 2.852 | +0.1479 | 2.851 | +0.1488 |
+| range_high_3sigma | schematic | at least 5 GHz | 5.175 | +0.1752 | 5.174 | +0.1739 |
+| band_overlap_crossing | schematic | at least 3 % | 7.552 | +4.552 | 7.552 | +4.552 |
+| lock_typical | schematic | at most 100 ps | 7.66 | +92.34 | 5.958 | +94.04 |
+| lock | schematic | at most 100 ps | 13.31 | +86.69 | 10.85 | +89.15 |
+| static_phase_error | schematic | at most 40 ps | 26.4 | +13.6 | 31.61 | +8.395 |
+| reference_spur | schematic | at most -30 dBc | -61.76 | +31.76 | -61.4 | +31.4 |
+| supply_jitter | schematic | at most 6 ps | 0.6091 | +5.391 | 0.627 | +5.373 |
+| supply_jitter_stretch (stretch) | schematic | at most 4 ps | 0.6091 | +3.391 | 0.627 | +3.373 |
+| power | schematic | at most 12.5 mW | 3.075 | +9.425 | 3.079 | +9.421 |
+| model_match | schematic | at most 20 % | 6.261 | +13.74 | 13.72 | +6.284 |
 | lock_time | model fitted to the schematic | at most 5 us | 4.464 | +0.536 | 4.464 | +0.536 |
-| bandwidth_low | model fitted to the schematic | at least 6 MHz | 7.31 | +1.31 | 7.308 | +1.308 |
-| bandwidth_high | model fitted to the schematic | at most 14 MHz | 9.315 | +4.685 | 8.406 | +5.594 |
-| phase_margin | model fitted to the schematic | at least 50 deg | 65.9 | +15.9 | 65.9 | +15.9 |
+| bandwidth_low | model fitted to the schematic | at least 6 MHz | 6.92 | +0.9201 | 6.914 | +0.9137 |
+| bandwidth_high | model fitted to the schematic | at most 14 MHz | 9.237 | +4.763 | 9.234 | +4.766 |
+| phase_margin | model fitted to the schematic | at least 50 deg | 65.57 | +15.57 | 66.29 | +16.29 |
 | calibration_bench | model fitted to the schematic | at most 0 | 0 | +0 | 0 | +0 |
-| random_jitter | estimate | at most 5 ps | 1.229 | +3.771 | 1.295 | +3.705 |
+| random_jitter | estimate | at most 5 ps | 1.372 | +3.628 | 1.273 | +3.727 |
 | logic_bench | RTL | at most 0 | 0 | +0 | 0 | +0 |
 | logic_reset | RTL | at most 0 | 0 | +0 | 0 | +0 |
 | flow_slack_slow | routed logic | at least 0 ns | 0.0654 | +0.0654 | 0.0654 | +0.0654 |
@@ -425,30 +432,24 @@ Run: `.ci/run` of commit df0276d on a clean clone with an empty HOME; schematic,
 ## Open items
 
 Every check that is not met, or not built, stands in signoff/pending with its reason and best
-figure, and CI prints that list. In short:
+figure, and CI prints that list. Every row of the specification is met. In short:
 
-| item | figure now | limit | attempts recorded |
+| item | figure now | aim | attempts recorded |
 |---|---|---|---|
-| range_low_3sigma | 1.96 to 4.52 GHz, missed at ff_cold (3.04) and ff_hot (4.52), 1 sigma 4.3 to 7.2% | at most 3.0 GHz | 3 at the leg weights and 1 redesign on a copy that met it at wire 1 (1.70 to 2.79 GHz), not adopted |
-| range_high_3sigma | 3.69 to 7.80 GHz, missed at ss_cold (3.69) | at least 5.0 GHz | 3 at the leg weights and the same redesign (5.19 to 7.67 GHz), not adopted |
-| warmup-drift | the lock band leaves the window at one end of -40 to 125 C at every corner | 0.20 V to vdd - 0.20 V | 5 on copies, best the redesign that held 0.29 to 0.42 V at wire 1 |
-| crossing-vco-ff_hot_low | band 0 from 3.633 GHz (osc bench) | at most 3.0 GHz | 3, best 2.822 GHz with a lighter base, not adopted until the bias is redrawn |
-| crossing-vco-ss_passive_low | band 0 from 3.279 GHz (osc bench) | at most 3.0 GHz | 3, best 2.521 GHz with the same lighter base, not adopted |
-| crossing-bias-ff_hot_low, crossing-bias-ff_passive_high | nr unit R / vdd 0.0422 and 0.0424 | 0.04 within 5% | none, the redrawn nr feed replaces this unit |
-| kv-floor | 0.674 /V at ss_hot | at least 0.7 /V | 3, best 0.740 /V, each raising the trim error |
-| trim-resolution | 15.6, 16.2 and 11.8% | 12% | 8 |
-| mismatch-legs-ff-cold | legs solve only through a temperature sweep | inside the loop bench's CPU | 7 |
-| loop-settling | 12 cycles at tt, 12 and 15 at ss_hot, 10 at ff_cold | 10 cycles | 4, best 10, 10 and 9 with the start 91 to 102 ppm off |
-| logic-band-shift | 491 ps peak under lock after a 2% step | 100 ps | 3, best 0 edges on the model plant with a phase window not yet drawn |
-| noise-cpu | 9.4 and 10.0 CPU-minutes, 12.0 and 12.4 on a slower host | 10 | 3, best 12.82 on the slower host |
-| ci-time | 65 minutes wall, 18.4 closed-loop runs | 90 minutes, 18 runs | 4, best 18.4 runs |
+| loop-settling | 13 to 15 cycles at tt and ss_hot, 45 at ff_cold | 16 cycles | 4 on the earlier band set, none on this one |
+| trim-resolution | 18.4, 17.5 and 14.0% | 12% | 8 before this band set |
+| kv-floor | 0.58 /V at ss_hot, 0.67 at ss_cold | at least 0.7 /V | 3 before this band set, and Rt at 270 and 360 Ohm |
+| logic-band-shift | 491 ps peak under lock after a 2% step | 100 ps | 3, best a phase window not yet drawn |
+| model-match-sensitivity | a gain 1.3 times too high reads 8.5 to 14.8% | over 20% | none |
+| model-match-margin | 13.7% at ss_hot, wire 2 | under 10% | none |
+| crossing-bias-headroom | Nrout 89.1 mV at ss_cold, -3 sigma | at least 100 mV | 1 on a copy, 132.9 mV, not adopted |
+| crossing-bias-nb-ff_hot | Iu R / vdd 0.04200 | 0.04 within 5% | none |
+| crossing-bias-vref-ss_passive_low | 5.18 mV from vdd/2 | 5 mV | none |
+| ci-time | 61 minutes, 24.5 closed-loop runs | 90 minutes, 18 runs | 5, best 18.4 runs on the earlier band set |
+| model-cpu | 10.96 CPU-minutes at ff_cold, wire 1 | 10 | the warm-up at wire 1 alone |
 
-The range items and the warm-up share one cause. The signed-off corners pair high resistors with heat and
-low ones with cold, which cancel in the ring's frequency, while the crossings pair them so that
-they add, and a fixed code then moves the ring by a factor of about 2.4 between ss_cold and ff_hot. Leg
-weights alone cannot cover both ends (failure note on the band set over the crossings), so the
-bias unit must fall with temperature. Two studies on copies (failure note on the nr feed that falls
-with temperature) showed that the tuning leg must be fed from nr as well before both band 0 and
-band 15 hold over temperature, and a redesign with both on a copy met every range row and the
-warm-up drift at wire 1 (failure note on the redrawn nr feed and tuning pair). The feed's devices
-drawn as repeated units are in the tree and hold the legs' spread at 3.7 to 7.2% at 1 sigma.
+The range rows, the warm-up drift, the band step at ff_cold and the crossings of the ring left this
+list with the redrawn band set (doc/band-set.md). Kv/f and the trimmed codes pull against each
+other: with Rt at 270 Ohm the code at ff_cold and N = 12 fell to 2, and at 360 Ohm Kv/f falls under
+0.7 /V at the slow corners. Both would hold with Rt near 300 Ohm and the trim target raised about
+20% in the logic and the benches together, which was not run.
