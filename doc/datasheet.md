@@ -206,12 +206,13 @@ mid; the foot held at 0.36 V for ss_hot and 0.40 V for tt, which are the first r
 
 | corner | legs, 1 MHz | bias share, 1 MHz | bias under legs, 1 MHz | from 3 MHz up |
 |---|---|---|---|---|
-| ss_hot | 2.06e-11 A/rtHz | 6.83e-12 A/rtHz | 9.6 dB | at least 18.8 dB |
-| tt | 2.22e-11 A/rtHz | 1.15e-11 A/rtHz | 5.8 dB | at least 14.9 dB |
+| ss_hot | 2.20e-11 A/rtHz | 8.84e-12 A/rtHz | 7.9 dB | at least 17.2 dB |
+| tt | 2.57e-11 A/rtHz | 1.63e-11 A/rtHz | 3.9 dB | at least 13.1 dB |
 
 The limit is no more than the legs' own at 1 MHz and at least 6 dB under from 3 MHz up. The
-bias share is almost all the filter resistor. These figures come from the bias before its nr feed
-was redrawn and were not run again.
+bias share is almost all the filter resistor; the sense units of the redrawn nr feed add 1.8e-12
+(ss_hot) and 2.9e-12 A/rtHz (tt) at 1 MHz. Run: `make footnoise` on the redrawn bias and band
+set, 0.01 CPU-minutes.
 
 Bias (`python3 -m komring.crossings --blocks bias` at eight corners, schematic, wire 1, the drawn
 bias; doc/crossings.md): with the bypass opened 256 ns after en, as the logic opens it, the leg
@@ -221,14 +222,14 @@ to 5.2 mV above vdd/2, and Iu R / vdd of the pump banks is 0.0395 to 0.0420. At 
 seeds of the whole bias, Ncf keeps 160 mV at the mean less 3 sigma and Nrout 89 mV, under its
 100 mV (signoff/pending).
 
-Random jitter (the noise bench in the CI run of commit b3751a5, ss_hot, schematic): 1.23 ps at
-wire 1 and 1.30 ps at wire 2, rms from 10 kHz to 100 MHz at 4.0 GHz, against 5 ps. The locked
-output sits at -103.9 dBc/Hz at 1 MHz and -107.9 dBc/Hz at 10 MHz (wire 1), and the free-running
-oscillator at -88.5 dBc/Hz at 1 MHz. The shares below come from the first runs of the bench. The loop filter's resistor gives 41 to 45% of the
-variance, the foot legs 28 to 31%, the ring's own devices 20 to 26% and the pump 3 to 4%. These are
-estimates from sensitivities and device noise (charge kicks, .noise at the cycle's bias points and
-the loop fitted at the corner), not the jitter of a simulated run; doc/noise.md gives the method and
-what it leaves out.
+Random jitter (the noise bench in the CI run of commit de01d08, ss_hot, schematic): 1.37 ps at
+wire 1 and 1.27 ps at wire 2, rms from 10 kHz to 100 MHz at 4.0 GHz, against 5 ps. The locked
+output sits at -102.8 dBc/Hz at 1 MHz and -107.0 dBc/Hz at 10 MHz (wire 1), and the free-running
+oscillator at -87.7 dBc/Hz at 1 MHz. The ring's own devices give 35% of the variance, the foot legs
+31%, the loop filter's resistor 30%, the pump 2% and the filtered bias 1% (`python3 -m
+komring.plots noise`, same setting). These are estimates from sensitivities and device noise
+(charge kicks, .noise at the cycle's bias points and the loop fitted at the corner), not the
+jitter of a simulated run; doc/noise.md gives the method and what it leaves out.
 
 Crossings (`make crossings`, each block's shortest bench at the crossings of the specification's
 ranges, schematic, wire 1, outside CI; doc/crossings.md): every block works at every crossing.

@@ -43,11 +43,10 @@ Run: `python3 -m komring.plots lock --folder build/faultplots/lock_tt`, 39.3 CPU
 The figure shows the locked phase noise at ss_hot by source group, as the noise bench estimates it
 from charge kicks, .noise at the cycle's bias points and the loop fitted at the corner
 (doc/noise.md). It is an estimate from sensitivities and device noise, not a simulated spectrum.
-The oscillator's groups fall away below the loop's 7.5 MHz bandwidth and the detector's groups
-above it. The loop filter's resistor, the foot legs and the ring's own devices set the peak near
-2 MHz. Below about 100 kHz the filtered bias leads, because the loop leaves more of its slow noise
-there, but that part adds little to the jitter.
+The oscillator's groups fall away below the loop's bandwidth and the detector's groups above it.
+The ring's own devices (35% of the variance), the foot legs (31%) and the loop filter's resistor
+(30%) set the peak, and the pump adds 2% and the filtered bias, with vref's filter, 1%.
 
-Run: `python3 -m komring.plots noise --folder build/plots/noise`, ss_hot, wire 1, schematic, 15.1
-CPU-minutes. It read 1.24 ps of random jitter, as the bench's signoff run at the same setting did.
-Wire 2 was not plotted.
+Run: `python3 -m komring.plots noise --folder build/plots/noise`, ss_hot, wire 1, schematic, on the
+redrawn band set, 6.7 CPU-minutes. It read 1.37 ps of random jitter, as the bench's signoff run at
+the same setting did (CI run of commit de01d08). Wire 2 was not plotted.
