@@ -210,7 +210,7 @@ mid; the foot held at 0.36 V for ss_hot and 0.40 V for tt, which are the first r
 | tt | 2.57e-11 A/rtHz | 1.63e-11 A/rtHz | 3.9 dB | at least 13.1 dB |
 
 The limit is no more than the legs' own at 1 MHz and at least 6 dB under from 3 MHz up. The
-bias share is almost all the filter resistor; the sense units of the redrawn nr feed add 1.8e-12
+bias share is almost all the filter resistor; the rest of the bias, the sense units of the redrawn nr feed among it, adds 1.8e-12
 (ss_hot) and 2.9e-12 A/rtHz (tt) at 1 MHz. Run: `make footnoise` on the redrawn bias and band
 set, 0.01 CPU-minutes.
 
