@@ -102,87 +102,20 @@ a phase margin of 68.6 deg and a lock time of 4.19 us with no case failed.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| bandwidth over N (MHz) | 7.29 to 8.60 | 7.31 to 8.10 | 7.92 to 8.23 |
-| least phase margin (deg) | 68.6 | 68.2 | 66.0 |
-| lock time, worst N (us) | 4.19 | 4.46 | 4.46 |
-| logic cases failed | 0 | 0 | 1 (relock) |
-| code at N = 12 and 20 | 4, 9 | 5, 13 | 3, 7 |
-| worst lock vctrl minus mid (mV) | -26.9 | 29.9 | 35.6 |
-| trim gain error, worst (%) | 15.6 | 16.2 | 11.8 |
-| band table at the check ring (%) | 0.11 | 0.44 | 0.04 |
-| supply sensitivity | 0.048 | 0.009 | 0.077 |
-| overlap (ps) | 39.6 | 53.5 | 30.4 |
-| CPU time (min) | 8.2 | 7.6 | 8.0 |
-
-The trim gain error row takes each trim count at the floor or the ceiling of its exact value. It
-was recomputed on the fits of these runs, with the bands that the logic picks around each fit,
-after the bench stopped counting a count one below its floor (which had read 21.0, 20.8 and 19.6%).
-It is past the 12% that the trim is allowed at tt and ss_hot, although both bandwidth rows pass
-(failure note on the trim's resolution).
-
-The relock case drops every band past the lock band's reach: by 15%, or by more where the lock
-band at vctrl = vdd would still come within 10% of the target. In the CI run of commit aff866f
-the case used a fixed 15%, which the loop tracked at ff_cold (vctrl moved 207 mV) with no loss of
-lock; on that run's fits (wire 1) the reworked case shifts by 25.6% at tt, 23.6% at ss_hot and
-29.1% at ff_cold, and loses lock within 0.04 us and relocks at all three. In the CI run of commit
-9b3f0ed cal_failures reads 0 at all six corner and wire settings.
-
-With the planted fault that types the filter resistor as 18k (tt, wire 1) the bandwidth reads
-16.0 to 18.1 MHz and bandwidth_high fails; the CI run of commit 9b3f0ed caught that fault.
-
-## Warm-up
-
-A part calibrates at the temperature it starts in and keeps its band and code while the die warms or
-cools. The bench runs this at N = 16 from -40 C to 125 C and back, as a linear move of the band
-table over 100 us, both on the model alone and in the logic's bench.
-
-The lock band that the logic picks at N = 16 and its two neighbours are swept again at -40 and 125 C
-(model_warmup_legs), with the ring held at the osc bench's 11 foot levels (model_warmup_ring) and
-the corner's process, supply and passives. Their rows are read with the spline legs, as the osc
-bench reads its warm-up. Every other band is scaled at each vctrl by the nearest run band's ratio to
-its row in the fit, so that the logic's band search at either end sees a whole table. When the logic
-picks a band beyond those, that band is run as well and the logic's cases are run again, once. The
-two fits are written beside fit.json as fit_cold.json and fit_hot.json.
-
-- Logic's bench: the cases warmup_up and warmup_down (tb/test_komring_ctrl.py) start from reset on
-  one end's table. Once lock has been asserted for 1 us the table starts to move. A case fails if
-  lock drops, loss of lock is flagged, the band or code changes, an edge error reaches 100 ps or
-  vctrl leaves 0.20 V to vdd - 0.20 V. These two cases are not in the list that cal_failures counts.
-- Model: the loop starts at the start table's lock voltage with the band and code that the logic
-  locked with (the reference calibration's when the logic is not in the tree), runs 5 us and then
-  moves the table. Lock holds when every edge error from 1 us before the move to its end is under
-  100 ps and vctrl stays inside the window.
-
-The move (TableRamp in komring/model.py) mixes the two fits' curves in proportion to the time gone,
-so the frequency at every vctrl moves linearly from one end to the other.
-
-Only the band table moves. The pump (iu, code_gain, shape and leakage), overlap, charge_zero,
-divider_delay, bias_settle, the holds and supply_sensitivity stay at the corner's values. They set
-the loop's gain and its static edge error, not where the lock voltage goes, and the move adds at
-most 1.2 ps to the error that the locked loop shows with no move (0.07 to 9.5 ps). A run of the pump
-alone at tt gave a code 5 current of 19.9 uA at -40 C, 19.6 uA at 25 C and 19.3 uA at 125 C, and
-hold taps within 1.3 mV of the corner's. The filter's R and C carry no temperature coefficient.
-Fitting the pump at the two temperatures as well would add about 1.6 CPU-minutes a corner.
-
-| figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| band and code locked at -40 C | 5, 5 | 7, 6 | 3, 4 |
-| band and code locked at 125 C | 5, 6 | 8, 8 | 2, 4 |
-| vctrl, warming (V) | 0.339 to 0.349 | 0.357 to 0.377 | 0.300 to 0.338 |
-| vctrl, cooling (V) | 0.339 to 0.349 | 0.291 to 0.308 | 0.373 to 0.414 |
-| peak edge error, warming (ps), model and logic | 0.33, 0.33 | 9.50, 9.54 | 2.05, 2.05 |
-| peak edge error, cooling (ps), model and logic | 0.44, 0.44 | 9.13, 9.13 | 3.29, 3.29 |
+| band and code locked at -40 C | 5, 6 | 7, 6 | 3, 4 |
+| band and code locked at 125 C | 5, 7 | 7, 9 | 2, 5 |
+| vctrl, warming (V) | 0.341 to 0.353 | 0.348 to 0.372 | 0.310 to 0.355 |
+| vctrl, cooling (V) | 0.341 to 0.353 | 0.348 to 0.372 | 0.404 to 0.460 |
+| peak edge error, warming (ps), model and logic | 0.35, 0.35 | 9.61, 9.62 | 2.08, 2.08 |
+| peak edge error, cooling (ps), model and logic | 0.44, 0.44 | 7.95, 7.95 | 3.27, 3.27 |
 | lock held, all four runs | yes | yes | yes |
-| CPU time of the warm-up (min) | 5.0 | 4.7 | 6.1 |
-| CPU time of the bench (min) | 8.4 | 8.1 | 9.6, without model_bias |
+| CPU time of the warm-up (min) | 4.8 | 4.8 | 6.5 |
+| CPU time of the bench (min) | 8.2 | 8.0 | 11.0 |
 
-These are from `python3 -m komring.model_bench --corner CORNER` (schematic, wire 1) on the circuits
-of commit a6799e8. Of the warm-up's CPU time the two temperatures' transistor runs took 1.2 to 2.4
-minutes, the logic's two cases 1.8 to 2.0 and the model's two runs 1.5 to 1.8. At ss_hot slow_start
-failed among the logic's signed-off cases, as it does on the tree before this change with the same
-fit, and passes when run alone. At ff_cold the bench stops in model_bias (timestep too small at en),
-so that column comes from the same bench with tt's bias_settle (15.7 ns) in place of that run. The
-figures are printed (warmup_up_peak_ps, warmup_up_vctrl_min_v, warmup_up_lock_held and so on, and
+These are from the model bench in the CI run of commit de01d08 (schematic, wire 1; the warm-up runs
+at wire 1 alone). Of the warm-up's CPU time the two temperatures' held-foot rings took 1.3 to 2.8
+minutes, the logic's two cases 1.7 to 2.1 and the model's two runs 1.4 to 1.6. The figures are
+printed (warmup_up_peak_ps, warmup_up_vctrl_min_v, warmup_up_lock_held and so on, and
 warmup_failures over the four runs) but are not judged by signoff.
 
 ## Limits
