@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import re
 import resource
 import sys
 from pathlib import Path
@@ -10,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from komring import spice
+from komring.bench import set_params
 from komring.measure import _series
 
 
@@ -54,11 +54,7 @@ def run_seed(deck, corner, wire, seed, folder, params=None):
     header.write_text(spice.header_text(corner, wire, seed))
     netlist.write_text(spice.cells_text(spice.existing_cells()))
     text = Path(deck).read_text().replace("$HEADER", str(header)).replace("$NETLIST", str(netlist))
-    for key, value in (params or {}).items():
-        pattern = re.compile(rf"^(\.param\b.*?\s){key}=\S+", re.M)
-        if not pattern.search(text):
-            raise spice.SimulationError(f"{deck} has no .param {key}")
-        text = pattern.sub(lambda match: f"{match.group(1)}{key}={value:.9g}", text, count=1)
+    text = set_params(text, Path(deck).stem, params or {})
     figures = spice.values(spice.run(text, folder, Path(deck).stem))
     if not figures:
         raise spice.SimulationError(f"{deck} printed no figures at seed {seed}")
