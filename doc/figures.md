@@ -32,9 +32,9 @@ rings in 24.1 CPU-minutes. Wire 2 was not run.
 
 The figure shows the loop bench's lock run at tt: the edge error (fb minus ref) of each reference cycle and vctrl over the 48 reference cycles, with the 10 mV, 50 MHz ripple on the ring supply. The script runs the loop bench's calibration on transistors (band search, gain trim and lock voltage search, open loop) and then its closed loop at N = 16. The mismatch runs and the model comparison of the loop bench are left out.
 
-Note that this is not an acquisition from reset. The loop starts at the open-loop lock voltage with vctrl held until just before the first divided edge, and the reference's first edge 10 ps after it. The error settles from -10 ps within about 15 cycles and then follows the ripple, between 0.5 and 6 ps with a 20 ns period. The same table gives a lock error of 6.03 ps and a mean edge error of 3.45 ps over the last 32 reference cycles (band 6, code 7, lock voltage 0.3493 V).
+Note that this is not an acquisition from reset. The loop starts at the open-loop lock voltage with vctrl, vc1, nr and vref held until the ripple's zero crossing just before the first divided edge, and the reference's first edge 10 ps after that edge, as the loop bench starts it. The error settles from -10 ps within about 14 cycles and then follows the ripple, between 2.7 and 7.7 ps with a 20 ns period. The same table gives a lock error of 7.66 ps and a mean edge error of 5.07 ps over the last 32 reference cycles (band 5, code 6, lock voltage 0.3462 V), as the loop bench's run at tt, wire 1 in the CI run of commit de01d08 did.
 
-Run: `python3 -m komring.plots lock --folder build/faultplots/lock_tt`, 39.3 CPU-minutes, of which the closed loop took 32.5. Only tt at wire 1 was run.
+Run: `python3 -m komring.plots lock --folder build/plots/lock2` on the redrawn band set, 14.1 CPU-minutes, of which the closed loop took 11.3. Only tt at wire 1 was run. The script now takes the loop bench's own start (the probe of the first divided edge, the moved divider reset and the release at the ripple's zero crossing); its earlier form called the lock search without the start it needs and stopped.
 
 ## Phase noise by source
 
