@@ -195,9 +195,8 @@ bench does, so that no band figure depends on how far a ring has settled after i
    the vctrl at which that band gives 4.0 GHz. Where 4.0 GHz lies beyond the grid, the window's
    end is printed and the band's range goes to stderr.
 
-At ff_hot the table reads 0.9% above the free check ring and at ss_hot 0.55%, against 0.1% at tt
-and ss_cold. At ff_hot the free ring drew the same current with its foot 0.66 mV higher. The cause
-was not established.
+The table reads 0.38 to 0.46% above the free check ring at tt, ss_hot, ff_cold and ss_cold, and
+0.62% at ff_hot (CI run of commit de01d08). The cause of the offset was not established.
 
 ## Block figures
 
