@@ -41,8 +41,9 @@ SEEDS = 30
 # The pump decks find their operating point by source stepping alone, which fails at some corners;
 # their own scripts then run them again with gmin stepping, and so do the crossings. The bias start
 # stalls on the en edge at one corner or another unless its step is held at 5 ps, which takes four
-# times the CPU time of its usual 20 ps.
-FALLBACK = {"net_charge": {"source_stepping": 0}, "bias_start": {"tstep": 5e-12}}
+# times the CPU time of its usual 20 ps. A headroom seed that gmin stepping misses runs again with
+# Newton first.
+FALLBACK = {"net_charge": {"source_stepping": 0}, "bias_start": {"tstep": 5e-12}, "bias_headroom": {"gmin_first": 0}}
 MINUTES = 30  # wall-clock stop for one run, counted as a miss
 
 IU_R_OVER_VDD = 0.4 / 10  # the servo holds 0.4 vdd across Rb = 10 kOhm at 8 Iu, with R = 8 kOhm
@@ -291,17 +292,14 @@ def finished(result, before, folder):
     return result
 
 
-SEED_FALLBACK = {"bias_headroom": {"gmin_first": 0}}
-
-
 def seed_run(deck, path, corner, seed, folder):
     """One seed's figures, run again with the deck's fallback where the first run fails."""
     try:
         return seeds.run_seed(path, CORNERS[corner], WIRE, seed, folder)
     except SimulationError:
-        if deck not in SEED_FALLBACK:
+        if deck not in FALLBACK:
             raise
-        return seeds.run_seed(path, CORNERS[corner], WIRE, seed, folder, SEED_FALLBACK[deck])
+        return seeds.run_seed(path, CORNERS[corner], WIRE, seed, folder, FALLBACK[deck])
 
 
 def simulate_seeds(deck, corner, folder):
