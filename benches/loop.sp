@@ -15,6 +15,7 @@ komring closed loop at N = 16 with 10 mV of 50 MHz ripple on the ring supply
 .param reset_release=8n hold_release=8.5156n
 .param ripple=10m
 .param nr_start=0.3158 vref_start=0.351
+.param vring_start=0.6087 ldo_ref_start=0.434 ldo_bypass=0
 .param free_hold=0 pump_off=1
 .csparam tstep={tstep}
 .csparam tstop={tstop}
@@ -38,6 +39,11 @@ Vbias_en bias_en_s 0 PWL(0 0 400p 0 900p {vdd})
 Rbias_en bias_en_s bias_en 1k
 Vbyp byp_s 0 0
 Rbyp byp_s byp 1k
+* The regulator starts with the bias, as the logic's ldo_en does.
+Vldo_en ldo_en_s 0 PWL(0 0 400p 0 900p {vdd})
+Rldo_en ldo_en_s ldo_en 1k
+Vldo_bypass ldo_bypass_s 0 PWL(0 0 300p {vdd*ldo_bypass})
+Rldo_bypass ldo_bypass_s ldo_bypass 1k
 Vpump_en pump_en_s 0 PWL(0 0 300p {vdd} {pump_off} {vdd} {pump_off+20p} 0)
 Rpump_en pump_en_s pump_en 1k
 Vvco_en vco_en_s 0 PWL(0 0 1.5n 0 1.52n {vdd})
@@ -85,7 +91,7 @@ Vref refsrc 0 PULSE(0 {vdd} {ref_delay} 20p 20p 1.98n 4n)
 Rref refsrc ref 100
 
 * LOOP
-xdut vdd vddr 0 bias_en byp vco_en pump_en rstb ref hold_lo hold_mid hold_hi
+xdut vdd vddr 0 bias_en byp ldo_en ldo_bypass vco_en pump_en rstb ref hold_lo hold_mid hold_hi
 + b0 b1 b2 b3 d0 d1 d2 d3 m0 m1 m2 m3 clk_en clkout fb vctrl komring
 Cspine clkout 0 50f
 
@@ -104,6 +110,8 @@ Sstart vctrl start_level start_hold 0 bench_switch
 Sstart_c1 xdut.vc1 start_level start_hold 0 bench_switch
 Sstart_nr xdut.nr nr_level start_hold 0 bench_switch
 Sstart_vref xdut.vref vref_level start_hold 0 bench_switch
+Vldo_ref_start ldo_ref_level 0 {ldo_ref_start}
+Sstart_ldo_ref xdut.xldo.vref ldo_ref_level start_hold 0 bench_switch
 
 * FREE RUN
 * With free_hold at 1, vctrl and vc1 stay at vstart for the whole run, so the ring runs at the start
@@ -113,7 +121,7 @@ Sfree vctrl start_level free_hold_s 0 bench_switch
 Sfree_c1 xdut.vc1 start_level free_hold_s 0 bench_switch
 .model bench_switch sw vt=0.5 vh=0 ron=1 roff=1e16
 .ic v(vctrl)={vstart} v(xdut.vc1)={vstart} v(xdut.xpfd.qup)=0 v(xdut.xpfd.qdn)=0 v(xdut.nr)={nr_start}
-+ v(xdut.vref)={vref_start}
++ v(xdut.vref)={vref_start} v(xdut.vring)={vring_start} v(xdut.xldo.vref)={ldo_ref_start}
 
 .control
 set num_threads=1
@@ -121,6 +129,6 @@ tran $&tstep $&tstop 0 $&tstep
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata loop.dat v(ref) v(fb) v(clkout) v(vctrl) v(xdut.nr) v(vddr) i(vdd) i(vddr)
+wrdata loop.dat v(ref) v(fb) v(clkout) v(vctrl) v(xdut.nr) v(vddr) v(xdut.vring) i(vdd) i(vddr)
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt komring vdd vddr vss bias_en byp vco_en pump_en rstb ref hold_lo hold_mid hold_hi
+.subckt komring vdd vddr vss bias_en byp ldo_en ldo_bypass vco_en pump_en rstb ref hold_lo hold_mid hold_hi
 + b0 b1 b2 b3 d0 d1 d2 d3 m0 m1 m2 m3 clk_en clkout fb vctrl
 
 * BIAS AND LOOP
@@ -8,8 +8,12 @@ xcp vdd vss pump_en up upb dn dnb d0 d1 d2 d3 nb pb vctrl cp
 xlpf vctrl vc1 vss lpf
 xpreset vdd vss hold_lo hold_mid hold_hi vctrl vc1 vpreset
 
+* RING SUPPLY
+* vddr feeds the regulator, and the ring runs on its output vring.
+xldo vddr vss ldo_en byp ldo_bypass nb vring ldo
+
 * OSCILLATOR AND DIVIDERS
-xvco vddr vss vco_en nr vref vctrl b0 b1 b2 b3 tap vco
+xvco vring vss vco_en nr vref vctrl b0 b1 b2 b3 tap vco
 xbuf vdd vss tap clk_en clkout divclk vcobuf
 xdiv2 vdd vss divclk rstb q div2
 xdivn vdd vss q rstb m0 m1 m2 m3 fb divn
@@ -19,6 +23,7 @@ Cw_nb nb vss {0.15f*wire}
 Cw_pb pb vss {0.15f*wire}
 Cw_nr nr vss {0.15f*wire}
 Cw_vref vref vss {0.15f*wire}
+Cw_vring vring vss {0.15f*wire}
 Cw_up up vss {0.15f*wire}
 Cw_upb upb vss {0.15f*wire}
 Cw_dn dn vss {0.15f*wire}

@@ -151,27 +151,68 @@ def nr_level(setting, clock):
     return _NR_LEVELS[key]
 
 
-def oscillator_deck(setting, points, stop, step, bias_start, nr_held=False, loop_enable=False):
+# RING SUPPLY
+# The ring runs on the regulator's output. Decks start it settled: its output and the reference behind
+# its 16 us filter are set to the operating point's levels, as nr and vref are. The load is a sink near
+# the middle of the ring's current range, since the loop holds vring within a fraction of a mV over it.
+RING_LOAD = 2.5e-3
+
+_RING_SUPPLY = {}
+
+
+def ring_supply(setting, clock):
+    """The regulator's vring and reference levels and the bias's nb, from the operating point of bias and
+    regulator with a sink of RING_LOAD on vring."""
+    key = (str(setting.header), str(setting.netlist), setting.ldo_bypass)
+    if key not in _RING_SUPPLY:
+        deck = (f"* ring supply level\n.include {setting.header}\n.include {simulated_netlist(setting)}\n"
+                ".param mismatch=0\nVdd vdd 0 {vdd}\nVen en 0 {vdd}\nVbyp byp 0 0\n"
+                f"Vldo_bypass ldo_bypass 0 {level(setting.ldo_bypass)}\n"
+                "xbias vdd 0 en byp nb pb nr vref bias\nxldo vdd 0 en byp ldo_bypass nb vring ldo\n"
+                f"Iload vring 0 {RING_LOAD:g}\n"
+                ".control\nop\nlet vring_level = v(vring)\nlet ldo_ref_level = v(xldo.vref)\nlet nb_level = v(nb)\n"
+                "print vring_level ldo_ref_level nb_level\n.endc\n.end\n")
+        found = values(clock.run("ring_supply", deck, setting.folder / "ring_supply"))
+        names = ("vring_level", "ldo_ref_level", "nb_level")
+        if not set(names) <= found.keys():
+            raise SimulationError("the regulator's operating point gave no vring, reference or nb level")
+        _RING_SUPPLY[key] = tuple(found[name] for name in names)
+    return _RING_SUPPLY[key]
+
+
+def regulated_ring(name, supply_levels):
+    """A regulator on vddr for one ring, with its enable on bias_en and its output started settled."""
+    vring, reference, _ = supply_levels
+    return [f"xldo_{name} vddr 0 bias_en 0 ldo_bypass nb vring_{name} ldo",
+            f"Cw_vring_{name} vring_{name} 0 {{0.15f*wire}}",
+            f".ic v(vring_{name})={vring:.6f} v(xldo_{name}.vref)={reference:.6f}"]
+
+
+def oscillator_deck(setting, points, stop, step, bias_start, nr_held=False, loop_enable=False, supply_levels=None):
     """One bias, and a ring with its buffer for each point; divclk loaded by div2 where asked.
 
-    bias_start holds the settled (nr, vref). With nr_held, sources hold nr and vref there in place of
-    the bias and its filters. With loop_enable, en comes through 1 kOhm with no wire load, as the loop
+    bias_start holds the settled (nr, vref) and supply_levels the regulator's (vring, reference, nb). A
+    point on vddr runs behind its own regulator; vring_hi and vring_lo are sources 10 mV either side of
+    vring, for the ring's own supply sensitivity. With nr_held, sources hold nr, vref and nb there in
+    place of the bias and its filters. With loop_enable, en comes through 1 kOhm with no wire load, as the loop
     deck drives vco_en.
     """
     nr_start, vref_start = bias_start
+    vring, _, nb_start = supply_levels
     lines = [deck_head(setting, "komring oscillator grid"),
              f"Vdd vdd 0 {RAMP}",
              f"Vddr_dc vddr_dc 0 {RAMP}",
              f"Vddr vddr vddr_dc SIN(0 {setting.ripple:g} {RIPPLE_FREQUENCY})",
-             "Vddr_hi vddr_hi 0 PWL(0 0 300p {vdd+0.01})",
-             "Vddr_lo vddr_lo 0 PWL(0 0 300p {vdd-0.01})",
+             f"Vring_hi vring_hi 0 PWL(0 0 300p {vring + 0.01:.6f})",
+             f"Vring_lo vring_lo 0 PWL(0 0 300p {vring - 0.01:.6f})",
+             f"Vldo_bypass ldo_bypass 0 {'{vdd}' if setting.ldo_bypass else '0'}",
              f"Vbias_en bias_en_src 0 {BIAS_ENABLE}",
              "Rbias_en bias_en_src bias_en 100",
              "Vbyp byp 0 0",
              f"Ven en_src 0 {ENABLE}",
              f"Ren en_src en {'1k' if loop_enable else '100'}",
              f"Vrstb rstb 0 PWL(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 20e-12:.4g} {{vdd}})",
-             *([f"Vnr nr 0 {nr_start:.6f}", f"Vvref vref 0 {vref_start:.6f}"] if nr_held
+             *([f"Vnr nr 0 {nr_start:.6f}", f"Vvref vref 0 {vref_start:.6f}", f"Vnb nb 0 {nb_start:.6f}"] if nr_held
                else ["xbias vdd 0 bias_en byp nb pb nr vref bias"]),
              "Cw_nr nr 0 {0.15f*wire}",
              "Cw_vref vref 0 {0.15f*wire}",
@@ -186,8 +227,12 @@ def oscillator_deck(setting, points, stop, step, bias_start, nr_held=False, loop
         band = " ".join("vdd" if bit else "0" for bit in bits(point.band))
         # clk_en tied to vdd: the buffer's flops and latch take it in within three ring cycles of en,
         # before any read window
+        supply = point.supply
+        if supply == "vddr":
+            lines += regulated_ring(name, supply_levels)
+            supply = f"vring_{name}"
         lines += [f"Vctl_{name} ctl_{name} 0 {point.vctrl:.6f}",
-                  f"xvco_{name} {point.supply} 0 en nr vref ctl_{name} {band} tap_{name} vco",
+                  f"xvco_{name} {supply} 0 en nr vref ctl_{name} {band} tap_{name} vco",
                   f"xbuf_{name} vdd 0 tap_{name} vdd clk_{name} div_{name} vcobuf",
                   f"Cspine_{name} clk_{name} 0 50f",
                   f"Cw_tap_{name} tap_{name} 0 {{0.15f*wire}}",
@@ -207,7 +252,8 @@ def oscillator_deck(setting, points, stop, step, bias_start, nr_held=False, loop
 
 def run_grid(setting, clock, name, points, stop, step, nr_held=False, loop_enable=False):
     folder = setting.folder / name
-    deck = oscillator_deck(setting, points, stop, step, nr_level(setting, clock), nr_held, loop_enable)
+    deck = oscillator_deck(setting, points, stop, step, nr_level(setting, clock), nr_held, loop_enable,
+                           ring_supply(setting, clock))
     clock.run(name, deck, folder)
     return read_table(folder / "grid.dat")
 

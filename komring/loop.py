@@ -11,7 +11,7 @@ import numpy as np
 
 from . import measure, mismatch, model, model_bench
 from .harness import (F_REF, F_TARGET, HOLD_HI, HOLD_LO, N_LOOP, RIPPLE_PERIOD, STEPS, T_REF, TRIM_TARGET, VDD_NOMINAL,
-                    Point, fixed_deck, grid_frequencies, nr_level, read_table, report, window)
+                    Point, fixed_deck, grid_frequencies, nr_level, read_table, report, ring_supply, window)
 from .spice import ROOT, Setting, SimulationError, run
 
 
@@ -109,9 +109,12 @@ HOLD_LEAD = 0.1e-9
 def loop_run(setting, clock, name, band, code, vstart, ref_delay, stop, step, hold_release, reset=LOOP_RESET,
              **options):
     nr_start, vref_start = nr_level(setting, clock)
+    vring_start, ldo_ref_start, _ = ring_supply(setting, clock)
     deck = fixed_deck(setting, "loop", band=band, code=code, m=N_LOOP // 2, vstart=vstart, ref_delay=ref_delay,
                       tstep=step, tstop=stop, reset_release=reset, hold_release=hold_release,
-                      nr_start=nr_start, vref_start=vref_start, ripple=setting.ripple, **options)
+                      nr_start=nr_start, vref_start=vref_start, vring_start=vring_start,
+                      ldo_ref_start=ldo_ref_start, ldo_bypass=int(setting.ldo_bypass), ripple=setting.ripple,
+                      **options)
     folder = setting.folder / name
     clock.run(name, deck, folder)
     return read_table(folder / "loop.dat")

@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 OSDI = PDK / "models/osdi/bsimcmg.osdi"
-CELLS = ["bias", "pfd", "cp", "lpf", "vpreset", "vco", "vcobuf", "div2", "divn"]
+CELLS = ["bias", "pfd", "cp", "lpf", "vpreset", "vco", "vcobuf", "div2", "divn", "ldo"]
 
 
 class SimulationError(RuntimeError):
@@ -65,6 +65,7 @@ class Setting:
     corner: Corner
     wire: float
     ripple: float = 10e-3   # amplitude of the 50 MHz sine on vddr
+    ldo_bypass: bool = False  # the direct ring: the regulator's pass gate pulled to vss
 
     @classmethod
     def from_signoff(cls):
