@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, mismatch, model, model_bench
+from . import measure, mismatch, model
+from .fit import measure_fit
 from .harness import (F_REF, F_TARGET, HOLD_HI, HOLD_LO, N_LOOP, RIPPLE_PERIOD, STEPS, T_REF, TRIM_TARGET, VDD_NOMINAL,
                     Point, fixed_deck, grid_frequencies, nr_level, read_table, report, window)
 from .spice import ROOT, Setting, SimulationError, run
@@ -246,7 +247,7 @@ def step_comparison(setting, clock, band, code, vlock, first_fb, reset, cycles=1
     fb = measure.rising_edges(table["time"], table["v(fb)"], vdd / 2)
     _, transistor = measure.paired_edges(ref, fb)
     # the transistor run starts with the bias settled, so the fit's own start is taken out
-    fit = dataclasses.replace(model_bench.measure_fit(setting, clock)[0], bias_settle=0.0)
+    fit = dataclasses.replace(measure_fit(setting, clock)[0], bias_settle=0.0)
     first = fb[fb > reset][0]
     settled = float(np.interp(first - HOLD_LEAD / 2, table["time"], table["v(vctrl)"]))
     offset = f_open - fit.frequency(band, vlock)

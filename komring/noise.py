@@ -19,8 +19,9 @@ from .harness import (ENABLE, N_LOOP, RAMP, STEPS, T_REF, deck_head, read_table,
                     wrdata)
 from .footnoise import device_totals, grouped, read_raw
 from .model import open_loop_gain
-from .model_bench import (bias_line, band_levels, control, edge_source, inverter_pair, measure_fit,
-                          reference_calibration, vco_with_foot)
+from .bands import band_levels, bias_line, control, vco_with_foot
+from .fit import edge_source, inverter_pair, measure_fit
+from .model_bench import reference_calibration
 from .ring_noise import isf, isf_figures, kick_lines, kicks
 from .spice import ROOT, Setting, SimulationError
 

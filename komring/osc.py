@@ -1,28 +1,19 @@
 """Oscillator bench: band ends, gain and supply sensitivity of the ring on transistors, the range at
 3 sigma of the bias and legs, and the lock band's control voltage at -40 and 125 C."""
 
-import dataclasses
 import re
 import sys
 
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
-from . import measure
-from . import model_bench as model
+from . import bands, measure
 from .harness import F_TARGET, HOLD_HI, HOLD_LO, RESET_RELEASE, STEPS, Point, run_grid, window
 from .mismatch import WARM_START, run_deck
 from .model import BANDS
 from .spice import SimulationError
 
 SEEDS = range(1, 31)
-WARMUP = (("cold", -40.0), ("hot", 125.0))
-# Held-foot levels of the band table, as fractions of vdd. The band ends need 0.52 to 0.60 of vdd at
-# ss_cold and 0.63 to 0.73 at ff_hot, so one span covers every corner, and the slowest rings, which
-# give no edges in time at the cold corners, are left out. The longer run keeps rings down to 0.8 GHz.
-# Every other level of a 14 mV grid moved the band figures by 0.2% at most (tt, ss_cold).
-TABLE_LEVELS = np.linspace(0.48, 0.78, 11)
-TABLE_STOP = 9.5e-9
 
 
 def missing_edges(table, name, vdd):
@@ -152,20 +143,6 @@ def seed_figures(operating, vdd, nominal, draws):
     return figures, frequencies
 
 
-# WARM-UP
-
-def at_temperature(setting, temp, label, bench="osc"):
-    """The setting with the corner's process, supply and passives at another temperature."""
-    text = setting.header.read_text()
-    if len(re.findall(r"(?m)^\.temp\s", text)) != 1:
-        raise SimulationError(f"{setting.header} does not hold exactly one .temp line")
-    folder = setting.folder / f"{bench}_warmup_{label}"
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(re.sub(r"(?m)^\.temp\s.*$", f".temp {temp:g}", text))
-    return dataclasses.replace(setting, header=header, folder=folder,
-                               corner=dataclasses.replace(setting.corner, temp=temp))
-
 
 def warmup(setting, clock, band, operating):
     """vctrl at which the band gives the target at each warm-up temperature, over the leg grid.
@@ -175,18 +152,19 @@ def warmup(setting, clock, band, operating):
     table serves.
     """
     vdd = setting.corner.vdd
-    grid = model.leg_grid(vdd)
-    levels = np.round(TABLE_LEVELS * vdd, 4)
+    grid = bands.leg_grid(vdd)
+    levels = np.round(bands.TABLE_LEVELS * vdd, 4)
     figures = {}
-    for label, temp in WARMUP:
+    for label, temp in bands.WARMUP:
         if temp == setting.corner.temp:
             def frequency(control, operating=operating):
                 return operating(band, control)[0]
         else:
-            warm = at_temperature(setting, temp, label)
-            legs = model.leg_currents(warm, clock, [band], grid, name=f"osc_warmup_{label}_legs")
-            held = model.held_rings(warm, clock, levels, legs[3], name=f"osc_warmup_{label}_ring", stop=TABLE_STOP)
-            _, warm_operating = model.band_table(legs, held, vdd, method="spline")
+            warm = bands.at_temperature(setting, temp, label)
+            legs = bands.leg_currents(warm, clock, [band], grid, name=f"osc_warmup_{label}_legs")
+            held = bands.held_rings(warm, clock, levels, legs[3], name=f"osc_warmup_{label}_ring",
+                                    stop=bands.TABLE_STOP)
+            _, warm_operating = bands.band_table(legs, held, vdd, method="spline")
 
             def frequency(control, operating=warm_operating):
                 return operating(0, control)[0]
@@ -208,18 +186,18 @@ def osc(setting, clock, warm=False):
     mid = vdd / 2
 
     # band table
-    legs = model.leg_currents(setting, clock, name="osc_legs")
-    forced = model.held_rings(setting, clock, np.round(TABLE_LEVELS * vdd, 4), legs[3], name="osc_ring",
-                              stop=TABLE_STOP)
-    _, operating = model.band_table(legs, forced, vdd, method="spline")
+    legs = bands.leg_currents(setting, clock, name="osc_legs")
+    forced = bands.held_rings(setting, clock, np.round(bands.TABLE_LEVELS * vdd, 4), legs[3], name="osc_ring",
+                              stop=bands.TABLE_STOP)
+    _, operating = bands.band_table(legs, forced, vdd, method="spline")
     figures = band_figures(operating, vdd)
     chosen = figures["lock_band"]
 
     # check ring and supply pair
     points = [(chosen, mid, "vddr"), (chosen, mid, "vddr_hi"), (chosen, mid, "vddr_lo")]
-    free = model.free_rings(setting, clock, points, legs[3], name="osc_free")
-    figures["table_check_error_pct"] = model.table_check(operating, free) * 100
-    figures["supply_sensitivity"] = model.supply_sensitivity(free, vdd)
+    free = bands.free_rings(setting, clock, points, legs[3], name="osc_free")
+    figures["table_check_error_pct"] = bands.table_check(operating, free) * 100
+    figures["supply_sensitivity"] = bands.supply_sensitivity(free, vdd)
 
     # divider edges
     corners = [Point("edge0", 0, low, divider=True), Point("edge15", 15, high, divider=True)]

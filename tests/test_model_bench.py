@@ -5,6 +5,8 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
+from komring import bands
+from komring import fit as block_fit
 from komring import model_bench as bench
 from komring.model import Fit
 from komring.spice import SimulationError
@@ -14,8 +16,8 @@ VDD = 0.7
 
 def straight_fit(kv_over_f=0.8, **changes):
     vctrl = np.linspace(0.1, 0.6, 21)
-    bands = [((2.9e9 + 0.16e9 * band) * (1 + kv_over_f * (vctrl - 0.35))).tolist() for band in range(16)]
-    values = dict(corner="tt", vdd=VDD, f_ref=250e6, vctrl=vctrl.tolist(), band_hz=bands, supply_sensitivity=0.05,
+    rows = [((2.9e9 + 0.16e9 * band) * (1 + kv_over_f * (vctrl - 0.35))).tolist() for band in range(16)]
+    values = dict(corner="tt", vdd=VDD, f_ref=250e6, vctrl=vctrl.tolist(), band_hz=rows, supply_sensitivity=0.05,
                   iu=3.5e-6, pump_vctrl=[0.0, 0.7], pump_up=[1.0, 1.0], pump_dn=[1.0, 1.0], overlap=30e-12,
                   leakage=0.0, charge_zero=0.0, divider_delay=40e-12, bias_settle=100e-9, r=8e3, c1=18e-12,
                   c2=18e-12 / 29, hold={"lo": 0.259, "mid": 0.35, "hi": 0.441})
@@ -33,21 +35,21 @@ def square(time, edges, width, vdd=VDD):
 
 def test_filter_fit_reads_r_c1_c2():
     frequency = np.geomspace(1e3, 100e9, 161)
-    impedance = bench.filter_impedance(frequency, 8e3, 18e-12, 0.62e-12)
-    r, c1, c2 = bench.filter_fit(frequency, impedance)
+    impedance = block_fit.filter_impedance(frequency, 8e3, 18e-12, 0.62e-12)
+    r, c1, c2 = block_fit.filter_fit(frequency, impedance)
     assert (r, c1, c2) == pytest.approx((8e3, 18e-12, 0.62e-12), rel=1e-3)
-    r, c1, c2 = bench.filter_fit(frequency, bench.filter_impedance(frequency, 18e3, 18e-12, 0.62e-12))
+    r, c1, c2 = block_fit.filter_fit(frequency, block_fit.filter_impedance(frequency, 18e3, 18e-12, 0.62e-12))
     assert r == pytest.approx(18e3, rel=1e-3)
 
 
 def test_filter_fit_rejects_garbage():
     frequency = np.geomspace(1e3, 100e9, 161)
     with pytest.raises(ValueError):
-        bench.filter_fit(frequency, np.full(161, np.nan + 0j))
+        block_fit.filter_fit(frequency, np.full(161, np.nan + 0j))
     with pytest.raises(ValueError):
-        bench.filter_fit(frequency, 1 / (2j * np.pi * frequency * 10e-12))  # a bare capacitor
+        block_fit.filter_fit(frequency, 1 / (2j * np.pi * frequency * 10e-12))  # a bare capacitor
     with pytest.raises(ValueError):
-        bench.filter_fit(frequency[:3], bench.filter_impedance(frequency[:3], 8e3, 18e-12, 0.62e-12))
+        block_fit.filter_fit(frequency[:3], block_fit.filter_impedance(frequency[:3], 8e3, 18e-12, 0.62e-12))
 
 
 # BAND TABLE
@@ -67,7 +69,7 @@ def leg_current(band, control, level):
 def ring_case(frequency=ring_frequency):
     """Legs that sink a little more as the foot rises, and a ring whose current and frequency fall
     exponentially with it."""
-    vctrl, foot = bench.leg_grid(VDD)
+    vctrl, foot = bands.leg_grid(VDD)
     currents = np.array([[[leg_current(band, control, level) for control in vctrl] for level in foot]
                          for band in range(16)])
     levels = np.linspace(0.42, 0.56, 8)
@@ -77,7 +79,7 @@ def ring_case(frequency=ring_frequency):
 
 def test_band_table_meets_the_ring_on_the_legs():
     legs, forced = ring_case()
-    table, operating = bench.band_table(legs, forced, VDD)
+    table, operating = bands.band_table(legs, forced, VDD)
     for band, control in ((0, 0.2), (7, 0.35), (15, 0.5)):
         level = brentq(lambda value: ring_current(value) - leg_current(band, control, value), 0.3, 0.7)
         frequency, found = operating(band, control)
@@ -91,18 +93,18 @@ def test_band_table_refuses_a_ring_that_draws_more_as_its_foot_rises():
     legs, forced = ring_case()
     backwards = [(level, frequency, 3e-3 - current) for level, frequency, current in forced]
     with pytest.raises(SimulationError):
-        bench.band_table(legs, backwards, VDD)
+        bands.band_table(legs, backwards, VDD)
 
 
 def test_table_check_and_supply_sensitivity():
     legs, forced = ring_case()
-    _, operating = bench.band_table(legs, forced, VDD)
+    _, operating = bands.band_table(legs, forced, VDD)
     right = operating(10, 0.441)[0]
     free = [((10, 0.441, "vddr"), right * 1.01), ((8, 0.35, "vddr_hi"), 4.002e9), ((8, 0.35, "vddr_lo"), 3.998e9)]
-    assert bench.table_check(operating, free) == pytest.approx(1 / 1.01 - 1)
-    assert bench.supply_sensitivity(free, VDD) == pytest.approx(0.001 / (0.02 / VDD), rel=1e-6)
+    assert bands.table_check(operating, free) == pytest.approx(1 / 1.01 - 1)
+    assert bands.supply_sensitivity(free, VDD) == pytest.approx(0.001 / (0.02 / VDD), rel=1e-6)
     free[1], free[2] = ((8, 0.35, "vddr_hi"), 3.998e9), ((8, 0.35, "vddr_lo"), 4.002e9)
-    assert bench.supply_sensitivity(free, VDD) < 0
+    assert bands.supply_sensitivity(free, VDD) < 0
 
 
 # PUMP
@@ -126,7 +128,7 @@ def pump_case(unit=3e-6, swap=False):
 
 def test_pump_fit_reads_unit_shape_and_leakage():
     codes, tables = pump_case()
-    found = bench.pump_fit(codes, tables, VDD, 7)
+    found = block_fit.pump_fit(codes, tables, VDD, 7)
     assert found["iu"] == pytest.approx(3e-6, rel=1e-9)
     assert found["code_gain"] == pytest.approx([1.0] * 16)
     assert found["mismatch_mid"] == pytest.approx(1.02 / 0.98 - 1)
@@ -138,7 +140,7 @@ def test_pump_fit_reads_unit_shape_and_leakage():
 
 def test_pump_fit_sees_two_swapped_weights():
     codes, tables = pump_case(swap=True)
-    found = bench.pump_fit(codes, tables, VDD, 7)
+    found = block_fit.pump_fit(codes, tables, VDD, 7)
     gain = np.array(found["code_gain"]) * found["iu"] * np.arange(1, 17)
     assert gain[1] / gain[0] == pytest.approx(9 / 1, rel=1e-9)
     assert gain[8] / gain[0] == pytest.approx(2 / 1, rel=1e-9)
@@ -148,15 +150,15 @@ def test_pump_fit_needs_current():
     codes, tables = pump_case()
     codes[("dn", 3)] = 0.0
     with pytest.raises(SimulationError):
-        bench.pump_fit(codes, tables, VDD, 7)
+        block_fit.pump_fit(codes, tables, VDD, 7)
 
 
 # DETECTOR, DIVIDER AND BIAS
 
 def detector_case(overlap=35e-12, charge=2e-15):
-    refs = [bench.DETECT_START + index * bench.T_REF for index in range(len(bench.OFFSETS))]
-    time = np.arange(0, refs[-1] + bench.T_REF, 1e-12)
-    fbs = np.array(refs) + np.array(bench.OFFSETS)
+    refs = [block_fit.DETECT_START + index * block_fit.T_REF for index in range(len(block_fit.OFFSETS))]
+    time = np.arange(0, refs[-1] + block_fit.T_REF, 1e-12)
+    fbs = np.array(refs) + np.array(block_fit.OFFSETS)
     later = np.maximum(refs, fbs)
     up = sum(square(time, np.array([ref]), stop + overlap - ref) for ref, stop in zip(refs, later))
     down = sum(square(time, np.array([fb]), stop + overlap - fb) for fb, stop in zip(fbs, later))
@@ -172,13 +174,13 @@ def detector_case(overlap=35e-12, charge=2e-15):
 
 def test_detector_figures_read_overlap_charge_and_gain():
     table, refs = detector_case()
-    found = bench.detector_figures(table, refs, VDD, 3.5e-6)
+    found = block_fit.detector_figures(table, refs, VDD, 3.5e-6)
     assert found["overlap"] == pytest.approx(35e-12, abs=0.5e-12)
     assert found["charge_zero"] == pytest.approx(2e-15, rel=0.02)
     assert found["icp_dynamic"] == pytest.approx(28e-6, rel=0.02)
     assert found["input_skew"] == pytest.approx(0, abs=0.5e-12)
     table, refs = detector_case(overlap=20e-12, charge=-1e-15)
-    found = bench.detector_figures(table, refs, VDD, 3.5e-6)
+    found = block_fit.detector_figures(table, refs, VDD, 3.5e-6)
     assert found["overlap"] == pytest.approx(20e-12, abs=0.5e-12)
     assert found["charge_zero"] == pytest.approx(-1e-15, rel=0.02)
 
@@ -187,7 +189,7 @@ def test_detector_figures_need_pulses():
     table, refs = detector_case()
     table["v(dn)"] = np.zeros_like(table["time"])
     with pytest.raises(SimulationError):
-        bench.detector_figures(table, refs, VDD, 3.5e-6)
+        block_fit.detector_figures(table, refs, VDD, 3.5e-6)
 
 
 def divider_case(first=20e-12, second=30e-12, division=16, drop=False):
@@ -205,16 +207,16 @@ def divider_case(first=20e-12, second=30e-12, division=16, drop=False):
 
 def test_divider_delay_adds_both_stages():
     table, period = divider_case()
-    assert bench.divider_delay(table, period, 16, VDD) == pytest.approx(50e-12, abs=0.5e-12)
+    assert block_fit.divider_delay(table, period, 16, VDD) == pytest.approx(50e-12, abs=0.5e-12)
     # a second stage longer than the input period is still read whole
     table, period = divider_case(first=40e-12, second=300e-12)
-    assert bench.divider_delay(table, period, 16, VDD) == pytest.approx(340e-12, abs=0.5e-12)
+    assert block_fit.divider_delay(table, period, 16, VDD) == pytest.approx(340e-12, abs=0.5e-12)
 
 
 def test_divider_delay_catches_a_lost_edge():
     table, period = divider_case(drop=True)
     with pytest.raises(SimulationError):
-        bench.divider_delay(table, period, 16, VDD)
+        block_fit.divider_delay(table, period, 16, VDD)
 
 
 def test_settling_reads_the_slowest_signal():
@@ -225,13 +227,13 @@ def test_settling_reads_the_slowest_signal():
              "v(nr)": 0.3 * (1 - np.exp(-after / 20e-9)), "v(vref)": 0.35 * (1 - np.exp(-after / 10e-9)),
              "i(vfoot)": -1e-3 * (1 - np.exp(-after / 2e-9))}
     # nr reaches 0.2% of vdd (1.4 mV of 300 mV) after 20 ns ln(300 / 1.4)
-    assert bench.settling(table, on, VDD) == pytest.approx(20e-9 * math.log(0.3 / 0.0014), rel=0.02)
+    assert block_fit.settling(table, on, VDD) == pytest.approx(20e-9 * math.log(0.3 / 0.0014), rel=0.02)
     table["v(nr)"], table["v(nb)"] = table["v(nb)"], table["v(nr)"]
-    assert bench.settling(table, on, VDD) == pytest.approx(20e-9 * math.log(0.3 / 0.0014), rel=0.02)
+    assert block_fit.settling(table, on, VDD) == pytest.approx(20e-9 * math.log(0.3 / 0.0014), rel=0.02)
     table["v(vref)"] = 0.35 * (1 - np.exp(-after / 22e-9))
-    assert bench.settling(table, on, VDD) == pytest.approx(22e-9 * math.log(0.35 / 0.0014), rel=0.02)
+    assert block_fit.settling(table, on, VDD) == pytest.approx(22e-9 * math.log(0.35 / 0.0014), rel=0.02)
     table["i(vfoot)"] = -1e-3 * (1 - np.exp(-after / 30e-9))
-    assert bench.settling(table, on, VDD) == pytest.approx(30e-9 * math.log(100), rel=0.02)
+    assert block_fit.settling(table, on, VDD) == pytest.approx(30e-9 * math.log(100), rel=0.02)
 
 
 # CALIBRATION AND FIGURES
@@ -260,10 +262,10 @@ def test_trim_picks_the_code_for_the_count_target():
 def test_trim_error_takes_each_count_at_its_floor_or_ceiling():
     # band 7 gives exact counts of 150.9 and 170.9 at N = 16, so dC is 19, 20 or 21; a count one
     # below its floor would allow 18 or 22 as well, and another code
-    bands = [((2.9e9 + 0.16e9 * band) * (1 + 0.8 * (np.linspace(0.1, 0.6, 21) - 0.35))).tolist()
-             for band in range(16)]
-    bands[7] = (4.0225e9 + 0.25e9 / 0.091 * (np.linspace(0.1, 0.6, 21) - 0.35)).tolist()
-    fit = straight_fit(band_hz=bands)
+    rows = [((2.9e9 + 0.16e9 * band) * (1 + 0.8 * (np.linspace(0.1, 0.6, 21) - 0.35))).tolist()
+            for band in range(16)]
+    rows[7] = (4.0225e9 + 0.25e9 / 0.091 * (np.linspace(0.1, 0.6, 21) - 0.35)).tolist()
+    fit = straight_fit(band_hz=rows)
     assert bench.counts(fit, 7, fit.hold["lo"], 16, 160) == pytest.approx(150.9, abs=1e-3)
     assert bench.counts(fit, 7, fit.hold["hi"], 16, 160) == pytest.approx(170.9, abs=1e-3)
     errors = bench.trim_errors(fit, 7, 16)
@@ -372,18 +374,18 @@ def test_logic_figures_give_no_lock_time_when_one_n_never_locks():
 
 def test_ports_are_read_and_checked():
     text = ".subckt bias vdd vss en byp nb pb nr\n.ends bias\n.subckt lpf vctrl vc1 vss\n.ends lpf\n"
-    assert bench.subckt_ports(text, "bias") == ["vdd", "vss", "en", "byp", "nb", "pb", "nr"]
-    bench.expect_ports(text, "lpf", ["vctrl", "vc1", "vss"])
+    assert bands.subckt_ports(text, "bias") == ["vdd", "vss", "en", "byp", "nb", "pb", "nr"]
+    bands.expect_ports(text, "lpf", ["vctrl", "vc1", "vss"])
     with pytest.raises(SimulationError):
-        bench.expect_ports(text, "lpf", ["vctrl", "vss", "vc1"])
+        bands.expect_ports(text, "lpf", ["vctrl", "vss", "vc1"])
     with pytest.raises(SimulationError):
-        bench.subckt_ports(text, "vco")
+        bands.subckt_ports(text, "vco")
 
 
 def test_log_curve_continues_without_turning_back():
     levels = np.linspace(0.41, 0.485, 6)
     currents = 5e-3 * np.exp(-(levels - 0.41) / 0.035)
-    curve = bench.log_curve(levels, currents)
+    curve = bands.log_curve(levels, currents)
     assert curve(0.44) == pytest.approx(5e-3 * math.exp(-0.03 / 0.035), rel=1e-3)
     beyond = [curve(level) for level in (0.49, 0.52, 0.55)]
     assert beyond[0] > beyond[1] > beyond[2] > 0

@@ -2,8 +2,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from komring import mismatch, osc
-from komring import model_bench as model
+from komring import bands, mismatch, osc
 from komring.spice import Setting, SimulationError
 from test_model_bench import leg_current, ring_case, ring_current
 
@@ -16,7 +15,7 @@ def ring_frequency(level):
 
 def table_case():
     legs, forced = ring_case(ring_frequency)
-    return model.band_table(legs, forced, VDD, method="spline")[1]
+    return bands.band_table(legs, forced, VDD, method="spline")[1]
 
 
 def expected_frequency(band, control, scale=1.0):
@@ -90,7 +89,7 @@ def test_seed_deck_takes_the_seed_and_the_window(tmp_path):
 
 def test_at_temperature_changes_the_temperature_alone(tmp_path):
     setting = Setting.local("ss_cold", 1, tmp_path)
-    warm = osc.at_temperature(setting, 125.0, "hot")
+    warm = bands.at_temperature(setting, 125.0, "hot")
     text = warm.header.read_text()
     assert ".temp 125\n" in text and ".temp -40" not in text
     assert text.replace(".temp 125", ".temp -40") == setting.header.read_text()
@@ -98,5 +97,5 @@ def test_at_temperature_changes_the_temperature_alone(tmp_path):
     assert warm.corner.rscale == setting.corner.rscale and warm.netlist == setting.netlist
     setting.header.write_text(setting.header.read_text() + ".temp 27\n")
     with pytest.raises(SimulationError):
-        osc.at_temperature(setting, 125.0, "hot")
+        bands.at_temperature(setting, 125.0, "hot")
 
