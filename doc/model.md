@@ -4,7 +4,9 @@ The model (komring/model.py) is the loop advanced edge by edge: filter, pump, de
 dividers, with the logic's outputs sampled once a reference period. It is the plant of the logic's
 cocotb bench and the source of the bandwidth, phase margin and lock time rows. The model bench
 (komring/model_bench.py, bench `model`) measures its inputs on the schematic at each corner and
-wire setting, fits it, and runs the logic's cases against the fit.
+wire setting, fits it, and runs the logic's cases against the fit. The fit from the block benches
+is in komring/fit.py, and the ring's band table, which the oscillator bench shares, is in
+komring/bands.py.
 
 ## Equations
 

@@ -10,7 +10,7 @@ opens, and eight rings open together at the kick.
 ## Fix in the tree
 
 The rings of those decks are read on divclk with clk_en low, so the gate stays shut there
-(komring/model_bench.py, ring_deck). The CI run of commit 834892b passed with the NAND gate.
+(komring/bands.py, ring_deck). The CI run of commit 834892b passed with the NAND gate.
 
 ## Not adopted in this stop
 
