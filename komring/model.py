@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
+from .supply import SupplyPath
+
 BANDS = 16
 HOLDS = ("lo", "mid", "hi")
 
@@ -70,6 +72,7 @@ class Fit:
     code_gain: list = None          # current of each code over (code + 1) iu, 1 when None
     charge_code: int = 7            # code at which charge_zero was measured
     charge_vctrl: float = None      # vctrl at which charge_zero was measured, mid when None
+    supply_path: dict = None        # vin to the ring's supply (SupplyPath.to_dict), H = 1 when None
     note: str = ""
 
     def __post_init__(self):
@@ -119,11 +122,15 @@ class Fit:
         self._bands = [PchipInterpolator(vctrl, row, extrapolate=True) for row in table]
         self._slopes = [curve.derivative() for curve in self._bands]
         self._pump = (pump, up, down)
+        self._supply_path = None
+        if self.supply_path is not None:
+            self._supply_path = SupplyPath.from_dict(self.supply_path)
+            self.supply_path = self._supply_path.to_dict()
 
     # OSCILLATOR
 
     def frequency(self, band, vctrl, supply=0.0):
-        """Output frequency in Hz; supply is vddr's deviation from vdd in V."""
+        """Output frequency in Hz; supply is the ring's own supply deviation from vdd in V."""
         return self._frequency(band, vctrl) * (1 + self.supply_sensitivity * supply / self.vdd)
 
     def _frequency(self, band, vctrl):
@@ -137,6 +144,15 @@ class Fit:
         value = value + np.where(vctrl > high, (vctrl - high) * self._slopes[band](high), 0.0)
         value = np.maximum(value, 0.05 * float(self.band_hz[band][0]))
         return float(value) if np.ndim(value) == 0 else value
+
+    def ring_supply(self, vin):
+        """The ring's supply deviation as a function of time, for vin's, through the supply path."""
+        return vin if self._supply_path is None else self._supply_path.response(vin)
+
+    @property
+    def supply_time_constant(self):
+        """Time constant of the supply path's slowest pole, 0 for the direct ring."""
+        return 0.0 if self._supply_path is None else self._supply_path.time_constant
 
     def kv(self, band, vctrl):
         """Local slope of the band's curve in Hz/V."""
@@ -208,7 +224,7 @@ class Fit:
             raise ValueError(f"{path} does not hold a fit")
         known = {item.name for item in fields(cls)}
         required = {item.name for item in fields(cls)
-                    if item.name not in ("code_gain", "charge_code", "charge_vctrl", "note")}
+                    if item.name not in ("code_gain", "charge_code", "charge_vctrl", "supply_path", "note")}
         missing, unknown = required - data.keys(), data.keys() - known
         if missing or unknown:
             raise ValueError(f"{path}: missing {sorted(missing)}, unknown {sorted(unknown)}")
@@ -356,7 +372,8 @@ class Loop:
         self.freq_offset = float(freq_offset)
         self.up_mismatch = float(up_mismatch)
         self.band_shift = band_shift
-        self.supply = supply
+        self.supply = supply        # vin's deviation over time
+        self._ring_supply = None if supply is None else fit.ring_supply(supply)
         self.table = table          # a TableRamp in place of the fit's own band table
         self.edge_errors = []
         self.clock_out = []         # (start, mean frequency, n f_ref) of each step with clk_en high
@@ -392,8 +409,8 @@ class Loop:
             value = self.table.frequency(band, vctrl, times) + self.freq_offset
         if self.band_shift is not None:
             value = value * (1 + np.array([self.band_shift(time) for time in np.atleast_1d(times)]).reshape(np.shape(value)))
-        if self.supply is not None:
-            deviation = np.array([self.supply(time) for time in np.atleast_1d(times)]).reshape(np.shape(value))
+        if self._ring_supply is not None:
+            deviation = np.array([self._ring_supply(time) for time in np.ravel(times)]).reshape(np.shape(value))
             value = value * (1 + self.fit.supply_sensitivity * deviation / self.fit.vdd)
         return np.maximum(value, 0.0)
 
@@ -578,3 +595,40 @@ class Loop:
                                    controls.n * self.fit.f_ref))
         self._pair_references()
         return returned
+
+
+# SUPPLY STEP
+
+def supply_step_error(fit, band, code, n=16, step=35e-3, edge=10e-9, settle=2e-6, span=None):
+    """Worst edge error in ps from a step of vin until span after it, the loop locked at band and code.
+
+    vin ramps by step in edge, settle after the pump is released. span defaults to five time
+    constants of the supply path's slowest pole, and at least 2 us.
+    """
+    if span is None:
+        span = max(5 * fit.supply_time_constant, 2e-6)
+    period = 1 / fit.f_ref
+
+    # dividers released on the bias, so that the first fb edge meets a reference edge
+    release = (math.ceil(fit.bias_settle / period) + 1) * period
+    start = release + 4 * period
+    at = start + settle
+    stop = at + span
+
+    def vin(time):
+        return step * min(max((time - at) / edge, 0.0), 1.0)
+
+    vlock = fit.lock_vctrl(band, n)
+    loop = Loop(fit, vctrl=vlock, vc1=vlock, ref_delay=release + period + fit.divider_delay, supply=vin)
+    controls = Controls(band=band, code=code, n=n, bias_en=True, vco_en=True, pump_en=False, hold=None)
+    loop.advance(controls, release)
+    controls.divider_reset = False
+    loop.advance(controls, start)
+    controls.pump_en = True
+    for index in range(1, math.ceil((stop - start) / period) + 1):
+        loop.advance(controls, min(start + index * period, stop))
+
+    errors = [abs(error) for when, error in loop.edge_errors if at <= when <= stop]
+    if not errors:
+        raise ValueError("the supply step run paired no edges after the step")
+    return max(errors) * 1e12

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 
@@ -5,12 +6,17 @@ import numpy as np
 import pytest
 from scipy.linalg import expm
 
-from komring.model import Controls, Fit, Loop, filter_step, loop_response
+from komring.model import Controls, Fit, Loop, filter_step, loop_response, supply_step_error
+from komring.spice import ROOT
+from komring.supply import fit_supply_path
 
 VDD = 0.7
 F_REF = 250e6
 T_REF = 1 / F_REF
 R, C1, C2 = 8e3, 18e-12, 18e-12 / 29
+SAVED_FIT = ROOT / "tests/cases/fit_tt.json"
+SAVED_BAND, SAVED_CODE = 6, 8       # the reference calibration's picks at N = 16 on the saved fit
+TABLE = np.geomspace(1e3, 1e9, 61)
 
 
 def plain_fit(**changes):
@@ -270,6 +276,71 @@ def test_clkout_in_lock_is_n_times_the_reference():
     assert np.all(np.abs(frequencies / (16 * F_REF) - 1) < 1e-3)
 
 
+# SUPPLY PATH
+
+def supply_path(transfer):
+    """The path fitted from transfer (a function of s) on a table from 1 kHz to 1 GHz, as a fit stores it."""
+    return fit_supply_path(TABLE, transfer(2j * math.pi * TABLE)).to_dict()
+
+
+def sine(time):
+    return 10e-3 * np.sin(2 * math.pi * 50e6 * time)
+
+
+def test_flat_supply_path_is_the_direct_ring_exactly():
+    direct = plain_fit()
+    flat = plain_fit(supply_path=supply_path(lambda s: np.ones_like(s)))
+    errors = []
+    for fit in (direct, flat):
+        loop, controls = locked_loop(fit, supply=sine)
+        run(loop, controls, 60)
+        errors.append(loop.edge_errors)
+    assert errors[0] == errors[1]
+    assert max(abs(error) for _, error in errors[0][-30:]) > 0.01e-12
+
+
+def test_supply_path_comes_before_the_ring_sensitivity():
+    # 20 mV on vin through a gain of a half must settle where 10 mV on the direct ring does
+    half = plain_fit(supply_path={"poles": [], "residues": [], "direct": 0.5})
+    levels = []
+    for fit, step in ((half, 20e-3), (plain_fit(), 10e-3), (plain_fit(), 20e-3)):
+        loop, controls = locked_loop(fit, supply=lambda time: step)
+        run(loop, controls, 400)
+        levels.append(loop.vctrl)
+    assert levels[0] == pytest.approx(levels[1], abs=1e-7)
+    assert levels[0] - levels[2] > 1e-4
+
+
+def test_supply_step_reaches_the_direct_ring_at_once_and_the_regulated_ring_as_a_ramp():
+    fit = Fit.load(SAVED_FIT)
+    flat = dataclasses.replace(fit, supply_path=supply_path(lambda s: np.ones_like(s)))
+    slow = dataclasses.replace(fit, supply_path=supply_path(lambda s: 1 / (1 + s * 10e-6)))
+
+    # 3 us after the step holds the slow path's peak, which comes once the loop has caught the ramp
+    direct_error = supply_step_error(fit, SAVED_BAND, SAVED_CODE)
+    flat_error = supply_step_error(flat, SAVED_BAND, SAVED_CODE)
+    slow_error = supply_step_error(slow, SAVED_BAND, SAVED_CODE, span=3e-6)
+    resting = supply_step_error(slow, SAVED_BAND, SAVED_CODE, step=0.0, span=3e-6)
+    assert flat_error == direct_error
+    assert flat_error > 20
+    assert slow_error < flat_error / 20
+
+    # a ramp of the ring's frequency asks for a steady edge error e = f' C / (Kv Icp f_ref), early
+    vlock = fit.lock_vctrl(SAVED_BAND, 16)
+    slope = 16 * fit.f_ref * fit.supply_sensitivity * 35e-3 / fit.vdd / 10e-6
+    ramp = slope * (fit.c1 + fit.c2) / (fit.kv(SAVED_BAND, vlock) * fit.icp(SAVED_CODE, vlock) * fit.f_ref) * 1e12
+    assert 0 < resting < 0.2
+    assert slow_error == pytest.approx(ramp - resting, rel=0.1)
+
+
+def test_supply_step_of_the_other_sign_reads_the_same_size():
+    fit = Fit.load(SAVED_FIT)
+    rising = supply_step_error(fit, SAVED_BAND, SAVED_CODE, span=1e-6)
+    falling = supply_step_error(fit, SAVED_BAND, SAVED_CODE, step=-35e-3, span=1e-6)
+    assert falling == pytest.approx(rising, rel=0.1)
+    assert supply_step_error(fit, SAVED_BAND, SAVED_CODE, step=70e-3, span=1e-6) > 1.8 * rising
+
+
 # FIT FILE
 
 def test_fit_round_trip(tmp_path):
@@ -278,6 +349,21 @@ def test_fit_round_trip(tmp_path):
     again = Fit.load(tmp_path / "fit.json")
     assert again.frequency(5, 0.31) == fit.frequency(5, 0.31)
     assert again.hold == fit.hold
+
+
+def test_fit_with_a_supply_path_round_trips(tmp_path):
+    fit = plain_fit(supply_path=supply_path(lambda s: 0.88 / (1 + s * 10e-6)))
+    fit.save(tmp_path / "fit.json")
+    again = Fit.load(tmp_path / "fit.json")
+    assert again.supply_path == fit.supply_path
+    assert again.supply_time_constant == pytest.approx(10e-6, rel=0.02)
+    assert again.ring_supply(lambda time: 20e-3)(1e-6) == pytest.approx(0.88 * 20e-3, rel=1e-3)
+    assert plain_fit().supply_time_constant == 0.0 and plain_fit().ring_supply(sine) is sine
+    data = json.loads((tmp_path / "fit.json").read_text())
+    data["supply_path"]["poles"][0][0] = 1e5
+    (tmp_path / "unstable.json").write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        Fit.load(tmp_path / "unstable.json")
 
 
 def test_missing_fit_file_raises(tmp_path):
