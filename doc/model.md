@@ -20,7 +20,8 @@ I R C1 / (C1 + C2) with the time constant R C1 C2 / (C1 + C2).
   DC currents over the overlap do not already give.
 - Ring: the band table is interpolated in vctrl (monotone cubic, straight lines beyond the table),
   shifted by the case's frequency offset and band shift, and scaled by the supply sensitivity for
-  a supply waveform if one is given. The ring's phase is integrated along the closed-form vctrl path
+  the ring's own supply. A case's supply waveform is vin, and it reaches the ring through the
+  supply path below. The ring's phase is integrated along the closed-form vctrl path
   (five-point Gauss-Legendre on pieces of at most 0.5 ns), and the time at which it reaches the next
   divider count is found by Newton's method.
 - Dividers: fb rises `divider_delay` after every N ring cycles, counted from the release of the
@@ -51,6 +52,46 @@ Without C2 this reproduces the familiar lag of 180 fc/fref degrees. With C2 the 
 spreads each pulse, and sampling costs much less: 0.6 deg rather than 4.6 deg for the plan's loop at
 N = 16 (28 uA, 3 GHz/V). The edge-by-edge model follows this sampled loop to within 0.6 ps on a
 20 ps reference step, which a unit test holds.
+
+## Supply path
+
+The ring's supply is the regulator's output, and ripple and steps are put on vin. The fit holds the
+path from vin to vout as H(s) = d + sum of r / (s - p), in rad/s, with each complex pole standing
+for its conjugate pair as well. It is stored as plain lists (`supply_path`), and a fit without it
+is the direct ring (H = 1), which every fit the model bench writes still is.
+
+The path is fitted from the regulator's .ac table by vector fitting: 30 pole relocations from
+starting poles spread over the table, weighted by 1 / |H| so that the deep rejection at 1 GHz
+counts as much as the level at 1 kHz. We take the lowest order, up to 10 poles, whose rms error is
+within 1% of |H| at each point. A table that is not finite, does not rise in frequency, is shorter
+than 4 points or has unequal lengths is refused, and so is one that no order fits.
+
+In time, vout is computed on a 50 ps grid with vin taken as linear between grid points, and each
+pole is stepped exactly for that input, so a slow pole costs nothing in accuracy. The grid is
+extended as the loop asks for later times. It starts in the steady state of vin's first value,
+which means that an offset present from the start is scaled by the path's DC gain at once.
+
+The supply-step case (`supply_step_error`) locks the loop at N = 16 on a given band and code,
+releases the pump, and after 2 us ramps vin by 35 mV in 10 ns. It returns the worst edge error
+from the step on, over five time constants of the path's slowest pole (at least 2 us). The
+figures below are from the model on the saved tt fit of the schematic that the model tests use,
+at band 6 and code 8 (the reference calibration's picks at N = 16). The regulator's own table is
+not in the tree yet, so the second row uses a first-order path of 10 us and DC gain 1 in its
+place.
+
+| supply path | run after the step | worst edge error (ps) |
+|---|---|---|
+| none (direct ring) | 2 us | 49.1 |
+| first order, 10 us | 50 us | 0.72 |
+
+Before the step the loop sits at +0.08 ps. The direct ring's figure equals what the model gave
+before the path was added. Behind the slow path the ring sees a frequency ramp, which a type-II loop
+follows with a steady error of f' (C1 + C2) / (Kv Icp f_ref). Here that is 0.85 ps early at the
+ramp's start and 0.81 ps at 0.5 us, where the worst error comes. Less the offset it gives 0.73 ps,
+against 0.72 ps from the run.
+
+The 50 us run takes about 12 s of CPU. The model bench does not fit the path or run the step
+case yet.
 
 ## Fit
 
@@ -135,5 +176,6 @@ warmup_failures over the four runs) but are not judged by signoff.
 - charge_zero is measured at code 7 and mid only, and the pump shape at code 7 only.
 - In the warm-up only the band table follows the temperature, and bands other than the lock band
   and its neighbours are scaled from them.
+- The supply path is linear and fitted at one load current, so a band change does not move it.
 - The first fb edge comes N ring cycles after the divider's release. The circuit's first count
   may differ by a cycle, which moves the start of a case by 0.25 ns.
