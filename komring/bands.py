@@ -7,7 +7,8 @@ from scipy.interpolate import PchipInterpolator, RectBivariateSpline, RegularGri
 from scipy.optimize import brentq
 
 from . import measure
-from .harness import HOLD_HI, RAMP, STEPS, bits, deck_head, read_table, simulated_netlist, wrdata
+from .harness import (BIAS_ENABLE, HOLD_HI, RAMP, STEPS, bits, deck_head, level, read_table, regulated_ring, ring_supply,
+                      simulated_netlist, wrdata)
 from .model import BANDS
 from .spice import SimulationError
 
@@ -138,20 +139,27 @@ def foot_levels(vdd):
 
 def free_points(vdd):
     """Free-running rings: a check of the band table, and the supply pair."""
-    return [(10, HOLD_HI * vdd, "vddr"), (8, vdd / 2, "vddr_hi"), (8, vdd / 2, "vddr_lo")]
+    return [(10, HOLD_HI * vdd, "vddr"), (8, vdd / 2, "vring_hi"), (8, vdd / 2, "vring_lo")]
 
 
-def ring_deck(setting, title, entries, stop, bias_levels):
+def ring_deck(setting, title, entries, stop, bias_levels, supply_levels):
     # nr and vref are held at the levels the legs were measured at, so the free rings check the ring
     # model alone. A bias here would start with nr kicked by the supply ramp, which its filter holds
     # for microseconds.
+    # A held-foot ring sits on a source at the regulator's output level, a free ring on vddr behind its
+    # own regulator, and the supply pair 10 mV either side of that level.
     nr_level, vref_level = bias_levels
+    vring, _, nb_level = supply_levels
     lines = [deck_head(setting, title),
              f".include {vco_with_foot(setting)}",
              f"Vdd vdd 0 {RAMP}",
              f"Vddr vddr 0 {RAMP}",
-             "Vddr_hi vddr_hi 0 PWL(0 0 300p {vdd+0.01})",
-             "Vddr_lo vddr_lo 0 PWL(0 0 300p {vdd-0.01})",
+             f"Vring vring 0 PWL(0 0 300p {vring:.6f})",
+             f"Vring_hi vring_hi 0 PWL(0 0 300p {vring + 0.01:.6f})",
+             f"Vring_lo vring_lo 0 PWL(0 0 300p {vring - 0.01:.6f})",
+             f"Vbias_en bias_en 0 {BIAS_ENABLE}",
+             f"Vldo_bypass ldo_bypass 0 {level(setting.ldo_bypass)}",
+             f"Vnb nb 0 {nb_level:.6f}",
              # en through 100 Ohm as the grid drives it: from an ideal source the kick stalled the
              # time step at ff_cold
              f"Ven en_src 0 {ENABLE}",
@@ -161,7 +169,7 @@ def ring_deck(setting, title, entries, stop, bias_levels):
              f"Vvref vref 0 {vref_level:.6f}"]
     vectors = []
     for index, entry in enumerate(entries):
-        lines += entry(index)
+        lines += entry(index, supply_levels)
         # divclk drives a div2 held in reset, because a bare divclk switches so fast at ff_cold that
         # Newton loses the step. The ring is read on divclk with clk_en low: with the gate open from
         # the start the kick at en stalled the time step at ff_cold (trouble at node en).
@@ -185,9 +193,9 @@ class Forced:
     def __init__(self, foot):
         self.foot = foot
 
-    def __call__(self, index):
+    def __call__(self, index, supply_levels):
         return [f"Vfoot{index} foot{index} 0 PWL(0 0 300p {self.foot:.4f})",
-                f"xvco{index} vddr 0 en 0 0 0 0 0 0 0 tap{index} foot{index} vco_foot"]
+                f"xvco{index} vring 0 en 0 0 0 0 0 0 0 tap{index} foot{index} vco_foot"]
 
 
 class Free:
@@ -197,9 +205,12 @@ class Free:
     def __init__(self, band, vctrl, supply):
         self.band, self.vctrl, self.supply = band, vctrl, supply
 
-    def __call__(self, index):
-        return [f"Vctl{index} ctl{index} 0 {self.vctrl:.6f}",
-                f"xvco{index} {self.supply} 0 en nr vref ctl{index} {band_levels(self.band)} tap{index} vco"]
+    def __call__(self, index, supply_levels):
+        supply, lines = self.supply, []
+        if supply == "vddr":
+            lines, supply = regulated_ring(index, supply_levels), f"vring_{index}"
+        return lines + [f"Vctl{index} ctl{index} 0 {self.vctrl:.6f}",
+                        f"xvco{index} {supply} 0 en nr vref ctl{index} {band_levels(self.band)} tap{index} vco"]
 
 
 def edge_frequency(table, index, vdd, start, stop):
@@ -218,11 +229,17 @@ def ring_runs(setting, clock, bias_levels):
 
 
 def held_rings(setting, clock, levels, bias_levels, name="model_ring", stop=RING_STOP):
-    """(foot level, frequency, current) of the ring alone with its foot held at each level that oscillates."""
+    """(foot level, frequency, current) of the ring alone with its foot held at each level that oscillates.
+
+    levels are given for a ring on vdd, and move down with the ring's own supply, since the voltage across
+    the ring is what sets its speed.
+    """
     vdd = setting.corner.vdd
+    supply_levels = ring_supply(setting, clock)
+    levels = np.round(np.asarray(levels) - (vdd - supply_levels[0]), 4)
     folder = setting.folder / name
     clock.run(name, ring_deck(setting, "komring model: ring against foot voltage",
-                              [Forced(level_) for level_ in levels], stop, bias_levels), folder)
+                              [Forced(level_) for level_ in levels], stop, bias_levels, supply_levels), folder)
     table = read_table(folder / "ring.dat")
     forced = []
     for index, level_ in enumerate(levels):
@@ -242,7 +259,8 @@ def free_rings(setting, clock, points, bias_levels, name="model_free"):
     vdd = setting.corner.vdd
     entries = [Free(*point) for point in points]
     folder = setting.folder / name
-    clock.run(name, ring_deck(setting, "komring model: free-running rings", entries, FREE_STOP, bias_levels), folder)
+    clock.run(name, ring_deck(setting, "komring model: free-running rings", entries, FREE_STOP, bias_levels,
+                              ring_supply(setting, clock)), folder)
     table = read_table(folder / "ring.dat")
     free = []
     for index, entry in enumerate(entries):
@@ -341,8 +359,8 @@ def table_check(operating, free):
 
 
 def supply_sensitivity(free, vdd):
-    high = next(frequency for point, frequency in free if point[2] == "vddr_hi")
-    low = next(frequency for point, frequency in free if point[2] == "vddr_lo")
+    high = next(frequency for point, frequency in free if point[2] == "vring_hi")
+    low = next(frequency for point, frequency in free if point[2] == "vring_lo")
     return (high - low) / (0.5 * (high + low)) / (0.02 / vdd)
 
 

@@ -188,7 +188,7 @@ def regulated_ring(name, supply_levels):
             f".ic v(vring_{name})={vring:.6f} v(xldo_{name}.vref)={reference:.6f}"]
 
 
-def oscillator_deck(setting, points, stop, step, bias_start, nr_held=False, loop_enable=False, supply_levels=None):
+def oscillator_deck(setting, points, stop, step, bias_start, supply_levels, nr_held=False, loop_enable=False):
     """One bias, and a ring with its buffer for each point; divclk loaded by div2 where asked.
 
     bias_start holds the settled (nr, vref) and supply_levels the regulator's (vring, reference, nb). A
@@ -252,8 +252,8 @@ def oscillator_deck(setting, points, stop, step, bias_start, nr_held=False, loop
 
 def run_grid(setting, clock, name, points, stop, step, nr_held=False, loop_enable=False):
     folder = setting.folder / name
-    deck = oscillator_deck(setting, points, stop, step, nr_level(setting, clock), nr_held, loop_enable,
-                           ring_supply(setting, clock))
+    deck = oscillator_deck(setting, points, stop, step, nr_level(setting, clock), ring_supply(setting, clock),
+                           nr_held, loop_enable)
     clock.run(name, deck, folder)
     return read_table(folder / "grid.dat")
 

@@ -194,7 +194,7 @@ def osc(setting, clock, warm=False):
     chosen = figures["lock_band"]
 
     # check ring and supply pair
-    points = [(chosen, mid, "vddr"), (chosen, mid, "vddr_hi"), (chosen, mid, "vddr_lo")]
+    points = [(chosen, mid, "vddr"), (chosen, mid, "vring_hi"), (chosen, mid, "vring_lo")]
     free = bands.free_rings(setting, clock, points, legs[3], name="osc_free")
     figures["table_check_error_pct"] = bands.table_check(operating, free) * 100
     figures["supply_sensitivity"] = bands.supply_sensitivity(free, vdd)

@@ -129,12 +129,15 @@ def test_fixed_deck_sets_each_parameter_once(tmp_path):
 def test_oscillator_deck_holds_nr_and_vref_only_when_asked(tmp_path):
     setting = Setting.local("tt", 1, tmp_path, cells=[])
     points = [bench.Point("a", 4, 0.35), bench.Point("b", 11, 0.2)]
-    held = bench.oscillator_deck(setting, points, 10e-9, 2.9e-12, (0.315806, 0.350912), nr_held=True).splitlines()
+    supply = (0.6047, 0.4301, 0.3030)
+    held = bench.oscillator_deck(setting, points, 10e-9, 2.9e-12, (0.315806, 0.350912), supply,
+                                 nr_held=True).splitlines()
     assert "Vnr nr 0 0.315806" in held
     assert "Vvref vref 0 0.350912" in held
-    assert not any(line.startswith(("xbias", ".ic")) for line in held)
+    assert "Vnb nb 0 0.303000" in held
+    assert not any(line.startswith(("xbias", ".ic v(nr)")) for line in held)
     assert sum(line.startswith("xvco_") and " nr vref " in line for line in held) == 2
-    shared = bench.oscillator_deck(setting, points, 10e-9, 2.9e-12, (0.315806, 0.350912)).splitlines()
+    shared = bench.oscillator_deck(setting, points, 10e-9, 2.9e-12, (0.315806, 0.350912), supply).splitlines()
     assert "xbias vdd 0 bias_en byp nb pb nr vref bias" in shared
     assert ".ic v(nr)=0.315806 v(vref)=0.350912" in shared
     assert not any(line.startswith(("Vnr", "Vvref")) for line in shared)
@@ -166,10 +169,12 @@ def test_model_error_refuses_short_or_flat_runs():
 def test_oscillator_deck_drives_en_as_the_loop_deck_when_asked(tmp_path):
     setting = Setting.local("tt", 1, tmp_path, cells=[])
     points = [bench.Point("a", 4, 0.35)]
-    as_loop = bench.oscillator_deck(setting, points, 10e-9, 2.9e-12, (0.315806, 0.35), loop_enable=True).splitlines()
+    supply = (0.6047, 0.4301, 0.3030)
+    as_loop = bench.oscillator_deck(setting, points, 10e-9, 2.9e-12, (0.315806, 0.35), supply,
+                                    loop_enable=True).splitlines()
     assert "Ren en_src en 1k" in as_loop
     assert not any(line.startswith("Cw_en ") for line in as_loop)
-    grid = bench.oscillator_deck(setting, points, 10e-9, 2.9e-12, (0.315806, 0.35)).splitlines()
+    grid = bench.oscillator_deck(setting, points, 10e-9, 2.9e-12, (0.315806, 0.35), supply).splitlines()
     assert "Ren en_src en 100" in grid
     assert "Cw_en en 0 {0.15f*wire}" in grid
 
@@ -177,7 +182,7 @@ def test_oscillator_deck_drives_en_as_the_loop_deck_when_asked(tmp_path):
 def test_loop_deck_holds_vctrl_vc1_nr_and_vref_on_one_control():
     deck = (ROOT / "benches/loop.sp").read_text().splitlines()
     switches = [line.split() for line in deck if line.startswith("Sstart")]
-    assert sorted(words[1] for words in switches) == ["vctrl", "xdut.nr", "xdut.vc1", "xdut.vref"]
+    assert sorted(words[1] for words in switches) == ["vctrl", "xdut.nr", "xdut.vc1", "xdut.vref", "xdut.xldo.vref"]
     assert {(words[3], words[4], words[5]) for words in switches} == {("start_hold", "0", "bench_switch")}
     assert "Vnr_start nr_level 0 {nr_start}" in deck
     assert "Vvref_start vref_level 0 {vref_start}" in deck
@@ -199,8 +204,10 @@ def test_loop_run_passes_both_bias_levels(tmp_path, monkeypatch):
             (folder / "loop.dat").write_text("time v(fb)\n0 0\n1e-9 0.7\n")
 
     monkeypatch.setattr(loop, "nr_level", lambda setting, clock: (0.3123, 0.3511))
+    monkeypatch.setattr(loop, "ring_supply", lambda setting, clock: (0.6047, 0.4301, 0.303))
     loop.loop_run(setting, Clock(), "probe", 6, 7, 0.35, 1.0, 10e-9, 1e-12, 8.5e-9)
     assert ".param nr_start=0.3123 vref_start=0.3511" in decks[0]
+    assert ".param vring_start=0.6047 ldo_ref_start=0.4301 ldo_bypass=0" in decks[0]
 
 
 class Recorder:
@@ -330,3 +337,17 @@ def test_open_loop_starts_the_ring_as_the_loop_only_when_asked(monkeypatch, tmp_
     plain, as_loop = recorder.calls
     assert not plain["nr_held"] and not plain["loop_enable"] and plain["start"] == 4e-9
     assert as_loop["nr_held"] and as_loop["loop_enable"] and as_loop["start"] == 8.8e-9
+
+
+def test_every_ring_on_vddr_runs_behind_its_own_regulator(tmp_path):
+    setting = Setting.local("tt", 1, tmp_path, cells=[])
+    points = [bench.Point("a", 4, 0.35), bench.Point("b", 4, 0.35, supply="vring_hi")]
+    deck = bench.oscillator_deck(setting, points, 10e-9, 2.9e-12, (0.315806, 0.35), (0.6047, 0.4301, 0.3030))
+    lines = deck.splitlines()
+    assert "xldo_a vddr 0 bias_en 0 ldo_bypass nb vring_a ldo" in lines
+    assert any(line.startswith("xvco_a vring_a 0 en ") for line in lines)
+    assert ".ic v(vring_a)=0.604700 v(xldo_a.vref)=0.430100" in lines
+    # the supply pair sits on sources beside the regulator's level, with no regulator of its own
+    assert "Vring_hi vring_hi 0 PWL(0 0 300p 0.614700)" in lines
+    assert any(line.startswith("xvco_b vring_hi 0 en ") for line in lines)
+    assert not any(line.startswith("xldo_b") for line in lines)

@@ -100,10 +100,10 @@ def test_table_check_and_supply_sensitivity():
     legs, forced = ring_case()
     _, operating = bands.band_table(legs, forced, VDD)
     right = operating(10, 0.441)[0]
-    free = [((10, 0.441, "vddr"), right * 1.01), ((8, 0.35, "vddr_hi"), 4.002e9), ((8, 0.35, "vddr_lo"), 3.998e9)]
+    free = [((10, 0.441, "vddr"), right * 1.01), ((8, 0.35, "vring_hi"), 4.002e9), ((8, 0.35, "vring_lo"), 3.998e9)]
     assert bands.table_check(operating, free) == pytest.approx(1 / 1.01 - 1)
     assert bands.supply_sensitivity(free, VDD) == pytest.approx(0.001 / (0.02 / VDD), rel=1e-6)
-    free[1], free[2] = ((8, 0.35, "vddr_hi"), 3.998e9), ((8, 0.35, "vddr_lo"), 4.002e9)
+    free[1], free[2] = ((8, 0.35, "vring_hi"), 3.998e9), ((8, 0.35, "vring_lo"), 4.002e9)
     assert bands.supply_sensitivity(free, VDD) < 0
 
 
