@@ -5,14 +5,15 @@ komring mismatch: running foot level of band 7 and band 8 at the lock voltage
 
 * RUN
 * The mismatch script rewrites these values. nr_level and vref_level are the bias's own levels at
-* the corner, read from the legs deck, so that no bias start is needed here.
-.param vctrl_level=0.35 nr_level=0.3 vref_level=0.35
+* the corner, read from the legs deck, so that no bias start is needed here. vring_level is the
+* regulator's output level, on which the ring runs.
+.param vctrl_level=0.35 nr_level=0.3 vref_level=0.35 vring_level=0.6
 
 * SUPPLIES AND CONTROLS
 * Supplies ramp from zero, because the held ring has no operating point at full supply. en rises
 * once the foot has pulled the rail capacitor down.
 Vdd vdd 0 PWL(0 0 300p {vdd})
-Vddr vddr 0 PWL(0 0 300p {vdd})
+Vddr vddr 0 PWL(0 0 300p {vring_level})
 Vnr nr 0 PWL(0 0 300p {nr_level})
 Vvref vref 0 PWL(0 0 300p {vref_level})
 Ven en 0 PWL(0 0 1.5n 0 1.52n {vdd})

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .harness import T_REF, read_table, report, set_params, simulated_netlist
+from .harness import T_REF, read_table, report, ring_supply, set_params, simulated_netlist
 from .spice import CORNERS, ROOT, Setting, SimulationError, values
 
 SEEDS = 30
@@ -509,7 +509,7 @@ def band_legs(setting, clock, vctrl, seeds=SEEDS):
     # running foot levels, from the nominal bias's nr and vref
     first = legs_run(setting, clock, "legs_guess", nominal, None, vctrl, (FOOT_GUESS, FOOT_GUESS), False)
     text = deck(setting, "mismatch_foot", nominal, vctrl_level=vctrl, nr_level=first["nr_level"],
-                vref_level=first["vref_level"])
+                vref_level=first["vref_level"], vring_level=ring_supply(setting, clock)[0])
     folder = setting.folder / "mismatch" / "foot"
     clock.run("mismatch_foot", text, folder)
     table = read_table(folder / "mismatch_foot.dat")

@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .harness import (ENABLE, N_LOOP, RAMP, STEPS, T_REF, deck_head, read_table, report, simulated_netlist,
+from .harness import (ENABLE, N_LOOP, RAMP, STEPS, T_REF, deck_head, read_table, report, ring_supply, simulated_netlist,
                     wrdata)
 from .footnoise import device_totals, grouped, read_raw
 from .model import open_loop_gain
@@ -236,10 +236,11 @@ def terminal_levels(device, voltages):
 
 # RING
 
-def kick_deck(setting, band, vctrl, bias_levels):
+def kick_deck(setting, band, vctrl, bias_levels, vring):
+    # both rings on a source at the regulator's output level, so the kicks see the ring's own supply
     nr_level, vref_level = bias_levels
     lines = [deck_head(setting, "komring noise: twin rings, charge kicks into ring3 and the foot"),
-             f"Vdd vdd 0 {RAMP}", f"Vddr vddr 0 {RAMP}", f"Ven en 0 {ENABLE}",
+             f"Vdd vdd 0 {RAMP}", f"Vddr vddr 0 PWL(0 0 300p {vring:.6f})", f"Ven en 0 {ENABLE}",
              f"Vnr nr 0 {nr_level:.6f}", f"Vvref vref 0 {vref_level:.6f}", f"Vctl ctl 0 {vctrl:.6f}"]
     for ring in ("ref", "kick"):
         lines += [f"x{ring} vddr 0 en nr vref ctl {band_levels(band)} tap{ring} vco",
@@ -283,7 +284,7 @@ def periodic(phases, values, at):
     return np.interp(at, np.asarray(phases)[order], np.asarray(values)[order], period=1.0)
 
 
-def ring_samples(table, vdd, count=RING_PHASES):
+def ring_samples(table, vring, count=RING_PHASES):
     """Node voltages of the unkicked ring at count equally spaced phases of its last whole cycle."""
     time = table["time"]
     edges = measure.rising_edges(time, table["v(tapref)"] - table["v(xref.ring1)"], 0.0)
@@ -296,7 +297,7 @@ def ring_samples(table, vdd, count=RING_PHASES):
     voltages = [{"ring2": np.interp(moment, time, table["v(xref.ring2)"]),
                  "ring3": np.interp(moment, time, table["v(xref.ring3)"]),
                  "foot": np.interp(moment, time, table["v(xref.foot)"]),
-                 "vddr": vdd, "vss": 0.0} for moment in moments]
+                 "vddr": vring, "vss": 0.0} for moment in moments]
     return phases, voltages, float(np.mean(table["v(xref.foot)"][late]))
 
 
@@ -573,10 +574,11 @@ def noise(setting, clock):
 
     # ring: kicks, then its devices held at the cycle's voltages
     folder = setting.folder / "noise_kicks"
-    clock.run("noise_kicks", kick_deck(setting, band, vlock, nr_level(setting, clock)), folder)
+    vring = ring_supply(setting, clock)[0]
+    clock.run("noise_kicks", kick_deck(setting, band, vlock, nr_level(setting, clock), vring), folder)
     table = read_table(folder / "kick.dat")
     (node_phases, node_gamma), (foot_phases, foot_gamma), period = ring_sensitivity(table)
-    phases, voltages, foot_level = ring_samples(table, setting.corner.vdd)
+    phases, voltages, foot_level = ring_samples(table, vring)
     text = simulated_netlist(setting).read_text()
     devices = devices_of(text, "vco", ["np3", "nn3"])
     samples = [[terminal_levels(device, point) for device in devices] for point in voltages]
