@@ -15,7 +15,7 @@ from .bands import TABLE_LEVELS, TABLE_STOP, WARMUP, at_temperature, band_table,
 from .fit import measure_fit
 from .harness import F_REF, HOLD_HI, HOLD_LO, TRIM_TARGET, VDD_NOMINAL, report, simulated_netlist, window
 from .mismatch import keep_operating_point, run_deck
-from .model import BANDS, Controls, Loop, TableRamp
+from .model import BANDS, Controls, Loop, TableRamp, supply_step_error
 from .spice import CELLS, ROOT, Setting, SimulationError
 from .spice import values as measure_values
 
@@ -233,6 +233,8 @@ def model_bench(setting, clock, warm=False):
         nominal, drawn = iu_spread(setting, clock, lowest)
         figures |= spread_figures(fit, picks, spread_scales(nominal, drawn))
         figures |= {"iu_spread_code": lowest, "iu_spread_sigma_pct": 100 * float(np.std(drawn, ddof=1) / np.mean(drawn))}
+        # 35 mV in 10 ns on vin, the regulator's input, at N = 16
+        figures["supply_step_error_ps"] = supply_step_error(fit, *picks[16])
     # The warm-up takes about 6 CPU-minutes a corner, so it runs under make warmup and not in CI.
     if warm:
         figures |= warmup(setting, clock, fit, picks, logic)
