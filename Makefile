@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER ?= tt
 WIRE ?= 1
 
-.PHONY: setup test loop osc noise flow layout-picture bringup crossings footnoise ripple warmup signoff clean
+.PHONY: setup test loop osc noise flow layout-picture bringup crossings footnoise ripple direct warmup signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -56,9 +56,25 @@ warmup: setup
 	  || { echo "the warm-up at $$corner lost lock or did not run"; exit 1; }; done
 	grep -H "^warmup_" build/warmup/*.log
 
-# the ff_cold loop with 50 mV of 50 MHz ripple on vddr, five times the specification's (outside CI)
+# the ff_cold loop with 50 mV of 50 MHz ripple on vddr, five times the specification's, on the regulated
+# and on the direct ring (outside CI)
 ripple: setup
-	$(PYTHON) -m komring.bench loop --corner ff_cold --ripple 50 --folder build/bench/loop_ff_cold_ripple50
+	mkdir -p build/bench
+	printf '%s\n' regulated direct | xargs -P 2 -I FORM sh -c '$(PYTHON) -m komring.bench loop --corner ff_cold \
+	  --ripple 50 $$([ FORM = direct ] && echo --direct) --folder build/bench/loop_ff_cold_ripple50_FORM \
+	  > build/bench/loop_ff_cold_ripple50_FORM.log 2>&1 || { echo "make ripple: FORM failed"; exit 1; }'
+	grep -H "^supply_jitter_pp_ps\|^lock_error_ps" build/bench/loop_ff_cold_ripple50_*.log
+
+# the osc and loop benches on the direct ring (the regulator's bypass set) at the three corners, three
+# runs at a time (outside CI)
+DIRECT_CORNERS ?= tt ss_hot ff_cold
+direct: setup
+	mkdir -p build/direct
+	printf '%s\n' $(foreach corner,$(DIRECT_CORNERS),osc:$(corner) loop:$(corner)) | xargs -P 3 -I RUN sh -c \
+	  'bench=$${0%%:*}; corner=$${0#*:}; $(PYTHON) -m komring.bench $$bench --corner $$corner --direct \
+	  --folder build/direct/$${bench}_$$corner > build/direct/$${bench}_$$corner.log 2>&1 \
+	  || { echo "make direct: $$bench at $$corner failed"; exit 1; }' RUN
+	grep -H "^fmin_ghz\|^fmax_ghz\|^supply_jitter_pp_ps\|^lock_error_ps\|^power_mw" build/direct/*.log
 
 signoff: setup
 	signoff run signoff/komring.toml

@@ -35,14 +35,19 @@ def main(argv=None):
     parser.add_argument("--behavioural", help="comma-separated blocks taken from the bring-up models")
     parser.add_argument("--ripple", type=float, default=10, help="vddr ripple amplitude in mV, outside signoff")
     parser.add_argument("--warmup", action="store_true", help="osc: add the lock band's vctrl at -40 and 125 C")
+    parser.add_argument("--direct", action="store_true",
+                        help="the direct ring: the regulator's bypass set, outside signoff")
     args = parser.parse_args(argv)
     if args.ripple != 10 and not args.corner:
         parser.error("--ripple needs --corner: signoff runs hold the specification's 10 mV")
+    if args.direct and not args.corner:
+        parser.error("--direct needs --corner: signoff runs judge the regulated ring")
     if args.warmup and (args.command != "osc" or not args.corner):
         parser.error("--warmup is an osc option and needs --corner: it runs outside signoff")
     def work(clock):
         setting = local_setting(args) if args.corner else Setting.from_signoff()
         setting.ripple = args.ripple * 1e-3
+        setting.ldo_bypass = args.direct
         if args.command == "osc":
             from .osc import osc
             return osc(setting, clock, warm=args.warmup)
