@@ -21,11 +21,13 @@ FITTED_CASE = ROOT / "tests/cases/fit_tt.json"
 HANDWRITTEN_CASE = ROOT / "tests/cases/fit_handwritten.json"
 LOCK_LIMIT = 100e-12
 CLOCK_LIMIT = 0.005     # clkout's frequency error allowed while clk_en is high
+REGULATOR_SETTLE = 200e-9   # the regulator's start to 1% of its output, after en or a change of mode
 N_VALUES = (12, 14, 16, 18, 20)
 
 CASES = [f"lock_n{n}" for n in N_VALUES] + [
     "relock", "gap", "out_of_reach", "band_shift", "slow_start",
     "band0_low", "band15_high", "band0_high", "step_7_8", "gray_capture", "write_m", "no_band",
+    "bypass_at_start", "bypass_in_lock", "bypass_relock",
 ]
 # locked at one end of -40 to 125 C and moved to the other, on the fits of the two ends
 WARMUP_CASES = ["warmup_up", "warmup_down"]
@@ -212,6 +214,40 @@ def changes_under_clock(clk_en, outputs):
     return int(np.count_nonzero(changed & under))
 
 
+# REGULATOR
+
+def regulator_off(bias_en, vco_en, ldo_en):
+    """Records with ldo_en low from the first bias_en on, or with the ring enabled."""
+    if any(values is None for values in (bias_en, vco_en, ldo_en)):
+        raise ValueError("bias_en, vco_en or ldo_en is missing")
+    if len(bias_en) == 0:
+        raise ValueError("bias_en must be a non-empty list")
+    started = np.maximum.accumulate(_flags("bias_en", bias_en, len(bias_en)))
+    ring = _flags("vco_en", vco_en, len(bias_en))
+    regulator = _flags("ldo_en", ldo_en, len(bias_en))
+    return int(np.count_nonzero((started | ring) & ~regulator))
+
+
+def bypass_faults(cycle_times, vco_en, ldo_bypass, settle=REGULATOR_SETTLE):
+    """Changes of ldo_bypass with vco_en high there or at the record before, and rises of vco_en
+    less than settle after such a change."""
+    times = _times("cycle_times", cycle_times)
+    ring = _flags("vco_en", vco_en, times.size)
+    bypass = _flags("ldo_bypass", ldo_bypass, times.size)
+    changed = np.zeros(times.size, dtype=bool)
+    changed[1:] = bypass[1:] != bypass[:-1]
+    rose = np.zeros(times.size, dtype=bool)
+    rose[1:] = ring[1:] & ~ring[:-1]
+    running = ring.copy()
+    running[1:] |= ring[:-1]
+    faults = int(np.count_nonzero(changed & running))
+    change_times = times[changed]
+    for when in times[rose]:
+        if np.any((change_times <= when) & (when - change_times < settle)):
+            faults += 1
+    return faults
+
+
 # RESULTS
 
 def count_failures(results, cases):
@@ -238,13 +274,17 @@ def _tool(name):
     return path
 
 
-def reset_test(folder):
-    """Build and run the Icarus reset test; return its unknown output bits and checks with clk_en not low."""
+def reset_test(folder, sources=None):
+    """Build and run the Icarus reset test on rtl/ (or the files in sources).
+
+    Returns its unknown output bits, the checks with clk_en not low, and the checks with the
+    regulator's pins off their rule (ldo_en with bias_en, ldo_bypass low).
+    """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "reset.vvp"
     build = subprocess.run([_tool("iverilog"), "-g2012", "-o", str(image), "-s", "komring_ctrl_reset_tb",
-                            *map(str, RTL), str(TB / "komring_ctrl_reset_tb.sv")],
+                            *map(str, RTL if sources is None else sources), str(TB / "komring_ctrl_reset_tb.sv")],
                            capture_output=True, text=True)
     (folder / "reset_build.log").write_text(build.stdout + build.stderr)
     if build.returncode != 0 or not image.exists():
@@ -253,9 +293,10 @@ def reset_test(folder):
     (folder / "reset.log").write_text(run.stdout + run.stderr)
     unknowns = read_figure(run.stdout, "reset_unknowns")
     clock_high = read_figure(run.stdout, "reset_clk_en_high")
-    if run.returncode != 0 and unknowns == 0 and clock_high == 0:
+    regulator = read_figure(run.stdout, "reset_regulator_faults")
+    if run.returncode != 0 and unknowns == 0 and clock_high == 0 and regulator == 0:
         raise BenchError(f"the reset test stopped with code {run.returncode}")
-    return unknowns, clock_high
+    return unknowns, clock_high, regulator
 
 
 def _cocotb(get_runner, module, folder, results_path, seed, environment):
@@ -388,7 +429,7 @@ def main(argv=None):
         return shifts_main(Path(args.fit) if args.fit else fit_path, folder / "shifts")
     print(f"fit case: {fit_path.relative_to(ROOT)}")
     try:
-        unknowns, clock_high = reset_test(folder / "reset")
+        unknowns, clock_high, regulator = reset_test(folder / "reset")
         outcome = run_cases(CASES, fit_path, folder / "cases")
     except Exception as error:
         print(f"logic bench error: {error}", file=sys.stderr)
@@ -406,6 +447,8 @@ def main(argv=None):
                 print(f"{key}_n{n} = {row[key]:g}")
     print(f"case {'reset_clk_en':14} {'pass' if clock_high == 0 else 'FAIL'}"
           + (f"  clk_en not low at {clock_high} checks of the reset test" if clock_high else ""))
+    print(f"case {'reset_ldo':14} {'pass' if regulator == 0 else 'FAIL'}"
+          + (f"  ldo_en or ldo_bypass wrong at {regulator} checks of the reset test" if regulator else ""))
     shift = results.get("band_shift", {})
     for key in ("transient_edges_over_100ps", "transient_peak_ps", "transient_clock_error_pct"):
         if shift.get(key) is not None:
@@ -417,9 +460,13 @@ def main(argv=None):
     gated = [entry["clock_error_pct"] for entry in results.values() if entry.get("clock_error_pct") is not None]
     if gated:
         print(f"clock_error_pct = {max(gated):g}")
-    print(f"failures = {count_failures(results, CASES) + (clock_high != 0)}")
+    for name in ("bypass_in_lock", "bypass_relock"):
+        if results[name].get("lock_time_us") is not None:
+            print(f"{name}_lock_time_us = {results[name]['lock_time_us']:g}")
+    print(f"failures = {count_failures(results, CASES) + (clock_high != 0) + (regulator != 0)}")
     print(f"reset_unknowns = {unknowns}")
     print(f"reset_clk_en_high = {clock_high}")
+    print(f"reset_regulator_faults = {regulator}")
     print(f"cpu_min_total = {_cpu_minutes():.3f}")
     print(f"wall_min = {(time.monotonic() - started) / 60:.3f}")
     return 0

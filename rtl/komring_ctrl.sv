@@ -7,6 +7,8 @@ module komring_ctrl (
   input  logic [15:0] reg_wdata,
   input  logic        reg_we,
   output logic [15:0] reg_rdata,
+  output logic        ldo_en,      // en of the ring's regulator
+  output logic        ldo_bypass,  // its bypass, moved only with vco_en low
   output logic        bias_en,
   output logic        nr_bypass,
   output logic        vco_en,
@@ -41,6 +43,7 @@ module komring_ctrl (
 
   logic [3:0]       m_setting;
   logic             relock_en;
+  logic             bypass_setting;
   logic             band_override_en;
   logic [3:0]       band_override;
   logic             code_override_en;
@@ -72,6 +75,7 @@ module komring_ctrl (
     if (!rst_n) begin
       m_setting        <= 4'd8;
       relock_en        <= 1'b1;
+      bypass_setting   <= 1'b0;
       band_override_en <= 1'b0;
       band_override    <= 4'd0;
       code_override_en <= 1'b0;
@@ -94,7 +98,7 @@ module komring_ctrl (
           // m outside 6 to 10 is clamped to the nearer end
           ADDR_M:             m_setting <= reg_wdata[15:4] != '0 || reg_wdata[3:0] > 4'd10 ? 4'd10
                                          : reg_wdata[3:0] < 4'd6 ? 4'd6 : reg_wdata[3:0];
-          ADDR_CONTROL:       relock_en <= reg_wdata[0];
+          ADDR_CONTROL:       {bypass_setting, relock_en} <= reg_wdata[1:0];
           ADDR_BAND_OVERRIDE: {band_override_en, band_override} <= reg_wdata[4:0];
           ADDR_CODE_OVERRIDE: {code_override_en, code_override} <= reg_wdata[4:0];
           ADDR_TRIM_TARGET:   trim_target   <= reg_wdata[11:0];
@@ -112,7 +116,7 @@ module komring_ctrl (
   always_comb begin
     case (reg_addr)
       ADDR_M:             reg_rdata = {12'd0, m_setting};
-      ADDR_CONTROL:       reg_rdata = {15'd0, relock_en};
+      ADDR_CONTROL:       reg_rdata = {13'd0, ldo_bypass, bypass_setting, relock_en};
       ADDR_BAND_OVERRIDE: reg_rdata = {11'd0, band_override_en, band_override};
       ADDR_CODE_OVERRIDE: reg_rdata = {11'd0, code_override_en, code_override};
       ADDR_TRIM_TARGET:   reg_rdata = {4'd0, trim_target};
@@ -167,6 +171,9 @@ module komring_ctrl (
     .hold_settle      (hold_settle),
     .acquire_cycles   (acquire_cycles),
     .lost             (lost),
+    .bypass_setting   (bypass_setting),
+    .ldo_en           (ldo_en),
+    .ldo_bypass       (ldo_bypass),
     .bias_en          (bias_en),
     .nr_bypass        (nr_bypass),
     .vco_en           (vco_en),

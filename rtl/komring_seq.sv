@@ -18,6 +18,9 @@ module komring_seq #(
   input  logic [9:0]       hold_settle,
   input  logic [9:0]       acquire_cycles,
   input  logic             lost,
+  input  logic             bypass_setting,
+  output logic             ldo_en,
+  output logic             ldo_bypass,
   output logic             bias_en,
   output logic             nr_bypass,
   output logic             vco_en,
@@ -42,9 +45,11 @@ module komring_seq #(
   localparam logic [9:0] BIAS_OPEN_CYCLES   = 10'd36;
   localparam logic [9:0] RING_START_CYCLES  = 10'd8;
   localparam logic [9:0] BAND_SETTLE_CYCLES = 10'd4;
+  // the regulator's own start budget to 1%, taken after every change of its mode
+  localparam logic [5:0] SUPPLY_SETTLE_CYCLES = 6'd50;
 
   typedef enum logic [4:0] {
-    BIAS, BIAS_OPEN, RING, RESTART,
+    BIAS, BIAS_OPEN, RING, RESTART, STOP,
     SEARCH_SETTLE, SEARCH_COUNT, SEARCH_DONE, PICK_SETTLE, PICK_COUNT,
     LO_SETTLE, LO_COUNT, HI_SETTLE, HI_COUNT, CODE, REACH,
     ACQUIRE, FAIL
@@ -78,6 +83,11 @@ module komring_seq #(
   logic              reach_lo;
   logic              reach_hi;
   logic [15:0]       delta_magnitude;
+  logic              ring_held;
+  logic              mode_pending;
+  logic              mode_apply;
+  logic [5:0]        supply_timer;
+  logic              supply_ready;
 
   // The window's target count is its length in reference cycles, because fb runs at the
   // reference rate when the output is exactly N times the reference.
@@ -85,7 +95,8 @@ module komring_seq #(
   assign trim_count_target = WIDTH'(trim_window);
   assign measured          = fb_count - window_start;
   assign timer_done        = timer == '0;
-  assign startup           = state == BIAS || state == BIAS_OPEN || state == RING;
+  assign ring_held         = state == BIAS || state == BIAS_OPEN || state == STOP;
+  assign startup           = ring_held || state == RING;
   assign too_fast          = measured > search_target;
 
   function automatic logic [WIDTH-1:0] distance(input logic [WIDTH-1:0] count, input logic [WIDTH-1:0] target);
@@ -104,6 +115,25 @@ module komring_seq #(
                : {5'b0, trim_target} - {1'b0, product_next};
   assign reach_lo = count_lo <= trim_count_target;
   assign reach_hi = count_hi >= trim_count_target;
+
+  // REGULATOR MODE
+  // The bypass bit moves only on an edge that finds vco_en already low, and the ring waits
+  // for the regulator to settle after it. A write with the ring running waits for a restart.
+  assign mode_pending = ldo_bypass != bypass_setting;
+  assign mode_apply   = mode_pending && ring_held && !vco_en;
+  assign supply_ready = supply_timer == '0 && !mode_pending;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ldo_bypass   <= 1'b0;
+      supply_timer <= '0;
+    end else if (mode_apply) begin
+      ldo_bypass   <= bypass_setting;
+      supply_timer <= SUPPLY_SETTLE_CYCLES - 1'b1;
+    end else if (supply_timer != '0) begin
+      supply_timer <= supply_timer - 1'b1;
+    end
+  end
 
   // SEQUENCE
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -131,9 +161,11 @@ module komring_seq #(
     end else begin
       if (!timer_done) timer <= timer - 1'b1;
 
-      // a write of m during start-up only loads, because the dividers are still in reset
+      // A write of m during start-up only loads, because the dividers are still in reset. A
+      // restart with a new regulator mode pending stops the ring and starts it afresh.
       if ((m_written && !startup) || (state == ACQUIRE && lost && relock_en)) begin
-        state           <= RESTART;
+        if (mode_pending) state <= STOP;
+        else              state <= RESTART;
         timer           <= hold_settle;
         cal_fail        <= 1'b0;
         clamp           <= 1'b0;
@@ -144,7 +176,7 @@ module komring_seq #(
             timer <= BIAS_OPEN_CYCLES - 1'b1;
           end
 
-          BIAS_OPEN: if (timer_done) begin
+          BIAS_OPEN, STOP: if (timer_done && supply_ready) begin
             state <= RING;
             timer <= RING_START_CYCLES - 1'b1;
           end
@@ -281,6 +313,7 @@ module komring_seq #(
   // OUTPUTS
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
+      ldo_en    <= 1'b0;
       bias_en   <= 1'b0;
       nr_bypass <= 1'b1;
       vco_en    <= 1'b0;
@@ -291,9 +324,10 @@ module komring_seq #(
       div_rstb  <= 1'b0;
       m         <= 4'd8;
     end else begin
+      ldo_en    <= 1'b1;
       bias_en   <= 1'b1;
       nr_bypass <= state == BIAS;
-      vco_en    <= state != BIAS && state != BIAS_OPEN;
+      vco_en    <= !ring_held;
       hold_lo   <= state == LO_SETTLE || state == LO_COUNT;
       hold_hi   <= state == HI_SETTLE || state == HI_COUNT || state == CODE || state == REACH;
       hold_mid  <= !(state == LO_SETTLE || state == LO_COUNT || state == HI_SETTLE || state == HI_COUNT
@@ -311,7 +345,7 @@ module komring_seq #(
   always_comb begin
     case (state)
       BIAS, BIAS_OPEN, RING:                                 phase = 4'd0;
-      RESTART:                                               phase = 4'd1;
+      RESTART, STOP:                                         phase = 4'd1;
       SEARCH_SETTLE, SEARCH_COUNT, SEARCH_DONE,
       PICK_SETTLE, PICK_COUNT:                               phase = 4'd2;
       LO_SETTLE, LO_COUNT, HI_SETTLE, HI_COUNT, CODE, REACH: phase = 4'd3;

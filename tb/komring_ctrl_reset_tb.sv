@@ -1,9 +1,9 @@
-// Reset test: counts output bits that are X or Z in reset and after its release, and clk_en high.
+// Reset test: counts unknown output bits, clk_en high and misplaced regulator pins in reset and after it.
 `timescale 1ps / 1ps
 
 module komring_ctrl_reset_tb;
 
-  localparam int OUTPUTS = 41;
+  localparam int OUTPUTS = 43;
 
   logic        ref_clk = 1'b0;
   logic        rst_n = 1'b1;
@@ -12,26 +12,27 @@ module komring_ctrl_reset_tb;
   logic [15:0] reg_wdata = 16'd0;
   logic        reg_we = 1'b0;
   logic [15:0] reg_rdata;
-  logic        bias_en, nr_bypass, vco_en, hold_lo, hold_mid, hold_hi, pump_en, div_rstb, clk_en;
+  logic        ldo_en, ldo_bypass, bias_en, nr_bypass, vco_en, hold_lo, hold_mid, hold_hi, pump_en, div_rstb, clk_en;
   logic [3:0]  band, code, m, status;
 
   logic [OUTPUTS-1:0] outputs;
   logic [OUTPUTS-1:0] unknown = '0;
   int                 checks = 0;
   int                 clock_high = 0;
+  int                 regulator_faults = 0;
   int                 count;
 
   string names [OUTPUTS];
 
   komring_ctrl dut (.*);
 
-  assign outputs = {reg_rdata, bias_en, nr_bypass, vco_en, hold_lo, hold_mid, hold_hi, pump_en,
+  assign outputs = {reg_rdata, ldo_en, ldo_bypass, bias_en, nr_bypass, vco_en, hold_lo, hold_mid, hold_hi, pump_en,
                     div_rstb, clk_en, band, code, m, status};
 
   always #2000 ref_clk = ~ref_clk;
 
   // CHECK
-  task automatic check(input string when);
+  task automatic check(input string when, input logic running = 1'b1);
     checks++;
     for (int i = 0; i < OUTPUTS; i++) begin
       if (outputs[i] === 1'bx || outputs[i] === 1'bz) begin
@@ -44,10 +45,17 @@ module komring_ctrl_reset_tb;
       if (clock_high == 0) $display("clk_en is %b %s", clk_en, when);
       clock_high++;
     end
+    // no bypass is written, and the regulator runs from the bias's first edge on
+    if (ldo_bypass !== 1'b0 || ldo_en !== (running ? 1'b1 : 1'b0) || ldo_en !== bias_en) begin
+      if (regulator_faults == 0) $display("ldo_en %b, ldo_bypass %b, bias_en %b %s", ldo_en, ldo_bypass, bias_en, when);
+      regulator_faults++;
+    end
   endtask
 
   initial begin
-    for (int i = 0; i < 16; i++) names[25 + i] = $sformatf("reg_rdata[%0d]", i);
+    for (int i = 0; i < 16; i++) names[27 + i] = $sformatf("reg_rdata[%0d]", i);
+    names[26] = "ldo_en";
+    names[25] = "ldo_bypass";
     names[24] = "bias_en";
     names[23] = "nr_bypass";
     names[22] = "vco_en";
@@ -67,9 +75,9 @@ module komring_ctrl_reset_tb;
     // in reset, with and without a clock edge
     #500 rst_n = 1'b0;
     #500;
-    check("in reset before the first clock edge");
+    check("in reset before the first clock edge", 1'b0);
     repeat (4) @(negedge ref_clk);
-    check("in reset");
+    check("in reset", 1'b0);
 
     // released, with fb running near the reference rate
     rst_n = 1'b1;
@@ -93,8 +101,10 @@ module komring_ctrl_reset_tb;
     $display("reset_checks = %0d", checks);
     $display("reset_unknowns = %0d", count);
     $display("reset_clk_en_high = %0d", clock_high);
+    $display("reset_regulator_faults = %0d", regulator_faults);
     if (count != 0) $fatal(1, "%0d output bits were unknown after reset", count);
     if (clock_high != 0) $fatal(1, "clk_en was not low at %0d checks", clock_high);
+    if (regulator_faults != 0) $fatal(1, "ldo_en or ldo_bypass was wrong at %0d checks", regulator_faults);
     $finish;
   end
 

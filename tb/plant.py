@@ -16,8 +16,13 @@ from komring.model import BANDS, Controls, Fit, TableRamp
 ADDRESS = {"m": 0x0, "control": 0x1, "band_override": 0x2, "code_override": 0x3, "trim_target": 0x4,
            "search_window": 0x5, "trim_window": 0x6, "hold_settle": 0x7, "lock_cycles": 0x8, "status": 0x9,
            "acquire_cycles": 0xC}
-RECORDED = ("bias_en", "nr_bypass", "vco_en", "hold_lo", "hold_mid", "hold_hi", "pump_en", "div_rstb",
-            "band", "code", "m", "clk_en")
+RECORDED = ("ldo_en", "ldo_bypass", "bias_en", "nr_bypass", "vco_en", "hold_lo", "hold_mid", "hold_hi",
+            "pump_en", "div_rstb", "band", "code", "m", "clk_en")
+CONTROL_RELOCK = 0x1
+CONTROL_BYPASS = 0x2
+# The fit stands for the regulated ring. Bypassed, the ring sits on vin, about the regulator's
+# drop higher.
+BYPASS_RISE = 0.1
 
 
 class BenchError(RuntimeError):
@@ -181,8 +186,9 @@ class Plant:
         holds = [name for name in ("lo", "mid", "hi") if values[f"hold_{name}"]]
         if len(holds) > 1:
             raise BenchError(f"holds {holds} asserted together at {self.t * 1e6:.3f} us")
+        # the ring has no supply without its regulator
         return Controls(band=values["band"], code=values["code"], n=2 * values["m"], bias_en=bool(values["bias_en"]),
-                        vco_en=bool(values["vco_en"]), pump_en=bool(values["pump_en"]),
+                        vco_en=bool(values["vco_en"] and values["ldo_en"]), pump_en=bool(values["pump_en"]),
                         hold=holds[0] if holds else None, divider_reset=not values["div_rstb"],
                         clk_en=bool(values["clk_en"]))
 
@@ -211,11 +217,17 @@ class Plant:
 
     # STEP
 
+    def _supply(self, values):
+        """Ring supply from the regulator's mode, as a step from the model's present time."""
+        rise = BYPASS_RISE if values["ldo_bypass"] else 0.0
+        self.loop.supply = (lambda time: np.full(np.shape(time), rise)) if rise else None
+
     async def start(self):
         """Called at a rising edge of ref: plant time 0 is the reference edge at the pins."""
         await ReadOnly()
         self.origin_ps = get_sim_time("ps") - self.tree_delay_ps
         values = self._read()
+        self._supply(values)
         self.loop.advance(self._controls(values), self.period)
         await self._step(values)
 
@@ -229,6 +241,7 @@ class Plant:
         for name, value in values.items():
             self.records[name].append(value)
         self.records["time"].append(self.t)
+        self._supply(values)
         self._enqueue(self.loop.advance(self._controls(values), (self.k + 2) * self.period))
 
         await Timer(1, "ps")

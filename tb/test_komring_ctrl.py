@@ -73,12 +73,16 @@ class Result:
 
     def startup(self, fit):
         plant = self.plant
+        regulator = plant.first("ldo_en")
         bias = plant.first("bias_en")
         opened = plant.first("nr_bypass", 0)
         ring = plant.first("vco_en")
         running = plant.first("div_rstb")
-        if not self.check(None not in (bias, opened, ring, running), "start-up did not complete"):
+        if not self.check(None not in (regulator, bias, opened, ring, running), "start-up did not complete"):
             return
+        self.check(regulator <= bias, f"ldo_en rose {(regulator - bias) / US:.3f} us after bias_en")
+        self.check(opened - regulator >= logic.REGULATOR_SETTLE,
+                   f"bypass opened {(opened - regulator) / US:.3f} us after ldo_en")
         self.check(plant.records["nr_bypass"][0] == 1, "nr filter not bypassed at start")
         self.check(bias < opened <= bias + 0.4 * US, f"bypass opened {(opened - bias) / US:.3f} us after bias_en")
         self.check(fit.bias_settle <= ring - bias <= 0.42 * US,
@@ -113,6 +117,16 @@ class Result:
         peak = logic.peak_clock_error(starts, frequencies, targets, exempt=self.clock_exempt)
         self.data.update(clock_cycles=len(starts), clock_error_pct=None if peak is None else round(100 * peak, 4))
 
+    def regulator_rules(self):
+        """ldo_en high from bias_en on, and ldo_bypass moved only with the ring stopped, which then
+        waits for the regulator."""
+        records = self.plant.records
+        off = logic.regulator_off(records["bias_en"], records["vco_en"], records["ldo_en"])
+        self.check(off == 0, f"{off} cycles with ldo_en low after bias_en rose or with the ring enabled")
+        faults = logic.bypass_faults(records["time"], records["vco_en"], records["ldo_bypass"])
+        self.check(faults == 0, f"{faults} changes of ldo_bypass with vco_en high then or a cycle before, "
+                                f"or vco_en rising within {logic.REGULATOR_SETTLE / US:g} us of one")
+
     def finish(self, fit=None):
         plant = self.plant
         if TRACES is not None:
@@ -123,6 +137,7 @@ class Result:
                  "errors": [error if abs(error) < 1 else None for error in errors]}) + "\n")
         self.check(plant.late_events == 0, f"{plant.late_events} fb events driven late")
         self.clock_rules()
+        self.regulator_rules()
         self.data.update(band=plant.last("band"), code=plant.last("code"), n=2 * plant.last("m"),
                          cal_fail=plant.last("cal_fail"), clamp=plant.last("clamp"),
                          end_us=round(plant.t / US, 3))
@@ -166,12 +181,17 @@ async def expect_cal_fail(dut, fit, n):
     return result.finish()
 
 
-async def case_relock(dut, fit):
+async def case_relock(dut, fit, bypass=False):
     shift = bench.Shift()
     plant = await bring_up(dut, fit, 16, loop_options={"band_shift": shift})
     result = Result(plant)
     if not result.check(await run(plant, LOCK_LIMIT_US, locked_for(0.3)), "no first lock"):
         return result.finish()
+    if bypass:
+        # written in lock, it must wait for the restart that the loss of lock brings
+        plant.write("control", bench.CONTROL_RELOCK | bench.CONTROL_BYPASS)
+        await run(plant, 0.2)
+        result.check(not any(plant.records["ldo_bypass"]), "ldo_bypass moved before the restart")
     # Every band drops past the lock band's reach: by 15%, or more where the lock band at vctrl = vdd
     # would still come within 10% of the target (at ff_cold the loop tracks a 15% drop).
     top = fit.frequency(plant.last("band"), fit.vdd)
@@ -181,6 +201,9 @@ async def case_relock(dut, fit):
     result.check(lost, f"no loss of lock within 1 us of a {-100 * shift.size:.0f}% band shift")
     lost_at = plant.t
     result.check(await run(plant, LOCK_LIMIT_US, locked_for(0.5)), "no relock")
+    if bypass:
+        result.check(plant.last("ldo_bypass") == 1, "ldo_bypass not applied at the relock")
+        lock_figures(result, start=lost_at)
     result.lock_quality(exempt=[(shift.at, lost_at)])
     result.data["loss_after_us"] = round((lost_at - shift.at) / US, 3)
     # The shift is the plant's own, so clkout is off until the detector sees the move of 2. Those
@@ -269,6 +292,56 @@ async def case_write_m(dut, fit):
     return result.finish(fit)
 
 
+async def case_bypass_at_start(dut, fit):
+    """The bypass written right after reset, while the ring is still held, applies at once."""
+    plant = await bring_up(dut, fit, 16, registers=[("control", bench.CONTROL_RELOCK | bench.CONTROL_BYPASS)])
+    result = Result(plant)
+    locked = await run(plant, LOCK_LIMIT_US, locked_for(1.0))
+    result.check(locked, f"no lock held for 1 us within {LOCK_LIMIT_US} us")
+    result.startup(fit)
+    applied = plant.first("ldo_bypass")
+    ring = plant.first("vco_en")
+    if result.check(applied is not None, "ldo_bypass never rose"):
+        result.check(ring is not None and applied < ring, "ldo_bypass rose after the ring started")
+    result.check(plant.last("ldo_bypass") == 1, "ldo_bypass low at the end")
+    result.lock_quality()
+    lock_figures(result)
+    return result.finish(fit)
+
+
+async def case_bypass_in_lock(dut, fit):
+    """The bypass written in lock waits for a write of m, which stops the ring to apply it, and the
+    regulated mode returns the same way."""
+    plant = await bring_up(dut, fit, 16)
+    result = Result(plant)
+    records = plant.records
+    if not result.check(await run(plant, LOCK_LIMIT_US, locked_for(0.5)), "no first lock"):
+        return result.finish()
+    exempt = []
+    for mode, control in ((1, bench.CONTROL_RELOCK | bench.CONTROL_BYPASS), (0, bench.CONTROL_RELOCK)):
+        plant.write("control", control)
+        waiting = len(records["time"])
+        await run(plant, 1.0)
+        result.check(len(set(records["ldo_bypass"][waiting:])) == 1, f"ldo_bypass moved toward {mode} in lock")
+        result.check(all(records["lock"][waiting:]), f"lock dropped after the write of mode {mode} in lock")
+        # rewriting m restarts at the same N
+        plant.write("m", 8)
+        written = len(records["time"])
+        await run(plant, 0.1)
+        result.check(0 in records["lock"][written:], f"lock not cleared by the restart into mode {mode}")
+        locked = await run(plant, LOCK_LIMIT_US, locked_for(0.5))
+        if not result.check(locked, f"no lock after the restart into mode {mode}"):
+            return result.finish()
+        result.check(plant.last("ldo_bypass") == mode, f"ldo_bypass not {mode} after the restart")
+        result.check(0 in records["vco_en"][written:], f"the ring was not stopped for mode {mode}")
+        result.check(2 * plant.last("m") == 16, f"m output {plant.last('m')} after rewriting 8")
+        exempt.append((records["time"][written], records["time"][written + 3]))
+        if mode == 1:
+            lock_figures(result, start=records["time"][written])
+    result.lock_quality(exempt=exempt)
+    return result.finish(fit)
+
+
 async def case_warmup(dut, start, end):
     """Lock on the start end's table, then move it to the other end's over WARMUP_US."""
     fits = bench.warm_fits(os.environ.get("KOMRING_WARMUP"))
@@ -323,6 +396,9 @@ def cases(fit):
         "gray_capture": lambda dut: case_gray_capture(dut, fit),
         "write_m": lambda dut: case_write_m(dut, fit),
         "no_band": lambda dut: expect_cal_fail(dut, bench.beyond_reach(fit, 20, 0.20), 20),
+        "bypass_at_start": lambda dut: case_bypass_at_start(dut, fit),
+        "bypass_in_lock": lambda dut: case_bypass_in_lock(dut, fit),
+        "bypass_relock": lambda dut: case_relock(dut, fit, bypass=True),
         "warmup_up": lambda dut: case_warmup(dut, "cold", "hot"),
         "warmup_down": lambda dut: case_warmup(dut, "hot", "cold"),
     })

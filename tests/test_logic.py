@@ -233,6 +233,81 @@ def test_changes_reject_garbled_input():
         logic.changes_under_clock(None, {"band": [1]})
 
 
+# REGULATOR
+
+def test_regulator_must_be_on_from_the_bias_start_and_with_the_ring():
+    bias = [0, 0, 1, 1, 1, 1]
+    ring = [0, 0, 0, 0, 1, 1]
+    assert logic.regulator_off(bias, ring, [0, 0, 1, 1, 1, 1]) == 0
+    assert logic.regulator_off(bias, ring, [0, 1, 1, 1, 1, 1]) == 0
+    # a cycle late, and dropped once the ring runs
+    assert logic.regulator_off(bias, ring, [0, 0, 0, 1, 1, 1]) == 1
+    assert logic.regulator_off(bias, ring, [0, 0, 1, 1, 0, 1]) == 1
+    # bias_en falling does not excuse it, nor does a ring enabled without the bias
+    assert logic.regulator_off([0, 1, 0, 0], [0, 0, 0, 0], [0, 1, 0, 0]) == 2
+    assert logic.regulator_off([0, 0, 0, 0], [0, 1, 1, 0], [0, 0, 0, 0]) == 2
+
+
+def test_regulator_checks_reject_garbled_input():
+    with pytest.raises(ValueError):
+        logic.regulator_off([0, 1], [0, 1], [0])
+    with pytest.raises(ValueError):
+        logic.regulator_off([0, 2], [0, 1], [0, 1])
+    with pytest.raises(ValueError):
+        logic.regulator_off([], [], [])
+    with pytest.raises(ValueError):
+        logic.regulator_off(None, [0], [0])
+
+
+def test_bypass_moves_only_with_the_ring_stopped():
+    times = cycles(8)
+    ring = [1, 1, 0, 0, 0, 0, 1, 1]
+    assert logic.bypass_faults(times, ring, [0, 0, 0, 1, 1, 1, 1, 1], settle=0) == 0
+    # on the cycle vco_en falls, on the cycle it rises, and with it high
+    assert logic.bypass_faults(times, ring, [0, 0, 1, 1, 1, 1, 1, 1], settle=0) == 1
+    assert logic.bypass_faults(times, ring, [0, 0, 0, 0, 0, 0, 1, 1], settle=0) == 1
+    assert logic.bypass_faults(times, ring, [0, 1, 1, 1, 1, 1, 1, 1], settle=0) == 1
+    assert logic.bypass_faults(times, ring, [0, 0, 0, 0, 0, 0, 0, 1], settle=0) == 1
+    assert logic.bypass_faults(times, ring, [0] * 8) == 0
+
+
+def test_ring_waits_for_the_regulator_after_a_change():
+    times = cycles(80)
+    bypass = [0] * 10 + [1] * 70
+    # 200 ns is 50 cycles: a rise 51 cycles after the change is clear, one at 49 is not
+    for rise, faults in ((61, 0), (59, 1), (12, 1)):
+        ring = [0] * rise + [1] * (80 - rise)
+        assert logic.bypass_faults(times, ring, bypass) == faults
+    # a change back to the old mode counts as well
+    ring = [0] * 30 + [1] * 50
+    assert logic.bypass_faults(times, ring, [0] * 10 + [1] * 10 + [0] * 60) == 1
+
+
+def test_bypass_faults_reject_garbled_input():
+    times = cycles(3)
+    with pytest.raises(ValueError):
+        logic.bypass_faults(times, [0, 0], [0, 0, 0])
+    with pytest.raises(ValueError):
+        logic.bypass_faults(times, [0, 0, 0], [0, 3, 0])
+    with pytest.raises(ValueError):
+        logic.bypass_faults(times[::-1], [0, 0, 0], [0, 0, 0])
+
+
+def test_reset_test_finds_an_unreset_regulator_pin(tmp_path):
+    assert logic.reset_test(tmp_path / "as_is") == (0, 0, 0)
+    sources = tmp_path / "rtl"
+    sources.mkdir()
+    for path in logic.RTL:
+        text = path.read_text()
+        if path.name == "komring_seq.sv":
+            cut = text.replace("      ldo_bypass   <= 1'b0;\n", "")
+            assert cut != text
+            text = cut
+        (sources / path.name).write_text(text)
+    unknowns, clock_high, regulator = logic.reset_test(tmp_path / "cut", sorted(sources.glob("*.sv")))
+    assert unknowns >= 1 and regulator >= 1 and clock_high == 0
+
+
 # RESULTS
 
 def test_failures_count_failed_missing_and_garbled_cases():
