@@ -27,7 +27,7 @@ N_VALUES = (12, 14, 16, 18, 20)
 CASES = [f"lock_n{n}" for n in N_VALUES] + [
     "relock", "gap", "out_of_reach", "band_shift", "slow_start",
     "band0_low", "band15_high", "band0_high", "step_7_8", "gray_capture", "write_m", "no_band",
-    "bypass_at_start", "bypass_in_lock", "bypass_relock",
+    "bypass_start", "bypass_in_lock", "bypass_relock",
 ]
 # locked at one end of -40 to 125 C and moved to the other, on the fits of the two ends
 WARMUP_CASES = ["warmup_up", "warmup_down"]

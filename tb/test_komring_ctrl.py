@@ -292,7 +292,7 @@ async def case_write_m(dut, fit):
     return result.finish(fit)
 
 
-async def case_bypass_at_start(dut, fit):
+async def case_bypass_start(dut, fit):
     """The bypass written right after reset, while the ring is still held, applies at once."""
     plant = await bring_up(dut, fit, 16, registers=[("control", bench.CONTROL_RELOCK | bench.CONTROL_BYPASS)])
     result = Result(plant)
@@ -396,7 +396,7 @@ def cases(fit):
         "gray_capture": lambda dut: case_gray_capture(dut, fit),
         "write_m": lambda dut: case_write_m(dut, fit),
         "no_band": lambda dut: expect_cal_fail(dut, bench.beyond_reach(fit, 20, 0.20), 20),
-        "bypass_at_start": lambda dut: case_bypass_at_start(dut, fit),
+        "bypass_start": lambda dut: case_bypass_start(dut, fit),
         "bypass_in_lock": lambda dut: case_bypass_in_lock(dut, fit),
         "bypass_relock": lambda dut: case_relock(dut, fit, bypass=True),
         "warmup_up": lambda dut: case_warmup(dut, "cold", "hot"),
