@@ -20,6 +20,7 @@ RECORDED = ("ldo_en", "ldo_bypass", "bias_en", "nr_bypass", "vco_en", "hold_lo",
             "pump_en", "div_rstb", "band", "code", "m", "clk_en")
 CONTROL_RELOCK = 0x1
 CONTROL_BYPASS = 0x2
+CONTROL_IN_FORCE = 0x4      # read only, the bypass as it stands on the pin
 # The fit stands for the regulated ring. Bypassed, the ring sits on vin, about the regulator's
 # drop higher.
 BYPASS_RISE = 0.1
@@ -270,6 +271,19 @@ class Plant:
 
     def write(self, name, value):
         self.writes.append((ADDRESS[name], value))
+
+    async def read(self, name):
+        """A register's value between two reference edges, with the port left on status."""
+        if self.writing or self.writes:
+            raise BenchError(f"read of {name} with a write in flight")
+        self.dut.reg_addr.value = ADDRESS[name]
+        await Timer(1, "ps")
+        try:
+            value = int(self.dut.reg_rdata.value)
+        except ValueError:
+            raise BenchError(f"{name} reads unknown at {self.t * 1e6:.3f} us") from None
+        self.dut.reg_addr.value = ADDRESS["status"]
+        return value
 
     # RESULTS
 

@@ -324,6 +324,8 @@ async def case_bypass_in_lock(dut, fit):
         await run(plant, 1.0)
         result.check(len(set(records["ldo_bypass"][waiting:])) == 1, f"ldo_bypass moved toward {mode} in lock")
         result.check(all(records["lock"][waiting:]), f"lock dropped after the write of mode {mode} in lock")
+        waiting_control = control | (1 - mode) * bench.CONTROL_IN_FORCE
+        result.check(await plant.read("control") == waiting_control, f"control does not read {waiting_control:#x} in lock")
         # rewriting m restarts at the same N
         plant.write("m", 8)
         written = len(records["time"])
@@ -333,6 +335,8 @@ async def case_bypass_in_lock(dut, fit):
         if not result.check(locked, f"no lock after the restart into mode {mode}"):
             return result.finish()
         result.check(plant.last("ldo_bypass") == mode, f"ldo_bypass not {mode} after the restart")
+        applied_control = control | mode * bench.CONTROL_IN_FORCE
+        result.check(await plant.read("control") == applied_control, f"control does not read {applied_control:#x} after the restart")
         result.check(0 in records["vco_en"][written:], f"the ring was not stopped for mode {mode}")
         result.check(2 * plant.last("m") == 16, f"m output {plant.last('m')} after rewriting 8")
         exempt.append((records["time"][written], records["time"][written + 3]))
