@@ -1,8 +1,9 @@
 # Control logic
 
 komring_ctrl (rtl/) runs on the 250 MHz reference with an active-low asynchronous reset. It starts
-the bias and the ring, finds the band, trims the pump DAC against the measured oscillator gain,
-checks that the band reaches the target, releases the loop and watches for lock. Every output is a
+the ring's regulator, the bias and the ring, finds the band, trims the pump DAC against the
+measured oscillator gain, checks that the band reaches the target, releases the loop and watches
+for lock. Every output is a
 flop. The submodules are the fb counter (komring_fbcount), the lock detector (komring_lockdet) and
 the sequencer (komring_seq).
 
@@ -15,6 +16,7 @@ the sequencer (komring_seq).
 | fb | input | 1 | divided clock, counted in its own domain |
 | reg_addr, reg_wdata, reg_we | input | 4, 16, 1 | register write port on ref_clk |
 | reg_rdata | output | 16 | register read data, combinational from reg_addr |
+| ldo_en, ldo_bypass | output | 1 each | en and bypass of the ring's regulator (ldo) |
 | bias_en, nr_bypass, vco_en | output | 1 each | bias enable, nr filter bypass (byp), ring enable |
 | hold_lo, hold_mid, hold_hi | output | 1 each | vctrl holds of the search and the trim |
 | pump_en, div_rstb | output | 1 each | pump enable, divider reset (rstb, active low) |
@@ -34,8 +36,8 @@ reference rate, so the target count of a window is its length in reference cycle
 
 ## Sequence
 
-1. Reset holds vctrl at mid, the dividers in reset and the nr filter bypassed. bias_en rises on
-   the first edge. The bypass opens after 256 ns and the ring is enabled 144 ns later.
+1. Reset holds vctrl at mid, the dividers in reset and the nr filter bypassed. ldo_en and bias_en
+   rise on the first edge. The bypass opens after 256 ns and the ring is enabled 144 ns later.
 2. The dividers leave reset 32 ns after the ring starts. The band search sets the bits from the
    MSB, counts 64 cycles at each trial and keeps a bit when the count is at most the target. The
    binary search always counts b + 1 (for b below 15) and b (for b above 0), so the nearer of the
@@ -56,6 +58,9 @@ reference rate, so the target count of a window is its length in reference cycle
 6. Any write of m clears lock within one cycle and restarts at step 2 whatever relock says. The
    dividers are held in reset for the 50 settling cycles of the restart (vctrl back at mid), and
    the m output loads only while they are. A write of m during step 1 only loads the value.
+
+A restart that finds a new regulator mode waiting stops the ring instead and goes back to the
+ring's start of step 1 (Regulator below).
 
 The acquisition wait is not in the architecture's sequence. Without it, a slow pull-in from
 hold_hi that never slips a cycle was declared locked with 110 ps of edge error left.
@@ -86,6 +91,35 @@ clk_en high would put the search's clock on the spine, which the gate is there t
 that only held it low would stop a locked clock, which nothing in the sequence needs, and software
 already reads lock in status, which clk_en follows.
 
+## Regulator
+
+The ring runs on the output of its own regulator. ldo_en rises on the first edge after reset,
+together with bias_en, and stays high until the next reset. The regulator must be within 1% of its
+output 200 ns after ldo_en, which lies inside the 256 ns before the nr bypass opens, so the start
+takes no longer than before.
+
+ldo_bypass selects the direct ring (the pass gate pulled to vss, vout at vin less the pass
+device's drop). It is bit 1 of control and resets to 0, the regulated mode. The ring's supply moves
+by about the regulator's drop when the mode changes, and every band moves with it, so the bit
+reaches the pin only while the ring is stopped:
+
+- Written before the ring first starts (the first 100 cycles after reset), it takes effect on the
+  next edge, and the ring starts no sooner than 200 ns after it.
+- Written once the ring runs, it is held, and a locked loop keeps its lock and its clock. The next
+  restart (a write of m, or a loss of lock with relock enabled) then stops the ring. ldo_bypass
+  moves on the edge after vco_en falls, and vco_en rises again no sooner than 200 ns later, the
+  regulator's own start budget. The ring's start and the whole calibration follow, band search
+  included, because the bands have moved.
+- A restart with no change waiting leaves the ring running, as before.
+
+To change the mode of a running PLL, software writes control and then m (its present value will
+do). Bit 2 of control reads the mode in force, so a change that is still waiting can be seen. The
+mode-change restart takes 9 cycles more than a plain one: the ring is stopped for 52 cycles and
+restarted in 8, where a plain restart waits the 50 settling cycles with the ring running.
+
+The regulator is off only in reset, when the bias and the ring are off too. We give software no bit
+to turn it off, because the ring has no other supply.
+
 ## Timing at reset values
 
 | step | cycles | time |
@@ -100,7 +134,7 @@ already reads lock in status, which clk_en follows.
 | lock qualification | 128 | 512 ns |
 
 Lock is asserted 1048 cycles (4.19 us) after reset without a band step. A reach step adds 438
-cycles, and a restart adds 51 before the search.
+cycles, and a restart adds 51 before the search (60 when it changes the regulator's mode).
 
 ## Registers
 
@@ -111,6 +145,8 @@ The port is a plain write strobe on ref (reg_addr, reg_wdata, reg_we) with a com
 |---|---|---|---|---|
 | 0x0 | m | 3:0 | 8 | N = 2m, clamped to 6..10. Every write restarts at the band search |
 | 0x1 | control | 0 | 1 | relock enable |
+| | | 1 | 0 | ldo_bypass requested: 0 regulated, 1 direct ring. Applied only with the ring stopped (Regulator) |
+| | | 2 | | ldo_bypass in force, read only |
 | 0x2 | band_override | 4, 3:0 | 0 | enable, band. The search is skipped and the reach check does not step |
 | 0x3 | code_override | 4, 3:0 | 0 | enable, code. The trim still counts for the reach check |
 | 0x4 | trim_target | 11:0 | 196 | target of (code + 1) dC |
@@ -124,7 +160,8 @@ The port is a plain write strobe on ref (reg_addr, reg_wdata, reg_we) with a com
 | 0xC | acquire_cycles | 9:0 | 100 | wait after release before lock is qualified |
 
 No register drives clk_en (see Output clock above). The status phase reads 0 in start-up, 1 in a restart, 2 in the search, 3 in the trim, 4 released
-and 5 after cal_fail. The status port carries clamp, cal_fail, loss_of_lock and lock (bits 3 to 0).
+and 5 after cal_fail. A restart that changes the regulator's mode reads 1 while the ring is stopped
+and 0 for the ring's start that follows. The status port carries clamp, cal_fail, loss_of_lock and lock (bits 3 to 0).
 
 The trim target scales with the trim window, because dC does. 196 is the loop bench's target of
 (code + 1) Kv = 26.9 GHz/V at N = 16, counted over 160 cycles with the hold taps 26% of 0.7 V
@@ -138,13 +175,25 @@ bw_min_iu_low_mhz and bw_max_iu_high_mhz).
 
 `python3 -m komring.logic` is the logic's signoff bench. It runs the Icarus reset test
 (tb/komring_ctrl_reset_tb.sv), which counts output bits that are X or Z in reset and for 600
-cycles after it, and the cocotb bench (tb/test_komring_ctrl.py) with the loop model
+cycles after it, the regulator's two outputs included, and the cocotb bench (tb/test_komring_ctrl.py) with the loop model
 (komring.model.Loop) as its plant. The plant uses the tt fit kept as a test case. The model runs
 one reference period ahead of the simulator, so every fb edge it returns lies in the future. What
 the logic drives at its edge k acts from reference edge k + 1.
 
 Every case checks that no reference edge with lock asserted has an edge error of 100 ps or more.
 Lock time is the later of lock asserted for good and the edge error staying below 100 ps.
+
+The plant gives the ring no supply while ldo_en is low, and in the bypass mode it raises the ring's
+supply by 0.1 V, which moves every band by the fit's supply sensitivity (0.69% at tt). Every case
+checks the regulator's pins at each reference cycle:
+
+- ldo_en must be high from the first cycle with bias_en high on, and whenever vco_en is.
+- ldo_bypass must not change in a cycle with vco_en high, nor in the cycle after one.
+- vco_en must not rise within 200 ns of a change of ldo_bypass.
+
+The start-up check of the cases that lock from reset (lock_n12 to lock_n20, slow_start, band0_low,
+band15_high, step_7_8 and bypass_start) also requires ldo_en to rise no later than bias_en and at
+least 200 ns before the nr bypass opens.
 
 Every case also checks the output clock at each reference cycle:
 
@@ -156,8 +205,9 @@ Every case also checks the output clock at each reference cycle:
 
 The relock case leaves the cycles from the band drop to the loss of lock out of the frequency check
 and prints their largest error instead, and band_shift leaves out its first microsecond as it does
-for the edge error. The reset test also counts the checks at which clk_en is not low, and a count
-above zero adds a failure.
+for the edge error. The reset test also counts the checks at which clk_en is not low, and those at
+which ldo_bypass is not 0 or ldo_en differs from bias_en (low in reset, high after it). A count
+above zero in either adds a failure.
 
 | case | plant | expected |
 |---|---|---|
@@ -174,6 +224,9 @@ above zero adds a failure.
 | gray_capture | 25 ps tree delay on ref, 20 ps rms fb jitter, seed 7 | lock held 2 us |
 | write_m | relock off, m written from 8 to 9 in lock | clk_en low from the edge that takes the write, restart with dividers in reset, lock at N = 18, clk_en high again |
 | no_band | band 15 at hold_hi 20% under 5 GHz | cal_fail |
+| bypass_start | the fit, ldo_bypass written in the first cycle after reset | ldo_bypass high before the ring starts, lock from reset |
+| bypass_in_lock | the fit, ldo_bypass written to 1 in lock, then m rewritten, then the same back to 0 | ldo_bypass still, lock held and control reading the waiting mode for 1 us after each write, the ring stopped by each restart, lock in each mode at N = 16 with the new mode in force |
+| bypass_relock | as relock, with ldo_bypass written in lock before the drop | ldo_bypass applied at the restart of the relock, relock |
 
 The 2% step of band_shift is absorbed by the loop without a slip, so lock stays asserted while the
 edge error peaks at several hundred ps. The count detector cannot see this, and the bench prints
@@ -189,21 +242,22 @@ gray_capture fails with it.
 
 ## Results
 
-From `python3 -m komring.logic` with the fitted tt case (the model fitted at tt, wire 1, on the
-schematic), every case passed, no output bit was unknown after reset and clk_en stayed low in the
-reset test. The bench took 1.2 CPU minutes.
+From `python3 -m komring.logic` at commit f45871a with the fitted tt case (the model fitted at tt,
+wire 1, on the schematic), all 20 cases passed (failures = 0), no output bit was unknown after
+reset, and clk_en stayed low and the regulator's pins kept their rule in the reset test. The bench
+took 1.4 CPU minutes.
 
 | N | band | code | lock time | lock vctrl minus mid |
 |---|---|---|---|---|
-| 12 | 1 | 4 | 4.19 us | -5.6 mV |
-| 14 | 3 | 5 | 4.19 us | 25.0 mV |
-| 16 | 6 | 6 | 4.19 us | -0.1 mV |
-| 18 | 9 | 9 | 4.19 us | -17.4 mV |
-| 20 | 12 | 9 | 4.19 us | -26.9 mV |
+| 12 | 1 | 5 | 4.19 us | -5.6 mV |
+| 14 | 3 | 7 | 4.19 us | 25.0 mV |
+| 16 | 6 | 8 | 4.19 us | -0.1 mV |
+| 18 | 9 | 11 | 4.19 us | -17.4 mV |
+| 20 | 12 | 11 | 4.19 us | -26.9 mV |
 
 The edge error had settled below 100 ps before lock was asserted at every N, so the lock time is
-that of the lock flag. In band_shift, 65 edges in the microsecond after the step had an error over
-100 ps with lock asserted, with a peak of 491 ps. Steps of up to 0.4% of every band, and a 2% shift
+that of the lock flag. ldo_en rising with bias_en left it unchanged. In band_shift, 57 edges in
+the microsecond after the step had an error over 100 ps with lock asserted, with a peak of 406 ps. Steps of up to 0.4% of every band, and a 2% shift
 spread over 1 us, stayed below 100 ps in the band shift runs at tt and ff_cold (failure note on
 the band shift transient).
 
@@ -212,20 +266,36 @@ reference cycle against N f_ref.
 
 | case | cycles with clk_en high | largest error with clk_en high |
 |---|---|---|
-| relock, after the relock | 210 | 0.0005% |
+| relock, after the relock | 210 | 0.0006% |
 | relock, from the 25.6% drop to the loss of lock (not judged) | 10 | 25.6% |
-| write_m, at N = 16 and N = 18 | 251 | 0.0005% |
+| write_m, at N = 16 and N = 18 | 251 | 0.0006% |
+| bypass_in_lock, both modes | 877 | 0.0008% |
 | band_shift, first microsecond after the 2% step (not judged) | 250 | 2.0% |
-| every case, judged cycles | | 0.0088% (slow_start) |
+| every case, judged cycles | | 0.0081% (slow_start) |
 
 In the relock case lock and clk_en fell together 36 ns after the drop, the loss_of_lock flag a cycle
 later and the restart's holds a cycle after that. In write_m clk_en fell on the edge that took the
 write, lock a cycle later, and the holds and the dividers' reset two cycles after clk_en.
 
+The regulator's cases read as follows.
+
+| case | ldo_bypass moved | ring stopped | lock time | lock vctrl minus mid |
+|---|---|---|---|---|
+| bypass_start | 1 cycle after reset | (not yet started) | 4.19 us from reset | -9.4 mV |
+| bypass_in_lock, to 1 | 3 cycles after the write of m, 1 after vco_en fell | 52 cycles | 4.01 us from the write of m | |
+| bypass_in_lock, back to 0 | the same | 52 cycles | | -0.1 mV |
+| bypass_relock | 1 cycle after vco_en fell | 52 cycles | 4.00 us from the loss of lock | 36.7 mV (band 13) |
+
+For comparison, write_m locked 3.97 us after its write with the ring running through the restart.
+In bypass_in_lock ldo_bypass stayed put, lock stayed asserted and clkout stayed within 0.0008% for
+the microsecond after each write of control, until m was written. The bypass moved the lock point of
+band 6 at N = 16 by 9.3 mV, the plant's 0.69% band shift over the band's slope.
+
 The model bench at tt (`python3 -m komring.model_bench --corner tt`, fit made afresh on the
-schematic) ran the same cases and the two warm-up cases with cal_failures = 0. There the largest
-judged error was 0.0092% (slow_start), and relock's 10 cycles between a 24.4% drop and the loss of
-lock reached 24.4%.
+schematic) ran the cases before the regulator's, and the two warm-up cases, with cal_failures = 0.
+There the largest judged error was 0.0092% (slow_start), and relock's 10 cycles between a 24.4%
+drop and the loss of lock reached 24.4%. The model bench has not been run with the three bypass
+cases, which it now runs at every corner.
 
 ## Layout
 
@@ -266,22 +336,22 @@ block (`make run` of the stock flow with a short script). Each is timed, and the
 
 | figure | slow | fast |
 |---|---|---|
-| worst setup slack | 0.472 ns | 0.879 ns |
-| worst hold slack | 0.067 ns | 0.019 ns |
+| worst setup slack | 0.478 ns | 0.879 ns |
+| worst hold slack | 0.066 ns | 0.019 ns |
 | worst setup path | fb counter increment, 12 bits | fb counter increment, 12 bits |
 
 | figure | value |
 |---|---|
-| cell area | 393 um2 (44% of the core) |
-| cells, without fill | 3515 |
-| flops | 318 |
+| cell area | 409 um2 (44% of the core) |
+| cells, without fill | 3631 |
+| flops | 326 |
 | route violations | 0 |
 
-Run: `python3 -m komring.flow --work build/flow-final` at commit 809f522, four threads, 11.8
-CPU-minutes and 5.5 minutes of wall time on a machine shared with other jobs (load 5 to 6 on 8
-cores). The routed block is drawn in doc/logic-layout.png by flow/picture.py
-(`make layout-picture`, here from the GDS of that run), which shows M2 to M7 and leaves out the
-cells' own layers.
+Run: `signoff sim signoff/komring.toml flow` at commit beb6b44, whose RTL is that of f45871a,
+four threads, 10.6 CPU-minutes and 4.8 minutes of wall time. The routed block is drawn in
+doc/logic-layout.png by flow/picture.py (`make layout-picture`), which shows M2 to M7 and leaves
+out the cells' own layers. The picture shows the GDS of an earlier run (commit 809f522, before the
+regulator's pins, 11.8 CPU-minutes and 5.5 minutes of wall time) and has not been redrawn.
 
 ![routed komring_ctrl](logic-layout.png)
 
@@ -294,9 +364,9 @@ commit 809f522, outside signoff) took 13.0 CPU-minutes and 5.4 minutes of wall t
 
 Detailed routing takes most of the flow's CPU time. The table gives the CPU seconds of each stage
 from the ORFS logs, for the flow at the platform's density of 0.60 with no padding (build/flow-base,
-commit 90c12e0) and for the run above, on the same machine on the same day.
+commit 90c12e0) and for the run at commit 809f522, on the same machine on the same day.
 
-| stage | CPU s at density 0.60 | CPU s now |
+| stage | CPU s at density 0.60 | CPU s at 809f522 |
 |---|---|---|
 | synthesis | 12 | 17 |
 | floorplan | 19 | 24 |
@@ -313,7 +383,7 @@ seconds, against 53 and 50 with them abutted.
 
 How fast the router's passes converge changes with every placement. Whenever violations survive
 the two guide-tile passes, a stubborn-tiles pass follows, and it took 1.2 to 4.1 CPU-minutes. The
-run at 0.60 needed it, the run above did not, and the fault run did (2.3 CPU-minutes). A flow can
+run at 0.60 needed it, the run at 809f522 did not, and the fault run did (2.3 CPU-minutes). A flow can
 therefore take that much longer than the figure above with no change to its settings. On one
 thread detailed routing took the same CPU time as on four, and 3.4 times the wall time.
 The settings that were tried are listed in the failure note on the flow's CPU time.
