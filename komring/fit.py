@@ -7,8 +7,9 @@ from scipy.optimize import minimize_scalar
 from . import measure
 from .bands import (band_table, bias_line, control, expect_ports, leg_currents, ring_runs, supply_sensitivity,
                     table_check, vco_with_foot)
-from .harness import F_REF, RAMP, STEPS, bits, deck_head, level, read_table, simulated_netlist, wrdata
+from .harness import F_REF, N_LOOP, RAMP, STEPS, bits, deck_head, level, read_table, simulated_netlist, wrdata
 from .model import Fit
+from .supply import fit_supply_path
 from .spice import SimulationError
 
 
@@ -362,6 +363,23 @@ def filter_fit(frequency, impedance):
     return resistance, series, shunt
 
 
+# SUPPLY PATH
+
+def supply_path(setting, clock, legs, operating, table):
+    """vin to vring of the regulator, fitted from its .ac run at the lock band's load at N = 16.
+
+    The load is the band's legs with both tuning tails on the foot (the grid's top vctrl), at the
+    foot level where the band runs at mid. Every current the ring draws ends in those legs, whichever
+    way the pair steers it.
+    """
+    vctrl, foot, currents = legs[:3]
+    mid = int(np.argmin(np.abs(vctrl - setting.corner.vdd / 2)))
+    band = int(np.argmin(np.abs(table[:, mid] - N_LOOP * F_REF)))
+    level = operating(band, float(vctrl[mid]))[1]
+    load = float(np.interp(level, foot, currents[band][:, -1]))
+    return fit_supply_path(*supply_transfer(setting, clock, load))
+
+
 # FIT
 
 def measure_fit(setting, clock):
@@ -374,6 +392,7 @@ def measure_fit(setting, clock):
     forced, free = ring_runs(setting, clock, legs[3])
     table, operating = band_table(legs, forced, vdd)
     check_error = table_check(operating, free)
+    path = supply_path(setting, clock, legs, operating, table)
     detector = detector_run(setting, clock, pump["iu"])
     delay = divider_run(setting, clock)
     settle = bias_run(setting, clock)
@@ -382,7 +401,7 @@ def measure_fit(setting, clock):
               pump_up=pump["pump_up"], pump_dn=pump["pump_dn"], overlap=detector["overlap"],
               leakage=pump["leakage"], charge_zero=detector["charge_zero"], divider_delay=delay,
               bias_settle=settle, r=r, c1=c1, c2=c2, hold=holds, code_gain=pump["code_gain"], charge_code=7,
-              charge_vctrl=vdd / 2,
+              charge_vctrl=vdd / 2, supply_path=path.to_dict(),
               note=f"written by komring.model_bench at {setting.corner.name} wire {setting.wire:g} on the schematic")
     extra = {"ring_check_error_pct": check_error * 100, "pump_mismatch_mid_pct": pump["mismatch_mid"] * 100,
              "icp_dynamic_over_static": detector["icp_dynamic"] / detector["icp_static"],
