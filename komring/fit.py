@@ -9,6 +9,7 @@ from .bands import (band_table, bias_line, control, expect_ports, leg_currents, 
                     table_check, vco_with_foot)
 from .harness import F_REF, N_LOOP, RAMP, STEPS, bits, deck_head, level, read_table, simulated_netlist, wrdata
 from .model import Fit
+from .ldo import supply_transfer
 from .supply import fit_supply_path
 from .spice import SimulationError
 
@@ -366,7 +367,8 @@ def filter_fit(frequency, impedance):
 # SUPPLY PATH
 
 def supply_path(setting, clock, legs, operating, table):
-    """vin to vring of the regulator, fitted from its .ac run at the lock band's load at N = 16.
+    """vin to vring of the regulator, fitted from its .ac run at the lock band's load at N = 16, and that
+    load.
 
     The load is the band's legs with both tuning tails on the foot (the grid's top vctrl), at the
     foot level where the band runs at mid. Every current the ring draws ends in those legs, whichever
@@ -377,7 +379,7 @@ def supply_path(setting, clock, legs, operating, table):
     band = int(np.argmin(np.abs(table[:, mid] - N_LOOP * F_REF)))
     level = operating(band, float(vctrl[mid]))[1]
     load = float(np.interp(level, foot, currents[band][:, -1]))
-    return fit_supply_path(*supply_transfer(setting, clock, load))
+    return fit_supply_path(*supply_transfer(setting, clock, load)), load
 
 
 # FIT
@@ -392,7 +394,7 @@ def measure_fit(setting, clock):
     forced, free = ring_runs(setting, clock, legs[3])
     table, operating = band_table(legs, forced, vdd)
     check_error = table_check(operating, free)
-    path = supply_path(setting, clock, legs, operating, table)
+    path, load = supply_path(setting, clock, legs, operating, table)
     detector = detector_run(setting, clock, pump["iu"])
     delay = divider_run(setting, clock)
     settle = bias_run(setting, clock)
@@ -406,5 +408,6 @@ def measure_fit(setting, clock):
     extra = {"ring_check_error_pct": check_error * 100, "pump_mismatch_mid_pct": pump["mismatch_mid"] * 100,
              "icp_dynamic_over_static": detector["icp_dynamic"] / detector["icp_static"],
              "detector_input_skew_ps": detector["input_skew"] * 1e12,
-             "ring_points": len(forced)}
+             "ring_points": len(forced), "ring_load_ma": load * 1e3,
+             "supply_path_50m_db": 20 * math.log10(abs(path.transfer(50e6)))}
     return fit, extra

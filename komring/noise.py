@@ -21,6 +21,7 @@ from .footnoise import device_totals, grouped, read_raw
 from .model import open_loop_gain
 from .bands import band_levels, bias_line, control, vco_with_foot
 from .fit import edge_source, inverter_pair, measure_fit
+from .ldo import output_noise
 from .model_bench import reference_calibration
 from .ring_noise import isf, isf_figures, kick_lines, kicks
 from .spice import ROOT, Setting, SimulationError
@@ -562,7 +563,7 @@ def printed_levels(output, run):
 
 
 def noise(setting, clock):
-    fit, _ = measure_fit(setting, clock)
+    fit, extra = measure_fit(setting, clock)
     band, code = reference_calibration(fit, N_LOOP)
     if band is None or code is None:
         raise SimulationError("the fit gives no band and code at N = 16")
@@ -599,6 +600,11 @@ def noise(setting, clock):
     frequency, groups = vctrl_noise(setting, clock, code, vlock)
     for name in ("loop filter", "pump", "preset"):
         free[f"{name} (vctrl)"] = vctrl_phase_psd(log_interpolate(frequency, groups[name], OFFSETS), kv, OFFSETS)
+
+    # regulator: its output noise through the ring's own supply sensitivity, at the lock band's load
+    frequency, density = output_noise(setting, clock, extra["ring_load_ma"] * 1e-3)
+    kv_supply = fit.supply_sensitivity * f_out / fit.vdd
+    free["regulator"] = vctrl_phase_psd(log_interpolate(frequency, density ** 2, OFFSETS), kv_supply, OFFSETS)
 
     # detector side: the pump while on, the detector and the reference buffer
     frequency, groups = pump_noise(setting, clock, code, vlock)
