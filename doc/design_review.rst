@@ -419,3 +419,58 @@ in the tree (doc/band-set.md).
        committed as it goes. An attempt that is not adopted keeps its netlist change as a patch
        beside its failure note.
      - the tree's history: each step of the band set is a commit (doc/band-set.md).
+
+Review of the regulator and modes plan
+--------------------------------------
+
+The plan that puts the ring on a regulated supply and adds the modes was read against the
+specification for budgets that cannot all hold at once and for cases at the limits and at mode
+changes. Each case is a worked estimate, and nothing was simulated. The rows below are the ones
+answered by the regulator's own bench (bench ``ldo``, komring/ldo.py) or by a model case. Both come
+with the regulator and have not been run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - D1
+     - At ff_cold, band 15's top (5 mA), an 80 mV drop and Cout of 80 pF (100 pF less 20%), a pass
+       device wide enough for weak inversion has gm near 190 mS and gds of 25 to 40 mS. Against
+       the 25 mS of Cout at 50 MHz the open path rejects only 1.5 to 3 dB. A loop that adds the rest
+       of 12 dB crosses near 1.1 GHz, and its amplifier needs 0.2 to 0.4 mA to keep the pass gate's
+       pole above that.
+     - rejection, phase margin and quiescent current can't all be met
+     - The drop may reach 120 mV at ss_cold as long as the range rows hold on vout, Cout may reach
+       600 pF and the quiescent current 0.5 mA. The design takes one of Cout near 0.5 nF with a
+       loop that acts at DC only, about 100 pF with a fast loop, or a larger drop, and the datasheet
+       states which, with the total capacitance and its area.
+     - ldo bench at every corner and crossing, at the lightest and the heaviest load, each with
+       Cout at -20% and +20%: rejection at 50 MHz, gain from vin to vout at every frequency up to
+       1 GHz, and phase margin with the loop broken.
+   * - D2
+     - A reference made as 0.88 vin through a 10 kHz pole lets a 35 mV supply step reach vout after
+       about 50 us (0.34% of band shift against 0.39%). A fast step harms the loop through its edge
+       error while the bands move; as a 16 us ramp (0.85 MHz/us at 4 GHz) it leaves about 0.2 ps.
+       A model that takes vin to vout as its 50 MHz figure (at most 0.25) reads slow moves 3.5
+       times too small.
+     - the model passes a supply step that the die fails
+     - A step on vin must reach the ring no faster than the reference's time constant, which is
+       at least 10 us. The model's supply path from vin to vout is a function of frequency.
+     - ldo bench: an .ac run of vin to vout from 1 kHz to 1 GHz, to which the model's supply path is
+       fitted. Model bench: a case with a 35 mV step in 10 ns on vin at each corner, printing its
+       worst edge error.
+   * - D6
+     - With 15 mV a device, an error amplifier whose input pair and mirror are single devices has
+       about 30 mV of offset at 1 sigma and 90 mV at 3 sigma. At ss_cold vout 90 mV high leaves a
+       30 mV drop, so the pass device is in triode and the rejection is gone. A vout 90 mV low
+       takes headroom from the ring's foot.
+     - pass device out of saturation, rejection lost
+     - The pair and its load are drawn as counts of units, so their offset averages down as the
+       legs' does. Every budget must hold at the 3-sigma ends of vout's spread.
+     - ldo bench over 30 fixed seeds at tt and ss_cold: the drop and the rejection at 50 MHz read at
+       the mean less and plus 3 sigma of vout.
