@@ -24,6 +24,10 @@ Npe gated enable vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,15m,
 Nng gated ungated stack vss nmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,15m,1)} $ two 16-fin devices in series pull down like 8 fins
 Nne stack enable vss vss nmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,15m,1)} $ two 16-fin devices in series pull down like 8 fins
 Nps stack enable vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,15m,1)} $ minimum size, stack has the whole off time to charge
+* Nne empties stack within one time step when enable first rises, and with only its wire load the
+* solver then lost the step (oscillator grid at ff_cold). 1 fF slows that edge to a few ps; stack
+* is held near vss by Nne while the gate is open, so clkout's edges hardly see it.
+Cstack stack vss {1f*cscale}
 Np4 clkout gated vdd vdd pmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,15m,1)} $ 50 fF spine in about 20 ps
 Nn4 clkout gated vss vss nmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,15m,1)} $ 50 fF spine in about 20 ps
 
