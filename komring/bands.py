@@ -43,15 +43,19 @@ def expect_ports(text, name, ports):
 
 def vco_with_foot(setting):
     """The netlist's own vco with its foot brought out as a last port, so a source can hold it."""
-    text = simulated_netlist(setting).read_text()
+    path = setting.folder / "vco_foot.spice"
+    path.write_text(foot_variant(simulated_netlist(setting).read_text()))
+    return path
+
+
+def foot_variant(text):
+    """The subcircuit vco_foot: the netlist text's vco with its foot as a last port."""
     expect_ports(text, "vco", ["vddr", "vss", "en", "nr", "vref", "vctrl", "b0", "b1", "b2", "b3", "tap"])
     match = re.search(r"(?ims)^\.subckt\s+vco\s+([^\n]*)\n(.*?)^\.ends[^\n]*", text)
     body = match.group(2)
     if not re.search(r"(?m)^N\S*\s+(\S+\s+){0,2}foot\s", body):
         raise SimulationError("the vco has no foot node")
-    path = setting.folder / "vco_foot.spice"
-    path.write_text(f".subckt vco_foot {match.group(1).strip()} foot\n{body}.ends vco_foot\n")
-    return path
+    return f".subckt vco_foot {match.group(1).strip()} foot\n{body}.ends vco_foot\n"
 
 
 BIAS_PORTS = {"vdd": "vdd", "vss": "0", "en": "{en}", "byp": "{en}", "nb": "nb", "pb": "pb", "nr": "nr",

@@ -408,3 +408,140 @@ def control_for(frequency, target, low, high):
         else:
             high = middle
     return 0.5 * (low + high), True
+
+
+# REGULATOR
+
+def _response(frequency, response, minimum=2):
+    frequency = _increasing("frequency", frequency, minimum)
+    if frequency[0] <= 0:
+        raise ValueError("frequency must be positive")
+    if response is None:
+        raise ValueError("response is missing")
+    values = np.asarray(response, dtype=complex)
+    if values.ndim != 1:
+        raise ValueError(f"response must be one-dimensional, got shape {values.shape}")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("response contains NaN or infinite values")
+    _same_length(frequency=frequency, response=values)
+    return frequency, values
+
+
+def gain_db_at(frequency, response, at):
+    """|response| in dB at one frequency, interpolated on a log frequency scale."""
+    frequency, values = _response(frequency, response)
+    at = _number("at", at)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise ValueError(f"{at:g} Hz lies outside the sweep ({frequency[0]:g} to {frequency[-1]:g} Hz)")
+    magnitude = 20 * np.log10(np.maximum(np.abs(values), 1e-300))
+    return float(np.interp(np.log10(at), np.log10(frequency), magnitude))
+
+
+def rejection_db(frequency, response, at):
+    """Rejection of a supply transfer at one frequency: minus its gain in dB."""
+    return -gain_db_at(frequency, response, at)
+
+
+def gain_max_db(frequency, response, start=None, stop=None):
+    """Largest |response| in dB over the sweep, or over start to stop where given (the samples inside)."""
+    frequency, values = _response(frequency, response)
+    start = frequency[0] if start is None else _number("start", start)
+    stop = frequency[-1] if stop is None else _number("stop", stop)
+    inside = (frequency >= start) & (frequency <= stop)
+    if not np.any(inside):
+        raise ValueError(f"no sample lies between {start:g} and {stop:g} Hz")
+    return float(20 * np.log10(np.max(np.abs(values[inside]))))
+
+
+def phase_margin(frequency, loop_gain):
+    """Crossover frequency and phase margin (deg) of a loop gain T (negative feedback: T's phase at the
+    first sample within 135 deg of zero, as for a gain or an integrator).
+
+    The margin is 180 deg plus T's phase, unwrapped from the first sample, at the first downward
+    crossing of |T| = 1, interpolated on a log frequency scale. A loop gain that is under 1 at the
+    first sample or never falls under 1 raises.
+    """
+    frequency, values = _response(frequency, loop_gain)
+    magnitude = np.log10(np.maximum(np.abs(values), 1e-300))
+    if magnitude[0] <= 0:
+        raise ValueError("the loop gain is under 1 at the first frequency")
+    if abs(np.degrees(np.angle(values[0]))) >= 135:
+        raise ValueError("the loop gain's phase at the first frequency is near 180 deg: positive feedback")
+    below = np.nonzero(magnitude <= 0)[0]
+    if below.size == 0:
+        raise ValueError("the loop gain never falls under 1")
+    index = below[0]
+    phase = np.degrees(np.unwrap(np.angle(values)))
+    x = np.log10(frequency)
+    fraction = magnitude[index - 1] / (magnitude[index - 1] - magnitude[index])
+    crossover = 10 ** (x[index - 1] + fraction * (x[index] - x[index - 1]))
+    angle = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+    return float(crossover), float(180 + angle)
+
+
+def settling_time(time, value, start, band, final_span=None):
+    """Time from start until value stays within band of its final value for good.
+
+    The final value is the mean over the last final_span of the waveform (its last sample if not
+    given). Returns 0 if the value is within the band from start on."""
+    time = _increasing("time", time, 2)
+    value = _series("value", value, 2)
+    _same_length(time=time, value=value)
+    start, band = _number("start", start), _number("band", band)
+    if band <= 0:
+        raise ValueError("band must be positive")
+    if not time[0] <= start < time[-1]:
+        raise ValueError(f"start {start:g} lies outside the waveform ({time[0]:g} to {time[-1]:g})")
+    if final_span is None:
+        final = value[-1]
+    else:
+        final_span = _number("final_span", final_span)
+        if final_span <= 0 or final_span > time[-1] - start:
+            raise ValueError("final_span must be positive and lie after start")
+        late = time >= time[-1] - final_span
+        final = float(value[late].mean())
+    return time_within(time, value, start, final, band)
+
+
+def time_within(time, value, start, final, band):
+    """Time from start until value enters final +- band for the last time, interpolated; 0 if it never
+    leaves the band after start. Raises if the last sample lies outside."""
+    time = _increasing("time", time, 2)
+    value = _series("value", value, 2)
+    _same_length(time=time, value=value)
+    start, final, band = _number("start", start), _number("final", final), _number("band", band)
+    if band <= 0:
+        raise ValueError("band must be positive")
+    error = np.abs(value - final) - band
+    if error[-1] > 0:
+        raise ValueError("the waveform ends outside the band")
+    after = np.nonzero(time >= start)[0]
+    if after.size == 0:
+        raise ValueError("start lies after the waveform")
+    outside = after[error[after] > 0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    # the band is entered between the last sample outside and the next
+    fraction = error[last] / (error[last] - error[last + 1])
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
+
+
+def start_time(time, value, start, fraction=0.01, final_span=None):
+    """Time from start (en's edge) until value stays within fraction of its final value."""
+    time = _increasing("time", time, 2)
+    value = _series("value", value, 2)
+    _same_length(time=time, value=value)
+    fraction = _number("fraction", fraction)
+    if not 0 < fraction < 1:
+        raise ValueError("fraction must lie between 0 and 1")
+    if final_span is None:
+        final = float(value[-1])
+    else:
+        final_span = _number("final_span", final_span)
+        if final_span <= 0 or final_span > time[-1] - time[0]:
+            raise ValueError("final_span must be positive and lie inside the waveform")
+        final = float(value[time >= time[-1] - final_span].mean())
+    if final == 0:
+        raise ValueError("the final value is zero")
+    return time_within(time, value, start, final, fraction * abs(final))

@@ -622,3 +622,72 @@ def test_pulse_measures_reject_a_bad_period_window_or_band():
         measure.largest_phase_gap([0.2, 1.0])
     with pytest.raises(ValueError):
         measure.largest_phase_gap([])
+
+
+# REGULATOR
+
+def first_order(frequency, dc, pole):
+    return dc / (1 + 1j * frequency / pole)
+
+
+def test_rejection_of_a_first_order_transfer():
+    frequency = np.logspace(3, 9, 601)
+    transfer = first_order(frequency, 1.0, 5e6)
+    expected = 10 * np.log10(1 + (50e6 / 5e6) ** 2)
+    assert measure.rejection_db(frequency, transfer, 50e6) == pytest.approx(expected, abs=0.01)
+
+
+def test_gain_max_finds_a_peak_and_honours_the_range():
+    frequency = np.logspace(3, 9, 601)
+    transfer = np.where(frequency < 1e6, 0.5, 1.5)
+    assert measure.gain_max_db(frequency, transfer) == pytest.approx(20 * np.log10(1.5))
+    assert measure.gain_max_db(frequency, transfer, stop=5e5) == pytest.approx(20 * np.log10(0.5))
+
+
+def test_phase_margin_of_an_integrator_with_a_second_pole():
+    # T = wc / (j w) / (1 + j w / p2) with p2 = wc: |T| = 1 near 0.786 wc, margin 180 - 90 - atan(0.786)
+    frequency = np.logspace(3, 10, 2001)
+    fc = 100e6
+    loop = (fc / (1j * frequency)) / (1 + 1j * frequency / fc)
+    crossover, margin = measure.phase_margin(frequency, loop)
+    x = np.sqrt((np.sqrt(5) - 1) / 2)
+    assert crossover == pytest.approx(x * fc, rel=1e-3)
+    assert margin == pytest.approx(90 - np.degrees(np.arctan(x)), abs=0.05)
+
+
+def test_phase_margin_rejects_positive_feedback_and_no_crossing():
+    frequency = np.logspace(3, 9, 61)
+    with pytest.raises(ValueError):
+        measure.phase_margin(frequency, -first_order(frequency, 100, 1e6))
+    with pytest.raises(ValueError):
+        measure.phase_margin(frequency, first_order(frequency, 1e6, 1e9))
+    with pytest.raises(ValueError):
+        measure.phase_margin(frequency, first_order(frequency, 0.5, 1e6))
+
+
+def test_settling_and_start_times_of_an_exponential():
+    time = np.linspace(0, 1e-6, 100001)
+    tau = 20e-9
+    value = 0.6 * (1 - np.exp(-np.maximum(time - 10e-9, 0) / tau))
+    expected = tau * np.log(100)
+    assert measure.start_time(time, value, 10e-9, 0.01) == pytest.approx(expected, rel=1e-3)
+    error = 5e-3 * np.exp(-time / tau)
+    assert measure.settling_time(time, 0.6 + error, 0.0, 1e-3) == pytest.approx(tau * np.log(5), rel=1e-3)
+    assert measure.time_within(time, 0.6 + 0 * time, 0.0, 0.6, 1e-3) == 0.0
+
+
+@pytest.mark.parametrize("frequency, response", [
+    (None, [1, 2]), ([1.0, 2.0], None), ([2.0, 1.0], [1, 1]), ([0.0, 1.0], [1, 1]), ([1.0, 2.0], [1, np.nan]),
+    ([1.0, 2.0, 3.0], [1, 1]), ([1.0], [1]),
+])
+def test_regulator_measures_reject_garbled_input(frequency, response):
+    with pytest.raises(ValueError):
+        measure.gain_max_db(frequency, response)
+
+
+def test_settling_rejects_a_waveform_that_ends_outside():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(ValueError):
+        measure.time_within(time, time, 0.0, 0.0, 0.1)
+    with pytest.raises(ValueError):
+        measure.start_time(time, np.zeros(11), 0.0)

@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from komring import mismatch
+from komring import bands, ldo, mismatch
 from komring.spice import CORNERS, ROOT, SimulationError, cells_text, existing_cells
 
 PS = 1e-12
@@ -279,6 +279,8 @@ def test_every_deck_follows_the_circuits_ports(tmp_path):
 
 def test_every_bench_follows_the_ports_of_the_blocks_and_the_macro():
     netlist = cells_text(existing_cells()) + (ROOT / "circuits/komring.sp").read_text()
+    # variants that the benches write from the netlist: the regulator's and the vco with its foot out
+    netlist += ldo.variant_text(netlist) + bands.foot_variant(netlist)
     decks = sorted((ROOT / "benches").glob("*.sp"))
     for path in decks:
         # a deck's own subcircuits count as blocks too

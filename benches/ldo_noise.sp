@@ -1,0 +1,24 @@
+* ldo: output noise at vout (V/rtHz) at one load, one .noise run (the sparse solver: KLU breaks .noise)
+.include $HEADER
+.include $NETLIST
+.include $LDO
+.param mismatch=0
+.param iload=3m cmul=1
+.options noopiter sparse
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vbyp byp 0 0
+xbias vdd 0 en byp nb pb nr vref bias
+Vin vin 0 dc {vdd} ac 1
+x_n vin 0 en byp 0 nb vout_n fo_n fo_n ldo_x cmul={cmul*cscale} vos=0
+Il vout_n 0 {iload}
+.control
+set num_threads=1
+noise v(vout_n) Vin dec 20 1k 1g
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata noise.dat onoise_spectrum
+.endc
+.end
