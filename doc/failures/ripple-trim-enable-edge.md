@@ -15,3 +15,5 @@ The last accepted points show the stall in the output gate of a buffer. The grid
 1 fF x cscale from stack to vss (circuits/vcobuf.sp), which slows that edge to a few ps. The same 59 runs with the capacitor all passed. Raising clk_en 1 ns after en in the grid, as the loop deck does, was tried as a deck fix and left 1 stall in 35 runs (3.1 ps, -50 mV, at 2.92 ns, on the same node), so it was not kept.
 
 While the gate is open Nne holds stack near vss, so the capacitor hardly loads clkout's edges. benches/vcobuf_edges.sp and the osc bench were not run again with it.
+
+With the capacitor, `make ripple` ran whole (loop bench, ff_cold, wire 1, 50 mV, schematic, 25.5 CPU-minutes, 13.2 of them the lock run). It read supply_jitter_pp_ps 2.75, ref_spur_dbc -50.3, lock_error_ps 25.4, mean_edge_error_ps 7.17, drift_ps -0.10, settling_cycles 45, static_phase_error_ps 22.1, start_freq_error_ppm -40.8, model_error_pct 16.2 (21.3 with the gain scaled by 1.3), fout_ghz 3.99941 and power_mw 4.14, at band 3, code 6, vlock 0.3613 V.
