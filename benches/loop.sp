@@ -17,6 +17,7 @@ komring closed loop at N = 16 with 10 mV of 50 MHz ripple on the ring supply
 .param nr_start=0.3158 vref_start=0.351
 .param vring_start=0.6087 ldo_ref_start=0.434 ldo_bypass=0
 .param free_hold=0 pump_off=1
+.param vc1_offset=0
 .csparam tstep={tstep}
 .csparam tstop={tstop}
 
@@ -103,11 +104,12 @@ Cspine clkout 0 50f
 * The nr and vref filters settle over hundreds of microseconds, so their levels are the ones the
 * bias settles to with the bypass open, and the bypass stays open.
 Vstart start_level 0 {vstart}
+Vstart_c1 start_c1_level 0 {vstart+vc1_offset}
 Vnr_start nr_level 0 {nr_start}
 Vvref_start vref_level 0 {vref_start}
 Vstart_hold start_hold 0 PWL(0 1 {hold_release} 1 {hold_release+1p} 0)
 Sstart vctrl start_level start_hold 0 bench_switch
-Sstart_c1 xdut.vc1 start_level start_hold 0 bench_switch
+Sstart_c1 xdut.vc1 start_c1_level start_hold 0 bench_switch
 Sstart_nr xdut.nr nr_level start_hold 0 bench_switch
 Sstart_vref xdut.vref vref_level start_hold 0 bench_switch
 Vldo_ref_start ldo_ref_level 0 {ldo_ref_start}
@@ -118,9 +120,9 @@ Sstart_ldo_ref xdut.xldo.vref ldo_ref_level start_hold 0 bench_switch
 * voltage with the loop open. pump_off turns the pump off as well.
 Vfree_hold free_hold_s 0 {free_hold}
 Sfree vctrl start_level free_hold_s 0 bench_switch
-Sfree_c1 xdut.vc1 start_level free_hold_s 0 bench_switch
+Sfree_c1 xdut.vc1 start_c1_level free_hold_s 0 bench_switch
 .model bench_switch sw vt=0.5 vh=0 ron=1 roff=1e16
-.ic v(vctrl)={vstart} v(xdut.vc1)={vstart} v(xdut.xpfd.qup)=0 v(xdut.xpfd.qdn)=0 v(xdut.nr)={nr_start}
+.ic v(vctrl)={vstart} v(xdut.vc1)={vstart+vc1_offset} v(xdut.xpfd.qup)=0 v(xdut.xpfd.qdn)=0 v(xdut.nr)={nr_start}
 + v(xdut.vref)={vref_start} v(xdut.vring)={vring_start} v(xdut.xldo.vref)={ldo_ref_start}
 
 .control
