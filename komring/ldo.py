@@ -202,7 +202,7 @@ def with_nodeset(bench, text, name, names, load, **node_map):
 
 def vco_foot(setting):
     # imported here: the model bench is large and only its vco copy is wanted
-    from .model_bench import vco_with_foot
+    from .bands import vco_with_foot
     return vco_with_foot(setting)
 
 
