@@ -18,7 +18,21 @@ process. A 250 MHz reference and N = 12 to 20 give 3.0 to 5.0 GHz in 500 MHz ste
    │              └────────┘      │vpreset│◄─ holds      │ TSPC/2 │   │ /6..10   │
    │                              └───────┘              └────────┘   └────┬─────┘
    └───────────────────────────────────────────────────────── fb ──────────┘ ◄─ m[3:0]
+
+  vddr ──►┌─────┐── vring ──► vco's supply
+          │ ldo │◄─ ldo_en, ldo_bypass, byp, nb
+          └─────┘
 ```
+
+The ring runs on its own regulator, ldo, which sits between the vddr pin and the ring's supply
+(vring). An NMOS-pair amplifier on vddr, with a tail mirrored from the bias, holds vring at 0.885 of
+vddr through a 2000-fin slvt pass device and 300 pF of Cout. Its reference is that fraction of vddr
+through a 16 us low-pass, so a fast supply step reaches the ring only as a slow ramp. The loop crosses
+over near 100 to 450 MHz on Cout's pole, which gives 21 to 31 dB of rejection at 50 MHz and a band
+step settled within 3 ns (doc/ldo.md). The logic's ldo_bypass bit pulls the pass gate to vss for the
+direct ring. On the regulated ring the supply jitter at 10 mV falls from 0.41 to 0.050 ps pp at tt,
+from 0.13 to 0.053 ps at ss_hot and from 0.63 to 0.15 ps at ff_cold (loop bench, schematic, wire 1,
+runs outside CI on this design before its last documentation commits).
 
 The ring is current-fed. Its five inverters share a virtual ground that the foot feeds, and a
 rail capacitor across the ring holds the ring's own supply, so ripple on vddr lands across the

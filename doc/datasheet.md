@@ -296,6 +296,44 @@ Each plot is drawn by komring/plots.py from its own transistor runs on the schem
 
 ![phase noise by source at ss_hot, an estimate from sensitivities and device noise](phase-noise.png)
 
+## Regulated and direct ring
+
+The ring runs on the regulator's output by default, and the ldo_bypass bit gives the direct ring. The
+regulator's own figures are in doc/ldo.md. The table sets the two forms side by side where both have
+been run. Every figure is on the schematic at wire 1. The regulated column comes from loop and osc
+bench runs outside CI on this design before its last documentation commits; the direct column is the
+CI run of commit 834892b unless it says otherwise.
+
+| figure | corner | regulated | direct |
+|---|---|---|---|
+| supply jitter, 10 mV at 50 MHz (ps pp) | tt | 0.050 | 0.41 |
+| | ss_hot | 0.053 | 0.13 |
+| | ff_cold | 0.15 | 0.63 |
+| supply jitter, 50 mV at 50 MHz (ps pp) | ff_cold | not run | 2.75 (make ripple, before the ring moved onto the regulator) |
+| lock error (ps) | tt | 5.7 | 6.3 |
+| | ss_hot | 0.69 | 2.0 |
+| | ff_cold | 14.5 | 12.4 |
+| static phase error (ps) | tt | 21.3 | 20.1 |
+| | ss_hot | 25.4 | 23.1 |
+| | ff_cold | 25.6 | 22.4 |
+| reference spur (dBc) | tt | -73.3 | -66.3 |
+| | ss_hot | -75.4 | -78.9 |
+| | ff_cold | -63.1 | -61.2 |
+| power (mW), drop and quiescent current included | tt | 3.32 | 3.14 |
+| range, band 0 bottom to band 15 top (GHz) | tt | 1.79 to 6.87 | 1.82 to 7.01 |
+| | ff_cold | 1.93 to 8.34 | 1.96 to 8.54 |
+| range at 3 sigma (GHz) | tt | 2.07 to 6.44 | 2.10 to 6.57 |
+| | ff_cold | 2.25 to 7.78 | 2.29 to 7.97 |
+| random jitter, estimate (ps rms) | ss_hot | 1.36, regulator share 7.9% | 1.18 |
+| 35 mV step in 10 ns on vddr, worst edge error (ps, model) | tt | given by the model bench | 98.4 (model bench at tt outside CI, the ring's own supply sensitivity with no regulator in the path) |
+
+`make direct` runs the osc and loop benches with ldo_bypass set at the three corners, and `make
+ripple` the 50 mV ff_cold loop on both forms. Neither has been run on this design, so the direct
+column still comes from the ring as it was before the regulator (signoff/pending, direct-and-ripple).
+
+The PLL's capacitance is the regulator's 302 pF (30,210 um2 at 10 fF/um2 of MOS capacitor), the
+ring's rail capacitor of 8 pF and the loop filter's 18.6 pF, about 329 pF in all, or 0.033 mm2.
+
 ## Results
 
 <!-- results table: python3 -m komring.table build/signoff/komring/spec/values.csv -->
