@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, netlist
-from .spice import ROOT, SimulationError, run, values
+from .spice import CELLS, ROOT, Setting, SimulationError, run, values
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -278,6 +278,15 @@ def window(vdd):
 
 
 # COMMAND LINE
+
+def local_setting(bench, args):
+    """A setting outside signoff at args.corner and args.wire, in args.folder or build/BENCH/, with every
+    cell as drawn and no merged netlist left from an earlier run."""
+    folder = Path(args.folder or ROOT / "build" / bench / f"bench_{args.corner}_w{args.wire:g}").resolve()
+    setting = Setting.local(args.corner, args.wire, folder, cells=CELLS)
+    (folder / "cells_merged.spice").unlink(missing_ok=True)
+    return setting
+
 
 def report(label, work):
     """Run work(clock), then print the CPU minutes of every ngspice run and each figure as

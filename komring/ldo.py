@@ -13,13 +13,12 @@ import argparse
 import re
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from . import measure
-from .harness import Clock, fixed_deck, read_table, report, set_params, simulated_netlist
-from .spice import CELLS, ROOT, Setting, SimulationError
+from .harness import fixed_deck, local_setting, read_table, report, set_params, simulated_netlist
+from .spice import ROOT, Setting, SimulationError
 from .spice import values as printed_values
 
 PORTS = ["vin", "vss", "en", "byp", "bypass", "nb", "vout"]
@@ -398,13 +397,6 @@ def ldo_bench(setting, clock, seeds=None):
 
 # COMMAND LINE
 
-def local_setting(args):
-    folder = Path(args.folder or ROOT / "build/ldo" / f"bench_{args.corner}_w{args.wire:g}").resolve()
-    setting = Setting.local(args.corner, args.wire, folder, cells=CELLS)
-    (folder / "cells_merged.spice").unlink(missing_ok=True)
-    return setting
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="komring regulator bench")
     parser.add_argument("--corner", help="run outside signoff at this corner")
@@ -412,7 +404,7 @@ def main(argv=None):
     parser.add_argument("--folder")
     parser.add_argument("--seeds", type=int, help="seeds of mismatch (default 30 at tt and ss_cold, else none)")
     args = parser.parse_args(argv)
-    return report("ldo", lambda clock: ldo_bench(local_setting(args) if args.corner else Setting.from_signoff(),
+    return report("ldo", lambda clock: ldo_bench(local_setting("ldo", args) if args.corner else Setting.from_signoff(),
                                                  clock, args.seeds))
 
 

@@ -6,17 +6,17 @@ import importlib
 import math
 import resource
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from . import measure
 from .bands import TABLE_LEVELS, TABLE_STOP, WARMUP, at_temperature, band_table, held_rings, leg_currents, leg_grid
 from .fit import measure_fit
-from .harness import F_REF, HOLD_HI, HOLD_LO, TRIM_TARGET, VDD_NOMINAL, report, simulated_netlist, window
+from .harness import (F_REF, HOLD_HI, HOLD_LO, TRIM_TARGET, VDD_NOMINAL, local_setting, report, simulated_netlist,
+                      window)
 from .mismatch import keep_operating_point, run_deck
 from .model import BANDS, Controls, Loop, TableRamp, supply_step_error
-from .spice import CELLS, ROOT, Setting, SimulationError
+from .spice import Setting, SimulationError
 from .spice import values as measure_values
 
 DIVISIONS = (12, 14, 16, 18, 20)
@@ -450,13 +450,6 @@ def warmup(setting, clock, fit, picks, logic):
 
 # COMMAND LINE
 
-def local_setting(args):
-    folder = Path(args.folder or ROOT / "build/model" / f"bench_{args.corner}_w{args.wire:g}").resolve()
-    setting = Setting.local(args.corner, args.wire, folder, cells=CELLS)
-    (folder / "cells_merged.spice").unlink(missing_ok=True)
-    return setting
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="komring model bench")
     parser.add_argument("--corner", help="run outside signoff at this corner")
@@ -466,7 +459,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.warmup and not args.corner:
         parser.error("--warmup needs --corner: it runs outside signoff")
-    return report("model", lambda clock: model_bench(local_setting(args) if args.corner else Setting.from_signoff(),
+    return report("model", lambda clock: model_bench(local_setting("model", args) if args.corner else Setting.from_signoff(),
                                                      clock, warm=args.warmup))
 
 
