@@ -357,8 +357,21 @@ def fake_logic(lock, failed=()):
 def test_logic_figures_take_the_worst_lock_time():
     lock = {n: {"lock_time_us": 4.0 + n / 100, "band": n // 2, "code": 7} for n in bench.DIVISIONS}
     figures, picks = bench.logic_figures(fake_logic(lock, failed=("no_band",)), "fit.json", "folder")
-    assert figures == {"cal_failures": 1, "lock_time_us": pytest.approx(4.2)}
+    # band0_low has no result in this bench, which reads as a miss
+    assert figures == {"cal_failures": 1, "lock_time_us": pytest.approx(4.2), "listed_miss_band0_low": 1}
     assert picks[16] == (8, 7)
+
+
+def test_logic_figures_print_the_listed_miss_apart_from_the_failures():
+    lock = {n: {"lock_time_us": 4.0, "band": 5, "code": 7} for n in bench.DIVISIONS}
+    logic = fake_logic(lock, failed=("band0_low",))
+    logic.CASES = logic.CASES + ["band0_low"]
+    figures, _ = bench.logic_figures(logic, "fit.json", "folder")
+    assert figures["cal_failures"] == 0 and figures["listed_miss_band0_low"] == 1
+    logic = fake_logic(lock, failed=("no_band",))
+    logic.CASES = logic.CASES + ["band0_low"]
+    figures, _ = bench.logic_figures(logic, "fit.json", "folder")
+    assert figures["cal_failures"] == 1 and figures["listed_miss_band0_low"] == 0
 
 
 def test_logic_figures_give_no_lock_time_when_one_n_never_locks():
