@@ -80,6 +80,12 @@ and routed, by the kit's stock OpenROAD flow.
 | logic_bench |  | tt | 0 |
 | logic_reset |  | tt | 0 |
 
+The table is the `.ci/run` of commit 834892b on a clean clone with an empty HOME: the direct ring,
+before the regulator was added. The ring on its regulator has no whole CI run that ended SIGNOFF
+PASS yet: the regulator bench's start deck stops at node en at four settings, and the start's inrush
+exceeds its 20 mA limit at four corners (`signoff/pending`, komring:spec:ldo_*). Its own figures are
+in "Regulated and direct ring" (doc/datasheet.md).
+
 Rows are judged by `signoff run signoff/komring.toml`. Every figure above is on the schematic
 (ASAP7 models, estimated wire loads of 0.15 fF a local net times `wire`), except these:
 
@@ -99,8 +105,7 @@ common spread is 5.6 to 6.7% at 1 sigma at band 0 and 2.8 to 3.0% at band 15. Th
 mismatch is not drawn. doc/datasheet.md gives each row's margin at wire 1 and wire 2, and
 doc/band-set.md the band set and how its sizes were reached.
 
-Every figure in the table comes from one run: `.ci/run` of commit 834892b on a clean clone with an
-empty HOME. It passed its tests (574 passed, 1 expected failure) and ended SIGNOFF PASS, with every
+That CI run passed its tests (574 passed, 1 expected failure) and ended SIGNOFF PASS, with every
 row met at every setting judged. All four faults were caught:
 
 - fault-logic failed one cocotb case;

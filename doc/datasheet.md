@@ -74,7 +74,7 @@ komring_ctrl. Levels are CMOS at vdd.
 | pump_en | input | charge pump enable |
 | hold_lo, hold_mid, hold_hi | input | hold vctrl at 37, 50 or 63% of vdd |
 | b0 to b3 | input | band |
-| d0 to d3 | input | pump DAC code, Icp = (code + 1) Iu |
+| d0 to d3 | input | pump DAC code, Icp = (code + 1) Iu times the code's gain, 1.10 at code 0 to 0.97 at code 15 at tt, so code 15 gives 14.1 times code 0's current (the model bench's pump fit at tt, wire 1 and 2, schematic, commit 84025f8, outside CI) |
 | m0 to m3 | input | counter modulus M = 6 to 10, N = 2M |
 | rstb | input | divider reset, active low |
 | clk_en | input | clkout enable, asynchronous to the ring. clkout starts and stops with whole pulses two to three ring cycles after it changes and stays low while it is low. divclk always runs |
@@ -368,6 +368,12 @@ ring's rail capacitor of 8 pF and the loop filter's 18.6 pF, about 329 pF in all
 | logic_bench |  | tt | 0 |
 | logic_reset |  | tt | 0 |
 
+The table is the `.ci/run` of commit 834892b on a clean clone with an empty HOME: the direct ring,
+before the regulator was added. The ring on its regulator has no whole CI run that ended SIGNOFF
+PASS yet: the regulator bench's start deck stops at node en at four settings, and the start's inrush
+exceeds its 20 mA limit at four corners (`signoff/pending`, komring:spec:ldo_*). Its own figures are
+in "Regulated and direct ring" above.
+
 Rows are judged by `signoff run signoff/komring.toml`. Every figure above is on the schematic
 (ASAP7 models, estimated wire loads of 0.15 fF a local net times `wire`), except these:
 
@@ -387,8 +393,7 @@ common spread is 5.6 to 6.7% at 1 sigma at band 0 and 2.8 to 3.0% at band 15. Th
 mismatch is not drawn. The margins below give each row's worst figure at wire 1 and wire 2, and
 doc/band-set.md the band set and how its sizes were reached.
 
-Every figure in the table comes from one run: `.ci/run` of commit 834892b on a clean clone with an
-empty HOME. It passed its tests (574 passed, 1 expected failure) and ended SIGNOFF PASS, with every
+That CI run passed its tests (574 passed, 1 expected failure) and ended SIGNOFF PASS, with every
 row met at every setting judged. All four faults were caught:
 
 - fault-logic failed one cocotb case;
@@ -477,6 +482,11 @@ Run: `.ci/run` of commit 834892b on a clean clone with an empty HOME..
 | flow_violations | routed logic | at most 0 | 0 | +0 | 0 | +0 |
 
 <!-- end of margins -->
+
+These margins are of the direct ring before the regulator was added (commit 834892b). The ring on
+its regulator has no whole CI run that ended SIGNOFF PASS yet: the regulator bench's start deck
+stops at node en at four settings, and the start's inrush exceeds its 20 mA limit at four corners.
+Its own figures are in "Regulated and direct ring" above.
 
 ## Open items
 
