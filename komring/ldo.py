@@ -349,7 +349,8 @@ def worst(per_offset, name, offsets):
 
 
 def ldo_bench(setting, clock, seeds=None):
-    """Every figure of the regulator at one corner, printed under ldo.*; seeds at SEED_CORNERS."""
+    """Every figure of the regulator at one corner, named bare (signoff reads NAME as ldo.NAME); seeds at
+    SEED_CORNERS."""
     bench = Bench(setting, clock)
     vdd = setting.corner.vdd
     rings = ring_loads(bench)
@@ -392,7 +393,7 @@ def ldo_bench(setting, clock, seeds=None):
         noise_f, noise = output_noise(setting, clock, current)
         figures[f"noise_1m_nv_{load}"] = 1e9 * float(np.exp(np.interp(np.log(F_NOISE), np.log(noise_f), np.log(noise))))
     figures["noise_1m_nv"] = max(figures["noise_1m_nv_lo"], figures["noise_1m_nv_hi"])
-    return {f"ldo.{name}" if not name.startswith("ldo.") else name: value for name, value in figures.items()}
+    return figures
 
 
 # COMMAND LINE
